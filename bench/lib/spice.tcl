@@ -1,0 +1,94 @@
+# ==============================================================================
+# spice.tcl  corner headers and ngspice runs for the benches
+# ==============================================================================
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # corner table, as in signoff/rufrx.limits.toml
+    variable corners {
+        tt {process tt vdd 1.20 temp 27  res typ cap typ hbt typ dio tt}
+        ss {process ss vdd 1.14 temp 85  res wcs cap wcs hbt wcs dio ss}
+        ff {process ff vdd 1.26 temp -20 res bcs cap bcs hbt bcs dio ff}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# corner header
+# ------------------------------------------------------------------------------
+
+proc spice::corner {name key} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name' (known: [dict keys $corners])"
+    }
+    return [dict get $corners $name $key]
+}
+
+proc spice::header {name} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set text "* corner $name\n"
+    foreach {lib section} [list \
+            cornerMOSlv.lib mos_[corner $name process] \
+            cornerMOShv.lib mos_[corner $name process] \
+            cornerRES.lib   res_[corner $name res] \
+            cornerCAP.lib   cap_[corner $name cap] \
+            cornerHBT.lib   hbt_[corner $name hbt] \
+            cornerDIO.lib   dio_[corner $name dio]] {
+        append text ".lib [file join $models $lib] $section\n"
+    }
+    append text ".temp [corner $name temp]\n"
+    append text ".param vdd=[corner $name vdd]\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# run folder
+# ------------------------------------------------------------------------------
+
+# The kit's OSDI devices must be loaded before the netlist is read, and signoff
+# writes no .spiceinit for a command bench, so every run folder gets its own.
+proc spice::spiceinit {dir} {
+    variable root
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set out [open [file join $dir .spiceinit] w]
+    puts $out "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $out "osdi '[file join $osdi $model.osdi]'"
+    }
+    puts $out "setcs sourcepath = ( \$sourcepath $root/spice $root/bench )"
+    close $out
+}
+
+proc spice::write {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+# Runs one deck in batch mode in its folder. Any ngspice error, a failed
+# measure that is not listed as allowed, or a non-zero exit is an error.
+proc spice::run {dir deck {allowed {}}} {
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set status [catch {
+        exec sh -c "cd '$dir' && exec ngspice -b '[file tail $deck]'" > $log 2>@1
+    } message]
+    set text [read [set in [open $log]]][close $in]
+    if {$status} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]
+                || [regexp {could not find|singular matrix|timestep too small|no such vector} $line]} {
+            error "ngspice reported '$line' on $deck (see $log)"
+        }
+        if {[regexp {^\s*(\S+)\s*=\s*failed} $line -> name] && $name ni $allowed} {
+            error "measure $name failed on $deck (see $log)"
+        }
+    }
+    return $text
+}

@@ -1,0 +1,140 @@
+=====================================
+rufrx block interfaces
+=====================================
+
+1 Conventions
+=============
+
+Every leaf block is one subcircuit in ``spice/BLOCK.sp`` on the SG13G2 low-voltage
+devices (``sg13_lv_nmos``, ``sg13_lv_pmos``), the kit's resistors (``rsil``, ``rppd``,
+``rhigh``), ``cap_cmim`` and the ESD diodes. The supply is ``vdd`` at 1.14 to 1.26 V and
+``vss`` is 0 V. The parents ``la``, ``afe`` and ``lane`` only connect leaves.
+
+The analog path is differential from the TIA onwards and non-inverting through every
+block, so ``outp - outn`` has the sign of ``inp - inn`` at low frequency. More light on
+the detector gives a positive differential signal, and a 1 at the slicer and in ``data``.
+
+Instance names carry the role of each device, because the operating-point bench reads
+the saturation margin of every amplifying device by name.
+
+.. table:: Instance name prefixes
+
+   ======== ===================================================================
+   prefix   device
+   ======== ===================================================================
+   ``xm``   MOS biased in saturation in the analog path (pairs, loads, tails,
+            mirrors, followers)
+   ``xs``   MOS used as a switch or in triode, and every MOS of clocked or
+            digital logic
+   ``xr``   kit resistor
+   ``xc``   kit capacitor (``cap_cmim``)
+   ``xd``   kit diode
+   ``cw``   estimated wire load, a plain capacitor, removed once the block is
+            drawn
+   ======== ===================================================================
+
+Junction areas and perimeters are the kit model's own, computed from ``w`` and ``ng``
+when ``as`` and ``ad`` are left at 0, unless a file gives them.
+
+2 Bias
+======
+
+The ``bias`` block takes ``iref`` (50 uA flowing into the pin from the chip's
+reference) and sources 50 uA into the ``ibias`` pin of each analog block. The receiving
+block sinks it in an NMOS diode of its own and mirrors it as needed.
+
+.. table:: Bias outputs
+
+   ============ =============== ==========================
+   pin          receiving block current into the block
+   ============ =============== ==========================
+   ``ib_tia``   tia             50 uA
+   ``ib_ctle``  ctle            50 uA
+   ``ib_la1``   la stage 1      50 uA
+   ``ib_la2``   la stage 2      50 uA
+   ``ib_la3``   la stage 3      50 uA
+   ``ib_trim``  trimdac         50 uA
+   ============ =============== ==========================
+
+Each output holds its current within 5% for a pin voltage of 0.3 to 0.8 V at every
+corner.
+
+3 Signal interfaces
+===================
+
+The levels below hold at every corner in the operating point with the photocurrent at
+its PRBS mean.
+
+.. table:: Interface levels
+
+   ===================== ==================== ============== ===========================
+   interface             nets                 common mode    signal
+   ===================== ==================== ============== ===========================
+   detector to tia       ``in``, ``in_dummy`` 0.3 to 0.5 V   photocurrent into ``in``
+   tia to ctle           ``outp``, ``outn``   0.75 to 0.9 V  2.5 kOhm, mean removed
+   ctle to la            ``outp``, ``outn``   0.85 to 1.0 V  boost by ``boost[2:0]``
+   la stage to la stage  ``outp``, ``outn``   0.85 to 1.0 V  about 8 dB a stage
+   la to slicers         ``outp``, ``outn``   0.85 to 1.0 V  at least 500 mVppd limited
+   slicer to demux       ``q``                CMOS           1 when inp > inn
+   demux to logic        ``q0``, ``q1``       CMOS           pairs every 3.2 ns
+   ===================== ==================== ============== ===========================
+
+The TIA output is pseudo-differential. ``outp`` comes from the main half and ``outn``
+from the dummy half, and the main half's slow loop (below 100 kHz) sinks the mean
+photocurrent so that the mean of ``outp`` equals ``outn``.
+
+The trim DAC drives the first LA stage's load. Its code is offset binary, so code 256
+adds nothing, and each code above 256 raises ``outp - outn`` by 0.25 mV referred to the
+LA input. ``boost`` code 0 gives the least boost and code 7 the most.
+
+4 Clocks and timing
+===================
+
+The bench drives ``clk0`` to ``clk3`` at 625 MHz, 90 degrees apart, with 50 ps 20-80%
+edges through 100 Ohm each. Slicer ``k`` and demux ``k`` are clocked by ``clkk``. A
+slicer decides on the rising edge of its clock and holds ``q`` until its next decision.
+
+Bit ``n`` of the stream is decided by slicer ``n mod 4``. Each demux latches its
+slicer's ``q`` on alternate falling edges of its clock and a third latch aligns the
+pair, so demux ``k`` changes ``q0`` and ``q1`` together 2.4 + 0.4k ns after a rising
+edge of ``clk0``, once every 3.2 ns. ``clk_div`` is ``clk3`` divided by two and rises
+about 1.3 ns after a rising edge of ``clk0``, in the middle of the 2.0 ns window in
+which all eight bits are stable.
+
+.. table:: Data word
+
+   ============ ============= =================
+   data bit     source        stream bit
+   ============ ============= =================
+   ``data[0]``  demux 0 q0    first (earliest)
+   ``data[1]``  demux 1 q0    second
+   ``data[2]``  demux 2 q0    third
+   ``data[3]``  demux 3 q0    fourth
+   ``data[4]``  demux 0 q1    fifth
+   ``data[5]``  demux 1 q1    sixth
+   ``data[6]``  demux 2 q1    seventh
+   ``data[7]``  demux 3 q1    eighth
+   ============ ============= =================
+
+``rst_n`` is asynchronous at the lane's port. The ``rstsync`` block synchronises its
+release to ``clk0`` and passes it on through flip-flops on ``clk1``, ``clk2`` and
+``clk3``, so that demux 0 to 3 and ``clkdiv`` leave reset in clock order, in the same
+1.6 ns cycle, whatever the release time.
+
+.. table:: Reset outputs
+
+   ============ ==================== ======================
+   pin          domain               receiving block
+   ============ ==================== ======================
+   ``rst0_n``   ``clk0``             demux 0
+   ``rst1_n``   ``clk1``             demux 1
+   ``rst2_n``   ``clk2``             demux 2
+   ``rst3_n``   ``clk3``             demux 3 and clkdiv
+   ============ ==================== ======================
+
+5 Loads
+=======
+
+Each block is simulated with its next stage as its load. Each ``data`` output drives
+the D input of a kit flip-flop (``sg13g2_dfrbpq_1``) and 10 fF of wire, and ``clk_div``
+drives the clocks of the eight flip-flops and 20 fF of wire.
