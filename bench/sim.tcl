@@ -5,8 +5,9 @@
 #
 # tclsh bench/sim.tcl DECK ?CORNER? ?FOLDER?
 #
-# The deck starts with '.include header.spice' and includes blocks by file
-# name, which the run folder's sourcepath finds in spice/ and bench/.
+# The corner's model header is included after the deck's title line unless
+# the deck includes header.spice itself. Includes are found from the project
+# root, spice/ and bench/ through the run folder's sourcepath.
 
 source [file join [file dirname [info script]] lib spice.tcl]
 
@@ -23,7 +24,13 @@ file mkdir $dir
 
 spice::write [file join $dir header.spice] [spice::header $corner]
 spice::spiceinit $dir
-file copy -force $deck [file join $dir [file tail $deck]]
+set in [open $deck]
+set text [read $in]
+close $in
+if {![regexp -line {^\.include\s+header\.spice} $text]} {
+    regsub {\n} $text "\n.include header.spice\n" text
+}
+spice::write [file join $dir [file tail $deck]] $text
 
 if {[catch {spice::run $dir [file join $dir [file tail $deck]]} text]} {
     puts stderr $text

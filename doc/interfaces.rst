@@ -41,7 +41,8 @@ when ``as`` and ``ad`` are left at 0, unless a file gives them.
 
 The ``bias`` block takes ``iref`` (50 uA flowing into the pin from the chip's
 reference) and sources 50 uA into the ``ibias`` pin of each analog block. The receiving
-block sinks it in an NMOS diode of its own and mirrors it as needed.
+block sinks it in an NMOS diode of its own and mirrors it as needed. The ``iref`` pin
+sits at 0.60 to 0.67 V, so the reference must leave itself about 0.47 V at 1.14 V.
 
 .. table:: Bias outputs
 

@@ -56,7 +56,7 @@ proc spice::spiceinit {dir} {
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         puts $out "osdi '[file join $osdi $model.osdi]'"
     }
-    puts $out "setcs sourcepath = ( \$sourcepath $root/spice $root/bench )"
+    puts $out "setcs sourcepath = ( \$sourcepath $root $root/spice $root/bench )"
     close $out
 }
 
@@ -71,18 +71,21 @@ proc spice::write {path text} {
 # ------------------------------------------------------------------------------
 
 # Runs one deck in batch mode in its folder. Any ngspice error, a failed
-# measure that is not listed as allowed, or a non-zero exit is an error.
-proc spice::run {dir deck {allowed {}}} {
+# measure that is not listed as allowed, or a non-zero exit is an error. With
+# a cpu file, the run's user and system CPU seconds are written there.
+proc spice::run {dir deck {allowed {}} {cpu {}}} {
     set log [file join $dir [file rootname [file tail $deck]].log]
+    set timer ""
+    if {$cpu ne ""} { set timer "/usr/bin/time -f '%U %S' -o '$cpu'" }
     set status [catch {
-        exec sh -c "cd '$dir' && exec ngspice -b '[file tail $deck]'" > $log 2>@1
+        exec sh -c "cd '$dir' && exec $timer ngspice -b '[file tail $deck]'" > $log 2>@1
     } message]
     set text [read [set in [open $log]]][close $in]
     if {$status} {
         error "ngspice failed on $deck: $message (see $log)"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]
+        if {[regexp -nocase {^\s*(error|fatal)[^=]*$} $line]
                 || [regexp {could not find|singular matrix|timestep too small|no such vector} $line]} {
             error "ngspice reported '$line' on $deck (see $log)"
         }

@@ -1,0 +1,21 @@
+detector response
+* ==============================================================================
+* detector_ac.sp  detector loss at 1.25 GHz
+* ==============================================================================
+
+.include bench/detector.sp
+
+vphoto photo 0 dc 0 ac 1
+xdetector anode 0 photo detector
+vshort anode 0 0
+
+.control
+ac dec 50 10meg 10g
+let response = -i(vshort) / 1m
+meas ac response_125 find vdb(response) at=1.25g
+meas ac response_dc find vdb(response) at=10meg
+let loss = response_dc - response_125
+echo "detector_loss_db = $&loss"
+wrdata detector_ac.txt vdb(response)
+.endc
+.end
