@@ -1,0 +1,212 @@
+# ==============================================================================
+# lanedeck.tcl  bench environment and decks of the lane benches
+# ==============================================================================
+#
+# Under signoff a bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+# $SIGNOFF_DIR. By hand it takes ?-corner C? ?-standin all|BLOCKS? ?-dir FOLDER?
+# and builds the netlist from spice/, or from bench/standin/ for the blocks
+# named. The CTLE and trim codes are fixed here, chosen from the block
+# characterisation at the typical corner, until the logic and the model choose
+# them.
+
+source [file join [file dirname [info script]] spice.tcl]
+
+set root $spice::root
+
+# ------------------------------------------------------------------------------
+# settings
+# ------------------------------------------------------------------------------
+
+set ui             400e-12
+set lane_bits      320      ;# 36 settling, two PRBS7 periods, pipeline latency
+set frontend_bits  100
+set release        5.13e-9  ;# rst_n rises here, off every clock edge
+set boost_code     4
+set trim_code      256
+set ramp           83.3e-12 ;# 0-100% of a 50 ps 20-80% edge
+set leaves {rxpad tia ctle la_stage trimdac slicer demux clkdiv rstsync bias}
+set digital_standins {demux clkdiv rstsync}
+
+set options [dict create -corner tt -standin {} -dir {}]
+set bench [file rootname [file tail $::argv0]]
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "usage: tclsh bench/$bench.tcl ?-corner C? ?-standin BLOCKS? ?-dir FOLDER?"
+        exit 2
+    }
+    dict set options $key $value
+}
+set standins [dict get $options -standin]
+if {$standins eq "all"} { set standins $leaves }
+
+# ------------------------------------------------------------------------------
+# header, netlist and run folder
+# ------------------------------------------------------------------------------
+
+if {[info exists env(SIGNOFF_NETLIST)]} {
+    if {$standins ne {}} {
+        puts stderr "$bench.tcl: stand-ins are for design runs, not for signoff"
+        exit 2
+    }
+    set dir $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set vdd $env(SIGNOFF_VDD)
+} else {
+    set corner [dict get $options -corner]
+    set dir [dict get $options -dir]
+    if {$dir eq ""} { set dir [file join $root build $bench $corner] }
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    spice::write $header [spice::header $corner]
+    set netlist [file join $dir cells.spice]
+    set text "* cells of the lane\n"
+    foreach leaf $leaves {
+        if {$leaf in $standins} {
+            set path [file join $root bench standin $leaf.sp]
+        } else {
+            set path [file join $root spice $leaf.sp]
+        }
+        append text [read [set in [open $path]]][close $in]
+    }
+    foreach leaf $digital_standins {
+        if {$leaf in $standins} {
+            append text [read [set in [open [file join $root bench standin digital.inc]]]][close $in]
+            break
+        }
+    }
+    spice::write $netlist $text
+    set vdd [spice::corner $corner vdd]
+}
+set dir [file normalize $dir]
+spice::spiceinit $dir
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+
+proc code_nets {prefix width code} {
+    set nets {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend nets [expr {($code >> $bit) & 1 ? "logic" : "0"}]
+    }
+    return $nets
+}
+
+proc clock_sources {phase} {
+    global ramp
+    set text "* clocks, 625 MHz through 100 Ohm\n"
+    for {set k 0} {$k < 4} {incr k} {
+        set delay [expr {fmod($phase + $k * 400e-12 - $ramp / 2 + 3.2e-9, 1.6e-9)}]
+        set width [expr {800e-12 - $ramp}]
+        append text [format "vclock%d clock%d 0 pulse(0 {vdd} %.4e %.4e %.4e %.4e 1.6e-9)\n" \
+            $k $k $delay $ramp $ramp $width]
+        append text [format "rclock%d clock%d clk%d 100\n" $k $k $k]
+    }
+    return $text
+}
+
+# kind is frontend (pads to slicers) or lane (pads to flip-flops); a control
+# text replaces the transient and its waveform file
+proc deck {kind bits phase {control {}}} {
+    global root header netlist boost_code trim_code release ramp ui env
+    set boost [code_nets b 3 $boost_code]
+    set trim [code_nets t 9 $trim_code]
+    set stop [expr {$bits * $ui}]
+
+    set text "rufrx $kind bench\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    foreach part {spice/la.sp spice/afe.sp spice/lane.sp bench/detector.sp bench/bondwire.sp bench/aggressor.sp} {
+        append text ".include [file join $root $part]\n"
+    }
+    append text ".include photo.inc\n\n"
+
+    append text "* supplies, one a lane\n"
+    append text "vdd      vdd      0 {vdd}\n"
+    append text "vdd_a    vdd_a    0 {vdd}\n"
+    append text "vdd_b    vdd_b    0 {vdd}\n"
+    append text "vlogic   logic    0 {vdd}\n"
+    append text "vcathode cathode  0 {vdd}\n"
+    append text "iiref    vdd      iref 50u\n\n"
+
+    append text "* detectors, bond wires and aggressors\n"
+    append text "xdetector_v anode_v cathode photo_victim      detector\n"
+    append text "xdetector_a anode_a cathode photo_aggressor_a detector\n"
+    append text "xdetector_b anode_b cathode photo_aggressor_b detector\n"
+    append text "xwires anode_a pad_a anode_v pd_in anode_b pad_b bondwire\n"
+    append text "xaggressor_a pad_a vdd_a 0 aggressor\n"
+    append text "xaggressor_b pad_b vdd_b 0 aggressor\n\n"
+
+    append text [clock_sources $phase]\n
+
+    if {$kind eq "frontend"} {
+        append text "* front end and slicers, named as in the lane\n"
+        append text ".subckt frontend pd_in pd_dummy clk0 clk1 clk2 clk3 boost0 boost1 boost2\n"
+        append text "+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 iref vdd vss\n"
+        append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd vss bias\n"
+        append text "xafe pd_in pd_dummy boost0 boost1 boost2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
+        append text "+ slicer_inp slicer_inn vdd vss ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n"
+        for {set k 0} {$k < 4} {incr k} {
+            append text "xslicer$k slicer_inp slicer_inn clk$k bit$k bitb$k vdd vss slicer\n"
+            append text "cbit$k bit$k vss 8f\n"
+        }
+        append text ".ends frontend\n"
+        append text "xlane pd_in pd_dummy clk0 clk1 clk2 clk3 $boost $trim iref vdd 0 frontend\n\n"
+        set probes {v(xlane.slicer_inp) v(xlane.slicer_inn) v(clk0) v(xlane.xslicer0.clki)}
+    } else {
+        set pdk $env(PDK_ROOT)
+        append text ".include [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+        append text "* reset\n"
+        append text [format "vreset reset 0 pwl(0 0 %.4e 0 %.4e {vdd})\n" $release [expr {$release + $ramp}]]
+        append text "rreset reset rst_n 100\n\n"
+        append text "* lane\n"
+        append text "xlane pd_in pd_dummy clk0 clk1 clk2 clk3 rst_n $boost $trim iref\n"
+        append text "+ data0 data1 data2 data3 data4 data5 data6 data7 clk_div vdd 0 lane\n\n"
+        append text "* capture flip-flops and wires\n"
+        for {set k 0} {$k < 8} {incr k} {
+            append text "xcapture$k capture$k clk_div data$k logic logic 0 sg13g2_dfrbpq_1\n"
+            append text "cwire$k data$k 0 10f\n"
+        }
+        append text "cwireclock clk_div 0 20f\n\n"
+        set probes {v(xlane.slicer_inp) v(xlane.slicer_inn) v(clk0) v(xlane.xslicer0.clki) v(clk_div)}
+        for {set k 0} {$k < 8} {incr k} { lappend probes v(data$k) v(capture$k) }
+        lappend probes i(vdd) v(clk1) v(clk2) v(clk3)
+        for {set k 0} {$k < 4} {incr k} { lappend probes i(vclock$k) }
+        lappend probes v(xaggressor_a.in) v(xaggressor_b.in) v(xlane.xafe.tia_in)
+    }
+
+    append text ".control\n"
+    if {$control ne ""} {
+        append text $control
+    } else {
+        append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+        append text [format "tran 1e-12 %.4e 0 5e-12\n" $stop]
+        append text "wrdata $kind.txt [join $probes { }]\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc stimulus {bits} {
+    global dir root
+    exec sh -c "cd '$root' && python3 -m rufrx.stimulus '[file join $dir photo.inc]' --bits $bits"
+}
+
+proc figures {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    return $values
+}
+
+proc analyse {module args} {
+    global root
+    if {[catch {exec sh -c "cd '$root' && python3 -m rufrx.$module [join $args { }]"} text]} {
+        puts stderr $text
+        exit 1
+    }
+    return $text
+}
+
