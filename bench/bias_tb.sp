@@ -4,8 +4,7 @@
 * bias_tb.sp  output currents, compliance and supply of bias
 * ==============================================================================
 
-.include header.spice
-.include bias.sp
+.include spice/bias.sp
 
 * ------------------------------------------------------------------------------
 * block on receiving diodes

@@ -9,7 +9,7 @@ class WaveError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as table:
@@ -17,8 +17,8 @@ def read_table(path):
             rows = table.read().split("\n")
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from None
-    if not header or header[0] != "time":
-        raise WaveError(f"{path}: first line is not a wrdata header starting with 'time'")
+    if not header or header[0] != scale:
+        raise WaveError(f"{path}: first line is not a wrdata header starting with '{scale}'")
     values = []
     for number, row in enumerate(rows, start=2):
         if not row.strip():
@@ -36,7 +36,7 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {scale} runs backwards")
     return {name: data[:, column] for column, name in enumerate(header)}
 
 

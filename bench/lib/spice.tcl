@@ -85,12 +85,16 @@ proc spice::run {dir deck {allowed {}} {cpu {}}} {
         error "ngspice failed on $deck: $message (see $log)"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)[^=]*$} $line]
+        if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> name]
+                || [regexp -nocase {^\s*\.?meas\w*\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]} {
+            if {[string tolower $name] ni [string tolower $allowed]} {
+                error "measure $name failed on $deck (see $log)"
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
                 || [regexp {could not find|singular matrix|timestep too small|no such vector} $line]} {
             error "ngspice reported '$line' on $deck (see $log)"
-        }
-        if {[regexp {^\s*(\S+)\s*=\s*failed} $line -> name] && $name ni $allowed} {
-            error "measure $name failed on $deck (see $log)"
         }
     }
     return $text

@@ -1,0 +1,70 @@
+# ==============================================================================
+# plots.py  datasheet plots from bench waveforms
+# ==============================================================================
+
+import argparse
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from rufrx import lanebench, stimulus
+from rufrx.waves import column, read_table
+
+
+def detector(table_path, output):
+    table = read_table(table_path, scale="frequency")
+    frequency = column(table, "frequency")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for name, label in (("mag(drift)", "drift half"), ("mag(tail)", "diffusion half"),
+                        ("mag(response)", "total")):
+        axes.semilogx(frequency / 1e9, 20 * np.log10(column(table, name)), label=label)
+    axes.axvline(1.25, color="grey", linestyle=":")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("response (dB)")
+    axes.set_ylim(-20, 1)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left")
+    axes.set_title("Bench detector, each half normalised to its share")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def eye(table_path, bits_count, centre_ns, output):
+    table = read_table(table_path)
+    time = column(table, "time")
+    signal = column(table, lanebench.SLICER_INPUT[0]) - column(table, lanebench.SLICER_INPUT[1])
+    ui = stimulus.UI
+    start = lanebench.SETTLE_BITS * ui + centre_ns * 1e-9 - ui
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    grid = np.linspace(0, 2 * ui, 201)
+    count = int((time[-1] - start) / ui) - 2
+    for index in range(min(count, bits_count)):
+        axes.plot(grid / ui, 1e3 * np.interp(start + index * ui + grid, time, signal),
+                  color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.set_xlabel("time (UI), eye centre at 1")
+    axes.set_ylabel("slicer input (mV, differential)")
+    axes.grid(True, alpha=0.3)
+    axes.set_title("Slicer input at typical, PRBS7 with both aggressors")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots")
+    parser.add_argument("kind", choices=["detector", "eye"])
+    parser.add_argument("table")
+    parser.add_argument("output")
+    parser.add_argument("--bits", type=int, default=320)
+    parser.add_argument("--centre-ns", type=float, default=0.0)
+    arguments = parser.parse_args()
+    if arguments.kind == "detector":
+        detector(arguments.table, arguments.output)
+    else:
+        eye(arguments.table, arguments.bits, arguments.centre_ns, arguments.output)
+
+
+if __name__ == "__main__":
+    main()

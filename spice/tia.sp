@@ -1,0 +1,137 @@
+* ==============================================================================
+* tia.sp  regulated-cascode TIA with matched dummy half
+* ==============================================================================
+*
+* Operating points quoted below are typical with the PRBS mean in, slow-corner
+* figures in brackets. The follower outputs are AC coupled, because the load
+* leaves the drains at 0.62 to 0.75 V over the corners and no follower off that
+* level reaches the 0.75 to 0.9 V window at every corner.
+*
+* Noise, input-referred, 1 MHz to 1.75 GHz at 85 C. The estimate takes a
+* 1.1 GHz noise bandwidth for white sources and a 1.0 GHz second-order roll-off
+* for sources that rise with frequency. The check column sums the per-device
+* contributions of a .noise run of the noise bench at ss (230 nArms in all).
+*
+*   group       estimate                                   nArms   check
+*   load        4kT/3.3k                                      81      77
+*   sink        4kT/2.5k and 15 uA at 2qI/(1+gm*Rs)^2        116     110
+*   booster     en 3.1 nV/rtHz into 450 fF, rising with f    200     157
+*   cg          4kT*gm*(w*Cin/(gm*(1+A)))^2                   41      66
+*   followers   4kT*(gm+gms)/gm^2 over 1.75 GHz, not budgeted 56      72
+*   dummy       filtered at 10 MHz, kT/C included             27      21
+*
+* The sink cannot reach its 80 nArms share. Sinking 150 uA through 0.38 V costs
+* 4kT*I/V, about 90 nArms, even from a bare resistor.
+
+.subckt tia in in_dummy outp outn vdd vss ibias
+
+* ------------------------------------------------------------------------------
+* bias
+* ------------------------------------------------------------------------------
+
+xmbias        ibias     ibias     vss       vss  sg13_lv_nmos w=20u  l=1u    ng=4   $ 50 uA, pin at 0.32 to 0.37 V
+xmbiascopy    pbias     ibias     vss       vss  sg13_lv_nmos w=20u  l=1u    ng=4   $ 50 uA into the PMOS diode
+xmpdiode      pbias     pbias     vdd       vdd  sg13_lv_pmos w=10u  l=0.3u  ng=2   $ 5 uA/um, as the follower sources
+xrpfilter     pbias     psource   vss       rhigh w=0.5u l=150u  b=0             $ 490 kOhm with 0.6 pF, 550 kHz
+xcpfilter     vdd       psource   cap_cmim  w=20u  l=20u                         $ keeps diode noise off the outputs
+
+* booster cascode gate, 0.67 of the supply
+xrcasctop     vdd       casc      vss       rhigh w=0.5u l=25u   b=0             $ 81 kOhm
+xrcascbot     casc      vss       vss       rhigh w=0.5u l=50u   b=0             $ 162 kOhm, 5 uA
+xccasc        casc      vss       cap_cmim  w=20u  l=20u
+
+* Follower gate level, 0.18 of the supply. The PMOS source-gate voltage rises
+* at ss as the supply falls, so the output stays at 0.80 to 0.86 V.
+xrleveltop    vdd       level     vss       rhigh w=0.5u l=58u   b=0             $ 188 kOhm
+xrlevelbot    level     vss       vss       rhigh w=0.5u l=13u   b=0             $ 42 kOhm, 5 uA
+xclevel       level     vss       cap_cmim  w=20u  l=20u
+
+* ------------------------------------------------------------------------------
+* main half
+* ------------------------------------------------------------------------------
+
+* load and common-gate device
+xrloadmain    vdd       drainmain vss       rppd  w=2u   l=23.3u b=0             $ 2.98 kOhm for 2.5 kOhm after the follower
+xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 172 (153) uA, gm 2.1 mS, narrow for drain C
+xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ off at the victim, see below
+
+* An aggressor at 22 uA asks the common-gate device for 270 uA, more than the
+* load can pass above the input level. The clamp then feeds the drain from the
+* regulated gate, which rises as the input falls, and holds the input node
+* within 25 mV.
+
+* booster
+xrboostmain   vdd       regmain   vss       rppd  w=2u   l=12.3u b=0             $ 1.61 kOhm, 0.28 (0.21) V drop
+xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=24u  l=0.13u ng=4   $ keeps booster Cgd out of Miller
+xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8   $ 177 uA, gm 3.3 mS, A = 5.3, sets in at 0.38 V
+
+* sink, resistor for most of the bias, loop device for the photocurrent
+xrsinkmain    in        vss       vss       rppd  w=2u   l=17.2u b=0             $ 2.25 kOhm, 170 uA at 0.38 V
+xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=40u  l=0.5u  ng=8   $ 5 uA plus the mean photocurrent, 255 uA max
+xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
+
+* follower, AC coupled
+xccouplemain  drainmain followmain cap_cmim w=25.7u l=25.7u                      $ 1 pF against 25 fF of gate
+xrgatemain    level     tapmain   vss       rhigh w=0.5u l=725u  b=0             $ 2.35 MOhm, 2.6 MOhm in all, 61 kHz corner
+xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=77u   b=0             $ 250 kOhm, screens the lumped cap above
+xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
+xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
+
+* The kit's resistor model lumps half of its substrate capacitance at each end.
+* The gate resistor is split, so only the short segment's share loads the
+* follower gate, as on silicon where the long segment is distributed.
+
+cwinmain      in        vss       5f                                             $ wire estimate, pad to TIA
+cwdrainmain   drainmain vss       5f                                             $ wire estimate, load to follower
+
+* ------------------------------------------------------------------------------
+* dummy half
+* ------------------------------------------------------------------------------
+
+xcjunction    in_dummy  vss       cap_cmim  w=9.95u l=9.95u                      $ 150 fF detector junction replica
+
+xrloaddummy   vdd       draindummy vss      rppd  w=2u   l=23.3u b=0
+xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=4
+xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=4u   l=0.13u ng=1
+
+xrboostdummy  vdd       regdummy  vss       rppd  w=2u   l=12.3u b=0
+xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=24u  l=0.13u ng=4
+xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8
+
+* The dummy's bias is the main half's reference: its resistor and 5 uA mirror
+* set the common-gate current that the loop copies into the main half.
+xrsinkdummy   in_dummy  vss       vss       rppd  w=2u   l=17.2u b=0
+xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
+
+xccoupledummy draindummy followdummy cap_cmim w=25.7u l=25.7u
+xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=725u  b=0
+xrgateneardummy tapdummy followdummy vss    rhigh w=0.5u l=77u   b=0
+xmfollowdummy outdummy  followdummy vss     outdummy sg13_lv_pmos w=20u l=0.13u ng=4
+xmsourcedummy vdd       psource   outdummy  vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12
+
+* output filter, 10 MHz
+xrfilter      outdummy  outn      vss       rppd  w=1u   l=15.3u b=0             $ 4 kOhm, no DC current
+xcfilter      outn      vss       cap_cmim  w=51.6u l=51.6u                      $ 4 pF, kT/C about 13 nArms
+
+cwindummy     in_dummy  vss       5f                                             $ wire estimate, pad to TIA
+cwdraindummy  draindummy vss      5f                                             $ wire estimate, load to follower
+
+* ------------------------------------------------------------------------------
+* sink loop
+* ------------------------------------------------------------------------------
+
+* The drains are compared, and the difference is integrated on 5 pF. The
+* output mirrors copy 1/20 of each side, so Gm is about 0.7 uS and the loop
+* crosses over at 10 to 70 kHz over the corners and photocurrents.
+xmotatail     otatail   ibias     vss       vss  sg13_lv_nmos w=0.4u l=1u    ng=1   $ 1 uA
+xmotamain     otamain   drainmain otatail   vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ weak inversion, 15 uS
+xmotadummy    otadummy  draindummy otatail  vss  sg13_lv_nmos w=2u   l=1u    ng=1
+xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20 $ 20 units, each copy takes one
+xmotaloaddummy otadummy otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
+xmotaup       sinkgate  otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
+xmotacopy     otacopy   otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
+xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 m=20
+xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
+xcloop        sinkgate  vss       cap_cmim  w=58u  l=58u                         $ 5 pF
+
+.ends tia
