@@ -1,0 +1,82 @@
+=====================================
+rufrx design failures
+=====================================
+
+Each entry is a first cut that did not work, with its cause and its fix. Figures are
+from the schematic benches named.
+
+1 Bench
+=======
+
+**Stand-in slicer averaged its decisions.** The behavioural slicer passed its first
+sample-and-hold straight into the second, so the two equal capacitors shared charge
+and a strong 0 after a strong 1 was held at +2 mV, and the stand-in lane made one
+error in 276 bits. A buffer between the holds fixed it (bench/lane.tcl on the
+stand-ins, tt).
+
+**A failed measure in a control block passed the runner.** ngspice prints a failed
+``meas`` as an error line naming the measure, which the runner took for an ordinary
+line when it held an equals sign. The runner now fails on any failed measure that
+the bench does not list as expected.
+
+2 TIA and pad
+=============
+
+**Booster at minimum length.** A 24/0.13 um booster put the input at 0.50 V and the
+regulated gate at 0.98 V, so at ss the common-gate device had -20 mV of saturation
+margin and the booster load 0.17 V. A 64/0.2 um booster with the common-gate device
+narrowed to 16 um put the input at 0.38 V and both margins above zero.
+
+**Gate resistor loading the drain.** The kit's resistor model puts half of a
+resistor's substrate capacitance at each end, so a single 2 MOhm rhigh put 29 fF on
+the follower gate, the drain carried 93 fF and the bandwidth was 0.67 GHz. A 250 kOhm
+segment next to the gate and a follower cut from 45 to 20 um gave 1.26 GHz at tt.
+
+**No DC-coupled follower reaches the CTLE's level.** The drains sit at 0.62 to
+0.75 V over the corners, and even a long low-threshold NMOS follower gives about
+0.5 V from there. The PMOS followers are AC coupled through 1 pF and biased at 0.18
+of the supply, which puts the outputs at 0.80 to 0.86 V and makes the means of
+``outp`` and ``outn`` equal by construction.
+
+**Bias noise at the output.** Follower current sources mirrored straight from the
+bias diode carried about 90 nArms of bias noise to ``outp``. A 490 kOhm and 0.6 pF
+filter on the PMOS bias removed it.
+
+**Noisy sink.** Setting the common-gate current with a 160 uA mirror gave 178 uA,
+and the loop device carrying 55 uA added 98 nArms. A resistor and a 5 uA mirror in
+both halves leave the loop device with 5 uA plus the mean photocurrent (54 nArms).
+The resistor was then shortened until the common-gate device kept 153 uA at ss.
+
+**Aggressor drain collapse.** At 22 uA an aggressor's drain fell below its input
+level, and the input node moved 63 mV at ss. A clamp device from the supply to the
+drain, off for the victim, holds the excursion to 24 mV.
+
+3 CTLE
+======
+
+**Common-mode loop out of range.** The OTA first drove the current-trim devices
+directly, but could not pull its output below 0.49 V, and the output common mode sat
+at 0.86 V instead of 0.92 V at tt. The OTA now drives a PMOS into an NMOS diode that
+mirrors into the trim devices, which holds the level within 8 mV at every corner.
+
+**OTA in triode at ss.** The OTA's 4 um PMOS loads dropped too much. Pair and loads
+widened to 8 um.
+
+**Common-mode loop ringing at ff.** With 0.38 pF of compensation the loop overshot
+by 17 mV and rang. It now has 0.8 pF.
+
+**Boost short.** With 0.8 kOhm of degeneration, code 7 gave 9.4 dB at tt, because
+the pair's low output resistance let the switched bank load the output. 1.1 kOhm of
+degeneration gives 11.45 dB at tt and 11.65 dB at ss, at the cost of about 2 dB of
+DC gain.
+
+**Code 0 above 0.5 dB at ss.** The tails' junction capacitance at the source nodes
+gave code 0 a boost of 0.52 dB at ss. Narrower tails and trim devices brought it to
+0.30 dB.
+
+4 Bias
+======
+
+**Mirror error of 9%.** A plain 5:1 NMOS mirror into the PMOS diode gave 54.7 uA
+at tt, because its drain sat 0.36 V above the reference diode's and the model loses
+about 2% a 100 mV. Cascoding the mirror brought the error to 0.3%.

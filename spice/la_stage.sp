@@ -1,0 +1,71 @@
+* ==============================================================================
+* la_stage.sp  resistor-loaded limiting amplifier stage
+* ==============================================================================
+
+.subckt la_stage inp inn outp outn vdd vss ibias
+
+* ------------------------------------------------------------------------------
+* bias
+* ------------------------------------------------------------------------------
+
+* 50 uA at gm/Id 13, pin at 0.36 to 0.41 V over corners
+xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u  l=0.5u  ng=2
+
+* 4 x 50 uA, the part of the tail outside the loop
+xmtail      tail  ibias vss    vss sg13_lv_nmos w=40u  l=0.5u  ng=8
+
+* ------------------------------------------------------------------------------
+* pair and loads
+* ------------------------------------------------------------------------------
+
+* 320 uA a side at gm/Id 10, gm 3.2 mS, 7.5 dB into 0.87 kOhm
+xmpairp     outn  inp   tail   vss sg13_lv_nmos w=16u  l=0.13u ng=8
+xmpairn     outp  inn   tail   vss sg13_lv_nmos w=16u  l=0.13u ng=8
+
+* 0.87 kOhm, 4.1 GHz into the next stage, 1.1 Vppd limited
+xrloadp     vdd   outp  vss    rppd  w=1u   l=3.1u  b=0
+xrloadn     vdd   outn  vss    rppd  w=1u   l=3.1u  b=0
+
+* 10 fF, about 1.5 times the 6.9 fF gate-drain overlap of the pair. It cancels
+* most of the Miller load that the stage puts on the one before it, and the
+* excess adds some peaking that offsets the slower last stage.
+xcneutp     inp   outp  cap_cmim w=2.6u l=2.6u
+xcneutn     inn   outn  cap_cmim w=2.6u l=2.6u
+
+* route to the next stage
+cwoutp      outp  vss   5f
+cwoutn      outn  vss   5f
+
+* ------------------------------------------------------------------------------
+* common-mode loop
+* ------------------------------------------------------------------------------
+
+* The loads spread by 10 % over the corners while the output common mode must
+* stay within 0.85 to 1.0 V, so the tail current is trimmed by a loop that holds
+* the output common mode at 0.77 vdd. Sense and reference are both divided to
+* about 0.55 V so that the amplifier output reaches the 0.44 to 0.51 V that the
+* trim device needs.
+
+* 40 kOhm a side into 30 kOhm, 2 % of gain lost to the load
+xrsensep    outp  cm    vss    rhigh w=0.5u l=13.4u b=0
+xrsensen    outn  cm    vss    rhigh w=0.5u l=13.4u b=0
+xrsensebot  cm    vss   vss    rhigh w=0.5u l=10u   b=0
+
+* 0.46 vdd, which is 0.77 vdd after the same division, 8 uA
+xrreftop    vdd   ref   vss    rhigh w=0.5u l=27.2u b=0
+xrrefbot    ref   vss   vss    rhigh w=0.5u l=23.3u b=0
+
+* 20 uA tail, inputs in weak inversion at L 1u for a low source level
+xmotatail   otail ibias vss    vss sg13_lv_nmos w=4u   l=0.5u  ng=1
+xmotasense  omir  cm    otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
+xmotaref    ctrl  ref   otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
+xmotamir    omir  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
+xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
+
+* 0.2 to 0.56 mA over corners and stages, in saturation down to a 0.24 V tail
+xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=32u  l=0.5u  ng=8
+
+* 0.2 pF, loop unity gain near 100 MHz, far below the output poles
+xccomp      ctrl  vss   cap_cmim w=11.5u l=11.5u
+
+.ends la_stage
