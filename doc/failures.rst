@@ -80,3 +80,47 @@ gave code 0 a boost of 0.52 dB at ss. Narrower tails and trim devices brought it
 **Mirror error of 9%.** A plain 5:1 NMOS mirror into the PMOS diode gave 54.7 uA
 at tt, because its drain sat 0.36 V above the reference diode's and the model loses
 about 2% a 100 mV. Cascoding the mirror brought the error to 0.3%.
+
+5 Limiting amplifier and trim DAC
+=================================
+
+**Load drop spreads beyond the window.** rppd moves from 234 to 286 Ohm/sq between
+the resistor corners and the supply by 5%, so a load on a tail mirrored only from
+``ibias`` gives 0.83 V at ss and 1.03 V at ff (hand analysis). Each stage trims part
+of its tail with a common-mode loop referenced to a supply divider.
+
+**Common-mode loop stuck short of its operating point.** With its inputs at 0.92 V
+the sense amplifier's tail sat near 0.47 V, so its output could not fall to the 0.45
+to 0.5 V the tail device needed, and the output stuck at 0.84 V. The sense and
+reference nodes are divided down to about 0.55 V and the inputs are long devices in
+weak inversion.
+
+**Bandwidth of the first cut.** 1.1 kOhm loads at 0.5 mA lost 4.2 dB at 1.25 GHz,
+mostly to the next stage's gate overlap multiplied by Miller. 0.87 kOhm at 0.63 mA
+with 10 fF of neutralisation gives 3.9 GHz a stage (bench/la_tb.sp, tt).
+
+**DAC loading stage 1.** A 4/0.13 um switch on the top bit added 11 to 16 fF a side
+and took stage 1 from 3.47 to 2.63 GHz. Denser switch slices cut the load to about
+6 fF a side.
+
+**DAC weights off by channel-length modulation.** Switches at unequal current
+density left the cell drains between 0.45 and 0.68 V, the top bit came out 0.8 of a
+unit heavy and the step from 255 to 257 was 0.34 mV. With bits 5 to 8 built from
+slices of one device, code 256 reads -0.036 mV and that step is 0.42 mV.
+
+6 Slicer
+========
+
+**Slow clock buffer and output latch.** The first cut took 456 ps at tt, 78 ps of it
+in a buffer whose stages drove a fanout of five on a slow edge and 130 ps in the
+NAND latch. A skewed, larger buffer and a larger NAND latch cut the buffer to 52 ps.
+
+**Hysteresis from slow precharge.** 1 um precharge devices also had to recharge the
+tail through the input pair, and at ss 4.9 mV of the last decision stayed on the
+latch nodes. 3 um precharge devices leave 0.26 mV.
+
+**Offset of the first pair.** A 20/0.25 um pair with 4/0.13 um latch devices gave a
+5.7 mV offset sigma, because the latch devices are referred to the input through a
+gain of only 1.8 and the kit's 2 nm length sigma moves the threshold about 1 mV/nm
+at L = 0.13 um. A 30/0.25 um pair and 16/0.25 um latch devices give 2.91 mV, at
+about 100 ps of delay (bench/slicer_offset.sp, tt).
