@@ -124,3 +124,26 @@ latch nodes. 3 um precharge devices leave 0.26 mV.
 gain of only 1.8 and the kit's 2 nm length sigma moves the threshold about 1 mV/nm
 at L = 0.13 um. A 30/0.25 um pair and 16/0.25 um latch devices give 2.91 mV, at
 about 100 ps of delay (bench/slicer_offset.sp, tt).
+
+7 Demultiplexer, divider and reset synchroniser
+===============================================
+
+**Reset chain a cycle late at ss.** The first rstsync took each output from its slave's
+NOR gate, which with the reset wire and the demux loads needed 0.35 to 0.43 ns after
+its clock against 0.4 ns between phases. The clk2 stage caught ``rst1_n`` 48 ps before
+its edge, so ``rst3_n`` came a cycle late, demux 3 and clkdiv started 1.6 ns late and
+every release was misordered at ss. Each output is now one strong inverter behind a
+wider slave gate, and the clear moved into NAND gates off the data path. A step takes
+0.21 ns at ss, leaving 0.14 ns (bench/startup_hop_tb.sp).
+
+**Demux outputs late in the window.** An input inverter, NOR-gated clocks and a
+separate output inverter made the pairs change 0.35 ns after the falling edge, and the
+retiming windows were 0.76 ns and 1.20 ns at tt. ``d`` now drives the master gates
+directly, the slave inverter drives the output and the clocks are NAND-gated from the
+inverted clock, so the pairs change 0.22 ns after the edge and the windows are 0.89 ns
+and 1.10 ns (bench/startup_tb.sp, tt).
+
+**Release without synchroniser.** With ``rst_n`` wired straight to every demux and to
+clkdiv, six of eight release times spread over 1.6 ns gave words out of order at tt,
+those from 0.05 to 1.05 ns after a clk0 edge. This was run once on a copy of the
+start-up bench and is the case that rstsync and the row reset_order guard.
