@@ -81,8 +81,10 @@ its PRBS mean.
    ===================== ==================== ============== ===========================
 
 The TIA output is pseudo-differential. ``outp`` comes from the main half and ``outn``
-from the dummy half, and the main half's slow loop (below 100 kHz) sinks the mean
-photocurrent so that the mean of ``outp`` equals ``outn``.
+from the dummy half. The main half's slow loop (below 100 kHz) compares the two
+drains and sinks the mean photocurrent, and the followers are AC coupled (corner 50
+to 84 kHz), so the mean of ``outp`` equals ``outn``. ``outn`` leaves through a 4 kOhm
+and 4 pF filter.
 
 The trim DAC drives the first LA stage's load. Its code is offset binary, so code 256
 adds nothing, and each code above 256 raises ``outp - outn`` by 0.25 mV referred to the
@@ -98,9 +100,9 @@ slicer decides on the rising edge of its clock and holds ``q`` until its next de
 Bit ``n`` of the stream is decided by slicer ``n mod 4``. Each demux latches its
 slicer's ``q`` on alternate falling edges of its clock and a third latch aligns the
 pair, so demux ``k`` changes ``q0`` and ``q1`` together 2.4 + 0.4k ns after a rising
-edge of ``clk0``, once every 3.2 ns. ``clk_div`` is ``clk3`` divided by two and rises
-about 1.3 ns after a rising edge of ``clk0``, in the middle of the 2.0 ns window in
-which all eight bits are stable.
+edge of ``clk0``, plus its own delay of 0.22 ns (0.32 ns at ss), once every 3.2 ns.
+``clk_div`` is ``clk3`` divided by two and rises 1.44 to 1.63 ns after a rising edge
+of ``clk0``, near the middle of the 2.0 ns window in which all eight bits are stable.
 
 .. table:: Data word
 
