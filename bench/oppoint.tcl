@@ -8,10 +8,7 @@
 
 source [file join [file dirname [info script]] lib lanedeck.tcl]
 
-set netlists [list $netlist]
-foreach parent {la afe lane} {
-    lappend netlists [file join $root spice $parent.sp]
-}
+set netlists [list $netlist $parts]
 set control [analyse oppoint probes {*}$netlists]
 
 stimulus 8

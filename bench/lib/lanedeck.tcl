@@ -81,6 +81,15 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
 set dir [file normalize $dir]
 spice::spiceinit $dir
 
+# Parents and bench parts are read once, now, so that every deck of the run
+# sees the same circuit even if a file changes while it runs.
+set parts [file join $dir parts.spice]
+set text "* parents and bench parts of the lane\n"
+foreach part {spice/la.sp spice/afe.sp spice/lane.sp bench/detector.sp bench/bondwire.sp bench/aggressor.sp} {
+    append text [read [set in [open [file join $root $part]]]][close $in]\n
+}
+spice::write $parts $text
+
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
@@ -109,7 +118,7 @@ proc clock_sources {phase} {
 # kind is frontend (pads to slicers) or lane (pads to flip-flops); a control
 # text replaces the transient and its waveform file
 proc deck {kind bits phase {control {}}} {
-    global root header netlist boost_code trim_code release ramp ui env
+    global root header netlist parts boost_code trim_code release ramp ui env
     set boost [code_nets b 3 $boost_code]
     set trim [code_nets t 9 $trim_code]
     set stop [expr {$bits * $ui}]
@@ -117,9 +126,7 @@ proc deck {kind bits phase {control {}}} {
     set text "rufrx $kind bench\n"
     append text ".include $header\n"
     append text ".include $netlist\n"
-    foreach part {spice/la.sp spice/afe.sp spice/lane.sp bench/detector.sp bench/bondwire.sp bench/aggressor.sp} {
-        append text ".include [file join $root $part]\n"
-    }
+    append text ".include $parts\n"
     append text ".include photo.inc\n\n"
 
     append text "* supplies, one a lane\n"
