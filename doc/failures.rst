@@ -74,6 +74,22 @@ DC gain.
 gave code 0 a boost of 0.52 dB at ss. Narrower tails and trim devices brought it to
 0.30 dB.
 
+**DC gain of -5.9 dB.** With the output held near 0.77 of the supply for the next NMOS
+pair, only 0.28 V was left across 290 Ohm loads at 0.94 mA a side, and the first cut
+lost 5.9 dB at DC. The lane's eye at the slicers was 127 mV at tt and 58 mV at ss
+against 150 mV (lane bench, first sign-off run). The second cut cascodes the pair and
+bleeds 0.54 mA a side from long PMOS sources into the cascode sources, so the 480 Ohm
+loads carry 0.57 mA, and the DC gain is -0.04 dB at tt and -0.13 dB at ss
+(bench/ctle_ac.sp).
+
+**Bleed noise.** A first bleed at gm/Id 5.4 raised the noise at code 4 to 180 nArms at
+tt. A bleed at gm/Id 4 and a core scaled up by 1.3 in current give 157 nArms.
+
+**Common-mode OTA in triode.** In the lane's operating point at ss the loop's sense
+device sat 18 mV into triode, because 8 um loads held the OTA drains only 0.15 V above
+its tail. Wider loads give 76 mV of margin. Doubling the load resistors doubled the
+loop gain, and the loop rang at ff until its compensation went from 0.8 to 2.4 pF.
+
 4 Bias
 ======
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-* ctle.sp  source-degenerated CTLE with switched MIM boost
+* ctle.sp  degenerated, cascoded CTLE with switched MIM boost
 * ==============================================================================
 
 .subckt ctle inp inn outp outn boost0 boost1 boost2 vdd vss ibias
@@ -9,32 +9,52 @@
 * ------------------------------------------------------------------------------
 
 * 50 uA at 5 uA/um, vgs 0.36 to 0.41 V over corners, inside the bias pin window
-xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u  l=0.5u ng=2
+xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 
-* 11 x 50 uA, 0.51 mA a side outside the loop. Kept narrow because its drain
-* junction adds boost at code 0, it still has 40 mV of saturation margin at
-* ss with the inputs at 0.75 V.
-xmtailp     sp    ibias vss    vss sg13_lv_nmos w=110u l=0.5u ng=22
-xmtailn     sn    ibias vss    vss sg13_lv_nmos w=110u l=0.5u ng=22
+* 14 x 50 uA, 0.65 mA a side outside the loop. Kept narrow because its drain
+* junction adds boost at code 0. At ss with the inputs at 0.75 V it keeps
+* 28 mV of saturation margin, and the trim devices keep 15 mV.
+xmtailp     sp    ibias vss    vss sg13_lv_nmos w=140u  l=0.5u ng=28
+xmtailn     sn    ibias vss    vss sg13_lv_nmos w=140u  l=0.5u ng=28
+
+* 50 uA into the bleed diode
+xmbleedsink pbias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
-* pair, loads and degeneration
+* pair, cascodes and loads
 * ------------------------------------------------------------------------------
 
-* 0.94 mA a side at gm/Id 13.6, gm 12.8 mS, gm x 290 Ohm = 3.7 at high frequency
-xmpairp     outn  inp   sp     vss sg13_lv_nmos w=120u l=0.13u ng=24
-xmpairn     outp  inn   sn     vss sg13_lv_nmos w=120u l=0.13u ng=24
+* 1.1 mA a side at gm/Id 14, gm 16 mS, 1 + gm Rs / 2 = 8.3 bounds the boost
+xmpairp     dn    inp   sp     vss sg13_lv_nmos w=160u  l=0.13u ng=32
+xmpairn     dp    inn   sn     vss sg13_lv_nmos w=160u  l=0.13u ng=32
 
-* 290 Ohm, 0.28 V at 0.94 mA puts the outputs at 0.77 vdd
-xrloadp     vdd   outp  vss    rppd w=4u l=4.2u b=0
-xrloadn     vdd   outn  vss    rppd w=4u l=4.2u b=0
+* Gates at vdd. L = 0.2 um lowers the threshold and lifts the drains of the
+* pair, which keeps 80 mV of margin at ss with the inputs at 0.9 V. The
+* cascodes also keep the Miller load of the pair off the TIA.
+xmcasp      outn  vdd   dn     vss sg13_lv_nmos w=50u   l=0.2u  ng=10
+xmcasn      outp  vdd   dp     vss sg13_lv_nmos w=50u   l=0.2u  ng=10
 
-* 1.1 kOhm, 1 + gm Rs / 2 = 8 puts the low-frequency gain near -6 dB
-xrdeg       sp    sn    vss    rppd w=1u l=4u b=0
+* Half of the pair current is fed in at the cascode sources, so the loads
+* carry the other half and can be twice as large for the same drop. Behind
+* the cascodes the bleed has 0.55 V to work in, which allows gm/Id of 4 for
+* low noise, and its drain junction stays off the output. 11 x 50 uA from
+* the bias pin, so it tracks the tails.
+xmbleedp    dn    pbias vdd    vdd sg13_lv_pmos w=35.2u l=0.5u ng=11
+xmbleedn    dp    pbias vdd    vdd sg13_lv_pmos w=35.2u l=0.5u ng=11
+xmbleeddiode pbias pbias vdd   vdd sg13_lv_pmos w=3.2u  l=0.5u ng=1
 
-* route to the LA and to the bank
+* 480 Ohm, 0.28 V at 0.57 mA puts the outputs at 0.77 vdd
+xrloadp     vdd   outp  vss    rppd w=2.4u l=4.2u b=0
+xrloadn     vdd   outn  vss    rppd w=2.4u l=4.2u b=0
+
+* 910 Ohm, near twice the load for unity gain at low frequency
+xrdeg       sp    sn    vss    rppd w=1u   l=3.27u b=0
+
+* route to the LA, the cascodes and the bank
 cwoutp      outp  vss   10f
 cwoutn      outn  vss   10f
+cwdp        dp    vss   5f
+cwdn        dn    vss   5f
 cwsp        sp    vss   10f
 cwsn        sn    vss   10f
 
@@ -45,28 +65,28 @@ cwsn        sn    vss   10f
 * Each bit is two MIMs in series with one switch between them, whose ends
 * are held at vss by 59 kOhm rhigh pull-downs. At the differential null one
 * switch does the work of two switches to vss at a quarter of their width.
-* The weights are 1 : 1.65 : 2.94 rather than binary, because the boost
+* The weights are 1 : 1.64 : 2.93 rather than binary, because the boost
 * saturates with capacitance and would put code 4 near the top of the span.
 * Switch widths keep every branch corner (Ron with its MIMs) near 10 GHz.
 
-* 147 fF across the sources, Ron 107 Ohm
-xc0p        sp    a0    cap_cmim w=14u l=14u
-xc0n        sn    b0    cap_cmim w=14u l=14u
-xs0         a0    boost0 b0    vss sg13_lv_nmos w=6u   l=0.13u ng=2
+* 228 fF across the sources, Ron 70 Ohm
+xc0p        sp    a0    cap_cmim w=17.4u l=17.4u
+xc0n        sn    b0    cap_cmim w=17.4u l=17.4u
+xs0         a0    boost0 b0    vss sg13_lv_nmos w=9.2u  l=0.13u ng=2
 xrbias0a    a0    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias0b    b0    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 243 fF across the sources, Ron 62 Ohm
-xc1p        sp    a1    cap_cmim w=18u l=18u
-xc1n        sn    b1    cap_cmim w=18u l=18u
-xs1         a1    boost1 b1    vss sg13_lv_nmos w=10u  l=0.13u ng=2
+* 375 fF across the sources, Ron 40 Ohm
+xc1p        sp    a1    cap_cmim w=22.3u l=22.3u
+xc1n        sn    b1    cap_cmim w=22.3u l=22.3u
+xs1         a1    boost1 b1    vss sg13_lv_nmos w=15.4u l=0.13u ng=2
 xrbias1a    a1    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias1b    b1    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 432 fF across the sources, Ron 35 Ohm
-xc2p        sp    a2    cap_cmim w=24u l=24u
-xc2n        sn    b2    cap_cmim w=24u l=24u
-xs2         a2    boost2 b2    vss sg13_lv_nmos w=18u  l=0.13u ng=4
+* 668 fF across the sources, Ron 23 Ohm
+xc2p        sp    a2    cap_cmim w=29.8u l=29.8u
+xc2n        sn    b2    cap_cmim w=29.8u l=29.8u
+xs2         a2    boost2 b2    vss sg13_lv_nmos w=27.6u l=0.13u ng=4
 xrbias2a    a2    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias2b    b2    vss   vss    rhigh w=0.5u l=18u b=0
 
@@ -78,7 +98,7 @@ xrbias2b    b2    vss   vss    rhigh w=0.5u l=18u b=0
 * the output common mode is 0.85 to 1.0 V. The output common mode is sensed
 * and held at 0.77 vdd by trimming part of the tail current.
 
-* 47 kOhm each, under 1 % of the load
+* 47 kOhm each, 1 % of the load
 xrsensep    outp  cm    vss    rhigh w=0.5u l=14.5u b=0
 xrsensen    outn  cm    vss    rhigh w=0.5u l=14.5u b=0
 
@@ -86,22 +106,26 @@ xrsensen    outn  cm    vss    rhigh w=0.5u l=14.5u b=0
 xrreftop    vdd   ref   vss    rhigh w=0.5u l=50u b=0 m=10
 xrrefbot    ref   vss   vss    rhigh w=0.5u l=50u b=0 m=3
 
-* 25 uA OTA, wide loads so its pair stays saturated at ss
-xmotatail   otail ibias vss    vss sg13_lv_nmos w=5u   l=0.5u ng=1
-xmotaref    omir  ref   otail  vss sg13_lv_nmos w=8u   l=0.5u ng=2
-xmotasense  ctrl  cm    otail  vss sg13_lv_nmos w=8u   l=0.5u ng=2
-xmotamir    omir  omir  vdd    vdd sg13_lv_pmos w=8u   l=0.5u ng=2
-xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=8u   l=0.5u ng=2
+* 25 uA OTA. Its loads are wide for a low vsg, because the inputs sit at
+* 0.77 vdd and their drains must stay 0.2 V above the tail node at ss.
+xmotatail   otail ibias vss    vss sg13_lv_nmos w=5u    l=0.5u ng=1
+xmotaref    omir  ref   otail  vss sg13_lv_nmos w=8u    l=0.5u ng=2
+xmotasense  ctrl  cm    otail  vss sg13_lv_nmos w=8u    l=0.5u ng=2
+xmotamir    omir  omir  vdd    vdd sg13_lv_pmos w=24u   l=0.5u ng=4
+xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=24u   l=0.5u ng=4
 
 * The OTA drives a PMOS gate and a diode rather than the trim devices, so
-* that its output sits mid-rail and the trim devices get a low vdsat.
-* 34 to 61 uA over corners, 10 x in the trim devices
-xmcmsource  cmd   ctrl  vdd    vdd sg13_lv_pmos w=16u  l=0.5u ng=4
-xmcmdiode   cmd   cmd   vss    vss sg13_lv_nmos w=5u   l=0.5u ng=1
-xmcmp       sp    cmd   vss    vss sg13_lv_nmos w=50u  l=0.5u ng=10
-xmcmn       sn    cmd   vss    vss sg13_lv_nmos w=50u  l=0.5u ng=10
+* that its output sits mid-rail and the trim devices get a low vdsat. The
+* PMOS is wide enough that its gate settles within 20 mV of the mirror node,
+* which keeps the systematic offset of the loop near 1 mV.
+* 13 x the diode in the trim devices
+xmcmsource  cmd   ctrl  vdd    vdd sg13_lv_pmos w=48u   l=0.5u ng=8
+xmcmdiode   cmd   cmd   vss    vss sg13_lv_nmos w=5u    l=0.5u ng=1
+xmcmp       sp    cmd   vss    vss sg13_lv_nmos w=65u   l=0.5u ng=13
+xmcmn       sn    cmd   vss    vss sg13_lv_nmos w=65u   l=0.5u ng=13
 
-* 0.8 pF, dominant pole of the loop, settles in under 10 ns at every corner
-xccomp      ctrl  vdd   cap_cmim w=23u l=23u
+* 2.4 pF, dominant pole of the loop. The larger loads raise the loop gain,
+* and 0.8 pF rang for 45 ns at ff.
+xccomp      ctrl  vdd   cap_cmim w=40u l=40u
 
 .ends ctle
