@@ -1,7 +1,5 @@
-LA input capacitance, slicer load and planned load
+LA stage input capacitance and slicer load
 .include spice/la_stage.sp
-.include spice/trimdac.sp
-.include spice/la.sp
 .include spice/slicer.sp
 
 * ==============================================================================
@@ -10,18 +8,35 @@ LA input capacitance, slicer load and planned load
 
 vdd       vdd       0         {vdd}
 vhigh     high      0         {vdd}
-
-* ------------------------------------------------------------------------------
-* stage input, loaded by the next stage
-* ------------------------------------------------------------------------------
-
 vcm       cm        0         0.9
+
+* ------------------------------------------------------------------------------
+* unit stage input, loaded by a unit stage
+* ------------------------------------------------------------------------------
+
 vstagep   stagep    cm        dc 0 ac 0.5
 vstagen   stagen    cm        dc 0 ac -0.5
 ibstage1  vdd       ibstage1  50u
 ibstage2  vdd       ibstage2  50u
 xstage1   stagep stagen mid1p mid1n vdd 0 ibstage1 la_stage
 xstage2   mid1p  mid1n  mid2p mid2n vdd 0 ibstage2 la_stage
+
+* ------------------------------------------------------------------------------
+* last stage input, loaded by four slicers
+* ------------------------------------------------------------------------------
+
+* Sized as stage 3 in la, which must be kept in step. Two of the four slicers
+* evaluate, as between clock edges, and 10 mV at the input settles them.
+vlastp    lastp     cm        dc 0.005  ac 0.5
+vlastn    lastn     cm        dc -0.005 ac -0.5
+iblast    vdd       iblast    50u
+xlast     lastp lastn lastoutp lastoutn vdd 0 iblast la_stage scale=3 neutral=1.9
+xlastslicer0 lastoutp lastoutn high q0 qb0 vdd 0 slicer
+xlastslicer1 lastoutp lastoutn high q1 qb1 vdd 0 slicer
+xlastslicer2 lastoutp lastoutn 0    q2 qb2 vdd 0 slicer
+xlastslicer3 lastoutp lastoutn 0    q3 qb3 vdd 0 slicer
+cwlastp   lastoutp  0         15f
+cwlastn   lastoutn  0         15f
 
 * ------------------------------------------------------------------------------
 * slicer input, clock held low (reset) and high (evaluation)
@@ -37,27 +52,6 @@ vevaln    evaln     cm        dc -0.005 ac -0.5
 xeval     evalp evaln high qeval qbeval vdd 0 slicer
 
 * ------------------------------------------------------------------------------
-* LA on the planned slicer load
-* ------------------------------------------------------------------------------
-
-* four slicers at 10 fF an input and 15 fF of route
-vdiff     diff      0         dc 0 ac 1
-edrivep   drivep    cm        diff      0         0.5
-edriven   driven    cm        diff      0         -0.5
-rdrivep   drivep    inp       1k
-rdriven   driven    inn       1k
-ibla1     vdd       ibla1     50u
-ibla2     vdd       ibla2     50u
-ibla3     vdd       ibla3     50u
-ibtrim    vdd       ibtrim    50u
-xla       inp inn outp outn 0 0 0 0 0 0 0 0 high
-+         vdd 0 ibla1 ibla2 ibla3 ibtrim la
-cslicerp  outp      0         40f
-cslicern  outn      0         40f
-cwoutp    outp      0         15f
-cwoutn    outn      0         15f
-
-* ------------------------------------------------------------------------------
 * measurements
 * ------------------------------------------------------------------------------
 
@@ -66,24 +60,17 @@ set noaskquit
 op
 ac lin 1 1e9 1e9
 let stage_input_ff = 1e15 * imag(-i(vstagep)) / (2 * pi * 1e9 * 0.5)
+let last_stage_input_ff = 1e15 * imag(-i(vlastp)) / (2 * pi * 1e9 * 0.5)
+let last_stage_input_us = 1e6 * real(-i(vlastp)) / 0.5
 let slicer_reset_ff = 1e15 * imag(-i(vresetp)) / (2 * pi * 1e9 * 0.5)
 let slicer_evaluate_ff = 1e15 * imag(-i(vevalp)) / (2 * pi * 1e9 * 0.5)
+let slicer_load_ff = 2 * slicer_reset_ff + 2 * slicer_evaluate_ff
 echo "stage_input_ff = $&stage_input_ff"
+echo "last_stage_input_ff = $&last_stage_input_ff"
+echo "last_stage_input_us = $&last_stage_input_us"
 echo "slicer_reset_ff = $&slicer_reset_ff"
 echo "slicer_evaluate_ff = $&slicer_evaluate_ff"
-
-ac dec 40 1e6 40e9
-let gain3 = vdb(outp, outn) - vdb(xla.out2p, xla.out2n)
-let gainla = vdb(outp, outn) - vdb(inp, inn)
-meas ac dc3 find gain3 at=10e6
-meas ac dcla find gainla at=10e6
-meas ac atla find gainla at=1.25e9
-let level3 = dc3 - 3
-meas ac corner3 when gain3=level3 fall=1
-let stage3_bw_planned_ghz = corner3 / 1e9
-let la_loss_1g25_planned_db = dcla - atla
-echo "stage3_bw_planned_ghz = $&stage3_bw_planned_ghz"
-echo "la_loss_1g25_planned_db = $&la_loss_1g25_planned_db"
+echo "slicer_load_ff = $&slicer_load_ff"
 .endc
 
 .end

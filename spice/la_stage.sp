@@ -2,7 +2,10 @@
 * la_stage.sp  resistor-loaded limiting amplifier stage
 * ==============================================================================
 
-.subckt la_stage inp inn outp outn vdd vss ibias
+* scale puts that many unit stages in parallel, all but the bias diode and the
+* loop amplifier, so gain, swing and common mode stay those of the unit while
+* the output resistance falls. neutral multiplies the neutralisation.
+.subckt la_stage inp inn outp outn vdd vss ibias scale=1 neutral=1
 
 * ------------------------------------------------------------------------------
 * bias
@@ -11,30 +14,30 @@
 * 50 uA at gm/Id 13, pin at 0.36 to 0.41 V over corners
 xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u  l=0.5u  ng=2
 
-* 4 x 50 uA, the part of the tail outside the loop
-xmtail      tail  ibias vss    vss sg13_lv_nmos w=40u  l=0.5u  ng=8
+* 4 x 50 uA a unit, the part of the tail outside the loop
+xmtail      tail  ibias vss    vss sg13_lv_nmos w=40u  l=0.5u  ng=8  m={scale}
 
 * ------------------------------------------------------------------------------
 * pair and loads
 * ------------------------------------------------------------------------------
 
-* 320 uA a side at gm/Id 10, gm 3.2 mS, 7.5 dB into 0.87 kOhm
-xmpairp     outn  inp   tail   vss sg13_lv_nmos w=16u  l=0.13u ng=8
-xmpairn     outp  inn   tail   vss sg13_lv_nmos w=16u  l=0.13u ng=8
+* 320 uA a side a unit at gm/Id 10, gm 3.2 mS, 7.5 dB into 0.87 kOhm
+xmpairp     outn  inp   tail   vss sg13_lv_nmos w=16u  l=0.13u ng=8  m={scale}
+xmpairn     outp  inn   tail   vss sg13_lv_nmos w=16u  l=0.13u ng=8  m={scale}
 
-* 0.87 kOhm, 4.1 GHz into the next stage, 1.1 Vppd limited
-xrloadp     vdd   outp  vss    rppd  w=1u   l=3.1u  b=0
-xrloadn     vdd   outn  vss    rppd  w=1u   l=3.1u  b=0
+* 0.87 kOhm a unit, 4.1 GHz into the next stage, 1.1 Vppd limited
+xrloadp     vdd   outp  vss    rppd  w=1u   l=3.1u  b=0  m={scale}
+xrloadn     vdd   outn  vss    rppd  w=1u   l=3.1u  b=0  m={scale}
 
-* 10 fF, about 1.5 times the 6.9 fF gate-drain overlap of the pair. It cancels
-* most of the Miller load that the stage puts on the one before it, and the
-* excess adds some peaking that offsets the slower last stage.
-xcneutp     inp   outp  cap_cmim w=2.6u l=2.6u
-xcneutn     inn   outn  cap_cmim w=2.6u l=2.6u
+* 10 fF a unit at neutral 1, about 1.5 times the 6.9 fF gate-drain overlap of
+* the pair. It cancels most of the Miller load that the stage puts on the one
+* before it, and the excess adds some peaking.
+xcneutp     inp   outp  cap_cmim w={2.6u*scale*neutral} l=2.6u
+xcneutn     inn   outn  cap_cmim w={2.6u*scale*neutral} l=2.6u
 
-* route to the next stage
-cwoutp      outp  vss   5f
-cwoutn      outn  vss   5f
+* route to the next stage, longer for a wider cell
+cwoutp      outp  vss   {5f*scale}
+cwoutn      outn  vss   {5f*scale}
 
 * ------------------------------------------------------------------------------
 * common-mode loop
@@ -46,7 +49,7 @@ cwoutn      outn  vss   5f
 * about 0.55 V so that the amplifier output reaches the 0.44 to 0.51 V that the
 * trim device needs.
 
-* 40 kOhm a side into 30 kOhm, 2 % of gain lost to the load
+* 40 kOhm a side into 30 kOhm, 2 % of unit gain lost to the load
 xrsensep    outp  cm    vss    rhigh w=0.5u l=13.4u b=0
 xrsensen    outn  cm    vss    rhigh w=0.5u l=13.4u b=0
 xrsensebot  cm    vss   vss    rhigh w=0.5u l=10u   b=0
@@ -62,8 +65,9 @@ xmotaref    ctrl  ref   otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
 xmotamir    omir  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
 xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
 
-* 0.2 to 0.56 mA over corners and stages, in saturation down to a 0.24 V tail
-xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=32u  l=0.5u  ng=8
+* 0.2 to 0.56 mA a unit over corners and stages, in saturation down to a 0.24 V
+* tail
+xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=32u  l=0.5u  ng=8  m={scale}
 
 * 0.2 pF, loop unity gain near 100 MHz, far below the output poles
 xccomp      ctrl  vss   cap_cmim w=11.5u l=11.5u
