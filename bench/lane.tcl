@@ -18,6 +18,7 @@ if {[catch {spice::run $dir [file join $dir frontend.sp]} message]} {
 set text [analyse lanebench frontend [file join $dir frontend.txt] --bits $frontend_bits --vdd $vdd]
 puts $text
 set phase [expr {[dict get [figures $text] clock_phase_ns] * 1e-9}]
+if {[dict get $options -stop] eq "frontend"} { exit 0 }
 
 # ------------------------------------------------------------------------------
 # whole lane

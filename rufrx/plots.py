@@ -32,7 +32,7 @@ def detector(table_path, output):
     figure.savefig(output)
 
 
-def eye(table_path, bits_count, centre_ns, output):
+def eye(table_path, bits_count, centre_ns, corner, output):
     table = read_table(table_path)
     time = column(table, "time")
     signal = column(table, lanebench.SLICER_INPUT[0]) - column(table, lanebench.SLICER_INPUT[1])
@@ -47,7 +47,7 @@ def eye(table_path, bits_count, centre_ns, output):
     axes.set_xlabel("time (UI), eye centre at 1")
     axes.set_ylabel("slicer input (mV, differential)")
     axes.grid(True, alpha=0.3)
-    axes.set_title("Slicer input at typical, PRBS7 with both aggressors")
+    axes.set_title(f"Slicer input at {corner}, PRBS7 with both aggressors")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -59,11 +59,12 @@ def main():
     parser.add_argument("output")
     parser.add_argument("--bits", type=int, default=320)
     parser.add_argument("--centre-ns", type=float, default=0.0)
+    parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     if arguments.kind == "detector":
         detector(arguments.table, arguments.output)
     else:
-        eye(arguments.table, arguments.bits, arguments.centre_ns, arguments.output)
+        eye(arguments.table, arguments.bits, arguments.centre_ns, arguments.corner, arguments.output)
 
 
 if __name__ == "__main__":

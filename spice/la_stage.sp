@@ -45,31 +45,33 @@ cwoutn      outn  vss   {5f*scale}
 
 * The loads spread by 10 % over the corners while the output common mode must
 * stay within 0.85 to 1.0 V, so the tail current is trimmed by a loop that holds
-* the output common mode at 0.77 vdd. Sense and reference are both divided to
-* about 0.55 V so that the amplifier output reaches the 0.44 to 0.51 V that the
+* the output common mode near 0.76 vdd. Sense and reference are both divided to
+* 0.58 to 0.64 V. That keeps the amplifier's tail 60 mV above the vdsat of its
+* mirror at ss, and its output still has room for the 0.51 to 0.57 V that the
 * trim device needs.
 
-* 40 kOhm a side into 30 kOhm, 2 % of unit gain lost to the load
+* 40 kOhm a side into 40 kOhm, 2 % of unit gain lost to the load
 xrsensep    outp  cm    vss    rhigh w=0.5u l=13.4u b=0
 xrsensen    outn  cm    vss    rhigh w=0.5u l=13.4u b=0
-xrsensebot  cm    vss   vss    rhigh w=0.5u l=10u   b=0
+xrsensebot  cm    vss   vss    rhigh w=0.5u l=13.4u b=0
 
-* 0.46 vdd, which is 0.77 vdd after the same division, 8 uA
-xrreftop    vdd   ref   vss    rhigh w=0.5u l=27.2u b=0
-xrrefbot    ref   vss   vss    rhigh w=0.5u l=23.3u b=0
+* 0.51 vdd, which is 0.76 vdd after the same division, 8 uA
+xrreftop    vdd   ref   vss    rhigh w=0.5u l=24.8u b=0
+xrrefbot    ref   vss   vss    rhigh w=0.5u l=25.7u b=0
 
-* 20 uA tail, inputs in weak inversion at L 1u for a low source level
+* 20 uA tail, inputs in weak inversion at L 1u
 xmotatail   otail ibias vss    vss sg13_lv_nmos w=4u   l=0.5u  ng=1
 xmotasense  omir  cm    otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
 xmotaref    ctrl  ref   otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
 xmotamir    omir  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
 xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
 
-* 0.2 to 0.56 mA a unit over corners and stages, in saturation down to a 0.24 V
-* tail
-xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=32u  l=0.5u  ng=8  m={scale}
+* 0.21 to 0.59 mA a unit over corners and stages. Minimum length raises the
+* threshold, so the gate sits 0.05 to 0.08 V higher than at 0.5 um while vdsat
+* falls. 50 mV of saturation margin is kept down to a 0.22 V tail.
+xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=40u  l=0.13u ng=10 m={scale}
 
-* 0.2 pF, loop unity gain near 100 MHz, far below the output poles
-xccomp      ctrl  vss   cap_cmim w=11.5u l=11.5u
+* 0.4 pF, loop unity gain 38 to 92 MHz, phase margin 68 degrees or more
+xccomp      ctrl  vss   cap_cmim w=16.3u l=16.3u
 
 .ends la_stage

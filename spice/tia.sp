@@ -130,8 +130,8 @@ xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=
 xmotaloaddummy otadummy otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
 xmotaup       sinkgate  otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
 xmotacopy     otacopy   otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
-xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 m=20
-xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
+xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=0.3u l=2u    ng=1 m=20 $ narrow for a higher vgs, 65 mV over vdsat at ss
+xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=0.3u l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
 xcloop        sinkgate  vss       cap_cmim  w=58u  l=58u                         $ 5 pF
 
 .ends tia

@@ -27,11 +27,11 @@ set ramp           83.3e-12 ;# 0-100% of a 50 ps 20-80% edge
 set leaves {rxpad tia ctle la_stage trimdac slicer demux clkdiv rstsync bias}
 set digital_standins {demux clkdiv rstsync}
 
-set options [dict create -corner tt -standin {} -dir {}]
+set options [dict create -corner tt -standin {} -dir {} -boost {} -trim {} -stop {}]
 set bench [file rootname [file tail $::argv0]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
-        puts stderr "usage: tclsh bench/$bench.tcl ?-corner C? ?-standin BLOCKS? ?-dir FOLDER?"
+        puts stderr "usage: tclsh bench/$bench.tcl ?-corner C? ?-standin BLOCKS? ?-dir FOLDER? ?-boost N? ?-trim N? ?-stop frontend?"
         exit 2
     }
     dict set options $key $value
@@ -44,8 +44,8 @@ if {$standins eq "all"} { set standins $leaves }
 # ------------------------------------------------------------------------------
 
 if {[info exists env(SIGNOFF_NETLIST)]} {
-    if {$standins ne {}} {
-        puts stderr "$bench.tcl: stand-ins are for design runs, not for signoff"
+    if {$standins ne {} || [dict get $options -boost] ne {} || [dict get $options -trim] ne {}} {
+        puts stderr "$bench.tcl: stand-ins and other codes are for design runs, not for signoff"
         exit 2
     }
     set dir $env(SIGNOFF_DIR)
@@ -77,6 +77,9 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
     }
     spice::write $netlist $text
     set vdd [spice::corner $corner vdd]
+}
+foreach {option name} {-boost boost_code -trim trim_code} {
+    if {[dict get $options $option] ne {}} { set $name [dict get $options $option] }
 }
 set dir [file normalize $dir]
 spice::spiceinit $dir
