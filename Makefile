@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rufrx.toml
 
-.PHONY: check test signoff lane standin oppoint bondwire plots clean
+.PHONY: check test signoff lane standin oppoint boost-sweep bondwire plots clean
 
 # tests, then sign-off, then the list of what is open
 check: test signoff
@@ -28,6 +28,18 @@ standin:
 # interface levels and headroom at every corner
 oppoint:
 	for corner in tt ss ff; do signoff sim $(CONFIG) oppoint --corner $$corner || exit 1; done
+
+# front-end eye at every CTLE code at typical, which sets the bench's fixed code
+CODES ?= 0 1 2 3 4 5 6 7
+boost-sweep:
+	mkdir -p build/sweep
+	for code in $(CODES); do \
+	    tclsh bench/lane.tcl -corner tt -boost $$code -stop frontend -dir build/sweep/boost$$code \
+	        > build/sweep/boost$$code.log 2>&1 & \
+	done; wait
+	@for code in $(CODES); do \
+	    printf 'code %s  ' $$code; grep -h frontend_eye build/sweep/boost$$code.log | tr '\n' ' '; echo; \
+	done
 
 bondwire:
 	$(PYTHON) -m rufrx.bondwire bench/bondwire.sp

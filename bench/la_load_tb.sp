@@ -1,10 +1,10 @@
 LA stage input capacitance and slicer load
-.include spice/la_stage.sp
-.include spice/slicer.sp
-
 * ==============================================================================
 * la_load_tb.sp  loads seen by and presented by the LA
 * ==============================================================================
+
+.include spice/la_stage.sp
+.include spice/slicer.sp
 
 vdd       vdd       0         {vdd}
 vhigh     high      0         {vdd}

@@ -1,13 +1,13 @@
 LA gain, bandwidth, swing, common mode and trim
+* ==============================================================================
+* la_tb.sp  limiting amplifier and trim DAC design bench
+* ==============================================================================
+
 .include spice/la_stage.sp
 .include spice/trimdac.sp
 .include spice/la.sp
 .include spice/bias.sp
 .include spice/slicer.sp
-
-* ==============================================================================
-* la_tb.sp  limiting amplifier and trim DAC design bench
-* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * supplies and bias

@@ -1,9 +1,9 @@
 * slicer offset sensitivity bench
-.include spice/slicer.sp
-
 * ==============================================================================
 * slicer_offset.sp  input-referred offset sigma from device sensitivities
 * ==============================================================================
+
+.include spice/slicer.sp
 
 * ------------------------------------------------------------------------------
 * supply, clock and input

@@ -1,9 +1,9 @@
 * slicer design bench
-.include spice/slicer.sp
-
 * ==============================================================================
 * slicer_tb.sp  decisions, delay, kickback and supply of slicer
 * ==============================================================================
+
+.include spice/slicer.sp
 
 * ------------------------------------------------------------------------------
 * supply and clock

@@ -1,11 +1,11 @@
 * rstsync phase hop slack and clock pin loads
-.include spice/demux.sp
-.include spice/clkdiv.sp
-.include spice/rstsync.sp
-
 * ==============================================================================
 * startup_hop_tb.sp  reset hop slack and clock pin loads
 * ==============================================================================
+
+.include spice/demux.sp
+.include spice/clkdiv.sp
+.include spice/rstsync.sp
 
 * ------------------------------------------------------------------------------
 * supply and clocks

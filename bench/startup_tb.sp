@@ -1,12 +1,12 @@
 * demux, clkdiv and rstsync start-up bench
+* ==============================================================================
+* startup_tb.sp  word order after reset release at eight phases
+* ==============================================================================
+
 .include spice/demux.sp
 .include spice/clkdiv.sp
 .include spice/rstsync.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-* ==============================================================================
-* startup_tb.sp  word order after reset release at eight phases
-* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * supply and clocks

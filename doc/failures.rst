@@ -163,3 +163,50 @@ and 1.10 ns (bench/startup_tb.sp, tt).
 clkdiv, six of eight release times spread over 1.6 ns gave words out of order at tt,
 those from 0.05 to 1.05 ns after a clk0 edge. This was run once on a copy of the
 start-up bench and is the case that rstsync and the row reset_order guard.
+
+8 Headroom
+==========
+
+**Loop devices near triode.** The first operating-point run of the lane at ss left the
+LA's common-mode loop device 7 mV from triode and the TIA's OTA diode 15 mV, against
+the project's 50 mV (bench/oppoint.tcl). Doubling the LA's bias diode and mirrors
+lifted the loop device to 39 mV but took the loop amplifier's reference input to 3 mV
+at ff, so it was undone. The loop device is now short and wide (40/0.13 um), which
+raises its gate and lowers its saturation voltage, with the sense ratio raised to 2/3
+and the reference to 0.51 of the supply. The loop gain rose with it, and the
+compensation went from 0.2 to 0.4 pF to keep 68 degrees of phase margin.
+
+**Shortening a weak-inversion diode did nothing.** The TIA's OTA diode runs at 17 nA a
+unit, deep in weak inversion, where a shorter device gains no gate voltage. A 0.3 um
+wide device raises the threshold through the narrow-width effect and gives 65 to
+86 mV of margin.
+
+**Reference moved the output level.** The first new LA reference (0.513 of the
+supply) put the output 6 mV high and cost 0.3 dB of gain, through the loop
+amplifier's systematic offset. 0.509 of the supply restored both.
+
+9 Lane eye
+==========
+
+The inner eye at the slicer inputs took three attempts, each run as the lane bench at
+every corner on the schematic.
+
+.. table:: Eye at the slicer inputs, by attempt
+
+   ======= ======================================== ================== ================== ==================
+   attempt change                                   tt (mV, UI)        ss (mV, UI)        ff (mV, UI)
+   ======= ======================================== ================== ================== ==================
+   1       first cut, CTLE code 4                   127, 0.80          58, 0.66           181, 0.91
+   2       CTLE at 0 dB DC gain, scaled LA stage 3  400, 0.66          205, 0.48          not run
+   3       as 2 with CTLE code 2                    381, 0.77          214, 0.63          471, 0.89
+   ======= ======================================== ================== ================== ==================
+
+**Gain chain 9 dB short.** In the first cut the CTLE lost 5.9 dB at DC and the four
+slicers (about 280 fF a side on average while two of them evaluate) held the LA's last
+stage to 1.3 GHz, so the LA did not limit and the eye was 58 mV high at ss. The CTLE's
+second cut and a last stage of three units with extra neutralisation fixed the height.
+
+**Over-equalised at code 4.** With the CTLE's gain restored, code 4 left the zero
+crossings spread over 0.45 UI at ss, and the width fell to 0.48 UI. The front-end eye
+at every code at tt (make boost-sweep) has its largest area at code 2, and the bench
+now uses that code.
