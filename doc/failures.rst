@@ -210,3 +210,58 @@ second cut and a last stage of three units with extra neutralisation fixed the h
 crossings spread over 0.45 UI at ss, and the width fell to 0.48 UI. The front-end eye
 at every code at tt (make boost-sweep) has its largest area at code 2, and the bench
 now uses that code.
+
+10 Budgets missed
+=================
+
+The plan's budgets are targets at the slow corner. The blocks below miss one, with the
+figure and the reason, from the schematic decks named.
+
+.. list-table:: Budget misses
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - block
+     - budget
+     - figure
+     - reason
+   * - slicer
+     - 5 mV resolved in 200 ps at ss
+     - 570 ps at ss, 421 ps at tt (bench/slicer_tb.sp)
+     - The 3 mV offset sigma needs a 7.5 um^2 input pair and 16/0.25 um latch devices,
+       whose 89 fF a latch node give a regeneration time constant of 57 ps at ss. The
+       output still settles 230 ps before the demux latches it.
+   * - slicer
+     - modest kickback
+     - 0.27 to 0.52 V on one input from 1 kOhm (bench/slicer_tb.sp)
+     - The input pair's channel charge, about 20 fC a side. The LA's scaled last stage
+       recovers from it in 0.21 to 0.29 ns.
+   * - TIA
+     - main half 199 nArms (booster 150, bias and sink 80, load 90, common gate 50)
+     - 224 nArms at ss with both halves and the followers (bench/tia_noise.sp); booster
+       157, sink 110, common gate 66, followers 72
+     - Sinking 150 uA through 0.38 V costs about 90 nArms even from a bare resistor, and
+       the followers are not in the budget.
+   * - TIA
+     - booster transit frequency near 10 GHz
+     - 4.1 GHz at ss with 92 fF of gate
+     - A 0.13 um booster puts the input near 0.5 V and leaves no headroom at ss.
+   * - CTLE
+     - CTLE and LA together 150 nArms
+     - CTLE alone 157 nArms at tt, 169 at ss (bench/ctle_noise.sp)
+     - The tails and the bleed sources have only 0.2 to 0.55 V to work in.
+   * - CTLE
+     - code 4 near the middle of the span in dB
+     - 9.6 dB of a span from -0.3 to 11.9 dB at tt (bench/ctle_ac.sp)
+     - Monotonic codes need code 4's capacitor larger than codes 1 and 2 together, and
+       the boost flattens as the capacitance grows.
+   * - LA
+     - 8 dB, 4 GHz and 0.5 mA a stage
+     - 7.5 dB, 3.9 GHz and 0.63 mA at tt, stage 3 at 2.0 mA (bench/la_tb.sp)
+     - The common-mode window fixes the load drop near 0.28 V, and the next stage's gate
+       overlap limits each stage to about 10 GHz of gain-bandwidth.
+   * - trim DAC
+     - 0.25 mV a code, +-64 mV at the LA input
+     - 0.21 mV (ff) to 0.30 mV (ss) a code, +-53 mV at ff
+     - The step is twice the unit current over the first pair's gm, which moves with
+       temperature and the loop current.
