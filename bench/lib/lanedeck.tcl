@@ -97,7 +97,7 @@ spice::write $parts $text
 # deck
 # ------------------------------------------------------------------------------
 
-proc code_nets {prefix width code} {
+proc code_nets {width code} {
     set nets {}
     for {set bit 0} {$bit < $width} {incr bit} {
         lappend nets [expr {($code >> $bit) & 1 ? "logic" : "0"}]
@@ -122,8 +122,8 @@ proc clock_sources {phase} {
 # text replaces the transient and its waveform file
 proc deck {kind bits phase {control {}}} {
     global root header netlist parts boost_code trim_code release ramp ui env
-    set boost [code_nets b 3 $boost_code]
-    set trim [code_nets t 9 $trim_code]
+    set boost [code_nets 3 $boost_code]
+    set trim [code_nets 9 $trim_code]
     set stop [expr {$bits * $ui}]
 
     set text "rufrx $kind bench\n"
@@ -183,7 +183,7 @@ proc deck {kind bits phase {control {}}} {
         for {set k 0} {$k < 8} {incr k} { lappend probes v(data$k) v(capture$k) }
         lappend probes i(vdd) v(clk1) v(clk2) v(clk3)
         for {set k 0} {$k < 4} {incr k} { lappend probes i(vclock$k) }
-        lappend probes v(xaggressor_a.in) v(xaggressor_b.in) v(xlane.xafe.tia_in)
+        lappend probes v(xaggressor_a.in) v(xaggressor_b.in)
     }
 
     append text ".control\n"
