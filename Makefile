@@ -5,12 +5,18 @@
 PYTHON ?= python3
 CONFIG := signoff/rufrx.toml
 
-.PHONY: check test signoff lane standin oppoint boost-sweep bondwire plots clean
+.PHONY: check setup test signoff lane standin oppoint boost-sweep bondwire plots clean
 
 # tests, then sign-off, then the list of what is open
-check: test signoff
+check: setup test signoff
 
-test:
+# Debian's tcl and time where missing, then the Python packages pinned in one file
+setup:
+	@command -v tclsh > /dev/null && test -x /usr/bin/time || { \
+	    apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl time > /dev/null; }
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -18,7 +24,7 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # whole transistor lane at typical, with its figures and rows
-lane:
+lane: setup
 	signoff sim $(CONFIG) lane --corner tt
 
 # the same bench on the behavioural stand-ins
@@ -45,7 +51,7 @@ bondwire:
 	$(PYTHON) -m rufrx.bondwire bench/bondwire.sp
 
 # datasheet plots, from a detector run and the typical lane run of 'make lane'
-plots:
+plots: setup
 	tclsh bench/sim.tcl bench/detector_ac.sp tt build/plots/detector
 	$(PYTHON) -m rufrx.plots detector build/plots/detector/detector_ac.txt doc/detector_response.png
 	$(PYTHON) -m rufrx.plots eye build/signoff/rufrx.sim.lane/spec/lane/tt/lane.txt doc/eye_tt.png \
