@@ -5,7 +5,11 @@
 PYTHON ?= python3
 CONFIG := signoff/rufrx.toml
 
-.PHONY: check setup test signoff lane standin oppoint boost-sweep bondwire plots clean
+# one thread a worker, NumPy's too
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: check setup test signoff lane logic logic-synth cases standin oppoint boost-sweep bondwire plots clean
 
 # tests, then sign-off, then the list of what is open
 check: setup test signoff
@@ -26,6 +30,18 @@ signoff:
 # whole transistor lane at typical, with its figures and rows
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
+
+# logic bench on the flip tables, with the reset test
+logic:
+	tclsh bench/logic.tcl
+
+# generic synthesis of the logic, failing on latches
+logic-synth:
+	TMPDIR=/tmp yosys -q -s bench/logic/synth.ys
+
+# flip tables of the logic bench
+cases: setup
+	$(PYTHON) -m rufrx.cases tests/cases
 
 # the same bench on the behavioural stand-ins
 standin:

@@ -1,56 +1,329 @@
 =====================================
-rufrx logic and flow (not built yet)
+rufrx logic
 =====================================
 
 1 Function
 ==========
 
-The logic is synthesisable SystemVerilog, one module a file. The 8:32 gearbox runs on
-``clk_div`` at 312.5 MHz and makes the 78.125 MHz word clock. Everything else runs on
-the word clock: the bring-up sequencer with its time-outs, the PRBS7 generator and
-checker, the register block, the offset calibration and the boost search. None of it
-is written yet, and each part stands on the pending list. The rules below are fixed
-now, because cases worked through the plan showed that its first description fails.
+The logic is synthesisable SystemVerilog, one module a file, with ``core`` as its top.
+The gearbox collects ``data[7:0]`` from the lane on ``clk_div`` (312.5 MHz) into 32-bit
+words and divides ``clk_div`` by four in a register to make the word clock ``clk_word``
+(78.125 MHz). Stream bit ``8*j + i`` of a word is ``data[i]`` of byte ``j``, and byte 0
+is the earliest. The gearbox loads a word two ``clk_div`` cycles before ``clk_word``
+rises and holds it for two cycles after, so the word clock samples it mid-window.
+Everything else runs on ``clk_word``.
 
-2 Offset calibration
-====================
+After reset the logic trains the lane on the PRBS7 that the far end sends. It
+calibrates the offset trim, locks the PRBS7 checker, measures the vertical margin of
+every CTLE code with the trim DAC and the checker, and keeps the code with the widest
+error-free span of trim codes. It then runs with the chosen codes and counts errors.
 
-The calibration counts ones and zeros over 127 words (4064 bits, 32 whole PRBS7
-periods), in which error-free data holds exactly 32 more ones than zeros. A trim code
-is accepted only when the difference is within 8 of 32, and the binary search steers
-by the sign of the deviation from 32. A count over 16 words (512 bits) is not enough,
-because error-free data then differs by 0 to 8 and a trim code half an eye off
-centre, which makes one error in every 127 bits, still falls inside a window of 16.
+The modules are listed below.
 
-3 Sequencer
+.. table:: Modules
+
+   ================ ==============================================================
+   module           function
+   ================ ==============================================================
+   ``core``         top, word register and word output
+   ``reset_sync``   asynchronous assertion, release synchronised to its clock
+   ``gearbox``      8:32 on ``clk_div`` and the divide-by-four word clock
+   ``regs``         register block on the synchronous bus
+   ``prbs7``        x^7 + x^6 + 1 generator, checker with lock and error counter
+   ``prbs7_step``   next 32 bits of PRBS7 from the last seven
+   ``offset_cal``   binary search of the trim code over 127-word counts
+   ``boost_search`` error-free span of trim codes at every CTLE code
+   ``sequencer``    bring-up sequence, time-outs and fallbacks
+   ================ ==============================================================
+
+2 Ports
+=======
+
+The ports of ``core`` are listed below. ``rst_n`` is asserted asynchronously and
+released through a two-stage synchroniser in each clock domain. Every output is known
+while ``rst_n`` is low and after its release.
+
+.. table:: Ports of core
+
+   =============== ===== ============ ===================================================
+   port            dir   clock        function
+   =============== ===== ============ ===================================================
+   ``clk_div``     in                 312.5 MHz from the lane's clock divider
+   ``rst_n``       in    async        reset, active low
+   ``data[7:0]``   in    ``clk_div``  eight decisions, ``data[0]`` earliest
+   ``addr[5:0]``   in    ``clk_word`` register address
+   ``wdata[15:0]`` in    ``clk_word`` write data
+   ``we``          in    ``clk_word`` write enable
+   ``rdata[15:0]`` out   ``clk_word`` read data, one word after the address
+   ``boost[2:0]``  out   ``clk_word`` CTLE code to the lane
+   ``trim[8:0]``   out   ``clk_word`` offset trim code to the lane, offset binary
+   ``clk_word``    out                78.125 MHz word clock
+   ``word[31:0]``  out   ``clk_word`` received word, bit 0 earliest
+   ``ready``       out   ``clk_word`` training has finished and the lane is running
+   =============== ===== ============ ===================================================
+
+The bus is synchronous to ``clk_word``. A write takes effect at the rising edge where
+``we`` is high. ``rdata`` holds the register addressed at the previous rising edge.
+The bus must not be used before the fourth rising edge of ``clk_word`` after reset is
+released, because the word domain leaves reset on the second.
+
+3 Registers
 ===========
 
-The sequence is reset, power-up wait, offset calibration, checker lock, boost search
-and run, with a time-out for each phase counted in word clocks and set by register.
+The register map is given below. Time-outs are 24 bits, split over a low and a high
+register, and are counted in words. Writes to read-only registers are ignored, and
+unused addresses read 0.
 
-.. table:: Time-outs and fallbacks
+.. table:: Register map
 
-   ==================== ==================================================================
-   time-out             action
-   ==================== ==================================================================
-   calibration          set the flag, load the default trim code, go on to lock
-   checker lock         calibrate and lock again at the next CTLE code; report failure
-                        only after all eight codes have failed
-   boost search         load the default CTLE code and restore the calibrated trim code
-   ==================== ==================================================================
+   ========= ====================== ========= ==========================================
+   address   name                   reset     meaning
+   ========= ====================== ========= ==========================================
+   0x00      control                0x0001    bit 0 enable, bit 1 start (write 1,
+                                              reads 0), bit 2 PRBS7 generator on
+                                              ``word``
+   0x01      status (read-only)     0x0000    bits 2:0 state, bit 3 checker locked,
+                                              bit 4 ready
+   0x02      default CTLE code      2         bits 2:0
+   0x03      default trim code      256       bits 8:0
+   0x04      margin                 4         trim codes, bits 7:0
+   0x05      settle                 4         words, bits 7:0
+   0x08      power-up wait, low     64        bits 15:0
+   0x09      power-up wait, high    0         bits 23:16
+   0x0a      calibration time-out   4096      low and high, as above
+   0x0b
+   0x0c      lock time-out          1024      low and high
+   0x0d
+   0x0e      search time-out        0x100000  low and high (1 048 576 words)
+   0x0f
+   0x10      flags (read-only)      0         bit 0 calibration failed, bit 1 lock
+                                              failed, bit 2 search failed or timed
+                                              out, bit 3 data error
+   0x11      CTLE code (read-only)  2         code on ``boost``
+   0x12      trim code (read-only)  256       code on ``trim``
+   0x13      calibrated trim        256       last trim code that calibration
+             (read-only)                      accepted, or the default trim code
+   0x14      error count            0         words with an error in the run state,
+             (read-only)                      saturating at 65535
+   0x18-0x1f span of code 0 to 7    0         error-free trim codes of each CTLE
+             (read-only)                      code in the last search
+   ========= ====================== ========= ==========================================
 
-The calibrated trim code is never replaced by the default after calibration has
+Training starts when enable is set, which it is after reset, and again whenever start
+is written. A start clears the flags, the spans and the error count. With enable clear
+the logic stays idle and drives the default codes.
+
+4 Sequence
+==========
+
+The states of the sequencer are listed below in the order in which they run. Each
+state with a time-out counts its own words from its first word.
+
+.. table:: Sequence
+
+   ============== ===================================== ======================== ===========================
+   state          action                                exit                     time-out action
+   ============== ===================================== ======================== ===========================
+   idle (0)       default codes                         enable set               none
+   power-up (1)   default codes                         power-up wait has passed none
+   calibrate (2)  binary search of trim at the current  code accepted, or failed flag, default trim,
+                  CTLE code                             after the step of 1      go to lock
+   lock (3)       settle, then seed the checker and     127 error-free words     next CTLE code and
+                  check 127 words, reseeding on error                            calibrate, or after eight
+                                                                                 codes flag, calibrated
+                                                                                 trim, default CTLE code,
+                                                                                 go to run
+   search (4)     span of every CTLE code               code 7 measured          flag, calibrated trim,
+                                                                                 default CTLE code, go to run
+   run (5)        chosen codes, settle, relock and      none                     none
+                  count errors
+   ============== ===================================== ======================== ===========================
+
+4.1 Offset calibration
+----------------------
+
+The calibration counts ones and zeros over 127 words (4064 bits, 32 whole PRBS7
+periods), in which error-free data holds exactly 32 more ones than zeros. It starts at
+trim code 256 with a step of 128. A trim code is accepted when ``(ones - zeros) - 32``
+lies within 8 of zero. Otherwise the trim moves by the step against the sign of that
+deviation (too many ones lowers the trim) and the step halves. If the step of 1 has
+been tried without success, the calibration has failed. A count over 16 words (512
+bits) is not enough, because error-free data then differs by 0 to 8 and a trim code
+half an eye off centre, which makes one error in every 127 bits, still falls inside a
+window of 16.
+
+A failed or timed-out calibration sets its flag and loads the default trim code. The
+calibrated trim code is never replaced by the default after a calibration has
 succeeded, because an offset that calibration removed would return at the slicers.
-Received data is checked after every fallback, and the flag stays set while the
-checker counts errors. A logic bench case has an eye that is closed at the default
-CTLE code and open at code 7.
+Every fallback below restores the calibrated trim register, which holds the default
+trim code only while no calibration has succeeded.
 
-4 Flow
+4.2 Checker lock
+----------------
+
+The checker seeds its seven-bit state from the last seven bits of a received word and
+compares each following word with its prediction. It is locked after 127 words without
+a difference, and reseeds from any word that differs. A word whose last seven bits are
+zero is refused as a seed and counted as an error, because PRBS7 never holds seven
+zeros and a checker seeded with them would lock on a dead lane. Once locked, the
+checker runs freely, so the boost search can count errors on it while the trim is
+moved out of the eye. Over 127 words every bit of the stream is checked exactly once,
+so the lock succeeds exactly when the lane makes no error at the current codes.
+
+A lock time-out moves to the next CTLE code (modulo 8), calibrates and locks again.
+After eight codes have failed, the lock flag is set, the calibrated trim and the
+default CTLE code are loaded, and the lane goes to run without a search.
+
+4.3 Boost search
+----------------
+
+For each CTLE code from 0 to 7, the search loads the code and the trim code at which
+the checker locked (``t0``). If the 127 words at ``t0`` hold an error, the span is 0.
+Otherwise the trim steps up from ``t0 + 1`` until a code counts an error (``hi``, or
+512 if code 511 passes) and down from ``t0 - 1`` until a code counts an error (``lo``,
+or -1 if code 0 passes). The span is ``hi - lo - 1``. Code 0 is kept first, and a higher
+code replaces the kept one only when its span exceeds the kept span by more than the
+margin register. Ties therefore keep the lower boost. At the end the trim goes to
+``floor((lo + hi) / 2)`` of the kept code. A kept span of 0 fails the search. A failed
+or timed-out search sets its flag, restores the calibrated trim code and loads the
+default CTLE code.
+
+4.4 Run
+-------
+
+In the run state the chosen codes are applied, the logic waits the settle words,
+restarts the checker and counts every word that differs from PRBS7, including refused
+seeds. Any such word sets the data-error flag, and the lane keeps running. The data
+is checked in this way after every fallback.
+
+5 Word counts
+=============
+
+Every trim or CTLE step is measured in ``S + 129`` words, where ``S`` is the settle
+register: ``S + 1`` words of settling, 127 counted words and one word of decision. The
+length ``D`` of each phase is counted from its first word, as below, and a time-out
+fires exactly when ``D`` exceeds the time-out register. A phase that ends in the word
+in which its time-out falls due has not timed out.
+
+.. table:: Phase lengths
+
+   ============= ==================================================== ==============================
+   phase         length D in words                                    terms
+   ============= ==================================================== ==============================
+   calibration   ``1 + k (S + 129)``                                  ``k`` trim codes tried, 1 to 9
+   lock          ``S + 129``                                          only when the lane is
+                                                                      error-free, otherwise the
+                                                                      lock always times out
+   search        ``1 + sum over c of (2 + m(c) (S + 129))``           ``m(c)`` trim codes measured
+                                                                      at code ``c``, ``t0``
+                                                                      included
+   ============= ==================================================== ==============================
+
+The span of code ``c`` is written in the word ``sum over c' <= c of (2 + m(c') (S +
+129))``, and a search time-out leaves 0 in the spans of the codes whose word had not
+come before the time-out word. The power-up state lasts ``P + 1`` words for a wait
+register of ``P``.
+
+The settle register must cover the delay from a change of ``trim`` or ``boost`` to the
+first word that the change has fully reached. In the logic bench that delay is one
+word, so ``S`` must be at least 1 there, and the lane adds its own analog settling.
+
+6 Verification
+==============
+
+6.1 Logic bench
+---------------
+
+The logic bench (``tclsh bench/logic.tcl``) simulates ``core`` in Icarus with a lane
+stand-in that reads a flip table. The table holds, for each CTLE code and each of 4064
+received bits, the trim code from which that decision is 1, and the stand-in turns the
+current ``boost`` and ``trim`` into ``data[7:0]`` on ``clk_div``. For each case the
+driver takes the expected codes, flags and spans from the training rule in Python
+(``python3 -m rufrx.training expect TABLE``), which runs the same rule and word counts
+on the table, and the testbench compares them with the ports and registers read over
+the bus. It also checks the number of calibrations and searches, and in the run state
+an error-free, locked checker wherever the rule expects one. Training is bounded by a
+count of words, and a run that does not finish fails the driver. The bench prints
+``failures``, ``reset_unknown_outputs`` and ``cpu_s``.
+
+The cases are listed below. Their tables are synthetic, written by ``python3 -m
+rufrx.cases tests/cases``, with error-free spans set per code, slicer offsets of -2 to
++3 trim codes, a wider margin for bits inside a run and a seeded scatter of 0 to 3
+codes. The model's tables at the tt, ss and ff corners are not in the list yet.
+
+.. table:: Logic bench cases
+
+   ================ ============================== ==================== ======================================
+   case             table                          registers            expected result
+   ================ ============================== ==================== ======================================
+   typical          spans 12 to 60, widest at      defaults             CTLE code 3, trim 259
+                    code 3, offset +3
+   typical_phase    the same, stream started at    defaults             the same
+                    bit 1000
+   offset_half      the same, offset -27           defaults             calibration moves to 224, CTLE code 3,
+                                                                        trim 229, within 2 of the eye centre
+   cal_timeout      the same, offset -27           calibration 300      calibration flag, lock at code 3 on
+                                                                        the default trim, trim 229
+   search_timeout   the same, offset +80 (20 mV)   search 5000          search flag, calibrated trim 320
+                                                                        restored, default CTLE code 2
+   closed_default   closed by 10 codes at codes 0  defaults             six lock attempts, calibration flag
+                    to 6, 40 codes wide at code 7                       from a closed code, CTLE code 7,
+                                                                        trim 251
+   margin_one       code 5 one code wider than 3   defaults             CTLE code 3
+   margin_zero      the same                       margin 0             CTLE code 5
+   margin_equal     code 5 wider by exactly 4      defaults             CTLE code 3
+   margin_over      code 5 wider by 5              defaults             CTLE code 5
+   margin_reverse   code 3 wider than 5 by 5       defaults             CTLE code 3
+   dac_high         every flip code 512            defaults             calibration, lock and data-error
+                                                                        flags, default codes, running
+   dac_low          every flip code 0              defaults             the same
+   reset            typical table                  every setting        no unknown output during and after
+                                                   written and read     reset, reset values, read-back,
+                                                                        idle codes, generator pattern
+   ================ ============================== ==================== ======================================
+
+The results of the run of ``tclsh bench/logic.tcl`` are given below. They come from
+RTL simulation in Icarus 13, on a machine shared with other simulations, where the CPU
+time of other runs lay between 40 and 60 s.
+
+.. table:: Logic bench results
+
+   ============================ ========
+   figure                       value
+   ============================ ========
+   failures                     0
+   reset_unknown_outputs        0
+   cpu_s                        59.2
+   ============================ ========
+
+``tclsh bench/logic.tcl -table PATH`` runs one table with the default registers, as
+the lane bench does with the model's table, prints the codes, the calibrated trim, the
+flags and ``logic_cpu_s``, and exits non-zero when the logic and the training rule
+disagree.
+
+The tests in ``tests/test_rtl.py`` run the calibration and lock time-outs exactly at
+their boundaries (134 and 133 words, 133 and 132 words at the default settle) and
+compare the logic with the rule. The search time-out was checked in the same way at
+43 375 and 43 374 words on the typical table, and mid-search at the word in which the
+span of code 3 is written. These search runs are not part of the tests because they
+take a full search each.
+
+A planted fault, which writes the margin comparison of the boost search as ``>=``,
+is caught by the margin_equal case.
+
+6.2 Synthesis
+-------------
+
+``yosys -s bench/logic/synth.ys`` reads the RTL with ``read_slang``, synthesises
+``core`` to generic cells and fails on any latch. It gives 3434 cells, of which 552
+are flip-flops, and no latch.
+
+7 Flow
 ======
 
-The logic goes through the kit's stock OpenROAD flow. ``data[7:0]`` is constrained
-with minimum and maximum input delays against ``clk_div``, taken from the worst data
-window that the lane bench measures at every corner, and input slack with the
-propagated clock tree must not be negative at the slow and fast corners. The lane's
-retiming rows, measured at the lane's own ``clk_div`` pin, do not include the
-logic's clock tree.
+The flow is not built yet. The logic is to go through the kit's stock OpenROAD flow.
+``data[7:0]`` is to be constrained with minimum and maximum input delays against
+``clk_div``, taken from the worst data window that the lane bench measures at every
+corner, and input slack with the propagated clock tree must not be negative at the
+slow and fast corners. The lane's retiming rows, measured at the lane's own
+``clk_div`` pin, do not include the logic's clock tree.
