@@ -1,0 +1,118 @@
+=====================================
+rufrx input-referred noise
+=====================================
+
+1 Bench
+=======
+
+The noise bench holds the front end as it sits in the lane. The victim detector, at
+the PRBS7 mean photocurrent of 12.28 uA, drives its bond wire and ``rxpad``. Both TIA
+halves, the CTLE at code 4 and the three-stage LA with the trim DAC at code 256 follow
+through the ``afe`` parent, and the ``bias`` block feeds them from a 50 uA reference.
+The four slicers load the LA, with their clocks held low through 100 Ohm so that they
+sit in precharge. Both aggressor lanes are present at their own PRBS means (122.2 and
+122.0 uA) and couple in through the bond-wire model, as in the lane bench.
+
+Input-referred noise is the rms output noise over the midband transimpedance, as in
+Säckinger's Analysis and Design of Transimpedance Amplifiers for Optical Receivers.
+The differential noise at the CTLE outputs is integrated from 1 MHz to 1.75 GHz and
+divided by the transimpedance at 100 MHz. That transimpedance is taken from a current
+source across the 150 fF junction of the victim detector, so the bond wire is inside
+it. Every noise source of the front end therefore passes the TIA and the CTLE at code
+4. The detector's ladder resistors, the supplies and the reference are noiseless.
+
+The analysis runs on the sparse solver, because KLU breaks ``.noise``. The noise
+sweeps are linear in 1 MHz steps. A decade sweep from 1 MHz ends on its last point
+below 1.75 GHz (1.68 GHz at 40 points a decade, 1.58 GHz at 20) and leaves out the
+part of the band where the noise density is highest. The deck integrates each
+spectrum by trapezoids, which agrees with the integral of ngspice to 0.01% where that
+integral is defined. The integral of ngspice turns to NaN when a device term has no
+path to the output, as an LA resistor has to the TIA outputs at ss.
+
+2 Figures
+=========
+
+``bench/noise.sp`` is run as a command bench by ``bench/noise.tcl``, which replaces
+the deck's cell includes with the netlist that signoff supplies and prints the CPU
+time of the ngspice run. By hand, ``tclsh bench/noise.tcl -corner ss`` runs it on the
+cells in ``spice/``, and ``tclsh bench/sim.tcl bench/noise.sp ss FOLDER`` runs the deck
+alone, without the CPU time. The bench prints the figures below.
+
+.. table:: Figures of the noise bench
+
+   ======================= ======= ============================================================
+   figure                  unit    meaning
+   ======================= ======= ============================================================
+   ``input_noise_na``      nArms   output noise over transimpedance, the specification's row
+                                   input_noise (at most 450 nArms)
+   ``transimpedance_kohm`` kOhm    CTLE differential output over the junction current, 100 MHz
+   ``output_noise_uv``     uVrms   differential noise at the CTLE outputs, 1 MHz to 1.75 GHz
+   ``tia_noise_na``        nArms   the same measure taken at the TIA outputs
+   ``cpu_seconds``         s       user and system CPU time of the ngspice run
+   ======================= ======= ============================================================
+
+The deck also writes the integrated term of every device to ``noise_terms.raw`` in
+its run folder.
+
+3 Results
+=========
+
+The results below come from the schematic, each from ``tclsh bench/noise.tcl -corner``
+at its corner.
+
+.. table:: Noise at CTLE code 4 (schematic)
+
+   ====== ================ ============ ============== ========= =======
+   corner transimpedance   output noise input-referred TIA alone CPU
+          (kOhm)           (uVrms)      (nArms)        (nArms)   (s)
+   ====== ================ ============ ============== ========= =======
+   tt     2.60             1526         586            235       21.9
+   ss     2.72             1663         610            239       21.0
+   ff     2.40             1261         525            225       18.6
+   ====== ================ ============ ============== ========= =======
+
+The row input_noise is missed at every corner, by 17% at ff to 36% at ss.
+
+The device terms of the same runs, summed in quadrature by group and referred to the
+input, are listed below. The TIA groups follow the noise table in ``spice/tia.sp``.
+
+.. table:: Contributions to the input-referred noise (nArms, schematic)
+
+   ================================================ ====== ====== ======
+   group                                            tt     ss     ff
+   ================================================ ====== ====== ======
+   TIA booster (device, load, cascode)              426    450    360
+   TIA sink (resistor, loop device, degeneration)   242    225    239
+   CTLE                                             163    168    161
+   TIA common-gate device and clamp                 160    192    124
+   TIA followers and gate resistors                 160    173    146
+   TIA load                                         155    149    154
+   pads                                             29     29     26
+   TIA dummy half and its filter                    28     27     30
+   TIA sink loop amplifier                          18     16     20
+   aggressor lanes                                  17     16     15
+   bias block                                       11     12     10
+   LA                                               1      2      1
+   ================================================ ====== ====== ======
+
+4 Cause of the miss
+===================
+
+The TIA alone gives 225 to 239 nArms at its own outputs, close to the 225 nArms of
+its budget. The CTLE at code 4 then raises the transimpedance from 2.60 kOhm at
+100 MHz to a peak of 5.44 kOhm near 1 GHz at tt, and its gain at 1.25 GHz is about
+2.8 to 3.0 times its gain at 100 MHz, where the budget took a noise gain of about
+1.5 for white noise.
+More than 90% of the output noise power lies above 500 MHz, so the TIA's noise is
+counted through most of that boost, and the booster alone reaches 360 to 450 nArms.
+The CTLE's own noise, 161 to 168 nArms, is close to its budget of 170 nArms.
+
+A copy of the deck with the CTLE at code 2, which the lane uses, gave 460 nArms at tt
+and 492 nArms at ss, so that code misses the limit as well.
+
+5 CPU cost
+==========
+
+The bench costs 15 to 25 CPU seconds a corner, depending on the load of the host,
+for an operating point, one AC point and three noise sweeps of 1750 points. The sweep that keeps every device term takes
+about 250 MB of memory.
