@@ -5,13 +5,17 @@
 # Under signoff a bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 # $SIGNOFF_DIR. By hand it takes ?-corner C? ?-standin all|BLOCKS? ?-dir FOLDER?
 # and builds the netlist from spice/, or from bench/standin/ for the blocks
-# named. The CTLE and trim codes are fixed here, chosen from the block
-# characterisation at the typical corner, until the logic and the model choose
-# them.
+# named. The lane bench takes its CTLE and trim codes from the logic run on
+# the model's table; the codes below serve the front-end sweeps and design
+# runs, where -boost and -trim set them.
 
 source [file join [file dirname [info script]] spice.tcl]
 
 set root $spice::root
+
+# one thread a worker, NumPy's too
+set env(OMP_NUM_THREADS) 1
+set env(OPENBLAS_NUM_THREADS) 1
 
 # ------------------------------------------------------------------------------
 # settings
@@ -21,7 +25,7 @@ set ui             400e-12
 set lane_bits      320      ;# 36 settling, two PRBS7 periods, pipeline latency
 set frontend_bits  100
 set release        5.13e-9  ;# rst_n rises here, off every clock edge
-set boost_code     2        ;# largest eye area of the front-end runs at tt
+set boost_code     2        ;# default CTLE code of the logic
 set trim_code      256
 set ramp           83.3e-12 ;# 0-100% of a 50 ps 20-80% edge
 set leaves {rxpad tia ctle la_stage trimdac slicer demux clkdiv rstsync bias}
@@ -57,6 +61,7 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
     set dir [dict get $options -dir]
     if {$dir eq ""} { set dir [file join $root build $bench $corner] }
     file mkdir $dir
+    set dir [file normalize $dir]
     set header [file join $dir header.spice]
     spice::write $header [spice::header $corner]
     set netlist [file join $dir cells.spice]
