@@ -146,10 +146,20 @@ from which the decision on that bit is 1. It is computed from a run of 36 + 4064
 ``36 + n``, decided by slicer ``n mod 4``.
 
 Clock recovery is outside the lane and the bench places the clock phases at the eye
-centre. Each CTLE code's slicers therefore sample at that code's own eye centre at trim
-code 256, as a clock recovery that follows the eye would. The lane bench places its
-clocks at the eye centre of the codes that training chose, found by a second model run
-at those codes.
+centre. Each CTLE code's slicers therefore sample about that code's own eye centre at
+trim code 256, as a clock recovery that follows the eye would. The lane bench places
+its clocks at the eye centre of the codes that training chose, found by a second model
+run at those codes.
+
+Each decision is taken at three instants, the eye centre and 0.1 UI either side of it.
+A sent 1 counts as 1 only where it is 1 at all three, and a sent 0 as 0 only where it
+is 0 at all three. A code's span in trim codes then holds only offsets at which its eye
+is open over 0.2 UI. Without the window the boost search judges height alone, and at ss
+it chose code 6, whose eye is 184 mVppd high but 0.47 UI wide, over code 5 at
+163 mVppd and 0.64 UI (spans 70 and 62 against a margin of 4). With the window the
+spans are 53 and 56 and code 5 is kept. The window stands for the clock recovery's
+dither and the bench's placement error, and a wider window would trade more height for
+width.
 
 Because ``tanh`` and ``h_p`` are both increasing, ``y`` at every instant rises with
 the trim voltage, and each decision is 1 exactly above one voltage ``v*_n``. This

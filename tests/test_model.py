@@ -188,13 +188,16 @@ def test_flip_codes_agree_with_the_whole_limiter(tree):
     assert row.eye.height > 0.03
 
     time, x = model.frontend(char, 3, model.SETTLE_BITS + model.TABLE_BITS)
-    instants = np.arange(model.SETTLE_BITS, model.SETTLE_BITS + model.TABLE_BITS) * UI
-    instants = instants + row.eye.centre_delay
+    starts = np.arange(model.SETTLE_BITS, model.SETTLE_BITS + model.TABLE_BITS) * UI
+    window = model.PHASE_WINDOW_UI * UI
     thresholds = char.slicer_offset[np.arange(model.TABLE_BITS) % 4]
+    sent = np.asarray(bits[model.SETTLE_BITS:model.SETTLE_BITS + model.TABLE_BITS])
     for trim in (200, 240, 256, 280):
         time_y, y, _ = model.limiter(char, 3, time, x, levels[trim])
-        decided = np.interp(instants, time_y, y) > thresholds
-        assert np.array_equal(decided, trim >= row.flip)
+        decided = [np.interp(starts + row.eye.centre_delay + shift, time_y, y) > thresholds
+                   for shift in (-window, 0.0, window)]
+        worst = np.where(sent == 1, np.all(decided, axis=0), np.any(decided, axis=0))
+        assert np.array_equal(worst, trim >= row.flip)
 
 
 def test_flip_codes_of_a_dac_that_is_not_monotonic():
@@ -321,8 +324,10 @@ def test_compare_against_a_scaled_copy_of_the_model(tmp_path, tree, capsys, scal
     assert result["phase_difference_ui"] == 0.0
 
 
-def test_run_writes_a_table_that_trains_to_its_codes(tmp_path, tree, capsys):
-    (tmp_path / "char.json").write_text(json.dumps(tree))
+def test_run_writes_a_table_that_trains_to_its_codes(tmp_path, capsys):
+    # weaker aggressors, so that the eye stays open over the table's phase window
+    aggressor = 45 * (S / (2 * np.pi * 1e9)) * pole(1e9) * pole(3e9) * np.exp(-S * 150e-12)
+    (tmp_path / "char.json").write_text(json.dumps(synthetic(aggressor=aggressor)))
     assert model.main(["run", str(tmp_path / "char.json"), "--dir", str(tmp_path / "run"),
                        "--bits", "300"]) == 0
     result = figures(capsys.readouterr().out)
