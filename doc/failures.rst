@@ -90,6 +90,16 @@ device sat 18 mV into triode, because 8 um loads held the OTA drains only 0.15 V
 its tail. Wider loads give 76 mV of margin. Doubling the load resistors doubled the
 loop gain, and the loop rang at ff until its compensation went from 0.8 to 2.4 pF.
 
+**Code 4 near the top of the span.** The binary-weighted bank gave code 4 9.9 dB of
+boost at ss, out of a span that ends at 11.7 dB, because the boost saturates with
+capacitance. The noise bench runs at code 4 and gave 586, 610 and 525 nArms at tt, ss
+and ff against 450 nArms. The third cut decodes the code into seven thermometer
+branches in static CMOS, with 260 fF across the sources at code 4 and 1271 fF at code
+7. At ss the boost is -0.08, 1.29, 2.81, 4.32, 5.67, 7.33, 9.66 and 11.68 dB for codes
+0 to 7 (bench/ctle_ac.sp). The noise is 398, 427 and 357 nArms at tt, ss and ff
+(bench/noise.tcl). Code 5 holds the former code 2's 375 fF, and at tt it gives the same
+front-end eye, 400 mVppd and 0.84 UI.
+
 4 Bias
 ======
 

@@ -59,36 +59,135 @@ cwsp        sp    vss   10f
 cwsn        sn    vss   10f
 
 * ------------------------------------------------------------------------------
+* boost decoder
+* ------------------------------------------------------------------------------
+
+* The code is static, so every gate uses unit devices, 0.5 um NMOS and
+* 1 um PMOS, and the series stacks are not widened. Branch t_k is on when
+* the code is at least k.
+
+* inverted code
+xsinv0n     nb0   boost0 vss   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsinv0p     nb0   boost0 vdd   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xsinv1n     nb1   boost1 vss   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsinv1p     nb1   boost1 vdd   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xsinv2n     nb2   boost2 vss   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsinv2p     nb2   boost2 vdd   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t1, NAND3 of the inverted code
+xst1n0      t1    nb0   t1m0   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst1n1      t1m0  nb1   t1m1   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst1n2      t1m1  nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst1p0      t1    nb0   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst1p1      t1    nb1   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst1p2      t1    nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t2, NAND2
+xst2n1      t2    nb1   t2m    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst2n2      t2m   nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst2p1      t2    nb1   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst2p2      t2    nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t3, NAND2 of nb2 and NAND2 of boost0 and boost1
+xsb01n0     b01   boost0 b01m  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsb01n1     b01m  boost1 vss   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsb01p0     b01   boost0 vdd   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xsb01p1     b01   boost1 vdd   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst3n0      t3    b01   t3m    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst3n2      t3m   nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst3p0      t3    b01   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst3p2      t3    nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t4, buffered boost2
+xst4n       t4    nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst4p       t4    nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t5, NOR2 of nb2 and NOR2 of boost0 and boost1
+xsn01n0     n01   boost0 vss   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsn01n1     n01   boost1 vss   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xsn01p0     n01   boost0 n01m  vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xsn01p1     n01m  boost1 vdd   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst5n0      t5    n01   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst5n2      t5    nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst5p0      t5    n01   t5m    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst5p2      t5m   nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t6, NOR2
+xst6n1      t6    nb1   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst6n2      t6    nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst6p1      t6    nb1   t6m    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst6p2      t6m   nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* t7, NOR3
+xst7n0      t7    nb0   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst7n1      t7    nb1   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst7n2      t7    nb2   vss    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xst7p0      t7    nb0   t7m0   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst7p1      t7m0  nb1   t7m1   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+xst7p2      t7m1  nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
 * boost bank
 * ------------------------------------------------------------------------------
 
-* Each bit is two MIMs in series with one switch between them, whose ends
+* Each branch is two MIMs in series with one switch between them, whose ends
 * are held at vss by 59 kOhm rhigh pull-downs. At the differential null one
 * switch does the work of two switches to vss at a quarter of their width.
-* The weights are 1 : 1.64 : 2.93 rather than binary, because the boost
-* saturates with capacitance and would put code 4 near the top of the span.
-* Switch widths keep every branch corner (Ron with its MIMs) near 10 GHz.
+* The boost saturates with capacitance, so a binary bank cannot put code 4
+* near the middle of the span in dB and keep code 7 high. The bank is
+* thermometer coded instead, and each branch adds the capacitance for 1.4 to
+* 2.3 dB more at ss. Switch widths keep every branch corner (Ron with its MIMs)
+* near 10 GHz.
 
-* 228 fF across the sources, Ron 70 Ohm
-xc0p        sp    a0    cap_cmim w=17.4u l=17.4u
-xc0n        sn    b0    cap_cmim w=17.4u l=17.4u
-xs0         a0    boost0 b0    vss sg13_lv_nmos w=9.2u  l=0.13u ng=2
-xrbias0a    a0    vss   vss    rhigh w=0.5u l=18u b=0
-xrbias0b    b0    vss   vss    rhigh w=0.5u l=18u b=0
-
-* 375 fF across the sources, Ron 40 Ohm
-xc1p        sp    a1    cap_cmim w=22.3u l=22.3u
-xc1n        sn    b1    cap_cmim w=22.3u l=22.3u
-xs1         a1    boost1 b1    vss sg13_lv_nmos w=15.4u l=0.13u ng=2
+* 56 fF across the sources, Ron 280 Ohm
+xc1p        sp    a1    cap_cmim w=8.6u  l=8.6u
+xc1n        sn    b1    cap_cmim w=8.6u  l=8.6u
+xs1         a1    t1    b1     vss sg13_lv_nmos w=2.3u  l=0.13u ng=1
 xrbias1a    a1    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias1b    b1    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 668 fF across the sources, Ron 23 Ohm
-xc2p        sp    a2    cap_cmim w=29.8u l=29.8u
-xc2n        sn    b2    cap_cmim w=29.8u l=29.8u
-xs2         a2    boost2 b2    vss sg13_lv_nmos w=27.6u l=0.13u ng=4
+* 62 fF, 118 fF in all, Ron 260 Ohm
+xc2p        sp    a2    cap_cmim w=9u    l=9u
+xc2n        sn    b2    cap_cmim w=9u    l=9u
+xs2         a2    t2    b2     vss sg13_lv_nmos w=2.5u  l=0.13u ng=1
 xrbias2a    a2    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias2b    b2    vss   vss    rhigh w=0.5u l=18u b=0
+
+* 69 fF, 187 fF in all, Ron 230 Ohm
+xc3p        sp    a3    cap_cmim w=9.5u  l=9.5u
+xc3n        sn    b3    cap_cmim w=9.5u  l=9.5u
+xs3         a3    t3    b3     vss sg13_lv_nmos w=2.8u  l=0.13u ng=1
+xrbias3a    a3    vss   vss    rhigh w=0.5u l=18u b=0
+xrbias3b    b3    vss   vss    rhigh w=0.5u l=18u b=0
+
+* 73 fF, 260 fF in all, Ron 220 Ohm
+xc4p        sp    a4    cap_cmim w=9.8u  l=9.8u
+xc4n        sn    b4    cap_cmim w=9.8u  l=9.8u
+xs4         a4    t4    b4     vss sg13_lv_nmos w=2.9u  l=0.13u ng=1
+xrbias4a    a4    vss   vss    rhigh w=0.5u l=18u b=0
+xrbias4b    b4    vss   vss    rhigh w=0.5u l=18u b=0
+
+* 115 fF, 375 fF in all, Ron 140 Ohm. Code 5 sits a little below an even
+* step, at the boost where the front-end eye at tt is both tall and wide.
+xc5p        sp    a5    cap_cmim w=12.3u l=12.3u
+xc5n        sn    b5    cap_cmim w=12.3u l=12.3u
+xs5         a5    t5    b5     vss sg13_lv_nmos w=4.6u  l=0.13u ng=2
+xrbias5a    a5    vss   vss    rhigh w=0.5u l=18u b=0
+xrbias5b    b5    vss   vss    rhigh w=0.5u l=18u b=0
+
+* 265 fF, 640 fF in all, Ron 60 Ohm
+xc6p        sp    a6    cap_cmim w=18.7u l=18.7u
+xc6n        sn    b6    cap_cmim w=18.7u l=18.7u
+xs6         a6    t6    b6     vss sg13_lv_nmos w=10.7u l=0.13u ng=2
+xrbias6a    a6    vss   vss    rhigh w=0.5u l=18u b=0
+xrbias6b    b6    vss   vss    rhigh w=0.5u l=18u b=0
+
+* 631 fF, 1271 fF in all, Ron 25 Ohm
+xc7p        sp    a7    cap_cmim w=29u   l=29u
+xc7n        sn    b7    cap_cmim w=29u   l=29u
+xs7         a7    t7    b7     vss sg13_lv_nmos w=25.4u l=0.13u ng=4
+xrbias7a    a7    vss   vss    rhigh w=0.5u l=18u b=0
+xrbias7b    b7    vss   vss    rhigh w=0.5u l=18u b=0
 
 * ------------------------------------------------------------------------------
 * common-mode loop
