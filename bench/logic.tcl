@@ -27,9 +27,12 @@ set cases {
     {dac_low          logic_dac_low        {}                   {}}
 }
 
-# Tables that the model writes at tt, ss and ff join the list here with the
-# same fields, once the model commits them to tests/cases.
-set model_cases {}
+# flip tables of the model, default registers
+set model_cases {
+    {model_tt         model_tt             {}                   {}}
+    {model_ss         model_ss             {}                   {}}
+    {model_ff         model_ff             {}                   {}}
+}
 
 # ------------------------------------------------------------------------------
 # helpers

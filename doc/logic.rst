@@ -84,7 +84,7 @@ unused addresses read 0.
                                               ``word``
    0x01      status (read-only)     0x0000    bits 2:0 state, bit 3 checker locked,
                                               bit 4 ready
-   0x02      default CTLE code      2         bits 2:0
+   0x02      default CTLE code      5         bits 2:0
    0x03      default trim code      256       bits 8:0
    0x04      margin                 4         trim codes, bits 7:0
    0x05      settle                 4         words, bits 7:0
@@ -99,7 +99,7 @@ unused addresses read 0.
    0x10      flags (read-only)      0         bit 0 calibration failed, bit 1 lock
                                               failed, bit 2 search failed or timed
                                               out, bit 3 data error
-   0x11      CTLE code (read-only)  2         code on ``boost``
+   0x11      CTLE code (read-only)  5         code on ``boost``
    0x12      trim code (read-only)  256       code on ``trim``
    0x13      calibrated trim        256       last trim code that calibration
              (read-only)                      accepted, or the default trim code
@@ -108,6 +108,9 @@ unused addresses read 0.
    0x18-0x1f span of code 0 to 7    0         error-free trim codes of each CTLE
              (read-only)                      code in the last search
    ========= ====================== ========= ==========================================
+
+The default CTLE code resets to 5, the code with the lane's best eye at typical.
+Calibration starts at it, and every fallback loads it.
 
 Training starts when enable is set, which it is after reset, and again whenever start
 is written. A start clears the flags, the spans and the error count. With enable clear
@@ -241,15 +244,18 @@ current ``boost`` and ``trim`` into ``data[7:0]`` on ``clk_div``. For each case 
 driver takes the expected codes, flags and spans from the training rule in Python
 (``python3 -m rufrx.training expect TABLE``), which runs the same rule and word counts
 on the table, and the testbench compares them with the ports and registers read over
-the bus. It also checks the number of calibrations and searches, and in the run state
-an error-free, locked checker wherever the rule expects one. Training is bounded by a
+the bus. It also checks the number of calibrations and searches, the CTLE code of each
+calibration (the default code and then upwards, modulo 8), and in the run state an
+error-free, locked checker wherever the rule expects one. Training is bounded by a
 count of words, and a run that does not finish fails the driver. The bench prints
 ``failures``, ``reset_unknown_outputs`` and ``cpu_s``.
 
 The cases are listed below. Their tables are synthetic, written by ``python3 -m
 rufrx.cases tests/cases``, with error-free spans set per code, slicer offsets of -2 to
 +3 trim codes, a wider margin for bits inside a run and a seeded scatter of 0 to 3
-codes. The model's tables at the tt, ss and ff corners are not in the list yet.
+codes. The margin cases compare codes 3 and 6, so that neither result is the default
+code. The model's flip tables at the tt, ss and ff corners run with the default
+registers and are checked against the rule in the same way.
 
 .. table:: Logic bench cases
 
@@ -262,29 +268,34 @@ codes. The model's tables at the tt, ss and ff corners are not in the list yet.
                     bit 1000
    offset_half      the same, offset -27           defaults             calibration moves to 224, CTLE code 3,
                                                                         trim 229, within 2 of the eye centre
-   cal_timeout      the same, offset -27           calibration 300      calibration flag, lock at code 3 on
-                                                                        the default trim, trim 229
+   cal_timeout      the same, offset -27           calibration 300      calibration flag, seven lock attempts
+                                                                        on the default trim at codes 5, 6, 7,
+                                                                        0, 1, 2 and 3, CTLE code 3, trim 229
    search_timeout   the same, offset +80 (20 mV)   search 5000          search flag, calibrated trim 320
-                                                                        restored, default CTLE code 2
-   closed_default   closed by 10 codes at codes 0  defaults             six lock attempts, calibration flag
-                    to 6, 40 codes wide at code 7                       from a closed code, CTLE code 7,
-                                                                        trim 251
-   margin_one       code 5 one code wider than 3   defaults             CTLE code 3
-   margin_zero      the same                       margin 0             CTLE code 5
-   margin_equal     code 5 wider by exactly 4      defaults             CTLE code 3
-   margin_over      code 5 wider by 5              defaults             CTLE code 5
-   margin_reverse   code 3 wider than 5 by 5       defaults             CTLE code 3
-   dac_high         every flip code 512            defaults             calibration, lock and data-error
-                                                                        flags, default codes, running
+                                                                        restored, default CTLE code 5
+   closed_default   closed by 10 codes at codes 0  defaults             three lock attempts at codes 5, 6
+                    to 6, 40 codes wide at code 7                       and 7, calibration flag from a closed
+                                                                        code, CTLE code 7, trim 251
+   margin_one       code 6 one code wider than 3   defaults             CTLE code 3
+   margin_zero      the same                       margin 0             CTLE code 6
+   margin_equal     code 6 wider by exactly 4      defaults             CTLE code 3
+   margin_over      code 6 wider by 5              defaults             CTLE code 6
+   margin_reverse   code 3 wider than 6 by 5       defaults             CTLE code 3
+   dac_high         every flip code 512            defaults             eight lock attempts, calibration, lock
+                                                                        and data-error flags, CTLE code 5,
+                                                                        trim 256, running
    dac_low          every flip code 0              defaults             the same
+   model_tt         the model's table at tt        defaults             as the training rule gives
+   model_ss         the model's table at ss        defaults             as the training rule gives
+   model_ff         the model's table at ff        defaults             as the training rule gives
    reset            typical table                  every setting        no unknown output during and after
-                                                   written and read     reset, reset values, read-back,
-                                                                        idle codes, generator pattern
+                                                   written and read     reset, default codes in reset, reset
+                                                                        values, read-back, idle codes,
+                                                                        generator pattern
    ================ ============================== ==================== ======================================
 
-The results of the run of ``tclsh bench/logic.tcl`` are given below. They come from
-RTL simulation in Icarus 13, on a machine shared with other simulations, where the CPU
-time of other runs lay between 40 and 60 s.
+The results of a run of ``tclsh bench/logic.tcl`` over every case above are given
+below. They come from RTL simulation in Icarus 13.
 
 .. table:: Logic bench results
 
@@ -293,8 +304,23 @@ time of other runs lay between 40 and 60 s.
    ============================ ========
    failures                     0
    reset_unknown_outputs        0
-   cpu_s                        59.2
+   cpu_s                        88.0
    ============================ ========
+
+The codes that the logic chose on the model's tables in the same run are given below.
+The tables come from the model on the schematic characterisation at each corner
+(``tclsh bench/lane.tcl -corner CORNER -stop model``), and the logic agreed with the
+rule on every one.
+
+.. table:: Logic on the model's tables
+
+   ======== ========= ====== ================== ====================
+   corner   CTLE code trim   widest span (code) span at code 5
+   ======== ========= ====== ================== ====================
+   tt       5         257    111 (5)            111
+   ss       5         256    56 (5)             56
+   ff       6         257    154 (6)            145
+   ======== ========= ====== ================== ====================
 
 ``tclsh bench/logic.tcl -table PATH`` runs one table with the default registers, as
 the lane bench does with the model's table, prints the codes, the calibrated trim, the
@@ -303,13 +329,23 @@ disagree.
 
 The tests in ``tests/test_rtl.py`` run the calibration and lock time-outs exactly at
 their boundaries (134 and 133 words, 133 and 132 words at the default settle) and
-compare the logic with the rule. The search time-out was checked in the same way at
-43 375 and 43 374 words on the typical table, and mid-search at the word in which the
-span of code 3 is written. These search runs are not part of the tests because they
-take a full search each.
+compare the logic with the rule. The search time-out was checked in the same way on
+the typical table, and the logic agreed with the rule in every run. The runs are not
+part of the tests because they take a full search each. Their results are given below.
+
+.. table:: Search time-out on the typical table
+
+   ========== ============== ========= ====== =====================================
+   time-out   search flag    CTLE code trim   spans written
+   ========== ============== ========= ====== =====================================
+   43 375     0              3         259    codes 0 to 7
+   43 374     1              5         256    codes 0 to 6
+   20 757     1              5         256    codes 0 to 3
+   20 756     1              5         256    codes 0 to 2
+   ========== ============== ========= ====== =====================================
 
 A planted fault, which writes the margin comparison of the boost search as ``>=``,
-is caught by the margin_equal case.
+is caught by the margin_equal case, which then keeps CTLE code 6 instead of 3.
 
 6.2 Synthesis
 -------------

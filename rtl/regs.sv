@@ -69,7 +69,7 @@ module regs (
             enable         <= 1'b1;
             start          <= 1'b0;
             pattern        <= 1'b0;
-            default_boost  <= 3'd2;
+            default_boost  <= 3'd5;
             default_trim   <= 9'd256;
             margin         <= 8'd4;
             settle         <= 8'd4;

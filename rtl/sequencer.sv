@@ -97,7 +97,7 @@ module sequencer (
             wait_words      <= 8'd0;
             restarted       <= 1'b0;
             tries           <= 3'd0;
-            code            <= 3'd2;
+            code            <= 3'd5;
             held_trim       <= 9'd256;
             calibrated_trim <= 9'd256;
             flags           <= 4'd0;

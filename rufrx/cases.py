@@ -9,13 +9,20 @@ from pathlib import Path
 import numpy as np
 
 from rufrx.prbs import prbs
-from rufrx.training import BITS, CODES, NEVER, Table, eye, ones, train, write_table
+from rufrx.training import BITS, CODES, NEVER, REGISTERS, Table, errors, eye, train, write_table
 
 SLICER_OFFSETS = (3, -2, 1, -1)         # trim codes, slicer n mod 4
 SLICER_SPREAD = max(SLICER_OFFSETS) - min(SLICER_OFFSETS)
 COMMAND = "python3 -m rufrx.cases tests/cases"
 
 TYPICAL = (12, 30, 46, 60, 54, 44, 36, 28)
+
+# The margin pair is codes 3 and 6, so the kept code never equals the
+# default CTLE code and a fallback cannot pass for a search result.
+MARGIN_ONE = (20, 24, 30, 50, 40, 36, 51, 20)
+MARGIN_EQUAL = (20, 24, 30, 50, 40, 36, 54, 20)
+MARGIN_OVER = (20, 24, 30, 50, 40, 36, 55, 20)
+MARGIN_REVERSE = (20, 24, 30, 55, 40, 36, 50, 20)
 
 
 def synthetic(spans, offset=0, run_extra=6, seed=1):
@@ -64,28 +71,24 @@ def measured_spans(table):
 
 def cases():
     """Name, table and a line that says what the table holds."""
-    margin_one = [20, 24, 30, 50, 40, 51, 30, 20]
-    margin_equal = [20, 24, 30, 50, 40, 54, 30, 20]
-    margin_over = [20, 24, 30, 50, 40, 55, 30, 20]
-    margin_reverse = [20, 24, 30, 55, 40, 50, 30, 20]
     closed = [-10] * 7 + [40]
     return [
         ("logic_typical", synthetic(TYPICAL, offset=3),
          f"open eye, spans {TYPICAL}, offset +3 codes"),
         ("logic_offset_half", synthetic(TYPICAL, offset=-27),
-         "eye centre 27 codes below mid-scale, just over half the eye at code 2"),
+         "eye centre 27 codes below mid-scale, just over half the eye at code 5"),
         ("logic_offset_far", synthetic(TYPICAL, offset=80, seed=2),
          "eye centre 80 codes above mid-scale (20 mV at the LA input)"),
         ("logic_closed_default", synthetic(closed, offset=-5, seed=3),
          "eye closed by 10 codes at codes 0 to 6 and 40 codes wide at code 7"),
-        ("logic_margin_one", synthetic(margin_one, seed=4),
-         f"spans {margin_one}, code 5 one code wider than code 3"),
-        ("logic_margin_equal", synthetic(margin_equal, seed=5),
-         f"spans {margin_equal}, code 5 wider than code 3 by exactly the default margin"),
-        ("logic_margin_over", synthetic(margin_over, seed=6),
-         f"spans {margin_over}, code 5 wider than code 3 by the default margin and one"),
-        ("logic_margin_reverse", synthetic(margin_reverse, seed=7),
-         f"spans {margin_reverse}, code 3 wider than code 5 by the default margin and one"),
+        ("logic_margin_one", synthetic(MARGIN_ONE, seed=4),
+         f"spans {MARGIN_ONE}, code 6 one code wider than code 3"),
+        ("logic_margin_equal", synthetic(MARGIN_EQUAL, seed=5),
+         f"spans {MARGIN_EQUAL}, code 6 wider than code 3 by exactly the default margin"),
+        ("logic_margin_over", synthetic(MARGIN_OVER, seed=6),
+         f"spans {MARGIN_OVER}, code 6 wider than code 3 by the default margin and one"),
+        ("logic_margin_reverse", synthetic(MARGIN_REVERSE, seed=7),
+         f"spans {MARGIN_REVERSE}, code 3 wider than code 6 by the default margin and one"),
         ("logic_dac_high", constant(NEVER),
          "every flip code 512, an offset beyond the top of the trim range"),
         ("logic_dac_low", constant(0),
@@ -99,10 +102,10 @@ def expected_spans(name):
         "logic_offset_half": list(TYPICAL),
         "logic_offset_far": list(TYPICAL),
         "logic_closed_default": [0] * 7 + [40],
-        "logic_margin_one": [20, 24, 30, 50, 40, 51, 30, 20],
-        "logic_margin_equal": [20, 24, 30, 50, 40, 54, 30, 20],
-        "logic_margin_over": [20, 24, 30, 50, 40, 55, 30, 20],
-        "logic_margin_reverse": [20, 24, 30, 55, 40, 50, 30, 20],
+        "logic_margin_one": list(MARGIN_ONE),
+        "logic_margin_equal": list(MARGIN_EQUAL),
+        "logic_margin_over": list(MARGIN_OVER),
+        "logic_margin_reverse": list(MARGIN_REVERSE),
         "logic_dac_high": [0] * CODES,
         "logic_dac_low": [0] * CODES,
     }
@@ -128,7 +131,8 @@ def main(argv=None):
         ]
         write_table(folder / f"{name}.tab", table, comments)
         result = train(table)
-        print(f"{name}: ones at code 2 and trim 256 = {ones(table, 2, 256)}, "
+        default = REGISTERS["default_code"]
+        print(f"{name}: errors at code {default} and trim 256 = {errors(table, default, 256)}, "
               f"boost {result['boost_code']}, trim {result['trim_code']}")
     return 0
 

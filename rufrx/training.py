@@ -19,7 +19,7 @@ ACCEPT = 8
 
 # reset values of the training registers
 REGISTERS = {
-    "default_code":   2,
+    "default_code":   5,
     "default_trim":   256,
     "margin":         4,
     "settle":         4,

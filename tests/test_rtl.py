@@ -120,6 +120,29 @@ def test_cases_are_as_generated(tmp_path):
         assert filecmp.cmp(made, ROOT / "tests" / "cases" / f"{name}.tab", shallow=False), name
 
 
+# what each bench case is named for, under the training rule
+# case table, registers, boost, trim, calibrated trim, lock attempts, flags
+@pytest.mark.parametrize("name, registers, boost, trim, calibrated, attempts, flags", [
+    ("logic_typical",        {},                       3, 259, 256, 1, (0, 0, 0, 0)),
+    ("logic_offset_half",    {},                       3, 229, 224, 1, (0, 0, 0, 0)),
+    ("logic_offset_half",    {"cal_timeout": 300},     3, 229, 256, 7, (1, 0, 0, 0)),
+    ("logic_offset_far",     {"search_timeout": 5000}, 5, 320, 320, 1, (0, 0, 1, 0)),
+    ("logic_closed_default", {},                       7, 251, 256, 3, (1, 0, 0, 0)),
+    ("logic_margin_one",     {},                       3, 256, 256, 1, (0, 0, 0, 0)),
+    ("logic_margin_one",     {"margin": 0},            6, 256, 256, 1, (0, 0, 0, 0)),
+    ("logic_margin_equal",   {},                       3, 256, 256, 1, (0, 0, 0, 0)),
+    ("logic_margin_over",    {},                       6, 256, 256, 1, (0, 0, 0, 0)),
+    ("logic_margin_reverse", {},                       3, 256, 256, 1, (0, 0, 0, 0)),
+    ("logic_dac_high",       {},                       5, 256, 256, 8, (1, 1, 0, 1)),
+    ("logic_dac_low",        {},                       5, 256, 256, 8, (1, 1, 0, 1)),
+])
+def test_case_behaviour(name, registers, boost, trim, calibrated, attempts, flags):
+    result = training.train(training.read_table(ROOT / "tests" / "cases" / f"{name}.tab"), **registers)
+    assert (result["boost_code"], result["trim_code"], result["calibrated_trim"]) == (boost, trim, calibrated)
+    assert result["lock_attempts"] == attempts
+    assert tuple(result[flag] for flag in training.FLAGS) == flags
+
+
 def test_driver_fails_without_a_table(tmp_path):
     run = subprocess.run(["tclsh", str(ROOT / "bench" / "logic.tcl"), "-table", str(tmp_path / "none.tab")],
                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))

@@ -69,7 +69,7 @@ def test_widest_code_and_centre():
     assert result["boost_code"] == 3
     assert result["trim_code"] == (239 + 270) // 2
     assert result["calibrated_trim"] == 256
-    assert result["lock_code"] == 2
+    assert result["lock_code"] == 5
     assert all(result[flag] == 0 for flag in training.FLAGS)
 
 
@@ -111,7 +111,7 @@ def test_calibration_time_out_in_words():
     late = train(table, cal_timeout=needed - 1)
     assert late["calibration_failed"] == 1
     assert late["lock_failed"] == 1
-    assert (late["boost_code"], late["trim_code"]) == (2, 256)
+    assert (late["boost_code"], late["trim_code"]) == (5, 256)
 
 
 def test_lock_time_out_in_words():
@@ -126,9 +126,9 @@ def test_search_time_out_restores_the_calibration():
     per_code = 2 + (1 + 6 + 7) * (4 + 129)
     whole = 1 + CODES * per_code
     assert train(table, search_timeout=whole)["search_failed"] == 0
-    late = train(table, search_timeout=whole - 1, default_code=5)
+    late = train(table, search_timeout=whole - 1, default_code=1)
     assert late["search_failed"] == 1
-    assert (late["boost_code"], late["trim_code"]) == (5, 256)
+    assert (late["boost_code"], late["trim_code"]) == (1, 256)
 
     partial = train(table, search_timeout=3 * per_code)
     assert partial["spans"] == [12, 12] + [0] * 6
@@ -138,15 +138,25 @@ def test_search_time_out_keeps_a_moved_calibration():
     table = box([(300, 320)] * CODES)
     result = train(table, search_timeout=1000)
     assert result["search_failed"] == 1
-    assert (result["boost_code"], result["trim_code"]) == (2, 304)
+    assert (result["boost_code"], result["trim_code"]) == (5, 304)
 
 
-def test_lock_retries_code_by_code():
-    edges = [(300, 290)] * 7 + [(250, 262)]
+def test_default_code():
+    assert training.REGISTERS["default_code"] == 5
+    result = train(box([(250, 262)] * CODES))
+    assert result["lock_code"] == 5
+    assert result["lock_attempts"] == 1
+
+
+# closed at every code but one, tried from the default code upwards modulo 8
+@pytest.mark.parametrize("open_code, attempts", [(7, 3), (1, 5), (4, 8), (6, 2)])
+def test_lock_retries_code_by_code(open_code, attempts):
+    edges = [(300, 290)] * CODES
+    edges[open_code] = (250, 262)
     result = train(box(edges))
-    assert result["lock_attempts"] == 6
-    assert result["lock_code"] == 7
-    assert result["boost_code"] == 7
+    assert result["lock_attempts"] == attempts
+    assert result["lock_code"] == open_code
+    assert result["boost_code"] == open_code
 
 
 @pytest.mark.parametrize("value", [0, 512])
@@ -157,7 +167,7 @@ def test_offset_beyond_the_dac(value):
     assert result["lock_failed"] == 1
     assert result["search_failed"] == 0
     assert result["data_error"] == 1
-    assert (result["boost_code"], result["trim_code"]) == (2, 256)
+    assert (result["boost_code"], result["trim_code"]) == (5, 256)
 
 
 def test_bad_registers():

@@ -83,7 +83,7 @@ module logic_tb;
     endtask
 
     initial begin
-        setting(0, "default_code",   6'h02, 6'h00, 3,  2);
+        setting(0, "default_code",   6'h02, 6'h00, 3,  5);
         setting(1, "default_trim",   6'h03, 6'h00, 9,  256);
         setting(2, "margin",         6'h04, 6'h00, 8,  4);
         setting(3, "settle",         6'h05, 6'h00, 8,  4);
@@ -165,11 +165,16 @@ module logic_tb;
     int          searches = 0;
     longint      words = 0;
     logic [2:0]  last_state = 3'd0;
+    logic [2:0]  tried [8];
 
     always @(posedge clk_word) begin
         words++;
         if (dut.u_sequencer.state != last_state) begin
-            if (dut.u_sequencer.state == CAL)    calibrations++;
+            if (dut.u_sequencer.state == CAL) begin
+                if (calibrations < 8)
+                    tried[calibrations] = boost;
+                calibrations++;
+            end
             if (dut.u_sequencer.state == SEARCH) searches++;
             last_state = dut.u_sequencer.state;
         end
@@ -187,6 +192,8 @@ module logic_tb;
         repeat (4) @(posedge clk_div);
         #1;
         unknown_during = unknown_outputs();
+        check("boost in reset", boost, setting_reset[0]);
+        check("trim in reset", trim, setting_reset[1]);
         rst_n = 1'b1;
         repeat (40) @(posedge clk_div);
         #1;
@@ -220,11 +227,11 @@ module logic_tb;
         check("write to the calibrated trim", readback, original);
 
         // disabled logic holds the default codes
-        write_setting(0, 5);
+        write_setting(0, 3);
         write_setting(1, 300);
         write_reg(CONTROL, 16'h0000);
         repeat (4) @(posedge clk_word);
-        check("boost when disabled", boost, 5);
+        check("boost when disabled", boost, 3);
         check("trim when disabled", trim, 300);
         read_reg(STATUS, readback);
         check("state when disabled", readback[2:0], 0);
@@ -320,6 +327,9 @@ module logic_tb;
         // sequence
         check("calibrations", calibrations, expected_value("lock_attempts"));
         check("searches", searches, expected_value("lock_code") >= 0 ? 1 : 0);
+        read_setting(0, value);
+        for (int k = 0; k < calibrations && k < 8; k++)
+            check($sformatf("code of calibration %0d", k + 1), tried[k], (value + k) % 8);
 
         // checker in the run state
         read_reg(ERROR_COUNT, readback);
