@@ -25,7 +25,7 @@ set ui             400e-12
 set lane_bits      320      ;# 36 settling, two PRBS7 periods, pipeline latency
 set frontend_bits  100
 set release        5.13e-9  ;# rst_n rises here, off every clock edge
-set boost_code     2        ;# default CTLE code of the logic
+set boost_code     5        ;# default CTLE code of the logic
 set trim_code      256
 set ramp           83.3e-12 ;# 0-100% of a 50 ps 20-80% edge
 set leaves {rxpad tia ctle la_stage trimdac slicer demux clkdiv rstsync bias}
