@@ -40,15 +40,18 @@ written yet is named as planned.
      - serious
      - Calibration accepts a code inside the eye, the checker locks before the search,
        and the search centres trim between the edges it finds.
-     - logic bench case with an open eye (planned, not written yet)
+     - logic bench cases typical and offset_half (final trim within 2 codes of the
+       eye centre) and the model's tables at tt, ss and ff; the bench checks that the
+       checker locks before the search starts
    * - R4
      - Noise without the dummy half and the CTLE's noise gain comes to 520 to
        600 nArms against 450.
      - serious
      - Dummy output filtered at 10 MHz, every term through the code 4 noise gain at
-       85 C.
-     - noise bench at every corner (planned, not written yet), and the TIA and CTLE
-       noise decks
+       85 C. The CTLE decodes its code into a thermometer bank, so code 4 sits in the
+       middle of the span (5.7 dB at ss) rather than near its top.
+     - noise bench at every corner, row input_noise: 398, 427 and 357 nArms at tt,
+       ss and ff after the CTLE's third cut (586, 610 and 525 before it)
    * - R5
      - A long common-gate device limits the TIA to 1.0 GHz, and detector, TIA and LA
        lose 10.7 dB at 1.25 GHz against 8 dB of boost.
@@ -91,9 +94,9 @@ written yet is named as planned.
 ===============
 
 A second reading of the plan and the specification, again without simulation, found
-the cases below. Case S1 was run on the start-up bench. The others concern the logic
-and its flow, which are not built yet, so their rules stand in the logic description
-and their cases on the pending list.
+the cases below. Case S1 was run on the start-up bench. Cases S2 to S4 are cases of the
+logic bench. Case S5 concerns the flow, which is not built yet, so its rule stands in
+the logic description and its case on the pending list.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
@@ -118,19 +121,23 @@ and their cases on the pending list.
        makes one error in 127 bits.
      - serious
      - Count over 127 words and accept a code within 8 of 32 more ones than zeros.
-     - logic bench (planned, not written yet)
+     - logic bench case offset_half, where trim code 256 lies 4 codes outside the eye
+       and calibration must move and land inside it
    * - S3
      - A lock or search time-out loads the default trim code over a good calibration,
        and 20 mV of offset returns at the slicers.
      - serious
      - Restore the calibrated trim code after a lock or search time-out.
-     - logic bench (planned, not written yet)
+     - logic bench case search_timeout (calibrated trim 320 restored, default CTLE
+       code loaded, data checked error-free)
    * - S4
      - A lock time-out skips the boost search on a part whose eye is closed at the
        default code.
      - serious
      - Calibrate and lock again at the next code, and fail only after all eight.
-     - logic bench case closed at the default code (planned, not written yet)
+     - logic bench cases closed_default (closed at the default code, open at code 7),
+       cal_timeout (retries wrap modulo 8) and dac_high and dac_low (every code fails,
+       the lane keeps running with its flags set)
    * - S5
      - No check covers the logic's clock tree when it captures data, so 0.5 ns of
        hold and 0.6 ns of tree delay take bits from the next byte.
@@ -138,3 +145,62 @@ and their cases on the pending list.
      - Constrain data[7:0] in the flow by the lane's worst data window against
        clk_div.
      - flow (planned, not written yet)
+
+3 Review of the remaining plan
+==============================
+
+After the first transistor lane, the plan for the logic, the model, the corners, the
+layout and the flow was read again against the lane as built, without simulation. The
+table below keeps each fault that the reading showed and the run that now covers it.
+T2 and T4 concern the offset bench and the drawn TIA, which are not built yet.
+
+.. list-table:: Findings of the review of the remaining plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The boost search sees height only, and codes whose spans differ by a few trim
+       codes decide between an eye that meets the width row and one that misses it.
+     - serious
+     - A higher code replaces the kept one only when its span is wider by more than
+       the margin register (4 codes). The margin alone did not hold at ss, where code
+       6 (184 mVppd, 0.47 UI in the model) beat code 5 (163 mVppd, 0.64 UI) by 8
+       codes. The model's table therefore takes each decision as the worst over
+       0.1 UI either side of the eye centre, so a span counts only trim codes at which
+       the eye is open over 0.2 UI.
+     - logic bench cases margin_one, margin_equal, margin_over and margin_reverse;
+       lane rows eye_height and eye_width at every corner on the code that the logic
+       chose
+   * - T2
+     - Transient characterisation and 60 offset samples would take CI to 35 to 42
+       minutes.
+     - serious
+     - The model's pulse responses come from AC analyses, one session a corner. The
+       offset bench is not built yet.
+     - CPU figures printed by every bench (``cpu_s``, ``characterise_cpu_s``)
+   * - T3
+     - A stand-in that adds trim after the limiter reaches the eye edge in 47 codes
+       where the lane needs 62.
+     - serious
+     - The model's table holds, for each code, slicer and bit, the trim code at which
+       the decision flips, found through its own limiter with the trim entering ahead
+       of it. The stand-in compares integers.
+     - logic bench cases model_tt, model_ss and model_ff, and the calibration-failure
+       cases dac_high and dac_low
+   * - T4
+     - The extracted TIA is flat and renumbered, so the operating-point walk by
+       instance name finds no device.
+     - serious
+     - Not built yet, because the TIA is not drawn.
+     - pending (tia_layout)
+   * - T5
+     - One pole at the LA's bandwidth puts the model's eye centre 0.1 UI early.
+     - serious
+     - The limiter's delay is fitted apart from its pole (91, 103 and 84 ps at tt, ss
+       and ff), and the lane compares the two eyes each at its own best phase.
+     - lane row model_phase (at most 0.05 UI) at every corner
