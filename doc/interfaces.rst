@@ -88,7 +88,8 @@ and 4 pF filter.
 
 The trim DAC drives the first LA stage's load. Its code is offset binary, so code 256
 adds nothing, and each code above 256 raises ``outp - outn`` by 0.25 mV referred to the
-LA input. ``boost`` code 0 gives the least boost and code 7 the most.
+LA input. ``boost`` code 0 gives the least boost and code 7 the most. The CTLE decodes the code
+into seven thermometer branches, so code 4 sits near the middle of the span in dB.
 
 4 Clocks and timing
 ===================

@@ -290,49 +290,216 @@ The model leaves out the following, so its figures can differ from the transisto
 10 Results
 ==========
 
-The figures below come from the model, on the characterisation of each corner
-(``python3 -m rufrx.model run CHAR.json --dir DIR``, a table run of 36 + 4064 bits and
-a long run of 32768 bits, both with both aggressors). The codes are those that the
-training rule found on the model's own table. The comparison with the transistor lane
-(``compare``) has not been run on these codes yet.
+The figures below come from the model, on the characterisation of the schematic at each
+corner, made by the model bench (``tclsh bench/lane.tcl -corner C -stop model``, the
+third-cut CTLE, a table run of 36 + 4064 bits and a long run of 32768 bits, both with
+both aggressors). The codes are those that the training rule found on the model's own
+table, and the logic in Icarus finds the same codes on the same tables (logic bench
+cases model_tt, model_ss and model_ff).
 
 .. table:: Long run at the codes found by training, model
 
    ============================ ========= ========= =========
    figure                       tt        ss        ff
    ============================ ========= ========= =========
-   CTLE code, trim code         6, 256    6, 257    6, 257
-   eye height (mVppd)           391       174       542
-   eye width (UI)               0.67      0.45      0.81
-   eye centre (ns)              0.694     0.781     0.634
-   clock phase (ns)             0.634     0.707     0.585
-   margin at 1e-12 (mV)         87        -12       171
-   CTLE output noise (mV rms)   1.38      1.53      1.12
+   CTLE code, trim code         5, 257    5, 256    6, 257
+   eye height (mVppd)           329       159       541
+   eye width (UI)               0.80      0.62      0.81
+   eye centre (ns)              0.706     0.791     0.634
+   clock phase (ns)             0.647     0.716     0.585
+   margin at 1e-12 (mV)         79        -1        171
+   CTLE output noise (mV rms)   1.07      1.21      1.12
    slicer sensitivity (mV)      1.5       1.0       1.5
-   CPU time (s)                 34        39        38
+   model CPU time (s)           68        69        62
    ============================ ========= ========= =========
 
-The margin assumes the CTLE output noise of code 6 at each corner and 1 ps rms of
-clock jitter. The eye of each CTLE code at trim code 256 over the table's 4064 bits,
-and the span of error-free trim codes that training measured on the table, are given
-below.
+The margin assumes the CTLE output noise of the chosen code at each corner and 1 ps rms
+of clock jitter. At ss it is -1 mV, so the stretch row margin_1e12 is not met there.
+The eye of each CTLE code at trim code 256 over the table's 4064 bits, and the span of
+error-free trim codes that training measured on the table, are given below.
 
 .. table:: Eye height (mVppd), eye width (UI) and span (trim codes) of each CTLE code, model
 
    ====== ======================= ======================= =======================
    code   tt                      ss                      ff
    ====== ======================= ======================= =======================
-   0      87, 0.59, 30            5, 0.19, 0              173, 0.70, 57
-   1      116, 0.64, 40           30, 0.41, 11            200, 0.75, 66
-   2      158, 0.72, 55           65, 0.55, 24            240, 0.78, 79
-   3      212, 0.78, 75           108, 0.66, 40           293, 0.83, 97
-   4      272, 0.83, 96           141, 0.70, 53           353, 0.89, 119
-   5      346, 0.80, 125          169, 0.61, 64           474, 0.91, 163
-   6      399, 0.67, 135          183, 0.47, 70           545, 0.84, 177
-   7      361, 0.48, 114          101, 0.23, 37           524, 0.67, 161
+   0      87, 0.59, 25            5, 0.19, 0              173, 0.70, 49
+   1      116, 0.64, 35           30, 0.41, 7             201, 0.75, 59
+   2      158, 0.72, 47           65, 0.55, 19            240, 0.78, 73
+   3      212, 0.78, 67           108, 0.66, 33           293, 0.83, 89
+   4      272, 0.83, 87           141, 0.70, 46           353, 0.89, 111
+   5      332, 0.81, 111          163, 0.64, 56           448, 0.92, 145
+   6      399, 0.67, 107          184, 0.47, 53           545, 0.84, 154
+   7      361, 0.48, 76           102, 0.23, 9            524, 0.67, 133
    ====== ======================= ======================= =======================
 
-At ss the search keeps code 6, whose eye is 0.45 UI wide in the long run, below the
-0.6 UI that the specification asks of the transistors. The span tracks the eye height,
-and code 6 exceeds code 5 by 6 trim codes, more than the margin of 4. Code 5 (0.61 UI)
-and code 4 (0.70 UI) are wider but lower.
+The span follows the eye height more than the width. With the decisions taken over
+0.1 UI either side of the centre (section 5), code 5 is kept at ss with a span of 56
+against 53 at code 6, whose eye is 0.47 UI wide. At ff code 6 is kept, with a span of
+154 against 145, and its eye is 0.84 UI wide.
+
+11 Characterisation
+===================
+
+The lane model takes every block parameter from ngspice runs of the transistor blocks
+at the corner being judged. Four decks are written and run by ``characterise DIR``
+(``bench/lib/characterise.tcl``), which reads the same header, cell netlist and bench
+parts as the lane bench, so the model sees exactly the circuit that carries the PRBS.
+The results are reduced by ``python3 -m rufrx.characterise`` and written to
+``DIR/characterisation.json``. By hand, one corner is run with
+``tclsh bench/characterise.tcl -corner tt -dir build/char/tt``, which prints the main
+figures and ``characterise_cpu_s``.
+
+Every figure below comes from the schematic. No mismatch is applied, so offsets are
+systematic and small.
+
+11.1 Runs
+---------
+
+The four runs, their sources and their loads are listed below. Every deck file and
+result in the run folder starts with ``char_``.
+
+.. table:: Characterisation runs
+
+   ============ ============================== ================================ =============================
+   run          source                         load                             analyses
+   ============ ============================== ================================ =============================
+   front end    1 mA AC on one photocurrent    victim LA, four slicers in       per CTLE code: op, three AC
+                at a time, every photocurrent  reset (clocks low), 8 fF on each sweeps
+                at its PRBS mean               slicer output
+   noise        as front end                   as front end                     per CTLE code: ``.noise``,
+                                                                                sparse solver
+   LA           PWL through 480 Ohm (``rppd``  four slicers clocked at 625 MHz  op, AC at 1 MHz, op with each
+                as the CTLE load) and 10 fF a  through 100 Ohm, 83 ps ramps     trim bit flipped, transient
+                side, at 10/13 of vdd                                           of 35.2 ns
+   slicer       DC level a cycle through       8 fF on each q, clocked as in    transient of 41 ns
+                290 Ohm (three ``rppd`` units  the lane
+                as the LA's last stage), at
+                0.76 vdd
+   ============ ============================== ================================ =============================
+
+The front-end run is the lane's own front-end deck, with detectors, bond wires, both
+aggressor lanes, the lane supplies, the 50 uA reference and the victim's bias block.
+The boost pins are moved to sources, so the eight codes and three sources share one
+ngspice session. The output is ``v(ctle_outp) - v(ctle_outn)`` inside the victim's
+``afe``, loaded by the LA as in the lane. The frequency grid is f_k = k df with
+df = 1/(256 UI) = 9.765625 MHz and k = 1 to 2560, which ends at 25 GHz.
+
+The LA run uses ``la`` with its trim DAC at code 256 and the lane's bias block, whose
+TIA and CTLE outputs are sunk in copies of those blocks' bias diodes. The transient
+carries PRBS7 in groups of 12 bits at 4, 8, 16, 32, 64, 128 and 200 mVppd after 4
+bits at zero, with 83 ps edges, so the fit sees the linear and the limited regions.
+
+The slicer run drives each of the four slicers with its own sequence of levels. After
+a lead decision at -5 mV, each level L of 3, 2, 1.5, 1, 0.5 and 0.1 mV is applied as
++L, +L, -L, -L, so every level follows a decision of either sign. The input moves
+100 ps after each falling clock edge.
+
+11.2 Reduction
+--------------
+
+The parameters are taken from the runs as follows.
+
+.. table:: Parameters and their reduction
+
+   ==================================== ==================================================================
+   parameter                            reduction
+   ==================================== ==================================================================
+   ``frontend.<lane>.<code>``           complex response in V/A, 1000 times the output for 1 V of AC on
+                                        the detector's ``photo`` node, which reads volts as milliamps
+   ``frontend.offset_v``                DC differential CTLE output at the PRBS mean, per code
+   ``frontend.noise_rms_v``             ``onoise_total`` at the CTLE output, 1 MHz to 1.75 GHz,
+                                        20 points a decade, per code
+   ``limiter.gain``, ``swing_v``,       least squares of delay(pole(A tanh(G (x + o) / A))) on the
+   ``pole_hz``, ``delay_s``             differential LA pins, resampled to 1 ps, first 2 ns left out
+   ``limiter.offset_v``                 LA output at zero input over its 1 MHz gain, held in the fit
+   ``limiter.fit_rms_v``                rms of the fit residual
+   ``trim.bit_weight_v``                change of the first-stage output when the bit is flipped from
+                                        code 256, over the first stage's 1 MHz gain
+   ``slicer.offset_v``                  input at which the latch difference, taken when the latch
+                                        common mode falls to 0.55 vdd, is zero, fitted with a term for
+                                        the previous decision over levels up to 1.5 mV
+   ``slicer.sensitivity_v``             smallest tested level at and above which every slicer's ``q``
+                                        is right at the falling clock edge (where the demux samples it)
+                                        for both signs after either decision
+   ``slicer.buffer_delay_s``            clock pin to ``clki``, both rising through vdd/2, mean of all
+                                        edges of all four slicers
+   ==================================== ==================================================================
+
+The sign conventions are those of the lane. More victim light gives a positive
+``outp - outn``. A set trim bit raises ``outp - outn``, so its weight is positive, and
+v_trim(code) is the sum of the set bits' weights less the weight of bit 8. A slicer
+decides 1 when its input plus ``offset_v`` is positive, and the LA's ``offset_v`` is
+added to its input in the same way.
+
+Each response is checked before it is written. Its pulse response, taken with every
+second bin (a 128 UI window), must keep its peak within 1%, and the last tenth of the
+256 UI window must hold less than 1% of the peak. A run that fails this check, a
+missing vector or figure, or an unreadable table stops the characterisation.
+
+11.3 Results
+------------
+
+The figures below were printed by ``tclsh bench/characterise.tcl`` at each corner
+(schematic). Pulse peaks are signed, for one UI of 20 uA on the victim or 200 uA on
+one aggressor, at the CTLE output.
+
+.. table:: Characterisation at the three corners (schematic)
+
+   ====================================== ========= ========= =========
+   figure                                 tt        ss        ff
+   ====================================== ========= ========= =========
+   victim pulse peak, code 0 (mV)         36.0      33.9      35.4
+   victim pulse peak, code 2 (mV)         40.0      38.5      38.1
+   victim pulse peak, code 4 (mV)         46.4      45.6      42.9
+   victim pulse peak, code 7 (mV)         89.3      87.4      81.4
+   aggressor pulse peak, code 2 (mV)      -2.92     3.44      -2.28
+   aggressor pulse peak, code 4 (mV)      -4.04     -4.56     -3.05
+   aggressor pulse peak, code 7 (mV)      -9.19     -10.27    -6.99
+   CTLE output offset, any code (uV)      0.1       0.0       0.2
+   CTLE output noise, code 2 (uVrms)      777       857       670
+   CTLE output noise, code 4 (uVrms)      932       1046      774
+   limiter G                              12.29     9.47      15.47
+   limiter small-signal gain at 1 MHz     11.51     8.84      14.62
+   limiter A (mV)                         632       585       672
+   limiter pole (GHz)                     1.44      1.36      1.53
+   limiter delay (ps)                     91.3      103.4     83.7
+   limiter fit error (mVrms)              26.3      23.5      27.3
+   LA offset at code 256 (uV)             -36       -43       -33
+   trim bit 0 weight (mV)                 0.244     0.293     0.206
+   trim bit 8 weight (mV)                 60.9      73.0      51.6
+   slicer offset, all four (uV)           -33       -36       -20
+   slicer sensitivity (mV)                1.5       1.0       1.5
+   clock buffer delay (ps)                59.6      74.8      48.9
+   CPU, all four runs (s)                 246       264       235
+   ====================================== ========= ========= =========
+
+Aggressors A and B give the same response to four digits, because the bond wires are
+symmetric about the victim. The pulse-response check left at most 0.02% of the peak in
+the tail and changed the peak by at most 0.006% at every corner. The CTLE output sits
+at 0.924 V (tt), 0.877 V (ss) and 0.971 V (ff).
+
+Of the CPU time, the front-end run takes 131 to 149 s, the LA run 49 to 61 s, the
+noise run 19 to 27 s and the slicer run 26 to 31 s. The front-end AC sweeps dominate. Halving the bins would
+halve that cost with a peak change below 0.01%, but the grid is kept at 256 UI.
+
+11.4 Slicer memory
+------------------
+
+Each slicer's decision depends on its previous one, and the dependence opposes a
+repeat. At tt and ff a level of 1 mV after a decision of the same sign is resolved
+wrongly for a negative input and rightly for a positive one, and 0.5 mV is resolved
+wrongly after the same decision for either sign. At ss the same happens from 0.5 mV
+down. After a 1 the threshold therefore lies between +0.5 and +1 mV at tt, and after
+a 0 between -1.5 and -1 mV. ``slicer.sensitivity_v`` covers this memory, but it is
+quantised to the tested levels. The latch-difference fit of ``slicer.offset_v`` sees
+the same memory as a term of about -1.6 mV (tt) early in the regeneration, which is
+why the offset is fitted with that term. From the decisions alone, the offset lies
+between -0.5 and 0 mV at tt, which holds the fitted -33 uV.
+
+11.5 Not covered
+----------------
+
+The TIA bandwidth is not printed by these runs. Mismatch, device noise in transient
+and clock jitter are not part of the characterisation. The noise figure is the output
+noise of the front end alone and is not referred to the input here.
