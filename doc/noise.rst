@@ -57,8 +57,9 @@ its run folder.
 3 Results
 =========
 
-The results below come from the schematic, each from ``tclsh bench/noise.tcl -corner``
-at its corner.
+The results below come from the schematic with the CTLE's third cut, each from
+``tclsh bench/noise.tcl -corner`` at its corner, and the sign-off run gives the same
+figures.
 
 .. table:: Noise at CTLE code 4 (schematic)
 
@@ -66,49 +67,24 @@ at its corner.
    corner transimpedance   output noise input-referred TIA alone CPU
           (kOhm)           (uVrms)      (nArms)        (nArms)   (s)
    ====== ================ ============ ============== ========= =======
-   tt     2.60             1526         586            235       21.9
-   ss     2.72             1663         610            239       21.0
-   ff     2.40             1261         525            225       18.6
+   tt     2.52             1005         398            236       23.5
+   ss     2.60             1111         427            241       27.4
+   ff     2.36             841          357            224       27.6
    ====== ================ ============ ============== ========= =======
 
-The row input_noise is missed at every corner, by 17% at ff to 36% at ss.
+The row input_noise is met at every corner, with 5% to spare at ss.
 
-The device terms of the same runs, summed in quadrature by group and referred to the
-input, are listed below. The TIA groups follow the noise table in ``spice/tia.sp``.
+4 Noise gain of the boost
+=========================
 
-.. table:: Contributions to the input-referred noise (nArms, schematic)
-
-   ================================================ ====== ====== ======
-   group                                            tt     ss     ff
-   ================================================ ====== ====== ======
-   TIA booster (device, load, cascode)              426    450    360
-   TIA sink (resistor, loop device, degeneration)   242    225    239
-   CTLE                                             163    168    161
-   TIA common-gate device and clamp                 160    192    124
-   TIA followers and gate resistors                 160    173    146
-   TIA load                                         155    149    154
-   pads                                             29     29     26
-   TIA dummy half and its filter                    28     27     30
-   TIA sink loop amplifier                          18     16     20
-   aggressor lanes                                  17     16     15
-   bias block                                       11     12     10
-   LA                                               1      2      1
-   ================================================ ====== ====== ======
-
-4 Cause of the miss
-===================
-
-The TIA alone gives 225 to 239 nArms at its own outputs, close to the 225 nArms of
-its budget. The CTLE at code 4 then raises the transimpedance from 2.60 kOhm at
-100 MHz to a peak of 5.44 kOhm near 1 GHz at tt, and its gain at 1.25 GHz is about
-2.8 to 3.0 times its gain at 100 MHz, where the budget took a noise gain of about
-1.5 for white noise.
-More than 90% of the output noise power lies above 500 MHz, so the TIA's noise is
-counted through most of that boost, and the booster alone reaches 360 to 450 nArms.
-The CTLE's own noise, 161 to 168 nArms, is close to its budget of 170 nArms.
-
-A copy of the deck with the CTLE at code 2, which the lane uses, gave 460 nArms at tt
-and 492 nArms at ss, so that code misses the limit as well.
+The TIA alone gives 224 to 241 nArms at its own outputs, close to the 225 nArms of
+its budget. Every term then passes the CTLE at code 4, and more than 90% of the
+output noise power lies above 500 MHz, where the booster's noise rises with frequency.
+With the second-cut CTLE, whose binary bank put code 4 at 9.9 dB of boost at ss near
+the top of its span, the same bench gave 586, 610 and 525 nArms at tt, ss and ff. The
+booster alone then reached 360 to 450 nArms. The third cut decodes the code into a
+thermometer bank and puts code 4 at 5.7 dB at ss, in the middle of the span in dB, as
+the plan asks (doc/failures.rst, section 3).
 
 5 CPU cost
 ==========
