@@ -84,7 +84,7 @@ With the second-cut CTLE, whose binary bank put code 4 at 9.9 dB of boost at ss 
 the top of its span, the same bench gave 586, 610 and 525 nArms at tt, ss and ff. The
 booster alone then reached 360 to 450 nArms. The third cut decodes the code into a
 thermometer bank and puts code 4 at 5.7 dB at ss, in the middle of the span in dB, as
-the plan asks (doc/failures.rst, section 3).
+the plan asks (rufrx design failures, section 3).
 
 5 CPU cost
 ==========
