@@ -221,7 +221,59 @@ crossings spread over 0.45 UI at ss, and the width fell to 0.48 UI. The front-en
 at every code at tt (make boost-sweep) has its largest area at code 2, and the bench
 now uses that code.
 
-10 Budgets missed
+10 Boost search
+===============
+
+**Tall but narrow eye kept at ss.** The boost search keeps the code with the widest
+error-free span of trim codes, and a higher code must beat the kept one by more than
+the margin register (4 codes). With the first flip tables, taken at each code's eye
+centre, the spans at ss grew with the boost up to code 6 (53, 62 and 70 codes at codes
+4, 5 and 6), so the search kept code 6, whose model eye is 184 mVppd high and 0.47 UI
+wide, below the 0.6 UI that the lane must meet. Code 5 gives 163 mVppd and 0.64 UI. The
+span follows the height at the LA input, which keeps rising with the boost after the
+width has started to fall. The flip table now takes each decision as the worst over
+the eye centre and 0.1 UI either side of it, so a span counts only trim codes at which
+the eye is open over 0.2 UI. The spans at ss are then 46, 56 and 53, and code 5 is kept
+(model bench at ss, third-cut CTLE). A larger margin register was worked through on
+the first spans instead. A margin of 8 keeps code 5 by a single code, 10 keeps code 6
+because each code is compared with the kept one, and 17 keeps code 4, whose eye is
+141 mVppd high.
+
+11 Crosstalk at ss
+==================
+
+The crosstalk bench misses the specification's 25% at ss. Without the 13.5 fF between
+adjacent bond wires the closure at ss and code 7 falls to 1.5%, and without their
+mutual inductance it stays at 32.4%, so the coupling is capacitive. It scales with the
+swing of the aggressors' TIA inputs, 24 mV at ss against 15 mV at tt, which is the
+aggressor current through the RGC's input impedance. The model's linear responses
+predict the closure within 2.5 points of the transistor bench, and were used to choose
+the attempts below, each run on a copy of the TIA in both halves and then through the
+crosstalk bench at ss.
+
+.. table:: Crosstalk closure at ss, by attempt (schematic, bench/xtalk.tcl)
+
+   ======= ================================================ ============ ============ ===========
+   attempt TIA change                                       code 4 (%)   code 7 (%)   worse (%)
+   ======= ================================================ ============ ============ ===========
+   1       none (lane as built)                             27.8         30.9         30.9
+   2       common-gate device 32 um, booster load 1.2 times 28.4         25.8         28.4
+   3       booster 128 um at twice the current with half    25.5         15.0         25.5
+           its load, common-gate device 24 um
+   ======= ================================================ ============ ============ ===========
+
+A wider common-gate device lowers the input impedance at low frequency but adds its
+gate to the booster's output and loses the gain at 1 GHz. A booster with twice the
+current and half the load keeps its gain and doubles its bandwidth, which lowers the
+input impedance where code 7 boosts, but leaves code 4, which is set by the coupling
+below 500 MHz. Attempt 3 also cost 4 mV of the CTLE-output eye at code 4 through the
+booster's gate capacitance, and the model then kept code 6 at ss with an eye of
+0.58 UI. No attempt met the limit, so the TIA stays as built and the row stays pending
+with its best figure, 25.5%. Lowering the input impedance below 500 MHz needs more
+common-gate current than the load can pass, for example a bleed into the common-gate
+drain, whose noise the noise row cannot afford at 427 nArms.
+
+12 Budgets missed
 =================
 
 The plan's budgets are targets at the slow corner. The blocks below miss one, with the
