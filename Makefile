@@ -85,12 +85,16 @@ boost-sweep:
 bondwire:
 	$(PYTHON) -m rufrx.bondwire bench/bondwire.sp
 
-# datasheet plots, from a detector run and the typical lane run of 'make lane'
+# datasheet plots, from a detector run, the typical lane run of 'make lane' and the
+# model's typical flip table
 plots: setup
 	tclsh bench/sim.tcl bench/detector_ac.sp tt build/plots/detector
 	$(PYTHON) -m rufrx.plots detector build/plots/detector/detector_ac.txt doc/detector_response.png
 	$(PYTHON) -m rufrx.plots eye build/signoff/rufrx.sim.lane/spec/lane/tt/lane.txt doc/eye_tt.png \
-	    --centre-ns $$(sed -n 's/^eye_centre_ns = //p' build/signoff/rufrx.sim.lane/spec/lane/tt/command.log)
+	    --centre-ns $$(sed -n 's/^lane_phase_ui = //p' build/signoff/rufrx.sim.lane/spec/lane/tt/command.log | awk '{print $$1 * 0.4}')
+	$(PYTHON) -m rufrx.model run build/signoff/rufrx.sim.lane/spec/lane/tt/characterisation.json \
+	    --dir build/plots/model --plot doc/margin_tt.png
+	$(PYTHON) -m rufrx.plots training tests/cases/model_tt.tab doc/training_tt.png
 
 clean:
 	rm -rf build

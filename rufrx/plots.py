@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rufrx import lanebench, stimulus
+from rufrx import lanebench, stimulus, training
 from rufrx.waves import column, read_table
 
 
@@ -52,9 +52,27 @@ def eye(table_path, bits_count, centre_ns, corner, output):
     figure.savefig(output)
 
 
+def training_trace(table_path, output):
+    result = training.train(training.read_table(table_path))
+    spans = np.array(result["spans"])
+    codes = np.arange(len(spans))
+    colours = ["tab:orange" if code == result["boost_code"] else "tab:blue" for code in codes]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.bar(codes, spans, color=colours)
+    for code, span in zip(codes, spans):
+        axes.annotate(str(span), (code, span), ha="center", va="bottom", fontsize=8)
+    axes.set_xlabel("CTLE code")
+    axes.set_ylabel("error-free span (trim codes)")
+    axes.set_xticks(codes)
+    axes.grid(True, axis="y", alpha=0.3)
+    axes.set_title(f"Boost search, kept code {result['boost_code']} at trim {result['trim_code']}")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
-    parser.add_argument("kind", choices=["detector", "eye"])
+    parser.add_argument("kind", choices=["detector", "eye", "training"])
     parser.add_argument("table")
     parser.add_argument("output")
     parser.add_argument("--bits", type=int, default=320)
@@ -63,6 +81,8 @@ def main():
     arguments = parser.parse_args()
     if arguments.kind == "detector":
         detector(arguments.table, arguments.output)
+    elif arguments.kind == "training":
+        training_trace(arguments.table, arguments.output)
     else:
         eye(arguments.table, arguments.bits, arguments.centre_ns, arguments.corner, arguments.output)
 
