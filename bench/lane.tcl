@@ -1,24 +1,89 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# lane.tcl  whole-lane PRBS bench at one corner
+# lane.tcl  model, logic and whole-lane PRBS bench at one corner
 # ==============================================================================
 
 source [file join [file dirname [info script]] lib lanedeck.tcl]
 
+set stop [dict get $options -stop]
+if {$stop ni {{} frontend model}} {
+    puts stderr "lane.tcl: -stop takes frontend or model"
+    exit 2
+}
+
 # ------------------------------------------------------------------------------
-# front end: eye centre and clock phase
+# front end alone, for design sweeps of the CTLE code
 # ------------------------------------------------------------------------------
 
-stimulus $frontend_bits
-spice::write [file join $dir frontend.sp] [deck frontend $frontend_bits 0.5e-9]
-if {[catch {spice::run $dir [file join $dir frontend.sp]} message]} {
-    puts stderr $message
+if {$stop eq "frontend"} {
+    stimulus $frontend_bits
+    spice::write [file join $dir frontend.sp] [deck frontend $frontend_bits 0.5e-9]
+    if {[catch {spice::run $dir [file join $dir frontend.sp]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts [analyse lanebench frontend [file join $dir frontend.txt] --bits $frontend_bits --vdd $vdd]
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# block characterisation and model
+# ------------------------------------------------------------------------------
+
+source [file join $root bench lib characterise.tcl]
+if {[catch {characterise $dir} json]} {
+    puts stderr "lane.tcl: characterisation failed: $json"
     exit 1
 }
-set text [analyse lanebench frontend [file join $dir frontend.txt] --bits $frontend_bits --vdd $vdd]
-puts $text
-set phase [expr {[dict get [figures $text] clock_phase_ns] * 1e-9}]
-if {[dict get $options -stop] eq "frontend"} { exit 0 }
+set text [analyse model run $json --dir $dir]
+if {![regexp {"cpu_s":\s*([0-9.eE+-]+)} [read [set in [open $json]]][close $in] -> characterise_cpu]} {
+    puts stderr "lane.tcl: $json holds no cpu_s"
+    exit 1
+}
+set model_cpu [dict get [figures $text] model_cpu_s]
+puts "characterise_cpu_s = [format %.1f $characterise_cpu]"
+
+# The lane bench prints its own transistor figures under the plain names, so
+# the model's figures are renamed there.
+if {$stop eq "model"} {
+    puts $text
+    puts "cpu_s = [format %.1f [expr {$characterise_cpu + $model_cpu}]]"
+    exit 0
+}
+foreach line [split $text \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        puts "longrun_[string map {model_ {}} $name] = $value"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# logic on the model's table
+# ------------------------------------------------------------------------------
+
+set table [file join $dir table.tab]
+if {[catch {exec tclsh [file join $root bench logic.tcl] -table $table} text]} {
+    puts stderr "lane.tcl: the logic run on $table failed: $text"
+    exit 1
+}
+set chosen [figures $text]
+foreach name {boost_code trim_code} {
+    if {![dict exists $chosen $name]} {
+        puts stderr "lane.tcl: the logic run printed no $name"
+        exit 1
+    }
+}
+foreach line [split $text \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value] && $name ni {boost_code trim_code}} {
+        puts "logic_[string map {logic_ {}} $name] = $value"
+    }
+}
+set boost_code [dict get $chosen boost_code]
+set trim_code [dict get $chosen trim_code]
+
+# clocks on the model's eye centre at the codes that the logic chose
+set placement [figures [analyse model run $json --dir [file join $dir placement] \
+    --boost $boost_code --trim $trim_code --bits 1024]]
+set phase [expr {[dict get $placement clock_phase_ns] * 1e-9}]
 
 # ------------------------------------------------------------------------------
 # whole lane
@@ -36,3 +101,11 @@ puts [analyse lanebench lane [file join $dir lane.txt] --bits $lane_bits --vdd $
     --release $release --cpu $cpu]
 puts "boost_code = $boost_code"
 puts "trim_code = $trim_code"
+puts "clock_phase_ns = [format %.4f [expr {$phase * 1e9}]]"
+
+# ------------------------------------------------------------------------------
+# model against the transistors
+# ------------------------------------------------------------------------------
+
+puts [analyse model compare $json [file join $dir lane.txt] \
+    --boost $boost_code --trim $trim_code --bits $lane_bits]
