@@ -36,21 +36,7 @@ proc xtalk_deck {code aggressors} {
     append text ".include $parts\n"
     append text ".include photo_$aggressors.inc\n\n"
 
-    append text "* supplies, one a lane\n"
-    append text "vdd      vdd      0 {vdd}\n"
-    append text "vdd_a    vdd_a    0 {vdd}\n"
-    append text "vdd_b    vdd_b    0 {vdd}\n"
-    append text "vlogic   logic    0 {vdd}\n"
-    append text "vcathode cathode  0 {vdd}\n"
-    append text "iiref    vdd      iref 50u\n\n"
-
-    append text "* detectors, bond wires and aggressors\n"
-    append text "xdetector_v anode_v cathode photo_victim      detector\n"
-    append text "xdetector_a anode_a cathode photo_aggressor_a detector\n"
-    append text "xdetector_b anode_b cathode photo_aggressor_b detector\n"
-    append text "xwires anode_a pad_a anode_v pd_in anode_b pad_b bondwire\n"
-    append text "xaggressor_a pad_a vdd_a 0 aggressor\n"
-    append text "xaggressor_b pad_b vdd_b 0 aggressor\n\n"
+    append text [environment]
 
     # The eye is read at the CTLE output, which the LA loads as in the lane.
     # The slicers and their clocks are left off the LA output to save time,

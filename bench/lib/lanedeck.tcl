@@ -123,20 +123,9 @@ proc clock_sources {phase} {
     return $text
 }
 
-# kind is frontend (pads to slicers) or lane (pads to flip-flops); a control
-# text replaces the transient and its waveform file
-proc deck {kind bits phase {control {}}} {
-    global root header netlist parts boost_code trim_code release ramp ui env
-    set boost [code_nets 3 $boost_code]
-    set trim [code_nets 9 $trim_code]
-    set stop [expr {$bits * $ui}]
-
-    set text "rufrx $kind bench\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
-    append text ".include $parts\n"
-    append text ".include photo.inc\n\n"
-
+# supplies, detectors, bond wires and aggressor lanes of every lane deck
+proc environment {} {
+    set text ""
     append text "* supplies, one a lane\n"
     append text "vdd      vdd      0 {vdd}\n"
     append text "vdd_a    vdd_a    0 {vdd}\n"
@@ -152,6 +141,24 @@ proc deck {kind bits phase {control {}}} {
     append text "xwires anode_a pad_a anode_v pd_in anode_b pad_b bondwire\n"
     append text "xaggressor_a pad_a vdd_a 0 aggressor\n"
     append text "xaggressor_b pad_b vdd_b 0 aggressor\n\n"
+    return $text
+}
+
+# kind is frontend (pads to slicers) or lane (pads to flip-flops); a control
+# text replaces the transient and its waveform file
+proc deck {kind bits phase {control {}}} {
+    global root header netlist parts boost_code trim_code release ramp ui env
+    set boost [code_nets 3 $boost_code]
+    set trim [code_nets 9 $trim_code]
+    set stop [expr {$bits * $ui}]
+
+    set text "rufrx $kind bench\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    append text ".include $parts\n"
+    append text ".include photo.inc\n\n"
+
+    append text [environment]
 
     append text [clock_sources $phase]\n
 
