@@ -218,8 +218,10 @@ second cut and a last stage of three units with extra neutralisation fixed the h
 
 **Over-equalised at code 4.** With the CTLE's gain restored, code 4 left the zero
 crossings spread over 0.45 UI at ss, and the width fell to 0.48 UI. The front-end eye
-at every code at tt (make boost-sweep) has its largest area at code 2, and the bench
-now uses that code.
+at every code at tt (make boost-sweep) had its largest area at code 2, and the bench
+used that code until the logic chose the codes. The codes above are those of the
+second-cut CTLE. In the third cut the same capacitance is code 5, which the logic
+chose at tt and ss in the sign-off run.
 
 10 Boost search
 ===============
@@ -239,7 +241,19 @@ the first spans instead. A margin of 8 keeps code 5 by a single code, 10 keeps c
 because each code is compared with the kept one, and 17 keeps code 4, whose eye is
 141 mVppd high.
 
-11 Crosstalk at ss
+11 Model against the transistors
+================================
+
+**Best phases apart at ff.** The lane compares the model's eye with the transistors'
+each at its own best phase. At ff, where the LA limits hard and the eye is 547 mVppd
+high and flat on top, the best phases differ by 0.063 UI (model 1.547 UI, lane
+1.484 UI) against the project's 0.05 UI, while the eye centres that place the clocks
+differ by 0.016 UI and the heights by 2.1% (sign-off run, lane bench). At tt and ss
+both differences are 0.016 UI or less. The row stays on the list with its figure. A
+limiter delay fitted on a limited input alone, or a best phase taken over the eye's
+flat top, are the next steps to try.
+
+12 Crosstalk at ss
 ==================
 
 The crosstalk bench misses the specification's 25% at ss. Without the 13.5 fF between
@@ -273,7 +287,7 @@ with its best figure, 25.5%. Lowering the input impedance below 500 MHz needs mo
 common-gate current than the load can pass, for example a bleed into the common-gate
 drain, whose noise the noise row cannot afford at 427 nArms.
 
-12 Budgets missed
+13 Budgets missed
 =================
 
 The plan's budgets are targets at the slow corner. The blocks below miss one, with the
