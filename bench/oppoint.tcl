@@ -8,7 +8,8 @@
 
 source [file join [file dirname [info script]] lib lanedeck.tcl]
 
-set netlists [list $netlist $parts]
+# An extracted block's devices are placed on its schematic by nets and size.
+set netlists [list $netlist $parts --schematic {*}[lsort [glob [file join $root spice *.sp]]]]
 set control [analyse oppoint probes {*}$netlists]
 
 stimulus 8

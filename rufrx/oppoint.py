@@ -5,8 +5,14 @@
 # Headroom at an interface is the least saturation margin (vds - vdsat, the
 # PSP model's vsat) of the amplifying devices (instances named xm) of the two
 # blocks that meet there.
+#
+# An extracted block is flat and renumbered, one device a finger. Its devices
+# are placed on the schematic's by gate, bulk, drain and source nets (either
+# way round), length and summed width, and any device that can't be placed
+# fails the run.
 
 import argparse
+import collections
 import re
 import sys
 
@@ -31,6 +37,18 @@ class NetlistError(Exception):
     pass
 
 
+Instance = collections.namedtuple("Instance", "name master nets params")
+
+
+def number(text):
+    """SPICE number with a scale suffix, as in 4u or 0.19p."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
 def subcircuits(text):
     """Instance lines of every subcircuit: name -> [(instance, master)]."""
     lines = []
@@ -50,30 +68,85 @@ def subcircuits(text):
         elif keyword.startswith(".ends"):
             current = None
         elif current is not None and keyword.startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
+            plain = [word.lower() for word in words[1:] if "=" not in word]
             if not plain:
                 raise NetlistError(f"instance without a master: {line}")
-            result[current].append((keyword, plain[-1].lower()))
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            result[current].append(Instance(keyword, plain[-1], plain[:-1], params))
     return result
 
 
-def devices(circuits, master, path):
-    """(path, model) of every kit MOS below an instance of master."""
+def mos_key(instance):
+    drain, gate, source, bulk = instance.nets
+    return (instance.master, gate, bulk, frozenset((drain, source)), round(number(instance.params["l"]), 12))
+
+
+def total_width(instance):
+    return number(instance.params["w"]) * int(float(instance.params.get("m", "1")))
+
+
+def place(schematic, extracted, name):
+    """Schematic MOS name -> extracted instances, for one renumbered subcircuit."""
+    wanted = collections.defaultdict(list)
+    for instance in schematic:
+        if instance.master in MOS:
+            wanted[mos_key(instance)].append(instance)
+    found = collections.defaultdict(list)
+    for instance in extracted:
+        if instance.master in MOS:
+            key = mos_key(instance)
+            if key not in wanted:
+                raise NetlistError(f"{name}.{instance.name}: no schematic device with nets "
+                                   f"{' '.join(instance.nets)} and l={instance.params['l']}")
+            found[key].append(instance)
+    placed = {}
+    for key, devices in wanted.items():
+        need = sum(total_width(device) for device in devices)
+        have = sum(total_width(device) for device in found.get(key, []))
+        if abs(have - need) > 0.01 * need:
+            names = ", ".join(device.name for device in devices)
+            raise NetlistError(f"{name}: {names} drawn {have * 1e6:.3g} um wide against "
+                               f"{need * 1e6:.3g} um in the schematic")
+        for device in devices:
+            placed[device.name] = [instance.name for instance in found[key]]
+    return placed
+
+
+def placements(circuits, schematics):
+    """Renumbered subcircuits of the netlist, each with its devices placed."""
+    result = {}
+    for name, schematic in schematics.items():
+        if name not in circuits:
+            continue
+        extracted = circuits[name]
+        if {instance.name for instance in extracted} >= {instance.name for instance in schematic}:
+            continue
+        result[name] = place(schematic, extracted, name)
+    return result
+
+
+def devices(circuits, master, path, placed=None):
+    """(path, model, probed paths) of every kit MOS below an instance of master."""
+    placed = placed or {}
     if master not in circuits:
         raise NetlistError(f"no subcircuit {master} in the netlist")
+    if master in placed:
+        models = {instance.name: instance.master for instance in circuits[master]}
+        return [(f"{path}.{device}", models[fingers[0]], [f"{path}.{finger}" for finger in fingers])
+                for device, fingers in placed[master].items()]
     found = []
-    for instance, child in circuits[master]:
-        if child in MOS:
-            found.append((f"{path}.{instance}", child))
-        elif child in circuits:
-            found.extend(devices(circuits, child, f"{path}.{instance}"))
-        elif child not in KIT:
-            raise NetlistError(f"{path}.{instance}: no subcircuit {child} in the netlist")
+    for instance in circuits[master]:
+        if instance.master in MOS:
+            found.append((f"{path}.{instance.name}", instance.master, [f"{path}.{instance.name}"]))
+        elif instance.master in circuits:
+            found.extend(devices(circuits, instance.master, f"{path}.{instance.name}", placed))
+        elif instance.master not in KIT:
+            raise NetlistError(f"{path}.{instance.name}: no subcircuit {instance.master} in the netlist")
     return found
 
 
-def amplifying(circuits):
-    return [(path, model) for path, model in devices(circuits, TOP[1], TOP[0])
+def amplifying(circuits, placed=None):
+    return [(path, model, probed) for path, model, probed in devices(circuits, TOP[1], TOP[0], placed)
             if path.rsplit(".", 1)[1].startswith("xm")]
 
 
@@ -81,11 +154,12 @@ def vector(path, model):
     return f"@n.{path}.{MOS[model]}[vsat]"
 
 
-def probes(circuits):
+def probes(circuits, placed=None):
     lines = ["op"]
     for _, nets, _ in INTERFACES:
         lines.extend(f"print v({net})" for net in nets)
-    lines.extend(f"print {vector(path, model)}" for path, model in amplifying(circuits))
+    for _, model, probed in amplifying(circuits, placed):
+        lines.extend(f"print {vector(path, model)}" for path in probed)
     return "\n".join(lines) + "\n"
 
 
@@ -101,14 +175,17 @@ def values_of(log):
     return values
 
 
-def report(circuits, log):
+def report(circuits, log, placed=None):
     values = values_of(log)
     margins = {}
-    for path, model in amplifying(circuits):
-        name = vector(path, model).lower()
-        if name not in values:
-            raise NetlistError(f"no value printed for {name}")
-        margins[path] = values[name]
+    for path, model, probed in amplifying(circuits, placed):
+        fingers = []
+        for finger in probed:
+            name = vector(finger, model).lower()
+            if name not in values:
+                raise NetlistError(f"no value printed for {name}")
+            fingers.append(values[name])
+        margins[path] = min(fingers)
     rows = []
     for key, nets, blocks in INTERFACES:
         levels = []
@@ -131,6 +208,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="operating point of the lane's interfaces")
     parser.add_argument("step", choices=["probes", "report"])
     parser.add_argument("netlists", nargs="+")
+    parser.add_argument("--schematic", nargs="*", default=[],
+                        help="the blocks' schematics, on which extracted devices are placed")
     parser.add_argument("--log")
     parser.add_argument("--table")
     arguments = parser.parse_args(argv)
@@ -140,13 +219,18 @@ def main(argv=None):
             with open(path) as netlist:
                 text += netlist.read() + "\n"
         circuits = subcircuits(text)
+        schematics = {}
+        for path in arguments.schematic:
+            with open(path) as netlist:
+                schematics.update(subcircuits(netlist.read()))
+        placed = placements(circuits, schematics)
         if arguments.step == "probes":
-            print(probes(circuits), end="")
+            print(probes(circuits, placed), end="")
             return 0
         if not arguments.log:
             raise NetlistError("report needs --log")
         with open(arguments.log) as log:
-            rows, least, device = report(circuits, log.read())
+            rows, least, device = report(circuits, log.read(), placed)
     except (OSError, NetlistError) as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 1

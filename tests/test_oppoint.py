@@ -43,7 +43,7 @@ def circuits():
 
 
 def test_only_named_amplifying_devices_are_found():
-    found = dict(oppoint.amplifying(circuits()))
+    found = {path: model for path, model, _ in oppoint.amplifying(circuits())}
     assert "xlane.xafe.xla.xstage2.xmtail" in found
     assert "xlane.xafe.xtia.xmload" in found
     assert found["xlane.xafe.xtia.xmload"] == "sg13_lv_pmos"
@@ -51,12 +51,13 @@ def test_only_named_amplifying_devices_are_found():
     assert len(found) == 2 + 3 * 4
 
 
-def log_with(margins, default=0.3):
+def log_with(margins, default=0.3, text=NETLIST, placed=None):
     lines = []
     for _, nets, _ in oppoint.INTERFACES:
         lines.extend(f"v({net}) = 8.500000e-01" for net in nets)
-    for path, model in oppoint.amplifying(circuits()):
-        lines.append(f"{oppoint.vector(path, model)} = {margins.get(path, default):.6e}")
+    for _, model, probed in oppoint.amplifying(oppoint.subcircuits(text), placed):
+        for path in probed:
+            lines.append(f"{oppoint.vector(path, model)} = {margins.get(path, default):.6e}")
     return "\n".join(lines)
 
 
@@ -92,3 +93,75 @@ def test_probes_start_with_an_operating_point():
     text = oppoint.probes(circuits())
     assert text.splitlines()[0] == "op"
     assert "print @n.xlane.xafe.xtia.xmload.nsg13_lv_pmos[vsat]" in text
+
+
+# ------------------------------------------------------------------------------
+# extracted blocks
+# ------------------------------------------------------------------------------
+
+SCHEMATIC_TIA = """
+.subckt tia in in_dummy outp outn vdd vss ibias
+xmcg out in vss vss sg13_lv_nmos w=2u l=1u ng=2
+xmload vdd vdd out vdd sg13_lv_pmos w=1u l=1u
+xrbig vdd out vss rppd w=1u l=2u
+.ends tia
+"""
+
+# two fingers of xmcg, one with drain and source swapped, and renumbered
+EXTRACTED_TIA = """
+.subckt tia in in_dummy outp outn vdd vss ibias
+X0 out in vss vss sg13_lv_nmos ad=1p w=1u l=1u pre_layout=0
+X1 vdd vdd out vdd sg13_lv_pmos w=1u l=1u
+X2 vss in out vss sg13_lv_nmos w=1u l=1u
+X3 vdd out vss rppd l=2u w=1u
+C0 out vss 1.5f
+.ends tia
+"""
+
+
+def extracted(text=EXTRACTED_TIA):
+    netlist = NETLIST.split(".subckt tia")[0] + NETLIST.split(".ends tia")[1] + text
+    return netlist, oppoint.subcircuits(netlist)
+
+
+def test_extracted_fingers_are_placed_on_the_schematic_device():
+    netlist, found = extracted()
+    placed = oppoint.placements(found, oppoint.subcircuits(SCHEMATIC_TIA))
+    assert sorted(placed["tia"]["xmcg"]) == ["x0", "x2"]
+    assert placed["tia"]["xmload"] == ["x1"]
+    paths = {path: probed for path, _, probed in oppoint.amplifying(found, placed)}
+    assert sorted(paths["xlane.xafe.xtia.xmcg"]) == ["xlane.xafe.xtia.x0", "xlane.xafe.xtia.x2"]
+
+
+@pytest.mark.parametrize("low, high", [("x0", "x2"), ("x2", "x0")])
+def test_worst_finger_sets_the_margin(low, high):
+    netlist, found = extracted()
+    placed = oppoint.placements(found, oppoint.subcircuits(SCHEMATIC_TIA))
+    log = log_with({f"xlane.xafe.xtia.{low}": 0.012, f"xlane.xafe.xtia.{high}": 0.09},
+                   text=netlist, placed=placed)
+    _, least, device = oppoint.report(found, log, placed)
+    assert least == pytest.approx(0.012)
+    assert device == "xlane.xafe.xtia.xmcg"
+
+
+def test_extracted_device_on_other_nets_fails():
+    _, found = extracted(EXTRACTED_TIA.replace("X2 vss in out", "X2 vss in vdd"))
+    with pytest.raises(oppoint.NetlistError, match="x2"):
+        oppoint.placements(found, oppoint.subcircuits(SCHEMATIC_TIA))
+
+
+def test_missing_finger_fails():
+    _, found = extracted(EXTRACTED_TIA.replace("X2 vss in out vss sg13_lv_nmos w=1u l=1u\n", ""))
+    with pytest.raises(oppoint.NetlistError, match="xmcg"):
+        oppoint.placements(found, oppoint.subcircuits(SCHEMATIC_TIA))
+
+
+def test_schematic_netlist_needs_no_placement():
+    placed = oppoint.placements(circuits(), circuits())
+    assert placed == {}
+
+
+def test_garbled_width_fails():
+    _, found = extracted(EXTRACTED_TIA.replace("X1 vdd vdd out vdd sg13_lv_pmos w=1u", "X1 vdd vdd out vdd sg13_lv_pmos w=wide"))
+    with pytest.raises(oppoint.NetlistError):
+        oppoint.placements(found, oppoint.subcircuits(SCHEMATIC_TIA))
