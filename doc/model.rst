@@ -155,9 +155,9 @@ Each decision is taken at three instants, the eye centre and 0.1 UI either side 
 A sent 1 counts as 1 only where it is 1 at all three, and a sent 0 as 0 only where it
 is 0 at all three. A code's span in trim codes then holds only offsets at which its eye
 is open over 0.2 UI. Without the window the boost search judges height alone, and at ss
-it chose code 6, whose eye is 184 mVppd high but 0.47 UI wide, over code 5 at
-163 mVppd and 0.64 UI (spans 70 and 62 against a margin of 4). With the window the
-spans are 53 and 56 and code 5 is kept. The window stands for the clock recovery's
+it chooses code 6, whose eye is 202 mVppd high but 0.48 UI wide, over code 5 at
+179 mVppd and 0.64 UI (spans 78 and 69 against a margin of 4). With the window the
+spans are 56 and 62 and code 5 is kept. The window stands for the clock recovery's
 dither and the bench's placement error, and a wider window would trade more height for
 width.
 
@@ -213,7 +213,7 @@ lists them.
    front-end offset       ``x_0,c``      operating point at the PRBS mean, every CTLE code
    CTLE output noise      ``sigma_x``    noise analysis, 1 MHz to 1.75 GHz
    limiter                ``G, A, f_p,   least-squares fit to a transient of the LA loaded by
-                          tau``          the four slicers, from a few mV to 200 mVppd
+                          tau``          the four slicers, over its groups from 4 to 64 mVppd
    LA input offset        ``v_os``       operating point at trim code 256
    trim weights           ``w_0..w_8``   operating points of each trim bit, referred to the
                                          LA input
@@ -282,7 +282,11 @@ The model leaves out the following, so its figures can differ from the transisto
   the aggressors' large swings do not shift their operating points.
 - LA nonlinearity beyond one tanh, and any change of the LA's bandwidth with level.
 - Slicer kickback, hysteresis and regeneration time. A slicer decides by sign, and
-  its sensitivity enters only the margin.
+  its sensitivity enters only the margin. In the LA runs the clocked slicers pull the
+  LA output toward zero once a UI, by 15 to 18% of its mean at 0.24 to 0.36 UI after
+  the clock pin's edge, which is after the slicer has sampled. This is most of the
+  limiter fit's residual (a fit with a periodic gain beside it leaves 15.5 mVrms at ff,
+  over all groups).
 - The sink loop's recovery beyond the record (section 2.1), and supply and substrate
   coupling between lanes, which the AC analyses do not see.
 - Clock jitter in the eye. Jitter enters only the margin, at 1 ps rms.
@@ -291,11 +295,13 @@ The model leaves out the following, so its figures can differ from the transisto
 ==========
 
 The figures below come from the model, on the characterisation of the schematic at each
-corner, made by the model bench (``tclsh bench/lane.tcl -corner C -stop model``, the
-third-cut CTLE, a table run of 36 + 4064 bits and a long run of 32768 bits, both with
-both aggressors). The codes are those that the training rule found on the model's own
-table, and the logic in Icarus finds the same codes on the same tables (logic bench
-cases model_tt, model_ss and model_ff).
+corner (the third-cut CTLE, a table run of 36 + 4064 bits and a long run of 32768 bits,
+both with both aggressors). The characterisation runs are those of the sign-off run of
+commit c0d4722, reduced with the limiter fit of section 11.2, and the model was run on
+them with ``python3 -m rufrx.model run``, as the model bench
+(``tclsh bench/lane.tcl -corner C -stop model``) runs it. The codes are those that the
+training rule found on the model's own table, and the logic in Icarus finds the same
+codes on the same tables (``tclsh bench/logic.tcl -table``).
 
 .. table:: Long run at the codes found by training, model
 
@@ -303,19 +309,19 @@ cases model_tt, model_ss and model_ff).
    figure                       tt        ss        ff
    ============================ ========= ========= =========
    CTLE code, trim code         5, 257    5, 256    6, 257
-   eye height (mVppd)           329       159       541
-   eye width (UI)               0.80      0.62      0.81
-   eye centre (ns)              0.706     0.791     0.634
-   clock phase (ns)             0.647     0.716     0.585
-   margin at 1e-12 (mV)         79        -1        171
+   eye height (mVppd)           344       174       542
+   eye width (UI)               0.80      0.63      0.83
+   eye centre (ns)              0.706     0.784     0.631
+   clock phase (ns)             0.647     0.710     0.582
+   margin at 1e-12 (mV)         88        8         173
    CTLE output noise (mV rms)   1.07      1.21      1.12
    slicer sensitivity (mV)      1.5       1.0       1.5
-   model CPU time (s)           68        69        62
+   model CPU time (s)           54        51        54
    ============================ ========= ========= =========
 
 The margin assumes the CTLE output noise of the chosen code at each corner and 1 ps rms
-of clock jitter. At ss it is -1 mV, so the stretch row margin_1e12 is not met there.
-The eye of each CTLE code at trim code 256 over the table's 4064 bits, and the span of
+of clock jitter. At ss it is 8 mV, where the limiter fitted over all seven groups gave
+-1 mV. The eye of each CTLE code at trim code 256 over the table's 4064 bits, and the span of
 error-free trim codes that training measured on the table, are given below.
 
 .. table:: Eye height (mVppd), eye width (UI) and span (trim codes) of each CTLE code, model
@@ -323,20 +329,56 @@ error-free trim codes that training measured on the table, are given below.
    ====== ======================= ======================= =======================
    code   tt                      ss                      ff
    ====== ======================= ======================= =======================
-   0      87, 0.59, 25            5, 0.19, 0              173, 0.70, 49
-   1      116, 0.64, 35           30, 0.41, 7             201, 0.75, 59
-   2      158, 0.72, 47           65, 0.55, 19            240, 0.78, 73
-   3      212, 0.78, 67           108, 0.66, 33           293, 0.83, 89
-   4      272, 0.83, 87           141, 0.70, 46           353, 0.89, 111
-   5      332, 0.81, 111          163, 0.64, 56           448, 0.92, 145
-   6      399, 0.67, 107          184, 0.47, 53           545, 0.84, 154
-   7      361, 0.48, 76           102, 0.23, 9            524, 0.67, 133
+   0      99, 0.62, 29            16, 0.30, 3             181, 0.72, 53
+   1      128, 0.67, 39           41, 0.45, 12            208, 0.75, 62
+   2      171, 0.73, 53           77, 0.58, 23            248, 0.80, 77
+   3      226, 0.78, 71           122, 0.67, 39           301, 0.84, 95
+   4      287, 0.84, 93           154, 0.70, 50           360, 0.88, 115
+   5      346, 0.80, 119          179, 0.64, 62           455, 0.92, 148
+   6      403, 0.69, 108          202, 0.48, 56           547, 0.83, 156
+   7      361, 0.48, 75           117, 0.25, 10           517, 0.67, 131
    ====== ======================= ======================= =======================
 
 The span follows the eye height more than the width. With the decisions taken over
-0.1 UI either side of the centre (section 5), code 5 is kept at ss with a span of 56
-against 53 at code 6, whose eye is 0.47 UI wide. At ff code 6 is kept, with a span of
-154 against 145, and its eye is 0.84 UI wide.
+0.1 UI either side of the centre (section 5), code 5 is kept at ss with a span of 62
+against 56 at code 6, whose eye is 0.48 UI wide. At ff code 6 is kept, with a span of
+156 against 148, and its eye is 0.83 UI wide.
+
+10.1 Model against the transistors
+----------------------------------
+
+The model's eye is compared with the transistors' by ``compare`` (section 8) on the lane
+waveforms of the same sign-off run, each eye at its own best phase over bits 36 to 313.
+The transistor lane ran with its clocks placed by the model as it was before the fit of
+section 11.2. The figures are given below.
+
+.. table:: Model against the transistor lane, sign-off run of commit c0d4722
+
+   ============================ ========= ========= =========
+   figure                       tt        ss        ff
+   ============================ ========= ========= =========
+   CTLE code, trim code         5, 257    5, 256    6, 257
+   eye height, model (mVppd)    369       212       557
+   eye height, lane (mVppd)     379       212       547
+   model error (%)              2.5       0.0       1.8
+   eye width, model (UI)        0.83      0.69      0.84
+   eye width, lane (UI)         0.77      0.61      0.81
+   best phase, model (UI)       1.750     1.969     1.531
+   best phase, lane (UI)        1.750     1.953     1.484
+   phase difference (UI)        0.000     0.016     0.047
+   centre difference (UI)       0.000     0.008     0.016
+   ============================ ========= ========= =========
+
+At ff the transistors' eye peaks 0.12 UI before its centre, because the CTLE output eye
+itself peaks early (0.22 UI before its centre, in a rerun of the ff lane deck with the
+CTLE output probed, where the model's CTLE output matched the transistors' to 0.15 mVrms).
+A limiter pole set too low smooths that peak away and moves the best phase toward the
+centre. Fitted over all seven groups, the pole was held down to 1.53 GHz at ff by the
+slow edges of the hard-limited groups, against 1.65 GHz over the groups up to 64 mVppd.
+With the limiter fitted over all seven groups the model's figures were
+355, 197 and 559 mVppd (errors 6.1, 7.0 and 2.1%) and the phase differences 0.016,
+0.016 and 0.063 UI. At ff the phase difference now lies one step of the phase grid
+(UI/64) inside the project's 0.05 UI.
 
 11 Characterisation
 ===================
@@ -388,7 +430,7 @@ df = 1/(256 UI) = 9.765625 MHz and k = 1 to 2560, which ends at 25 GHz.
 The LA run uses ``la`` with its trim DAC at code 256 and the lane's bias block, whose
 TIA and CTLE outputs are sunk in copies of those blocks' bias diodes. The transient
 carries PRBS7 in groups of 12 bits at 4, 8, 16, 32, 64, 128 and 200 mVppd after 4
-bits at zero, with 83 ps edges, so the fit sees the linear and the limited regions.
+bits at zero, with 83 ps edges. The fit uses the groups up to 64 mVppd (section 11.2).
 
 The slicer run drives each of the four slicers with its own sequence of levels. After
 a lead decision at -5 mV, each level L of 3, 2, 1.5, 1, 0.5 and 0.1 mV is applied as
@@ -411,7 +453,8 @@ The parameters are taken from the runs as follows.
    ``frontend.noise_rms_v``             ``onoise_total`` at the CTLE output, 1 MHz to 1.75 GHz,
                                         20 points a decade, per code
    ``limiter.gain``, ``swing_v``,       least squares of delay(pole(A tanh(G (x + o) / A))) on the
-   ``pole_hz``, ``delay_s``             differential LA pins, resampled to 1 ps, first 2 ns left out
+   ``pole_hz``, ``delay_s``             differential LA pins, resampled to 1 ps, from 2 ns to the end
+                                        of the 64 mVppd group (``limiter.fit_stop_s``, 25.6 ns)
    ``limiter.offset_v``                 LA output at zero input over its 1 MHz gain, held in the fit
    ``limiter.fit_rms_v``                rms of the fit residual
    ``trim.bit_weight_v``                change of the first-stage output when the bit is flipped from
@@ -425,6 +468,13 @@ The parameters are taken from the runs as follows.
    ``slicer.buffer_delay_s``            clock pin to ``clki``, both rising through vdd/2, mean of all
                                         edges of all four slicers
    ==================================== ==================================================================
+
+The limiter fit stops after the 64 mVppd group. At the codes that training chooses,
+the CTLE output stays within 41 mV of its mean at every corner (model), so the 128 and
+200 mVppd groups, where the LA limits hard, lie beyond anything the lane carries. Fitted
+over all seven groups, those two groups set most of the residual, and the fit traded the
+shape at the lane's level for the shape at theirs. The model's ff eye then came out
+flatter on top than the transistors', with its best phase 0.063 UI late (section 10.1).
 
 The sign conventions are those of the lane. More victim light gives a positive
 ``outp - outn``. A set trim bit raises ``outp - outn``, so its weight is positive, and
@@ -459,12 +509,12 @@ one aggressor, at the CTLE output.
    CTLE output offset, any code (uV)      0.1       0.0       0.2
    CTLE output noise, code 2 (uVrms)      777       857       670
    CTLE output noise, code 4 (uVrms)      932       1046      774
-   limiter G                              12.29     9.47      15.47
+   limiter G                              12.12     9.36      15.23
    limiter small-signal gain at 1 MHz     11.51     8.84      14.62
-   limiter A (mV)                         632       585       672
-   limiter pole (GHz)                     1.44      1.36      1.53
-   limiter delay (ps)                     91.3      103.4     83.7
-   limiter fit error (mVrms)              26.3      23.5      27.3
+   limiter A (mV)                         602       522       677
+   limiter pole (GHz)                     1.64      1.60      1.65
+   limiter delay (ps)                     98.7      113.5     87.4
+   limiter fit error (mVrms)              17.4      14.9      18.6
    LA offset at code 256 (uV)             -36       -43       -33
    trim bit 0 weight (mV)                 0.244     0.293     0.206
    trim bit 8 weight (mV)                 60.9      73.0      51.6
@@ -473,6 +523,11 @@ one aggressor, at the CTLE output.
    clock buffer delay (ps)                59.6      74.8      48.9
    CPU, all four runs (s)                 246       264       235
    ====================================== ========= ========= =========
+
+The limiter rows come from the LA runs of the sign-off run of commit c0d4722 (lane
+bench), reduced again with the fit of section 11.2. Over all seven groups the same runs
+gave G of 12.29, 9.47 and 15.47, poles of 1.44, 1.36 and 1.53 GHz and delays of 91.3,
+103.4 and 83.7 ps.
 
 Aggressors A and B give the same response to four digits, because the bond wires are
 symmetric about the victim. The pulse-response check left at most 0.02% of the peak in

@@ -41,6 +41,7 @@ LIMITER_LEVELS_MV = (4, 8, 16, 32, 64, 128, 200)
 LIMITER_GROUP_BITS = 12
 LIMITER_LEAD_BITS = 4
 LIMITER_SKIP_S = 2e-9
+LIMITER_FIT_MAX_MV = 64         # largest group fitted, near the lane's largest LA input
 FIT_STEP_S = 1e-12
 
 # slicer levels, each after either decision
@@ -93,6 +94,14 @@ def limiter_pattern():
     stop = (LIMITER_LEAD_BITS + count) * UI
     points.append((stop, level))
     return points, stop
+
+
+def limiter_fit_stop():
+    """End of the last group of the limiter pattern that the fit uses."""
+    groups = [level for level in LIMITER_LEVELS_MV if level <= LIMITER_FIT_MAX_MV]
+    if len(groups) < 2:
+        raise CharacterisationError(f"fewer than two limiter groups up to {LIMITER_FIT_MAX_MV} mVppd")
+    return (LIMITER_LEAD_BITS + len(groups) * LIMITER_GROUP_BITS) * UI
 
 
 def slicer_pattern(first_edge):
@@ -240,17 +249,25 @@ def limiter(x, step, gain, swing, pole, delay, offset=0.0):
     return np.interp(time - delay, time, filtered)
 
 
-def fit_limiter(time, x, y, offset=0.0, skip=0.0, gain_guess=None):
-    """Least-squares G, A, f_p and tau of y = delay(pole(A tanh(G (x + offset) / A)))."""
+def fit_limiter(time, x, y, offset=0.0, skip=0.0, gain_guess=None, stop=None):
+    """Least-squares G, A, f_p and tau of y = delay(pole(A tanh(G (x + offset) / A))).
+
+    Only y from skip after the start up to stop enters the residual.
+    """
     time, x, y = (np.asarray(v, dtype=float) for v in (time, x, y))
     if time.ndim != 1 or len(time) < 100 or x.shape != time.shape or y.shape != time.shape:
         raise CharacterisationError("limiter fit needs equal time, input and output vectors")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.diff(time) > 0)):
         raise CharacterisationError("limiter fit input is not finite or time is not rising")
+    if stop is None:
+        stop = time[-1]
+    if not time[0] + skip + 100 * FIT_STEP_S < stop <= time[-1]:
+        raise CharacterisationError(f"limiter fit window ends at {stop:.4g} s, outside the record "
+                                    f"or before its first {skip:.4g} s")
     grid = np.arange(time[0], time[-1], FIT_STEP_S)
     xs = np.interp(grid, time, x)
     ys = np.interp(grid, time, y)
-    used = grid >= grid[0] + skip
+    used = (grid >= grid[0] + skip) & (grid < stop)
     swing = np.percentile(np.abs(ys[used]), 99)
     if swing <= 0 or np.ptp(xs) <= 0:
         raise CharacterisationError("limiter fit input or output is flat")
@@ -444,9 +461,9 @@ def report(folder, corner, vdd, temp, cpu):
     time = column(table, "time")
     x = column(table, "v(inp)") - column(table, "v(inn)")
     y = column(table, "v(outp)") - column(table, "v(outn)")
-    fit = fit_limiter(time, x, y, offset, LIMITER_SKIP_S, gain)
+    fit = fit_limiter(time, x, y, offset, LIMITER_SKIP_S, gain, limiter_fit_stop())
     result["limiter"] = dict(fit, offset_v=offset, small_signal_gain=gain,
-                             stage1_gain=figure(la, "stage1_gain", la_log))
+                             stage1_gain=figure(la, "stage1_gain", la_log), fit_stop_s=limiter_fit_stop())
     result["trim"] = {"bit_weight_v": trim_weights(la, la_log), "reference_code": TRIM_REFERENCE}
 
     # slicers

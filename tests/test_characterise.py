@@ -53,6 +53,40 @@ def test_limiter_fit_rejects_garbled_input():
         characterise.fit_limiter(time, x, np.zeros_like(x))
 
 
+def test_limiter_fit_stop_ends_the_64_mvppd_group():
+    stop = characterise.limiter_fit_stop()
+    assert stop == pytest.approx(64 * characterise.UI)
+    groups = (round(stop / characterise.UI) - characterise.LIMITER_LEAD_BITS) // characterise.LIMITER_GROUP_BITS
+    assert characterise.LIMITER_LEVELS_MV[groups - 1] == 64
+    assert characterise.LIMITER_LEVELS_MV[groups] > characterise.LIMITER_FIT_MAX_MV
+
+
+def test_limiter_fit_ignores_the_output_after_its_window():
+    time, x = pattern_wave()
+    stop = characterise.limiter_fit_stop()
+    y = characterise.limiter(x, 1e-12, 10.0, 0.3, 2.5e9, 40e-12)
+    harder = characterise.limiter(x, 1e-12, 20.0, 0.15, 1.2e9, 90e-12)
+    y = np.where(time < stop, y, harder)
+
+    # trial steps of the fit may take the swing to zero, which it rejects
+    with np.errstate(divide="ignore", invalid="ignore"):
+        fit = characterise.fit_limiter(time, x, y, skip=2e-9, stop=stop)
+        whole = characterise.fit_limiter(time, x, y, skip=2e-9)
+    assert fit["gain"] == pytest.approx(10.0, rel=0.02)
+    assert fit["swing_v"] == pytest.approx(0.3, rel=0.02)
+    assert fit["pole_hz"] == pytest.approx(2.5e9, rel=0.03)
+    assert fit["delay_s"] == pytest.approx(40e-12, abs=2e-12)
+    assert abs(whole["swing_v"] - 0.3) > 0.03
+
+
+def test_limiter_fit_rejects_a_window_outside_the_record():
+    time, x = pattern_wave()
+    y = characterise.limiter(x, 1e-12, 10.0, 0.3, 2.5e9, 40e-12)
+    for stop in (time[-1] + 1e-9, 2e-9, 1e-9):
+        with pytest.raises(CharacterisationError):
+            characterise.fit_limiter(time, x, y, skip=2e-9, stop=stop)
+
+
 # ------------------------------------------------------------------------------
 # AC tables and figures
 # ------------------------------------------------------------------------------
