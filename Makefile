@@ -4,12 +4,13 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rufrx.toml
+CONFIGS := signoff/tia.toml signoff/rufrx.toml
 
 # one thread a worker, NumPy's too
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: check setup test signoff lane model logic logic-synth cases model-cases standin oppoint boost-sweep bondwire plots clean
+.PHONY: check setup test signoff lane model logic logic-synth cases model-cases standin oppoint boost-sweep bondwire plots crossed layout extracted layout-plot clean
 
 # tests, then sign-off, then the list of what is open
 check: setup test signoff
@@ -23,8 +24,9 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# every configuration, the drawn TIA's first because the lane simulates its extraction
+signoff: extracted
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # whole transistor lane at typical, with its figures and rows
@@ -95,6 +97,35 @@ plots: setup
 	$(PYTHON) -m rufrx.model run build/signoff/rufrx.sim.lane/spec/lane/tt/characterisation.json \
 	    --dir build/plots/model --plot doc/margin_tt.png
 	$(PYTHON) -m rufrx.plots training tests/cases/model_tt.tab doc/training_tt.png
+
+# block benches at the four crossed corners and the trained lane where LANES says,
+# outside CI; a lane costs about 40 CPU minutes
+LANES ?= ss_bcs
+crossed: setup
+	tclsh bench/crossed.tcl -corners "ss_cold ff_hot_low ss_bcs ff_wcs" -lane "$(LANES)" -jobs 3 -dir build/crossed
+
+# TIA layout drawn by Magic from the kit's generators, with the resistor markers
+# that Magic leaves out. Magic exits 0 after a script error, so the GDS is
+# removed first and must be there at the end.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON)
+layout: setup
+	mkdir -p build/layout
+	rm -f build/layout/tia.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || ! test -s build/layout/tia.gds; then \
+	    grep -B2 -A2 '^Error' build/layout/magic.log; echo "layout: Magic did not write build/layout/tia.gds"; exit 1; fi
+	$(KLAYOUT_PYTHON) layout/markers.py build/layout/tia.gds
+
+# Magic's extraction of the TIA, matched to its schematic, without the capacitors
+# under 0.05 fF that triple the lane's transient time; the lane benches simulate it
+extracted: layout
+	signoff extract signoff/tia.toml tia
+	$(PYTHON) -m rufrx.parasitics build/extracted/tia.spice build/layout/tia_lane.spice --below 0.05f
+
+# layout plot of the datasheet, from the GDS of 'make layout'
+layout-plot: layout
+	$(KLAYOUT_PYTHON) -m rufrx.layoutplot build/layout/tia.gds doc/tia_layout.png
 
 clean:
 	rm -rf build

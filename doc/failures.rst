@@ -34,7 +34,7 @@ segment next to the gate and a follower cut from 45 to 20 um gave 1.26 GHz at tt
 
 **No DC-coupled follower reaches the CTLE's level.** The drains sit at 0.62 to
 0.75 V over the corners, and even a long low-threshold NMOS follower gives about
-0.5 V from there. The PMOS followers are AC coupled through 1 pF and biased at 0.18
+0.5 V from there. The PMOS followers are AC coupled through 0.5 pF and biased at 0.18
 of the supply, which puts the outputs at 0.80 to 0.86 V and makes the means of
 ``outp`` and ``outn`` equal by construction.
 
@@ -245,13 +245,35 @@ because each code is compared with the kept one, and 17 keeps code 4, whose eye 
 ================================
 
 **Best phases apart at ff.** The lane compares the model's eye with the transistors'
-each at its own best phase. At ff, where the LA limits hard and the eye is 547 mVppd
-high and flat on top, the best phases differ by 0.063 UI (model 1.547 UI, lane
-1.484 UI) against the project's 0.05 UI, while the eye centres that place the clocks
-differ by 0.016 UI and the heights by 2.1% (sign-off run, lane bench). At tt and ss
-both differences are 0.016 UI or less. The row stays on the list with its figure. A
-limiter delay fitted on a limited input alone, or a best phase taken over the eye's
-flat top, are the next steps to try.
+each at its own best phase. At ff the best phases differed by 0.063 UI (model
+1.547 UI, lane 1.484 UI) against the project's 0.05 UI, while the eye centres that
+place the clocks differed by 0.016 UI (sign-off run of c0d4722, lane bench). The
+lane's eye is not flat on top. It falls 45 mV at 0.05 UI before its best phase, and
+the model's falls 13.5 mV, so the model's top was the flat one. A rerun of the ff
+lane deck with the CTLE output probed (260 bits) matched the model's CTLE output to
+0.15 mVrms, so the front end was not the cause. The limiter fit was. It used every
+amplitude group up to 200 mVppd, and the two largest groups, where the LA limits
+hard, held the fitted pole at 1.49 GHz and smoothed away the early peak, although
+the lane's LA input never passes 41 mV.
+
+The attempts below were run with the model on the saved characterisation and lane
+waveforms of that sign-off run, at the sign-off codes.
+
+.. table:: Best-phase difference at ff, by attempt (model against saved lane waveforms)
+
+   ======= ============================================= ============ =========== ================
+   attempt limiter fit                                   phase (UI)   centre (UI) model error (%)
+   ======= ============================================= ============ =========== ================
+   0       4 to 200 mVppd (as built)                     0.063        0.016       2.1
+   1       64 to 200 mVppd, limited input only           0.063        0.008       1.9
+   2       4 to 64 mVppd, the amplitudes the lane sees   0.047        0.016       1.8
+   3       as 2 with two input poles                     0.031        0.008       2.5
+   ======= ============================================= ============ =========== ================
+
+Attempt 2 was kept. The logic chose the same codes on its tables at tt, ss and ff,
+and the model error fell to 2.5% and 0.04% at tt and ss. Attempt 3 was not kept,
+because its phase difference at ss rose to 0.031 UI. The kept fit passes by one step
+of the UI/64 phase grid, so the row stays close to its limit.
 
 12 Crosstalk at ss
 ==================
@@ -341,3 +363,54 @@ figure and the reason, from the schematic decks named.
      - 0.21 mV (ff) to 0.30 mV (ss) a code, +-53 mV at ff
      - The step is twice the unit current over the first pair's gm, which moves with
        temperature and the loop current.
+
+14 TIA bandwidth after extraction
+=================================
+
+The drawn TIA lost a third of its bandwidth on extraction. Its own row (TIA bench,
+pad, ESD and junction at the input, at least 1.0 GHz) gave 1.30, 1.04 and 1.56 GHz at
+tt, ss and ff on the schematic and 0.88, 0.74 and 1.01 GHz on the first extraction.
+The loss is at the common-gate drain, whose 2.98 kOhm load sees the follower gate
+through the coupling capacitor. The first layout put 20.2 fF of wiring on each drain
+and 17.0 fF on each follower gate, where the schematic had assumed 5 fF. The attempts
+below were each run through the TIA's configuration at ss on the extraction.
+
+.. table:: Extracted TIA bandwidth at ss, by attempt
+
+   ======= ================================================================ ============
+   attempt change                                                           ss (GHz)
+   ======= ================================================================ ============
+   0       first layout, every net on one track of a shared channel         0.74
+   1       100 kOhm rhigh between each drain and its OTA gate, even-finger  0.82
+           devices with their drains inside
+   2       coupling capacitors 0.5 pF instead of 1 pF, which halves their   0.86
+           plates (1.2% divider loss, 122 kHz high-pass corner)
+   3       drain and follower-gate tracks in the channel row next to the    0.88
+           devices, with nothing beside them
+   4       each load resistor over its common-gate drain, tracks of 12.9    0.89
+           and 8.1 um
+   ======= ================================================================ ============
+
+The last layout leaves 14.1 fF on each drain and 12.2 fF on each follower gate, of
+which 8.5 fF are the coupling capacitor's plates and 6.8 fF the metal inside the
+common-gate, clamp and follower devices. Each fF there costs about 1.3% of bandwidth
+at ss, and even with no wiring at all on those nets the first extraction reached only
+1.04 GHz. A clamp of half the width (0.91 GHz, estimated on the extracted netlist)
+would change the aggressor rows and was not tried on the lane. The row stays pending
+at 0.89 GHz. The lane's own rows are judged on this extraction, where the CTLE makes
+up the difference.
+
+15 Simulation time of the extracted TIA
+=======================================
+
+Magic's extraction of the TIA holds about 740 capacitors, and 360 to 400 of them are
+couplings under 0.05 fF between tracks and resistor segments, 5 to 6 fF of 1108 fF in
+all. With them, 20 bits of the ss lane deck took 486 CPU s against 135 s on the
+schematic, and the front end's AC characterisation took 5.6 times as long. Without
+them the same 20 bits took 199 s, and the TIA bench's bandwidth moved from 0.883 to
+0.885 GHz at tt. The lane benches therefore simulate Magic's extraction with the
+capacitors under 0.05 fF dropped (``make extracted``), and the TIA's own
+configuration simulates Magic's netlist whole. Merging each device's fingers back
+into one multi-finger device would save a further quarter of the time, but it moved
+the bandwidth by 5%, so the fingers stay as extracted.
+

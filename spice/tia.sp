@@ -71,8 +71,8 @@ xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=40u  l=0.5u  ng=
 xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
 
 * follower, AC coupled
-xccouplemain  drainmain followmain cap_cmim w=25.7u l=25.7u                      $ 1 pF against 25 fF of gate
-xrgatemain    level     tapmain   vss       rhigh w=0.5u l=725u  b=0             $ 2.35 MOhm, 2.6 MOhm in all, 61 kHz corner
+xccouplemain  drainmain followmain cap_cmim w=18.2u l=18.2u                      $ 0.5 pF, smaller plates on the drain, 1.2% divider loss
+xrgatemain    level     tapmain   vss       rhigh w=0.5u l=725u  b=0             $ 2.35 MOhm, 2.6 MOhm in all, 122 kHz corner
 xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=77u   b=0             $ 250 kOhm, screens the lumped cap above
 xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
 xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
@@ -80,9 +80,6 @@ xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 * The kit's resistor model lumps half of its substrate capacitance at each end.
 * The gate resistor is split, so only the short segment's share loads the
 * follower gate, as on silicon where the long segment is distributed.
-
-cwinmain      in        vss       5f                                             $ wire estimate, pad to TIA
-cwdrainmain   drainmain vss       5f                                             $ wire estimate, load to follower
 
 * ------------------------------------------------------------------------------
 * dummy half
@@ -103,7 +100,7 @@ xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=
 xrsinkdummy   in_dummy  vss       vss       rppd  w=2u   l=17.2u b=0
 xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
 
-xccoupledummy draindummy followdummy cap_cmim w=25.7u l=25.7u
+xccoupledummy draindummy followdummy cap_cmim w=18.2u l=18.2u
 xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=725u  b=0
 xrgateneardummy tapdummy followdummy vss    rhigh w=0.5u l=77u   b=0
 xmfollowdummy outdummy  followdummy vss     outdummy sg13_lv_pmos w=20u l=0.13u ng=4
@@ -113,19 +110,19 @@ xmsourcedummy vdd       psource   outdummy  vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 xrfilter      outdummy  outn      vss       rppd  w=1u   l=15.3u b=0             $ 4 kOhm, no DC current
 xcfilter      outn      vss       cap_cmim  w=51.6u l=51.6u                      $ 4 pF, kT/C about 13 nArms
 
-cwindummy     in_dummy  vss       5f                                             $ wire estimate, pad to TIA
-cwdraindummy  draindummy vss      5f                                             $ wire estimate, load to follower
-
 * ------------------------------------------------------------------------------
 * sink loop
 * ------------------------------------------------------------------------------
 
 * The drains are compared, and the difference is integrated on 5 pF. The
 * output mirrors copy 1/20 of each side, so Gm is about 0.7 uS and the loop
-* crosses over at 10 to 70 kHz over the corners and photocurrents.
+* crosses over at 10 to 70 kHz over the corners and photocurrents. The OTA
+* gates are fed through 100 kOhm to keep their capacitance off the drains.
 xmotatail     otatail   ibias     vss       vss  sg13_lv_nmos w=0.4u l=1u    ng=1   $ 1 uA
-xmotamain     otamain   drainmain otatail   vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ weak inversion, 15 uS
-xmotadummy    otadummy  draindummy otatail  vss  sg13_lv_nmos w=2u   l=1u    ng=1
+xrotamain     drainmain otagatemain vss     rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
+xrotadummy    draindummy otagatedummy vss   rhigh w=0.5u l=31u   b=0
+xmotamain     otamain   otagatemain otatail vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ weak inversion, 15 uS
+xmotadummy    otadummy  otagatedummy otatail vss sg13_lv_nmos w=2u   l=1u    ng=1
 xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20 $ 20 units, each copy takes one
 xmotaloaddummy otadummy otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
 xmotaup       sinkgate  otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
