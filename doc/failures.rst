@@ -414,3 +414,30 @@ configuration simulates Magic's netlist whole. Merging each device's fingers bac
 into one multi-finger device would save a further quarter of the time, but it moved
 the bandwidth by 5%, so the fingers stay as extracted.
 
+
+16 Model eye at ss after extraction
+===================================
+
+With the extracted TIA the model's long-run eye at ss fell from 159 to 141 mVppd at
+code 5, under the specification's 150 (model bench at ss, before the CTLE change). The
+drawn TIA's drain pole costs about 1 dB at 1.25 GHz at ss, and at ss the LA does not
+limit, so the eye follows the gain of the chain. Code 6 gave 158 mVppd but only
+0.45 UI. The CTLE's pair current was raised instead, with the extra current fed in by
+the bleed, so the loads, the output level and the common-mode loop are unchanged. The
+attempts below were each run through the model bench at ss on the extracted TIA.
+
+.. table:: Model long-run eye at ss, by CTLE pair current
+
+   ======= ================== ============== ============= =============
+   attempt pair current (mA)  eye (mVppd)    code 5 width  noise (nArms)
+   ======= ================== ============== ============= =============
+   0       1.10               141            0.61          418
+   1       1.25               146            0.63
+   2       1.40               151            0.63          417
+   3       1.57               155            0.64          416
+   ======= ================== ============== ============= =============
+
+Attempt 3 was kept. The boost rows hold at every corner (0.01 to 0.14 dB at code 0,
+11.6 to 11.9 dB at code 7), the headroom at ss stays 54 mV, and the CTLE draws
+about 0.9 mA more. The returns fall with current, because the pair moves towards
+weak inversion, so the margin at ss stays small.

@@ -11,11 +11,11 @@
 * 50 uA at 5 uA/um, vgs 0.36 to 0.41 V over corners, inside the bias pin window
 xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 
-* 14 x 50 uA, 0.65 mA a side outside the loop. Kept narrow because its drain
-* junction adds boost at code 0. At ss with the inputs at 0.75 V it keeps
-* 28 mV of saturation margin, and the trim devices keep 15 mV.
-xmtailp     sp    ibias vss    vss sg13_lv_nmos w=140u  l=0.5u ng=28
-xmtailn     sn    ibias vss    vss sg13_lv_nmos w=140u  l=0.5u ng=28
+* 23 x 50 uA, 1.15 mA a side outside the loop. Its drain junction adds boost
+* at code 0 (0.14 dB at ss). At ss with the inputs at 0.75 V it keeps 28 mV
+* of saturation margin, and the trim devices keep 15 mV.
+xmtailp     sp    ibias vss    vss sg13_lv_nmos w=230u  l=0.5u ng=46
+xmtailn     sn    ibias vss    vss sg13_lv_nmos w=230u  l=0.5u ng=46
 
 * 50 uA into the bleed diode
 xmbleedsink pbias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
@@ -24,7 +24,8 @@ xmbleedsink pbias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 * pair, cascodes and loads
 * ------------------------------------------------------------------------------
 
-* 1.1 mA a side at gm/Id 14, gm 16 mS, 1 + gm Rs / 2 = 8.3 bounds the boost
+* 1.57 mA a side, 1 + gm Rs / 2 bounds the boost. The current was raised from
+* 1.1 mA for the gain at 1.25 GHz that the drawn TIA's drain loses at ss.
 xmpairp     dn    inp   sp     vss sg13_lv_nmos w=160u  l=0.13u ng=32
 xmpairn     dp    inn   sn     vss sg13_lv_nmos w=160u  l=0.13u ng=32
 
@@ -37,10 +38,10 @@ xmcasn      outp  vdd   dp     vss sg13_lv_nmos w=50u   l=0.2u  ng=10
 * Half of the pair current is fed in at the cascode sources, so the loads
 * carry the other half and can be twice as large for the same drop. Behind
 * the cascodes the bleed has 0.55 V to work in, which allows gm/Id of 4 for
-* low noise, and its drain junction stays off the output. 11 x 50 uA from
+* low noise, and its drain junction stays off the output. 20 x 50 uA from
 * the bias pin, so it tracks the tails.
-xmbleedp    dn    pbias vdd    vdd sg13_lv_pmos w=35.2u l=0.5u ng=11
-xmbleedn    dp    pbias vdd    vdd sg13_lv_pmos w=35.2u l=0.5u ng=11
+xmbleedp    dn    pbias vdd    vdd sg13_lv_pmos w=64u   l=0.5u ng=20
+xmbleedn    dp    pbias vdd    vdd sg13_lv_pmos w=64u   l=0.5u ng=20
 xmbleeddiode pbias pbias vdd   vdd sg13_lv_pmos w=3.2u  l=0.5u ng=1
 
 * 480 Ohm, 0.28 V at 0.57 mA puts the outputs at 0.77 vdd
