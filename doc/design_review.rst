@@ -57,14 +57,16 @@ written yet is named as planned.
        lose 10.7 dB at 1.25 GHz against 8 dB of boost.
      - serious
      - TIA target 1.0 GHz, CTLE code 7 at least 11 dB at ss.
-     - ctle_ac bench (boost at every code, every corner), TIA bandwidth in
-       bench/tia_tb.sp
+     - ctle_ac bench (boost at every code, every corner); the drawn TIA's own row,
+       bandwidth at least 1.0 GHz on its extraction, met at tt and ff and pending at
+       ss (0.89 GHz), where the CTLE makes up the difference
    * - R6
      - A noiseless binary search ends a step past the null, and four slicers balance
        at their middle offsets, 15 to 18 mV against 12 mV.
      - serious
      - 9-bit DAC of 0.25 mV at the LA input, slicer sigma at most 3 mV.
-     - offset bench, 20 fixed seeds (planned, not written yet)
+     - offset bench (bench/offset.tcl), row trim_offset over 20 fixed mismatch seeds
+       at every corner; at tt the residual was 0.52 to 6.89 mV
    * - R7
      - At 22 to 222 uA the aggressors' common-gate devices turn off and their inputs
        move by up to 1 V, coupling 20 to 50% of a victim bit.
@@ -75,8 +77,11 @@ written yet is named as planned.
    * - R8
      - The logic's search on transistors costs 23 CPU hours for 20 seeds.
      - moderate
-     - Each step settles 2 ns and takes one decision from each slicer.
-     - offset bench CPU time (planned, not written yet)
+     - The search runs in one transient, in steps that settle 1.2 ns and take one
+       decision from each slicer, and the rule alters the trim sources between
+       steps.
+     - offset bench figure cpu_s: 130 to 202 CPU s a sample at tt, about 2.8 CPU
+       hours for the 60 samples, against a CPU minute a sample planned
    * - R9
      - At 1.6 mApp even the zeros exceed the common-gate current.
      - moderate
@@ -152,7 +157,6 @@ the logic description and its case on the pending list.
 After the first transistor lane, the plan for the logic, the model, the corners, the
 layout and the flow was read again against the lane as built, without simulation. The
 table below keeps each fault that the reading showed and the run that now covers it.
-T2 and T4 concern the offset bench and the drawn TIA, which are not built yet.
 
 .. list-table:: Findings of the review of the remaining plan
    :header-rows: 1
@@ -181,7 +185,10 @@ T2 and T4 concern the offset bench and the drawn TIA, which are not built yet.
        minutes.
      - serious
      - The model's pulse responses come from AC analyses, one session a corner. The
-       offset bench is not built yet.
+       offset search steps on transistors in one short transient. The extracted TIA
+       is simulated without its capacitors under 0.05 fF, which had tripled the
+       lane's transient time. CI still takes longer than planned, as the README
+       records.
      - CPU figures printed by every bench (``cpu_s``, ``characterise_cpu_s``)
    * - T3
      - A stand-in that adds trim after the limiter reaches the eye edge in 47 codes
@@ -196,11 +203,16 @@ T2 and T4 concern the offset bench and the drawn TIA, which are not built yet.
      - The extracted TIA is flat and renumbered, so the operating-point walk by
        instance name finds no device.
      - serious
-     - Not built yet, because the TIA is not drawn.
-     - pending (tia_layout)
+     - The operating-point bench places every device of an extracted block on the
+       schematic's by gate, bulk, drain and source nets (either way round), length and
+       summed finger width, reports it under the schematic's name with the worst of
+       its fingers, and fails on any device that it cannot place either way.
+     - operating-point bench, row least_headroom at every corner on the extracted
+       TIA; tests of the placement in tests/test_oppoint.py
    * - T5
      - One pole at the LA's bandwidth puts the model's eye centre 0.1 UI early.
      - serious
-     - The limiter's delay is fitted apart from its pole (91, 103 and 84 ps at tt, ss
-       and ff), and the lane compares the two eyes each at its own best phase.
+     - The limiter's delay is fitted apart from its pole, on the LA input amplitudes
+       that the lane sees (up to 64 mVppd), and the lane compares the two eyes each at
+       its own best phase.
      - lane row model_phase (at most 0.05 UI) at every corner
