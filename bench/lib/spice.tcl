@@ -5,11 +5,18 @@
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # corner table, as in signoff/rufrx.limits.toml
+    # Corner table. tt, ss and ff are those of signoff/rufrx.limits.toml. The
+    # crossings below them are for design runs outside CI (make crossed), and
+    # their hbt and dio sections follow the devices.
     variable corners {
         tt {process tt vdd 1.20 temp 27  res typ cap typ hbt typ dio tt}
         ss {process ss vdd 1.14 temp 85  res wcs cap wcs hbt wcs dio ss}
         ff {process ff vdd 1.26 temp -20 res bcs cap bcs hbt bcs dio ff}
+
+        ss_cold    {process ss vdd 1.14 temp -20 res wcs cap wcs hbt wcs dio ss}
+        ff_hot_low {process ff vdd 1.14 temp 85  res bcs cap bcs hbt bcs dio ff}
+        ss_bcs     {process ss vdd 1.14 temp 85  res bcs cap bcs hbt wcs dio ss}
+        ff_wcs     {process ff vdd 1.26 temp -20 res wcs cap wcs hbt bcs dio ff}
     }
 }
 

@@ -1,0 +1,429 @@
+=====================================
+rufrx crossed corners
+=====================================
+
+1 Conditions
+============
+
+The locked corners pair slow devices with the low supply, the high temperature and
+the worst-case passives, and fast devices with the opposite ends. The specification's
+supply range (1.2 V ±5%) and temperature range (−20 to 85 °C) also allow the four
+crossings in the table below, which the locked corners do not cover. The lane's gains
+follow the absolute value of its ``rppd`` loads while its bias currents follow the
+50 uA ``iref``, and the RGC headroom of the TIA falls with temperature, so these
+crossings can be worse than ss or ff. Each crossing takes its hbt and dio sections
+from its devices.
+
+.. table:: Crossed corners
+
+   ============== ======= ====== ======= ============= =====================
+   name           devices supply temp    res, cap      nearest locked corner
+   ============== ======= ====== ======= ============= =====================
+   ``ss_cold``    ss      1.14 V −20 °C  wcs           ss
+   ``ff_hot_low`` ff      1.14 V 85 °C   bcs           ff
+   ``ss_bcs``     ss      1.14 V 85 °C   bcs           ss
+   ``ff_wcs``     ff      1.26 V −20 °C  wcs           ff
+   ============== ======= ====== ======= ============= =====================
+
+The crossings are design runs outside CI. They sit in the corner table of the benches
+beside tt, ss and ff, which stay as locked, and ``signoff`` never runs them.
+
+2 Runs
+======
+
+``make crossed`` runs ``tclsh bench/crossed.tcl``, which runs the shortest bench of each
+block once at every crossing, one run folder a bench under ``build/crossed/CORNER/``,
+and then the trained lane at the crossings named by ``LANES`` (``ss_bcs`` by
+default). The lane run is ``tclsh bench/lane.tcl -corner CORNER``: the blocks are
+characterised at the crossing, the model and the logic choose the CTLE and trim codes,
+and 320 bits of PRBS7 run on the transistor lane. Up to three runs go at once, and a
+lane costs about 40 CPU minutes. The script prints one line a check and exits non-zero
+when a check misses or a run fails, and ``-run no`` prints the table again from the
+run folders. Each folder's ``run.txt`` holds the command, the revision and the times.
+
+.. table:: Benches of the crossed-corner run
+
+   ================= ==================================== ===========================
+   bench             blocks                               command
+   ================= ==================================== ===========================
+   ``tia_tb``        rxpad, tia (CTLE load)               ``bench/sim.tcl``
+   ``ctle_ac``       ctle (LA stage load)                 ``bench/sim.tcl``
+   ``la_tb``         la_stage, trimdac, bias (slicers)    ``bench/sim.tcl``
+   ``slicer_tb``     slicer                               ``bench/sim.tcl``
+   ``slicer_offset`` slicer                               ``bench/sim.tcl``
+   ``startup_tb``    demux, clkdiv, rstsync               ``bench/sim.tcl``
+   ``bias_tb``       bias                                 ``bench/sim.tcl``
+   ``oppoint``       every block, in the lane             ``bench/oppoint.tcl``
+   ``noise``         front end at code 4                  ``bench/noise.tcl``
+   ``lane``          every block, trained                 ``bench/lane.tcl``
+   ================= ==================================== ===========================
+
+Each figure is held to a row where the figure is that row's own, and otherwise to a
+block budget of the architecture (TIA output window, booster load drop, CTLE code 7
+boost at least 11 dB, trim range ±64 mV at the LA input, slicer delay 600 ps at 5 mV
+and offset sigma 3 mV). Saturation margins of single devices are held to the 50 mV of
+least_headroom and the TIA bench's input excursion to the 50 mV of the aggressor rows.
+Crosstalk and the offset bench were not run at the crossings.
+
+The figures in this section and the next come from the schematic, with estimated
+wire loads, in the runs listed in the table below. All ran on 2026-12-20. The
+circuits in ``spice/`` are the same at every commit named, except where the table
+says otherwise.
+
+.. table:: Runs behind the figures
+
+   ========================================= ============================== ==============================
+   runs                                      command                        tree
+   ========================================= ============================== ==============================
+   block benches but ``tia_tb`` and          ``tclsh bench/crossed.tcl``    work tree at 7328fae and
+   ``noise``, four crossings and ss          ``-lane "" -jobs 2``           83ae8df with this change
+   ``tia_tb`` and ``noise``, four crossings  ``tclsh bench/crossed.tcl``    copy of c295f82 with this
+   and ss; ``oppoint`` at ss                 ``-benches "tia_tb noise"``    change
+   lane at ss_bcs                            ``tclsh bench/lane.tcl``       work tree at c812f91 with
+                                             ``-corner ss_bcs``             this change
+   lane at ff_hot_low                        ``tclsh bench/crossed.tcl``    work tree at 83ae8df with
+                                             ``-benches lane``              this change, TIA without its
+                                                                            four 5 fF wire estimates
+   lanes at ss_cold and ss                   as above                       copy of c295f82 with this
+                                                                            change
+   ``oppoint`` at tt and ff                  as above                       copy of c295f82 with this
+                                                                            change
+   LA mend of section 5: lanes at ss and     as above                       the same copy with the mend
+   ss_bcs, ``oppoint`` at every corner,
+   ``la_tb`` at ss and ss_bcs (version 1),
+   ``oppoint`` at every corner (version 2)
+   ========================================= ============================== ==============================
+
+The work tree's ``tia.sp`` lacked the four 5 fF wire estimates of the TIA while the
+block benches and the ff_hot_low lane ran, so ``tia_tb`` and ``noise`` were run again
+on a copy of c295f82 and those runs replace the first. The operating point does not
+depend on those capacitors. The ff_hot_low lane was not run again. The ss_bcs lane
+ran at c812f91, whose characterisation fitted the limiter over a wider input range
+than c295f82, so its model figures and clock placement come from the earlier fit.
+
+
+3 Results
+=========
+
+Every figure below is from the schematic, except the long-run eye height, which is the
+model's. A check passes when the figure is inside the limit, and a miss against a
+block budget is not a miss of the specification. The figure names are those that the
+benches print, with their units in the name.
+
+The table below gives the checks at ss_cold (slow devices, 1.14 V, −20 °C, wcs
+passives).
+
+.. table:: Checks at ss_cold
+
+   =============  ============================  ========  =============  ============================  =======
+   bench          figure                        value     limit          row or budget                 verdict
+   =============  ============================  ========  =============  ============================  =======
+   tia_tb         ``bw_ghz``                    0.9106    at least 1.0   budget                        miss
+   tia_tb         ``outp_v``                    0.8891    at least 0.75  budget                        pass
+   tia_tb         ``outp_v``                    0.8891    at most 0.9    budget                        pass
+   tia_tb         ``boost_load_v``              0.09635   at least 0.2   budget                        miss
+   tia_tb         ``cg_margin_v``               -0.00994  at least 0.05  budget, as least_headroom     miss
+   tia_tb         ``icg_222_ua``                172       at least 50    budget                        pass
+   tia_tb         ``icg_min_ua``                80.61     at least 50    budget                        pass
+   tia_tb         ``loop_khz``                  11.62     at most 100    budget                        pass
+   tia_tb         ``excursion_mv``              32.46     at most 50     budget, as aggressor_a_input  pass
+   ctle_ac        ``boost_min_db``              0.03567   at most 1      boost_low                     pass
+   ctle_ac        ``boost_max_db``              12.56     at least 6     boost_high                    pass
+   ctle_ac        ``boost_db_code0``            0.03567   at most 0.5    budget                        pass
+   ctle_ac        ``boost_db_code7``            12.56     at least 11    budget                        pass
+   ctle_ac        ``boost_reversals``           0         at most 0      budget                        pass
+   la_tb          ``trim_range_pos_mv``         65.76     at least 64    budget                        pass
+   la_tb          ``trim_range_neg_mv``         -66.04    at most -64    budget                        pass
+   la_tb          ``pair1_vsat``                0.4845    at least 0.05  budget, as least_headroom     pass
+   la_tb          ``pair3_vsat``                0.5178    at least 0.05  budget, as least_headroom     pass
+   slicer_tb      ``wrong_decisions``           0         at most 0      budget                        pass
+   slicer_tb      ``delay_5mv_ps``              568       at most 600    budget                        pass
+   slicer_offset  ``offset_sigma_mv``           2.665     at most 3      budget                        pass
+   startup_tb     ``misordered_releases``       0         at most 0      reset_order                   pass
+   oppoint        ``least_headroom_mv``         -11.4     at least 50    least_headroom                miss
+   noise          ``input_noise_na``            383.8     at most 450    input_noise                   pass
+   lane           ``bit_errors``                0         at most 0      prbs_errors                   pass
+   lane           ``bits_checked``              272       at least 127   prbs_bits                     pass
+   lane           ``eye_height_mv``             263.8     at least 150   eye_height                    pass
+   lane           ``eye_width_ui``              0.562     at least 0.6   eye_width                     miss
+   lane           ``setup_margin_ns``           0.713     at least 0.5   retime_setup                  pass
+   lane           ``hold_margin_ns``            0.961     at least 0.5   retime_hold                   pass
+   lane           ``aggressor_a_excursion_mv``  32.58     at most 50     aggressor_a_input             pass
+   lane           ``aggressor_b_excursion_mv``  32.47     at most 50     aggressor_b_input             pass
+   lane           ``model_error_pct``           4.35      at most 20     model_agreement               pass
+   lane           ``phase_difference_ui``       0         at most 0.05   model_phase                   pass
+   lane           ``longrun_eye_height_mv``     209.1     at least 150   model_eye_height, model       pass
+   =============  ============================  ========  =============  ============================  =======
+
+The table below gives the checks at ff_hot_low (fast devices, 1.14 V, 85 °C, bcs
+passives). Its lane ran with the TIA lacking its four 5 fF wire estimates.
+
+.. table:: Checks at ff_hot_low
+
+   =============  ============================  =======  =============  ============================  =======
+   bench          figure                        value    limit          row or budget                 verdict
+   =============  ============================  =======  =============  ============================  =======
+   tia_tb         ``bw_ghz``                    1.254    at least 1.0   budget                        pass
+   tia_tb         ``outp_v``                    0.7322   at least 0.75  budget                        miss
+   tia_tb         ``outp_v``                    0.7322   at most 0.9    budget                        pass
+   tia_tb         ``boost_load_v``              0.4015   at least 0.2   budget                        pass
+   tia_tb         ``cg_margin_v``               0.2144   at least 0.05  budget, as least_headroom     pass
+   tia_tb         ``icg_222_ua``                152.9    at least 50    budget                        pass
+   tia_tb         ``icg_min_ua``                60.91    at least 50    budget                        pass
+   tia_tb         ``loop_khz``                  14.55    at most 100    budget                        pass
+   tia_tb         ``excursion_mv``              13.16    at most 50     budget, as aggressor_a_input  pass
+   ctle_ac        ``boost_min_db``              -0.2908  at most 1      boost_low                     pass
+   ctle_ac        ``boost_max_db``              10.68    at least 6     boost_high                    pass
+   ctle_ac        ``boost_db_code0``            -0.2908  at most 0.5    budget                        pass
+   ctle_ac        ``boost_db_code7``            10.68    at least 11    budget                        miss
+   ctle_ac        ``boost_reversals``           0        at most 0      budget                        pass
+   la_tb          ``trim_range_pos_mv``         62.15    at least 64    budget                        miss
+   la_tb          ``trim_range_neg_mv``         -62.41   at most -64    budget                        miss
+   la_tb          ``pair1_vsat``                0.2924   at least 0.05  budget, as least_headroom     pass
+   la_tb          ``pair3_vsat``                0.3476   at least 0.05  budget, as least_headroom     pass
+   slicer_tb      ``wrong_decisions``           0        at most 0      budget                        pass
+   slicer_tb      ``delay_5mv_ps``              401      at most 600    budget                        pass
+   slicer_offset  ``offset_sigma_mv``           3.644    at most 3      budget                        miss
+   startup_tb     ``misordered_releases``       0        at most 0      reset_order                   pass
+   oppoint        ``least_headroom_mv``         -35      at least 50    least_headroom                miss
+   noise          ``input_noise_na``            406.2    at most 450    input_noise                   pass
+   lane           ``bit_errors``                0        at most 0      prbs_errors                   pass
+   lane           ``bits_checked``              272      at least 127   prbs_bits                     pass
+   lane           ``eye_height_mv``             208.5    at least 150   eye_height                    pass
+   lane           ``eye_width_ui``              0.828    at least 0.6   eye_width                     pass
+   lane           ``setup_margin_ns``           0.678    at least 0.5   retime_setup                  pass
+   lane           ``hold_margin_ns``            1.009    at least 0.5   retime_hold                   pass
+   lane           ``aggressor_a_excursion_mv``  13.2     at most 50     aggressor_a_input             pass
+   lane           ``aggressor_b_excursion_mv``  13.24    at most 50     aggressor_b_input             pass
+   lane           ``model_error_pct``           0.93     at most 20     model_agreement               pass
+   lane           ``phase_difference_ui``       0        at most 0.05   model_phase                   pass
+   lane           ``longrun_eye_height_mv``     198.4    at least 150   model_eye_height, model       pass
+   =============  ============================  =======  =============  ============================  =======
+
+The table below gives the checks at ss_bcs (slow devices, 1.14 V, 85 °C, bcs passives).
+
+.. table:: Checks at ss_bcs
+
+   =============  ============================  ========  =============  ============================  =======
+   bench          figure                        value     limit          row or budget                 verdict
+   =============  ============================  ========  =============  ============================  =======
+   tia_tb         ``bw_ghz``                    1.073     at least 1.0   budget                        pass
+   tia_tb         ``outp_v``                    0.8562    at least 0.75  budget                        pass
+   tia_tb         ``outp_v``                    0.8562    at most 0.9    budget                        pass
+   tia_tb         ``boost_load_v``              0.1865    at least 0.2   budget                        miss
+   tia_tb         ``cg_margin_v``               0.04896   at least 0.05  budget, as least_headroom     miss
+   tia_tb         ``icg_222_ua``                185.5     at least 50    budget                        pass
+   tia_tb         ``icg_min_ua``                95.52     at least 50    budget                        pass
+   tia_tb         ``loop_khz``                  9.607     at most 100    budget                        pass
+   tia_tb         ``excursion_mv``              22.52     at most 50     budget, as aggressor_a_input  pass
+   ctle_ac        ``boost_min_db``              -0.04902  at most 1      boost_low                     pass
+   ctle_ac        ``boost_max_db``              10.68     at least 6     boost_high                    pass
+   ctle_ac        ``boost_db_code0``            -0.04902  at most 0.5    budget                        pass
+   ctle_ac        ``boost_db_code7``            10.68     at least 11    budget                        miss
+   ctle_ac        ``boost_reversals``           0         at most 0      budget                        pass
+   la_tb          ``trim_range_pos_mv``         63.56     at least 64    budget                        miss
+   la_tb          ``trim_range_neg_mv``         -63.82    at most -64    budget                        miss
+   la_tb          ``pair1_vsat``                0.4195    at least 0.05  budget, as least_headroom     pass
+   la_tb          ``pair3_vsat``                0.4569    at least 0.05  budget, as least_headroom     pass
+   slicer_tb      ``wrong_decisions``           0         at most 0      budget                        pass
+   slicer_tb      ``delay_5mv_ps``              570       at most 600    budget                        pass
+   slicer_offset  ``offset_sigma_mv``           2.963     at most 3      budget                        pass
+   startup_tb     ``misordered_releases``       0         at most 0      reset_order                   pass
+   oppoint        ``least_headroom_mv``         44.8      at least 50    least_headroom                miss
+   noise          ``input_noise_na``            425.3     at most 450    input_noise                   pass
+   lane           ``bit_errors``                0         at most 0      prbs_errors                   pass
+   lane           ``bits_checked``              272       at least 127   prbs_bits                     pass
+   lane           ``eye_height_mv``             175.1     at least 150   eye_height                    pass
+   lane           ``eye_width_ui``              0.641     at least 0.6   eye_width                     pass
+   lane           ``setup_margin_ns``           0.717     at least 0.5   retime_setup                  pass
+   lane           ``hold_margin_ns``            0.959     at least 0.5   retime_hold                   pass
+   lane           ``aggressor_a_excursion_mv``  22.6      at most 50     aggressor_a_input             pass
+   lane           ``aggressor_b_excursion_mv``  22.49     at most 50     aggressor_b_input             pass
+   lane           ``model_error_pct``           0.32      at most 20     model_agreement               pass
+   lane           ``phase_difference_ui``       0.078     at most 0.05   model_phase                   miss
+   lane           ``longrun_eye_height_mv``     150.1     at least 150   model_eye_height, model       pass
+   =============  ============================  ========  =============  ============================  =======
+
+The table below gives the checks at ff_wcs (fast devices, 1.26 V, −20 °C, wcs
+passives). No lane was run there.
+
+.. table:: Checks at ff_wcs
+
+   =============  =======================  =======  =============  ============================  =======
+   bench          figure                   value    limit          row or budget                 verdict
+   =============  =======================  =======  =============  ============================  =======
+   tia_tb         ``bw_ghz``               1.264    at least 1.0   budget                        pass
+   tia_tb         ``outp_v``               0.8039   at least 0.75  budget                        pass
+   tia_tb         ``outp_v``               0.8039   at most 0.9    budget                        pass
+   tia_tb         ``boost_load_v``         0.4065   at least 0.2   budget                        pass
+   tia_tb         ``cg_margin_v``          0.2344   at least 0.05  budget, as least_headroom     pass
+   tia_tb         ``icg_222_ua``           152.2    at least 50    budget                        pass
+   tia_tb         ``icg_min_ua``           56.84    at least 50    budget                        pass
+   tia_tb         ``loop_khz``             25.12    at most 100    budget                        pass
+   tia_tb         ``excursion_mv``         9.235    at most 50     budget, as aggressor_a_input  pass
+   ctle_ac        ``boost_min_db``         -0.1656  at most 1      boost_low                     pass
+   ctle_ac        ``boost_max_db``         12.82    at least 6     boost_high                    pass
+   ctle_ac        ``boost_db_code0``       -0.1656  at most 0.5    budget                        pass
+   ctle_ac        ``boost_db_code7``       12.82    at least 11    budget                        pass
+   ctle_ac        ``boost_reversals``      0        at most 0      budget                        pass
+   la_tb          ``trim_range_pos_mv``    61.69    at least 64    budget                        miss
+   la_tb          ``trim_range_neg_mv``    -61.95   at most -64    budget                        miss
+   la_tb          ``pair1_vsat``           0.4546   at least 0.05  budget, as least_headroom     pass
+   la_tb          ``pair3_vsat``           0.4246   at least 0.05  budget, as least_headroom     pass
+   slicer_tb      ``wrong_decisions``      0        at most 0      budget                        pass
+   slicer_tb      ``delay_5mv_ps``         323.7    at most 600    budget                        pass
+   slicer_offset  ``offset_sigma_mv``      2.922    at most 3      budget                        pass
+   startup_tb     ``misordered_releases``  0        at most 0      reset_order                   pass
+   oppoint        ``least_headroom_mv``    47.7     at least 50    least_headroom                miss
+   noise          ``input_noise_na``       367.7    at most 450    input_noise                   pass
+   =============  =======================  =======  =============  ============================  =======
+
+4 Misses and causes
+===================
+
+Every miss comes from the absolute value of the kit's resistors or from the
+thresholds at the cold end, against currents that are copies of the fixed ``iref``.
+The ``rppd`` sheet resistance is 234 Ohm at bcs and 286 Ohm at wcs, so the bcs loads
+are 18% below those of the locked ss corner. The figures quoted below for ss come
+from the same benches at ss, in the same runs.
+
+**ss_bcs.** The trained lane meets every row of the specification. The logic chose
+CTLE code 6, one above its choice at ss, and the lane gave 0 errors in 272 bits, an
+eye of 175 mVppd and 0.641 UI at the slicer inputs. The gain is lower in every block:
+
+- The TIA transimpedance is the load's absolute value, 2.10 kOhm against 2.65 kOhm at
+  ss (a ratio of 0.80).
+- The CTLE and LA common-mode loops hold each load's drop, so their tail currents
+  rise as the loads fall (LA stage 1 at 0.54 mA against 0.43 mA). The LA gain falls
+  from 18.9 dB to 17.6 dB, because the gain of a stage goes with the square root of
+  its load at a fixed drop.
+- The boost of every CTLE code falls with the degeneration resistor (code 5 from
+  7.3 dB to 5.6 dB, code 7 from 11.7 dB to 10.7 dB, under its 11 dB budget), so the
+  search moves one code up.
+
+The misses at ss_bcs are margins. The larger LA tail currents leave the stage 2 tail
+device 44.8 mV in saturation (58 mV at ss), under the 50 mV of least_headroom. The
+common-gate current of the TIA is the input level over the sink resistor, so it also
+rises as the resistor falls, and the common-gate devices keep 47 to 49 mV. The
+booster current is a bias copy, so its load drop falls with the load to 0.186 V,
+under the 0.2 V budget. The trim range is the DAC's fixed current over the gm of
+the first stage, which rises with the tail current, so it narrows from ±75 mV at ss to
+±63.6 mV against the ±64 mV budget. The best phases of the model and the lane differ
+by 0.078 UI while their eye centres differ by 0.008 UI, as the model_phase row does at
+ff.
+
+**ss_cold.** The TIA runs out of supply. At −20 °C the slow devices need more gate
+voltage, so the input node, set by the booster's gate-source voltage, rises from
+0.376 V at ss to 0.419 V. The common-gate current is that level over the sink
+resistor and its load drop is that current times the load, so the common-gate
+device is left about vdd − v(in) (1 + R\ :sub:`load` / R\ :sub:`sink`), which is
+1.14 − 0.419 × 2.35 = 0.155 V. That is under its vdsat, and the device is 10 mV out
+of saturation in the TIA bench. The regulated
+gate must also sit one higher gate-source voltage above the input, which leaves the
+booster load 0.096 V against its 0.2 V budget and cuts the booster's gain. The TIA
+bandwidth falls to 0.91 GHz, against 0.97 GHz at ss, where the 1.0 GHz budget is
+already missed. The lane's operating point puts the dummy common-gate device 11.4 mV
+out of saturation, and the least_headroom row misses by 61 mV. The trained lane chose
+code 5 and gave 0 errors in 272 bits
+and an eye 264 mVppd high, but only 0.562 UI wide, under the specification's 0.6 UI.
+The model put code 5 at 0.609 UI and code 4 at 0.641 UI and 184 mVppd, and the search
+kept code 5 for its wider trim span (53 codes against 42), which follows the height.
+The narrow eye follows the TIA's bandwidth loss. A lane at code 4 was not run.
+
+**ff_hot_low.** At 85 °C and 1.14 V the fast PMOS followers need little source-gate
+voltage, so the TIA outputs sit at 0.732 V, under the 0.75 to 0.9 V window for the
+CTLE inputs. The operating point finds two loop amplifiers out of saturation. The
+TIA sink loop's diode (``xmotadiode``, 2 um long at a fraction of a microamp) is
+35 mV short, and the reference input device of the first LA stage's common-mode loop
+amplifier (``xmotaref``) is 31 mV short. The drain of that device is the loop
+amplifier's output, which drives the minimum-length loop device of the tail, and a
+fast, hot device needs little gate voltage there. That level was not printed by these
+runs, so the cause is inferred. Both loops still close, as the lane run shows. The
+CTLE boost at code 7 is
+10.7 dB and the trim range ±62.2 mV, for the bcs reasons given at ss_bcs. The slicer's
+offset sigma, from its device sensitivities, is 3.64 mV against the 3 mV budget.
+At that sigma the offset budget of one DAC step and three sigma of the slicers'
+balance point grows from 10.3 mV to about 11.6 mV, still inside the specification's
+12 mV. The trained lane chose code 5 and met every row, with an eye of 209 mVppd and
+0.828 UI.
+
+**ff_wcs.** The reference input device of the first LA stage's loop amplifier keeps
+47.7 mV, and the trim range is ±61.7 mV, because gm is highest at −20 °C. Every other
+figure passes with margin, and the lane was not run at ff_wcs.
+
+
+5 Mends
+=======
+
+Mends are circuit changes, so none of them is made in ``spice/``. One was tried on a
+copy of the repository and is described with its figures, and the others are
+described with what they would cost.
+
+**LA tail devices (tried).** The first version makes four devices of ``la_stage``
+1.5 times wider at the same length: the bias diode (``xmbias``, 15 um in 3 fingers),
+the fixed tail device (``xmtail``, 60 um in 12), the loop amplifier's tail
+(``xmotatail``, 6 um) and the loop device (``xmcm``, 60 um in 15). Every mirror ratio
+stays, so the currents are unchanged and only the vdsat of the tail devices falls.
+The second version leaves ``xmcm`` as it is. The table below compares both with the
+unchanged circuit, all from the schematic.
+
+.. table:: LA tail mend, schematic
+
+   ===================================== ================ ================ ================
+   figure                                unchanged        version 1        version 2
+   ===================================== ================ ================ ================
+   least headroom at tt (mV)             83.3             83.3             83.3
+   least headroom at ss (mV)             54.1             54.1             54.1
+   least headroom at ff (mV)             73.6             49.4             75.6
+   least headroom at ss_bcs (mV)         44.8             46.9             46.9
+   LA interface margins at ss_bcs (mV)   45               56               47
+   least headroom at ss_cold (mV)        −11.4            −11.4            −11.4
+   least headroom at ff_hot_low (mV)     −35.0            −53.8            −35.0
+   least headroom at ff_wcs (mV)         47.7             25.9             49.3
+   LA gain at ss, ss_bcs (dB)            18.9, 17.6       19.0, 17.7       not run
+   lane at ss: errors, eye (mVppd, UI)   0, 211, 0.609    0, 213, 0.609    not run
+   lane at ss_bcs: errors, eye           0, 175, 0.641    0, 177, 0.641    not run
+   ===================================== ================ ================ ================
+
+Version 1 lifts the LA's margins at ss_bcs from 45 mV to 56 mV and costs nothing at
+ss, where the eye is unchanged to within 2 mV and keeps 0.609 UI. Its ss_bcs lane,
+at the fit of c295f82, also chose code 6 and gave a phase difference of 0.047 UI,
+which cannot be compared with the 0.078 UI of the unchanged lane at the earlier fit. It is rejected all
+the same, because the wider loop device needs less gate voltage for its current, which
+lowers the loop amplifier's output and with it the margin of the amplifier's
+reference input device at ff, from 73.6 mV to 49.4 mV, under the row. Version 2 keeps
+ff, but the
+stage 3 loop device then sets the LA's margin at ss_bcs at 47 mV, and the TIA's
+common-gate devices also sit at 47 mV there. Neither version brings least_headroom
+to 50 mV at ss_bcs, so the LA mend is not enough by itself, and it only pays together
+with a TIA change that is not in reach here (below). The loop device's margin would
+need a longer device or a lower common-mode reference, and both move the loop and
+the output level at every corner.
+
+**TIA headroom at the cold end (not tried).** The common-gate margin at ss_cold is
+set by the input level, which is a booster gate-source voltage, and by the ratio of
+the load to the sink resistor. A longer booster has a lower threshold and would lower
+the input node, but its gate capacitance sits on the input node and its transit
+frequency falls, which costs the bandwidth and the noise that the booster was sized
+for. A larger sink resistor lowers the common-gate current and its load drop, but
+takes away the common-gate current that the aggressor steps need, which is already
+down to 56.8 uA of the 50 uA budget at ff_wcs. Neither fits in without a new TIA
+noise and bandwidth budget, so none is in reach here.
+
+**TIA output level at ff_hot_low (not tried).** The follower level is a fixed
+fraction of the supply (0.18 vdd). Raising it lifts every corner, and ss_cold already
+puts the outputs at 0.889 V, 11 mV under the top of the window, so the level would
+have to track the PMOS threshold instead.
+
+**Code choice at ss_cold (not tried).** The model's long run puts code 4 at 0.641 UI
+where code 5 gives 0.609 UI, so a search that also holds the width, or a larger
+replacement threshold, would likely pass the eye width at ss_cold with the TIA
+unchanged. That is a change to the logic and the model's search, and no lane at code
+4 was run to confirm it.
+
+**CTLE code 7 and trim range.** Both are block budgets. The search chose code 6 at
+ss_bcs and code 5 at ff_hot_low, below code 7, so the lower top boost cost no row
+there. The lanes carry no mismatch and kept trim code 256, so the narrower trim range
+is not exercised by these runs, and the offset bench, which would use it, was not run
+at the crossings.
+
