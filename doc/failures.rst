@@ -272,8 +272,10 @@ waveforms of that sign-off run, at the sign-off codes.
 
 Attempt 2 was kept. The logic chose the same codes on its tables at tt, ss and ff,
 and the model error fell to 2.5% and 0.04% at tt and ss. Attempt 3 was not kept,
-because its phase difference at ss rose to 0.031 UI. The kept fit passes by one step
-of the UI/64 phase grid, so the row stays close to its limit.
+because its phase difference at ss rose to 0.031 UI. In the sign-off run of 86a3b71,
+on the extracted TIA, the row was met at every corner with 0.016, 0.016 and 0.047 UI
+at tt, ss and ff. The ff figure passes by one step of the UI/64 phase grid, so the row
+stays close to its limit.
 
 12 Crosstalk at ss
 ==================
@@ -403,9 +405,9 @@ up the difference.
 15 Simulation time of the extracted TIA
 =======================================
 
-Magic's extraction of the TIA holds about 740 capacitors, and 360 to 400 of them are
-couplings under 0.05 fF between tracks and resistor segments, 5 to 6 fF of 1108 fF in
-all. With them, 20 bits of the ss lane deck took 486 CPU s against 135 s on the
+Magic's extraction of the TIA holds 740 to 814 capacitors, and 358 to 403 of them
+are couplings under 0.05 fF between tracks and resistor segments, 5 to 6 fF of about
+1110 fF in all. With them, 20 bits of the ss lane deck took 486 CPU s against 135 s on the
 schematic, and the front end's AC characterisation took 5.6 times as long. Without
 them the same 20 bits took 199 s, and the TIA bench's bandwidth moved from 0.883 to
 0.885 GHz at tt. The lane benches therefore simulate Magic's extraction with the
@@ -441,3 +443,13 @@ Attempt 3 was kept. The boost rows hold at every corner (0.01 to 0.14 dB at code
 11.6 to 11.9 dB at code 7), the headroom at ss stays 54 mV, and the CTLE draws
 about 0.9 mA more. The returns fall with current, because the pair moves towards
 weak inversion, so the margin at ss stays small.
+
+17 Model fault after the TIA was drawn
+======================================
+
+The planted fault that moved the model's eye row was a decade slip in the main TIA
+half's load resistor, a patch to the TIA's schematic. Once the lane simulated the
+drawn TIA, the patched schematic no longer matched the extracted layout, and the
+sign-off run of 86a3b71 refused the netlist at every corner instead of catching the
+fault. The fault moved to the CTLE, which stays schematic: its degeneration resistor
+drawn a decade long, which cuts the low-frequency gain nearly tenfold.

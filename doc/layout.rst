@@ -190,3 +190,18 @@ the devices.
 
    TIA layout from ``make layout-plot``, in the kit's KLayout layer colours. The main
    half is on the left, the dummy on the right.
+
+6 Netlist of the lane benches
+=============================
+
+Every bench of the lane's configuration simulates the drawn TIA, as ``extracted`` in
+``signoff/rufrx.toml`` names it. ``make extracted`` takes Magic's netlist from
+``signoff extract`` and drops the capacitors under 0.05 fF with
+``python3 -m rufrx.parasitics``, which writes ``build/layout/tia_lane.spice``. On this
+layout that drops 403 capacitors of 814, 5.9 fF of 1108 fF. They are couplings
+between tracks and resistor segments, and with them the ss lane deck ran 3.6 times
+slower than on the schematic. Without them it runs 1.5 times slower, and the
+bandwidth of the TIA bench moved from 0.883 to 0.885 GHz at tt (first layout). The
+TIA's own configuration simulates Magic's netlist whole. The devices keep their
+extracted fingers, because merging them into multi-finger devices moved the
+bandwidth by 5%.

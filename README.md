@@ -56,45 +56,59 @@ rule that the logic bench checks against the RTL). The kept code is orange.
 
 ## 3 Results
 
-The figures below come from the schematic, with estimated wire loads, in the sign-off
-run that `.ci/run` made on a clean clone of c0d4722 (every bench at every corner). The
-lane bench runs 320 bits of PRBS7 at 20 uApp with both aggressors and compares every
-bit after 36 bits of settling. A short transient proves no low error rate, and
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of
+86a3b71 (every bench at every corner). Every block is simulated from its schematic except
+the TIA, which is drawn (section 5) and simulated from its extracted layout in every
+bench of the lane, so each figure is marked extracted TIA unless it is marked model.
+The lane bench runs 320 bits of PRBS7 at 20 uApp with both aggressors and compares
+every bit after 36 bits of settling. A short transient proves no low error rate, and
 ngspice's devices add no noise in transient.
 
-The table below gives the lane at each corner, transistors unless marked model.
+The table below gives the lane at each corner, transistors with the extracted TIA
+unless marked model.
 
 | figure | tt | ss (1.14 V, 85 C) | ff (1.26 V, -20 C) | limit |
 |---|---|---|---|---|
 | bit errors, of bits compared | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 127 |
-| inner eye height at the slicer inputs (mVppd) | 379 | 212 | 547 | at least 150 |
-| eye width at the slicer inputs (UI) | 0.766 | 0.609 | 0.812 | at least 0.6 |
-| energy, every lane supply and clock pin (pJ/bit) | 4.22 | 3.50 | 5.10 | at most 16 at tt |
+| inner eye height at the slicer inputs (mVppd) | 359 | 198 | 569 | at least 150 |
+| eye width at the slicer inputs (UI) | 0.750 | 0.609 | 0.828 | at least 0.6 |
+| energy, every lane supply and clock pin (pJ/bit) | 4.64 | 3.87 | 5.59 | at most 16 at tt |
 | setup, hold margin at the clk_div flip-flops (ns) | 0.68, 1.00 | 0.72, 0.96 | 0.66, 1.03 | at least 0.5 (project) |
-| aggressor TIA input excursion (mV) | 14.6 | 24.3 | 8.4 | at most 50 (project) |
-| model eye height, same bits and codes (mVppd, model) | 355 | 197 | 559 |  |
-| model against the transistors (%) | 6.1 | 7.0 | 2.1 | at most 20 |
-| best phase, model and transistors (UI) | 1.766, 1.750 | 1.969, 1.953 | 1.547, 1.484 |  |
-| difference of the best phases (UI) | 0.016 | 0.016 | 0.063 | at most 0.05 (project) |
-| difference of the eye centres (UI) | 0.000 | 0.016 | 0.016 |  |
-| clk0 phase from the model (ns) | 0.650 | 0.713 | 0.585 |  |
-| simulation cost (CPU s a bit) | 5.9 | 5.8 | 5.7 |  |
+| aggressor TIA input excursion, A and B (mV) | 14.6, 14.4 | 24.3, 24.0 | 8.4, 8.3 | at most 50 (project) |
+| model eye height, same bits and codes (mVppd, model) | 352 | 197 | 573 |  |
+| model against the transistors (%) | 2.1 | 0.5 | 0.8 | at most 20 |
+| best phase, model and transistors (UI) | 1.781, 1.766 | 2.016, 2.031 | 1.578, 1.531 |  |
+| difference of the best phases (UI) | 0.016 | 0.016 | 0.047 | at most 0.05 (project) |
+| difference of the eye centres (UI) | 0.008 | 0.008 | 0.008 |  |
+| clk0 phase from the model (ns) | 0.665 | 0.738 | 0.595 |  |
+| simulation cost (CPU s a bit) | 9.2 | 8.9 | 9.2 |  |
 
 The model's long run and the other benches give the figures below, each at every
-corner.
+corner, on the same netlists.
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| long-run eye height, 32768 bits (mVppd) | model | 329 | 159 | 541 | at least 150 |
-| long-run eye width (UI) | model | 0.80 | 0.62 | 0.81 |  |
-| margin at 1e-12, 1 ps rms jitter (mV) | model | 79 | -1 | 171 | at least 0 (stretch) |
-| CTLE output noise assumed (mV rms) | model | 1.07 | 1.21 | 1.12 |  |
-| model bench cost (CPU s) | model | 371 | 406 | 333 |  |
-| input-referred noise, code 4 (nArms) | noise | 398 | 427 | 357 | at most 450 |
-| transimpedance at 100 MHz (kOhm) | noise | 2.52 | 2.60 | 2.36 |  |
-| crosstalk closure at the CTLE output, worse of codes 4 and 7 (%) | xtalk | 22.1 | 30.9 | 15.9 | at most 25 |
-| crosstalk bench cost (CPU s) | xtalk | 937 | 929 | 916 |  |
+| long-run eye height, 32768 bits (mVppd) | model | 334 | 155 | 558 | at least 150 |
+| long-run eye width (UI) | model | 0.81 | 0.62 | 0.84 |  |
+| margin at 1e-12, 1 ps rms jitter (mV) | model | 78 | -6 | 178 | at least 0 (stretch) |
+| CTLE output noise assumed (mV rms) | model | 1.14 | 1.26 | 1.17 |  |
+| model bench cost (CPU s) | model | 824 | 691 | 1032 |  |
+| input-referred noise, code 4 (nArms) | noise | 394 | 416 | 357 | at most 450 |
+| transimpedance at 100 MHz (kOhm) | noise | 2.73 | 2.82 | 2.54 |  |
+| crosstalk closure at the CTLE output, worse of codes 4 and 7 (%) | xtalk | 21.7 | 29.7 | 15.7 | at most 25 |
+| crosstalk bench cost (CPU s) | xtalk | 2044 | 1997 | 2039 |  |
 | least saturation margin (mV) | oppoint | 83 | 54 | 74 | at least 50 (project) |
+
+The offset bench runs the logic's calibration on the transistor front end and slicers
+for 20 fixed mismatch seeds a corner (doc/offset.rst). It gives the residual offset at
+the slicer inputs below, against the specification's 12 mV.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| samples | 20 | 20 | 20 |  |
+| worst residual (mV) | 6.49 | 5.40 | 5.97 | at most 12 |
+| mean residual (mV) | 2.78 | 2.15 | 2.39 |  |
+| CPU a sample (s) | 132 to 177 | 129 to 163 | 149 to 184 |  |
 
 The logic bench gives failures = 0 and reset_unknown_outputs = 0 over 16 cases and the reset test, in 82 CPU s.
 
@@ -106,58 +120,92 @@ margin scan at typical. The plots are made by `make plots`.
 ![detector response](doc/detector_response.png)
 ![margin scan at tt](doc/margin_tt.png)
 
-Not every row of the specification is built or met yet. `signoff/pending` lists each
-open item with its reason. The crosstalk row misses at ss after three recorded
-attempts (best 25.5 %, in the design failures). The offset bench with mismatch, the
-logic's OpenROAD flow, the TIA layout, the second circuit fault, the layout fault and
-the overload stretch row are not built yet. The stretch row margin_1e12 is printed and
-missed at ss. Only a last line of `SIGNOFF PASS` is signed off, and the lane ends
-`SIGNOFF OPEN`.
+Not every row of the specification is met or built yet. `signoff/pending` lists each
+open item with its reason. The crosstalk row misses at ss (29.7 % in this run, 25.5 %
+at best over three recorded attempts), and the TIA's own bandwidth row misses at ss
+after four recorded attempts (0.89 GHz). The crossed corners miss the eye width at
+ss_cold and the headroom row at all four crossings (doc/crossed.rst). The logic's
+OpenROAD flow, its five rows and the overload stretch row are not built yet. The
+stretch row margin_1e12 is printed and missed at ss. Only a last line of
+`SIGNOFF PASS` is signed off. In the run of 86a3b71 the TIA's configuration ended
+`SIGNOFF OPEN` and the lane's `SIGNOFF FAIL`, on two items: the model phase row was
+met at every corner while it still stood in `signoff/pending`, and the planted TIA
+load fault no longer reached the lane, which simulates the drawn TIA (design
+failures, section 17). The next commit removes the row and moves that fault to the
+CTLE's degeneration resistor, which stays schematic.
 
 ## 4 Operating point
 
 The table below gives the level of each block interface with the photocurrent at its
 PRBS mean, and the least saturation margin of the amplifying devices on either side
-of it (`make oppoint`, schematic, the same sign-off run).
+of it (`make oppoint`, extracted TIA, the same sign-off run). The TIA's extracted
+devices are placed on the schematic's by their nets and size, and reported under the
+schematic's names.
 
 | interface | tt (V) | ss (V) | ff (V) | tt margin (mV) | ss margin (mV) | ff margin (mV) |
 |---|---|---|---|---|---|---|
 | TIA input | 0.381 | 0.376 | 0.377 | 83 | 54 | 86 |
-| TIA to CTLE | 0.832 | 0.856 | 0.806 | 83 | 54 | 86 |
-| CTLE to LA | 0.924 | 0.877 | 0.971 | 96 | 60 | 74 |
+| TIA to CTLE | 0.831 | 0.856 | 0.805 | 83 | 54 | 86 |
+| CTLE to LA | 0.925 | 0.877 | 0.971 | 91 | 60 | 74 |
 | LA stage 1 to 2 | 0.909 | 0.870 | 0.947 | 111 | 58 | 74 |
 | LA stage 2 to 3 | 0.911 | 0.874 | 0.949 | 113 | 58 | 102 |
 | LA to slicers | 0.911 | 0.874 | 0.949 | 114 | 60 | 104 |
 
-## 5 Use
+## 5 TIA layout
+
+The TIA with its dummy half is drawn in Magic from the kit's device generators by one
+script, `layout/tia.tcl` (`make layout`), and signed off alone in `signoff/tia.toml`
+(doc/layout.rst). The halves mirror each other about the bias and the sink loop, and
+the follower gate resistors sit away from both inputs. The cell is 385.9 um by 93.7 um
+(36,234 um²). In the same sign-off run:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bandwidth with pad, ESD and junction (GHz, extracted) | 1.11 | 0.89 | 1.33 | at least 1.0 (project) |
+
+The configuration also checks DRC in the kit's KLayout deck (no violation), LVS against
+`spice/tia.sp` (a match), and a planted layout fault, the bulk pads' first vias left
+out, which LVS catches. The bandwidth row misses at ss after four recorded attempts
+(doc/failures.rst), and the CTLE makes up the difference in the lane. The lane's
+benches simulate Magic's extraction without its capacitors under 0.05 fF
+(`make extracted`), which otherwise triple the lane's transient time.
+
+![TIA layout](doc/tia_layout.png)
+
+## 6 Use
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Yosys
-with read_slang, tclsh 8.6, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off command. The Python packages (NumPy, pytest, Matplotlib) are
-pinned in `requirements.txt`. Only a last line of `SIGNOFF PASS` from `signoff` is
-signed off; `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+with read_slang, Magic, Netgen and KLayout, tclsh 8.6, Python 3.11, the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command. The Python packages (NumPy,
+pytest, Matplotlib and KLayout's module) are pinned in `requirements.txt`. Only a last
+line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
 
 The main job characterises the blocks, runs the model and the logic, and runs the
-whole transistor lane at typical at the codes that the logic chose (about 35 CPU
-minutes). It installs the Python packages first and prints its figures and rows:
+whole transistor lane at typical at the codes that the logic chose (about 60 CPU
+minutes with the extracted TIA). It installs the Python packages first and prints its
+figures and rows:
 
-    make lane
+    make extracted lane
 
-The tests are the measurement, model and logic tests, then the sign-off run at every
-corner, then the list of what is still open. This command installs what it needs too:
+The tests are the measurement, model and logic tests, then the TIA layout, its
+extraction and the sign-off run of both configurations at every corner, then the list
+of what is still open. This command installs what it needs too:
 
     make check
 
-`.ci/run` checks for the tools and runs `make check`. The whole of it took 49 minutes
-(2940 s) on 8 cores, above the 30 minutes aimed at. The spec benches took 2506 s and
-the planted faults 377 s. The lane bench is the longest path, at about 40 minutes a
-corner with its characterisation, because every bench runs at once and the lane's
-transient then costs 5.7 to 5.9 CPU s a bit against 4 on a quiet machine. Other targets are `make model` (characterisation and model at typical),
-`make logic` (the logic bench), `make logic-synth`, `make model-cases` (the model's
-flip tables for the logic bench), `make oppoint`, `make boost-sweep` and `make plots`.
+`.ci/run` checks for the tools and runs `make check`. The run of 86a3b71 took 76 minutes (4565 s) on 8 cores, far above the 30 minutes
+aimed at. The lane bench is the longest path, at about 70 minutes a corner with its
+characterisation, because its transient costs 8.9 to 9.2 CPU s a bit on the extracted
+TIA with every bench running at once. The 60 offset samples cost 129 to 184 CPU s
+each, about 2.7 CPU hours in all. Other targets are
+`make model` (characterisation and model at typical), `make logic` (the logic bench),
+`make logic-synth`, `make model-cases` (the model's flip tables for the logic bench),
+`make oppoint`, `make boost-sweep`, `make plots`, `make layout-plot` and
+`make crossed` (the block benches and the trained lane at the crossed corners,
+outside CI, doc/crossed.rst).
 
-## 6 Contents
+## 7 Contents
 
 The repository is laid out as below.
 
@@ -169,6 +217,7 @@ The repository is laid out as below.
 | `bench/logic/` | the logic's self-checking testbench and its lane stand-in |
 | `bench/standin/` | behavioural stand-ins of every leaf, for bench work only |
 | `rufrx/` | stimulus, measurements, characterisation, the model, the training rule and plots in Python |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the TIA's Magic script and the resistor markers that Magic leaves out |
+| `signoff/` | the sign-off configurations of the lane and the drawn TIA, the locked limits and the pending list |
 | `tests/` | pytest tests, flip tables in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | interfaces, logic, model, noise, crosstalk, design review, design failures and plots |
+| `doc/` | interfaces, logic, model, noise, crosstalk, offset, layout, crossed corners, design review, design failures and plots |
