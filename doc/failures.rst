@@ -452,4 +452,7 @@ half's load resistor, a patch to the TIA's schematic. Once the lane simulated th
 drawn TIA, the patched schematic no longer matched the extracted layout, and the
 sign-off run of 86a3b71 refused the netlist at every corner instead of catching the
 fault. The fault moved to the CTLE, which stays schematic: its degeneration resistor
-drawn a decade long, which cuts the low-frequency gain nearly tenfold.
+drawn a decade long, which cuts the low-frequency gain nearly tenfold. With the patch
+applied, the model bench kept code 2 at both corners and gave 182 mVppd at tt, which
+still meets the row, and 91 mVppd at ss against 155 mVppd without it, which misses
+(model bench on a copy of 86a3b71 with the patch).
