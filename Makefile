@@ -10,7 +10,7 @@ CONFIGS := signoff/tia.toml signoff/rufrx.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: check setup test signoff lane model logic logic-synth cases model-cases standin oppoint boost-sweep bondwire plots crossed layout extracted layout-plot clean
+.PHONY: check setup test signoff lane model logic logic-synth flow cases model-cases standin oppoint boost-sweep bondwire plots datasheet energy crossed layout extracted layout-plot overload clean
 
 # tests, then sign-off, then the list of what is open
 check: setup test signoff
@@ -59,6 +59,10 @@ logic:
 # generic synthesis of the logic, failing on latches
 logic-synth:
 	TMPDIR=/tmp yosys -q -s bench/logic/synth.ys
+
+# the kit's stock OpenROAD flow on the logic, routed, in build/flow
+flow:
+	tclsh flow/flow.tcl
 
 # flip tables of the logic bench
 cases: setup

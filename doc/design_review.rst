@@ -100,8 +100,8 @@ written yet is named as planned.
 
 A second reading of the plan and the specification, again without simulation, found
 the cases below. Case S1 was run on the start-up bench. Cases S2 to S4 are cases of the
-logic bench. Case S5 concerns the flow, which is not built yet, so its rule stands in
-the logic description and its case on the pending list.
+logic bench. Case S5 concerns the flow, whose constraints on ``data[7:0]`` hold its
+fix.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
@@ -149,7 +149,12 @@ the logic description and its case on the pending list.
      - serious
      - Constrain data[7:0] in the flow by the lane's worst data window against
        clk_div.
-     - flow (planned, not written yet)
+     - flow bench, rows setup_slack_slow, hold_slack_slow, setup_slack_fast and
+       hold_slack_fast: ``flow/core.sdc`` gives ``data[7:0]`` input delays of 1.059 ns
+       (min) and 2.339 ns (max) against ``clk_div`` at the port, from the lane bench's
+       worst window at tt, ss and ff, and the routed logic is timed with its
+       propagated tree (data hold slack 0.782 ns at slow and 0.929 ns at fast in the
+       work-tree run of 2026-12-21, rufrx logic, section 7)
 
 3 Review of the remaining plan
 ==============================

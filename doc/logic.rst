@@ -357,9 +357,139 @@ are flip-flops, and no latch.
 7 Flow
 ======
 
-The flow is not built yet. The logic is to go through the kit's stock OpenROAD flow.
-``data[7:0]`` is to be constrained with minimum and maximum input delays against
-``clk_div``, taken from the worst data window that the lane bench measures at every
-corner, and input slack with the propagated clock tree must not be negative at the
-slow and fast corners. The lane's retiming rows, measured at the lane's own
-``clk_div`` pin, do not include the logic's clock tree.
+7.1 Settings
+------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2). ``tclsh flow/flow.tcl`` (``make flow``) runs it from synthesis to
+the final report and writes every result, log and report under ``build/flow``.
+Synthesis reads the RTL with Yosys's slang frontend. The flow repairs the slow and
+fast corners together, and OpenRCX extracts the routed design with the platform's
+rules at the end.
+
+The settings that differ from the platform's defaults are listed below.
+
+.. table:: Flow settings
+
+   ============================ ========================= =================================
+   setting                      value                     reason
+   ============================ ========================= =================================
+   ``CORNERS``                  slow fast                 slow 1.08 V 125 C, fast 1.32 V
+                                                          -40 C, repaired together
+   ``HOLD_SLACK_MARGIN``        0.05 ns                   hold repair with some margin
+   ``SETUP_SLACK_MARGIN``       0.05 ns                   setup repair with some margin
+   ``CORE_UTILIZATION``         45 %
+   ``PLACE_DENSITY``            0.60
+   ``CTS_CLUSTER_SIZE``         8                         Liberty's fanout limit of 8
+   ``CTS_BUF_DISTANCE``         100 um                    the same, at the tree's root
+   ``ROUTING_LAYER_ADJUSTMENT`` 0.3                       Metal2 to Metal5
+   routing tracks               0.48 um in x, 0.42 um in  on the cells' grid, which the
+                                y, Metal1 to Metal5       platform's tracks miss
+   ``FILL_CELLS``               fill_1, fill_2            no decap cells
+   ``ABC_CLOCK_PERIOD_IN_PS``   3200                      the platform's guess from the
+                                                          SDC reads 0
+   ``NUM_CORES``                2
+   ============================ ========================= =================================
+
+The flow sources ``flow/flow.tcl`` back at two points. On the empty floorplan it makes
+the routing tracks. At every load of the design it places the word clock buffer after
+synthesis, reads ``flow/core.sdc`` again and sets the platform's wire RC. The SDC is
+read again because the copy that the flow writes between its steps drops the derate.
+
+A generated clock on the output of the divider's register stops the clock tree
+builder, so a buffer (``word_clock_buffer``, sg13g2_buf_8) is inserted between
+``phase[1]`` of the gearbox and the clock pins of the word domain, and ``clk_word`` is
+created on its output. The buffer is marked as part of the netlist, because the clock
+tree builder skips a net that a resizer buffer drives. The RTL is unchanged.
+
+7.2 Constraints
+---------------
+
+The constraints are listed below. Every check is made with propagated clocks and a
+derate of 0.95 on early and 1.05 on late cell and net delays.
+
+.. table:: Timing constraints
+
+   ==================================== ========================= ================================
+   object                               constraint                reference
+   ==================================== ========================= ================================
+   ``clk_div``                          3.2 ns (312.5 MHz)        port
+   ``clk_word``                         ``clk_div`` / 4           output of ``word_clock_buffer``
+   ``data[7:0]``                        input delay 1.059 ns min, ``clk_div`` at the port
+                                        2.339 ns max
+   ``addr``, ``wdata``, ``we``          input delay 0 min,        ``clk_word``
+                                        2.56 ns max
+   ``rdata``, ``boost``, ``trim``,      output delay 0 min,       ``clk_word``
+   ``word``, ``ready``                  2.56 ns max
+   ``clk_div`` to ``clk_word``          setup and hold over two
+                                        ``clk_div`` periods each
+   ``rst_n``                            false path                asynchronous
+   inputs, outputs                      driven by sg13g2_buf_4,
+                                        loaded with 10 fF
+   ==================================== ========================= ================================
+
+The data window of ``data[7:0]`` comes from the lane bench of the CI run of commit
+86a3b71, on the extracted TIA at tt, ss and ff. At the lane's own ``clk_div`` pin it
+measured setup margins of 0.683, 0.717 and 0.661 ns and hold margins of 0.999, 0.959
+and 1.027 ns, after the 0.20 ns setup and 0.10 ns hold of the flip-flops. The data
+therefore changes no earlier than 0.959 + 0.10 = 1.059 ns and no later than 3.2 -
+(0.661 + 0.20) = 2.339 ns after the rising edge of ``clk_div``. The input delays count
+from the port, so the logic's own clock tree is timed against that window.
+
+The gearbox loads its word two ``clk_div`` cycles before ``clk_word`` rises and holds
+it for two cycles after, so the crossing into the word domain gets two ``clk_div``
+periods for setup and two for hold. Because ``clk_word`` arrives after the divider's
+register and its buffer, a hold check at a single edge misses by about 0.5 ns at the
+fast corner, and a trial run with that check put 200 delay cells on the crossing. The
+bus master and the receivers of the codes and words run on the
+forwarded ``clk_word``, and each side of that interface is given 20% of its period.
+
+7.3 Results
+-----------
+
+The figures below come from the routed logic of a work-tree run on 2026-12-21 (the
+tree of the commit that adds the flow), made by ``signoff sim signoff/rufrx.toml
+flow``. That bench (``tclsh bench/flow.tcl``) runs the whole flow and then times the
+final design in OpenSTA with one corner's Liberty loaded at a time, the SPEF that
+OpenRCX extracted, propagated clocks and ``flow/core.sdc`` with its derate. The
+violations are the detailed router's count after its last iteration.
+
+.. table:: Flow results
+
+   ==================== ======== =====================================================
+   figure               value    worst path
+   ==================== ======== =====================================================
+   route_violations     0
+   setup_slack_slow_ns  0.7486   ``data[0]`` to the gearbox's word register
+   hold_slack_slow_ns   0.1955   ``wdata[12]`` to a time-out register
+   setup_slack_fast_ns  0.8261   ``data[0]`` to the gearbox's word register
+   hold_slack_fast_ns   0.0672   ``wdata[12]`` to a time-out register
+   ==================== ======== =====================================================
+
+The window of ``data[7:0]`` is met at both corners. Its setup slack is the worst
+setup slack of the design, and its worst hold slack, ``data[7]`` into the gearbox, is
+0.782 ns at slow and 0.929 ns at fast (the same OpenSTA sessions with
+``report_checks -path_delay min -from data[*]``).
+
+The routed design holds 4137 cells (fillers aside) on a die of 404 by 404 um, with a
+cell area of 67 886 um^2 at 50% utilisation. The flow's final report lists them as
+below.
+
+.. table:: Cells of the routed logic
+
+   ======================= ======= ============
+   type                    count   area (um^2)
+   ======================= ======= ============
+   flip-flops              552     27 044
+   combinational           2775    29 384
+   inverters               176     960
+   clock buffers           157     6 751
+   clock inverters         52      434
+   timing repair buffers   424     3 290
+   word clock buffer       1       24
+   ======================= ======= ============
+
+The resizer put 32 buffers on the inputs, 62 on the outputs and 391 on 143 nets over
+the fanout limit, and the repair after the clock tree added 23 hold buffers. The flow
+took 9.8 minutes of wall time and 16.6 CPU minutes of user time on two threads, most
+of them in detailed routing.
