@@ -72,6 +72,10 @@ cases: setup
 standin:
 	tclsh bench/lane.tcl -standin all -dir build/standin
 
+# trained lane at 1.6 mApp, the stretch row's one corner
+overload: setup
+	signoff sim $(CONFIG) overload --corner ss
+
 # interface levels and headroom at every corner
 oppoint:
 	for corner in tt ss ff; do signoff sim $(CONFIG) oppoint --corner $$corner || exit 1; done
@@ -95,12 +99,35 @@ bondwire:
 # model's typical flip table
 plots: setup
 	tclsh bench/sim.tcl bench/detector_ac.sp tt build/plots/detector
-	$(PYTHON) -m rufrx.plots detector build/plots/detector/detector_ac.txt doc/detector_response.png
-	$(PYTHON) -m rufrx.plots eye build/signoff/rufrx.sim.lane/spec/lane/tt/lane.txt doc/eye_tt.png \
-	    --centre-ns $$(sed -n 's/^lane_phase_ui = //p' build/signoff/rufrx.sim.lane/spec/lane/tt/command.log | awk '{print $$1 * 0.4}')
-	$(PYTHON) -m rufrx.model run build/signoff/rufrx.sim.lane/spec/lane/tt/characterisation.json \
+	tclsh bench/sim.tcl bench/detector_wire_ac.sp tt build/plots/detector_wire
+	$(PYTHON) -m rufrx.plots detector build/plots/detector/detector_ac.txt doc/detector_response.png \
+	    --wire build/plots/detector_wire/detector_wire_ac.txt
+	for corner in tt ss ff; do \
+	    lane=$(SIGNOFF_BUILD)/rufrx/spec/lane/$$corner; \
+	    $(PYTHON) -m rufrx.plots eye $$lane/lane.txt doc/eye_$$corner.png --corner $$corner \
+	        --centre-ns $$(sed -n 's/^lane_phase_ui = //p' $$lane/command.log | awk '{print $$1 * 0.4}') || exit 1; \
+	done
+	$(PYTHON) -m rufrx.model run $(SIGNOFF_BUILD)/rufrx/spec/lane/tt/characterisation.json \
 	    --dir build/plots/model --plot doc/margin_tt.png
-	$(PYTHON) -m rufrx.plots training tests/cases/model_tt.tab doc/training_tt.png
+	$(PYTHON) -m rufrx.plots training $(SIGNOFF_BUILD)/rufrx/spec/lane/tt/table.tab doc/training_tt.png
+
+# datasheet tables from the whole sign-off run under SIGNOFF_BUILD, named by
+# the commit of the tree that holds it
+SIGNOFF_BUILD ?= build/signoff
+RUN ?= $(shell git -C $(SIGNOFF_BUILD)/../.. rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) -m rufrx.datasheet $(SIGNOFF_BUILD)/rufrx/spec/values.csv $(SIGNOFF_BUILD)/tia/spec/values.csv \
+	    --config signoff/rufrx.toml --config signoff/tia.toml --run "$(RUN)" --output doc/datasheet_rows.rst
+
+# one 40-bit lane transient at typical with a supply source a block, at the
+# codes and clock phase that training chose at tt in the sign-off run of 86a3b71
+ENERGY_BOOST ?= 5
+ENERGY_TRIM ?= 257
+ENERGY_PHASE_NS ?= 0.6654
+ENERGY_DIR ?= build/energy
+energy:
+	tclsh bench/energy.tcl -corner tt -bits 40 -boost $(ENERGY_BOOST) -trim $(ENERGY_TRIM) \
+	    -phase $(ENERGY_PHASE_NS) -dir $(ENERGY_DIR)
 
 # block benches at the four crossed corners and the trained lane where LANES says,
 # outside CI; a lane costs about 40 CPU minutes

@@ -14,20 +14,31 @@ from rufrx import lanebench, stimulus, training
 from rufrx.waves import column, read_table
 
 
-def detector(table_path, output):
+def detector(table_path, output, wire_path=None):
     table = read_table(table_path, scale="frequency")
     frequency = column(table, "frequency")
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    columns = 2 if wire_path else 1
+    figure, panes = plt.subplots(1, columns, figsize=(5 * columns, 3.2), dpi=100, squeeze=False)
+    axes = panes[0][0]
     for name, label in (("mag(drift)", "drift half"), ("mag(tail)", "diffusion half"),
                         ("mag(response)", "total")):
         axes.semilogx(frequency / 1e9, 20 * np.log10(column(table, name)), label=label)
-    axes.axvline(1.25, color="grey", linestyle=":")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("response (dB)")
-    axes.set_ylim(-20, 1)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left")
     axes.set_title("Bench detector, each half normalised to its share")
+    if wire_path:
+        wire = read_table(wire_path, scale="frequency")
+        wire_frequency = column(wire, "frequency")
+        right = panes[0][1]
+        for name, label in (("at_pad", "current source at the pad"),
+                            ("with_wire", "detector and bond wire")):
+            right.semilogx(wire_frequency / 1e9, 20 * np.log10(column(wire, name)), label=label)
+        right.set_title("TIA output, normalised to 100 MHz")
+    for pane in panes[0]:
+        pane.axvline(1.25, color="grey", linestyle=":")
+        pane.set_xlabel("frequency (GHz)")
+        pane.set_ylabel("response (dB)")
+        pane.set_ylim(-20, 1)
+        pane.grid(True, which="both", alpha=0.3)
+        pane.legend(loc="lower left")
     figure.tight_layout()
     figure.savefig(output)
 
@@ -78,9 +89,10 @@ def main():
     parser.add_argument("--bits", type=int, default=320)
     parser.add_argument("--centre-ns", type=float, default=0.0)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire", help="detector, bond wire and TIA response (detector only)")
     arguments = parser.parse_args()
     if arguments.kind == "detector":
-        detector(arguments.table, arguments.output)
+        detector(arguments.table, arguments.output, arguments.wire)
     elif arguments.kind == "training":
         training_trace(arguments.table, arguments.output)
     else:

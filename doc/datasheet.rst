@@ -1,0 +1,390 @@
+=====================================
+rufrx receive lane datasheet
+=====================================
+
+1 Description
+=============
+
+rufrx is one receive lane of a four-lane 850 nm optical engine. It takes the
+photocurrent of a spatially modulated light detector to 32-bit words at 78.125 MHz for
+a 2.5 Gb/s NRZ stream (UI 400 ps), in IHP SG13G2 1.2 V CMOS. The analog path is
+pseudo-differential from the TIA onwards. A regulated-cascode TIA with a matched dummy
+input feeds a source-degenerated CTLE, a three-stage limiting amplifier with an offset
+trim DAC, four quarter-rate StrongARM slicers and four 1:2 demultiplexers. The logic
+gathers the 8-bit words at 312.5 MHz into 32-bit words and trains the lane on the word
+clock.
+
+The detector's diffusion tail is not a single pole, so no fixed boost suits every part
+and corner. The logic chooses the CTLE code on chip by measuring the vertical eye
+margin at each of the eight codes with the trim DAC and the PRBS7 checker, using only
+data-path hardware. The dummy input carries the same pad, ESD and junction capacitance
+as the signal input, so both halves sit at the same operating point at every corner.
+
+The lane is built from the leaf blocks below. Each is one SPICE subcircuit on the
+kit's devices, and the parents ``la``, ``afe`` and ``lane`` only connect them. The TIA
+is drawn and every lane bench simulates its extraction. The measured supply current of
+each block is given in section 4.
+
+.. table:: Blocks
+
+   ============ ========= ===============================================================
+   block        instances function
+   ============ ========= ===============================================================
+   ``rxpad``    2         ESD diodes to both rails and pad metal, 200 fF in all
+   ``tia``      1         two RGC halves (signal and dummy), slow sink loop for the mean
+                          photocurrent up to 250 uA, AC-coupled followers, drawn
+   ``ctle``     1         NMOS pair, degeneration resistor and a MIM bank switched by
+                          ``boost[2:0]``
+   ``la_stage`` 3         resistively loaded pair with a common-mode loop, the last stage
+                          three units wide because four slicers load it
+   ``trimdac``  1         9-bit offset-binary current-steering DAC into the first stage's
+                          load, about 4 mV a code at the slicer input
+   ``slicer``   4         StrongARM, NAND SR latch and clock buffer, untrimmed
+   ``demux``    4         1:2 demultiplexer, both outputs change together every 3.2 ns
+   ``rstsync``  1         releases ``rst_n`` in clock order, ``clk0`` to ``clk3``
+   ``clkdiv``   1         ``clk3`` divided by two, the 312.5 MHz ``clk_div``
+   ``bias``     1         mirrors ``iref`` to 50 uA into each analog block
+   ============ ========= ===============================================================
+
+1.1 Lane ports
+--------------
+
+The ports of the transistor lane (subcircuit ``lane``) are listed below.
+
+.. table:: Ports of the lane
+
+   ================ ====== ===========================================================
+   port             dir    function
+   ================ ====== ===========================================================
+   ``pd_in``        in     photocurrent from the detector anode through its bond wire
+   ``pd_dummy``     in     dummy input pad, not bonded in the testbenches, behind
+                           which the TIA holds a 150 fF replica of the junction
+   ``clk0..clk3``   in     625 MHz clocks at 0, 90, 180 and 270 degrees, slicer and
+                           demux ``k`` on ``clkk``
+   ``rst_n``        in     reset, active low, asynchronous at the port
+   ``boost[2:0]``   in     CTLE code, 0 the least boost
+   ``trim[8:0]``    in     trim code, offset binary, 256 adds nothing
+   ``iref``         in     50 uA reference into the pin, which sits at 0.60 to 0.67 V
+   ``data[7:0]``    out    decisions, ``data[0]`` the earliest, changing together
+                           every 3.2 ns
+   ``clk_div``      out    312.5 MHz, rising 1.44 to 1.63 ns after ``clk0``
+   ``vdd``, ``vss`` supply 1.14 to 1.26 V and ground
+   ================ ====== ===========================================================
+
+1.2 Logic ports
+---------------
+
+The ports of the logic's top module ``core`` are listed below. The register bus is
+synchronous to ``clk_word`` and must not be used before the fourth rising edge of
+``clk_word`` after reset is released.
+
+.. table:: Ports of core
+
+   =============== ===== ============ ===============================================
+   port            dir   clock        function
+   =============== ===== ============ ===============================================
+   ``clk_div``     in                 312.5 MHz from the lane
+   ``rst_n``       in    async        reset, active low
+   ``data[7:0]``   in    ``clk_div``  decisions from the lane, ``data[0]`` earliest
+   ``addr[5:0]``   in    ``clk_word`` register address
+   ``wdata[15:0]`` in    ``clk_word`` write data
+   ``we``          in    ``clk_word`` write enable
+   ``rdata[15:0]`` out   ``clk_word`` read data, one word after the address
+   ``boost[2:0]``  out   ``clk_word`` CTLE code to the lane
+   ``trim[8:0]``   out   ``clk_word`` trim code to the lane
+   ``clk_word``    out                78.125 MHz word clock
+   ``word[31:0]``  out   ``clk_word`` received word, bit 0 earliest
+   ``ready``       out   ``clk_word`` training has finished and the lane runs
+   =============== ===== ============ ===============================================
+
+1.3 Registers
+-------------
+
+The register map is given below. Time-outs are 24 bits over a low and a high register
+and count words. Writes to read-only registers are ignored and unused addresses read 0.
+Training starts when enable is set, which it is after reset, and again at every write
+of start.
+
+.. table:: Registers
+
+   ========= ====================== ========= ==========================================
+   address   name                   reset     meaning
+   ========= ====================== ========= ==========================================
+   0x00      control                0x0001    bit 0 enable, bit 1 start (reads 0), bit 2
+                                              PRBS7 generator on ``word``
+   0x01      status (read-only)     0x0000    bits 2:0 state, bit 3 checker locked,
+                                              bit 4 ready
+   0x02      default CTLE code      5         bits 2:0, loaded by every fallback
+   0x03      default trim code      256       bits 8:0
+   0x04      margin                 4         trim codes by which a higher CTLE code's
+                                              span must be wider to be kept
+   0x05      settle                 4         words after a code change
+   0x08-0x09 power-up wait          64        words
+   0x0a-0x0b calibration time-out   4096      words
+   0x0c-0x0d lock time-out          1024      words
+   0x0e-0x0f search time-out        0x100000  words
+   0x10      flags (read-only)      0         bit 0 calibration failed, bit 1 lock
+                                              failed, bit 2 search failed or timed out,
+                                              bit 3 data error
+   0x11      CTLE code (read-only)  5         code on ``boost``
+   0x12      trim code (read-only)  256       code on ``trim``
+   0x13      calibrated trim        256       last code that calibration accepted
+             (read-only)
+   0x14      error count            0         words with an error while running,
+             (read-only)                      saturating at 65535
+   0x18-0x1f spans (read-only)      0         error-free trim codes of CTLE codes 0 to 7
+                                              in the last search
+   ========= ====================== ========= ==========================================
+
+2 Operating conditions
+======================
+
+2.1 Corners
+-----------
+
+Every row holds at the three corners below, which are those of the locked limits and
+of the benches' own corner table. Mismatch runs use the kit's mismatch models with 20
+fixed seeds at each corner.
+
+.. table:: Corners
+
+   ====== ======= ====== =========== ============== ======
+   corner devices supply temperature res, cap, hbt  diodes
+   ====== ======= ====== =========== ============== ======
+   tt     tt      1.20 V 27 C        typ            tt
+   ss     ss      1.14 V 85 C        wcs            ss
+   ff     ff      1.26 V -20 C       bcs            ff
+   ====== ======= ====== =========== ============== ======
+
+2.2 Input and environment
+-------------------------
+
+The lane benches surround the lane with the bench parts below. They model what lies
+outside the IP, so the detector alone may hold behavioural sources.
+
+.. table:: Bench environment
+
+   ============== ====================================================================
+   part           model
+   ============== ====================================================================
+   photocurrent   PRBS7 at 2.5 Gb/s, 20 uApp with a 10 dB extinction ratio (2.2 to
+                  22.2 uA), 50 ps 20-80% edges from a seeded PWL, out of the anode
+   detector       150 fF junction, about half the current as drift with a 5 GHz pole,
+                  the rest as diffusion through an RC ladder, 5.0 dB down at 1.25 GHz
+   bond wires     three parallel gold wires (aggressor A, victim, aggressor B), 1.0 mm
+                  long, 25 um diameter, 100 um pitch, 0.87 nH self and 0.42 nH mutual
+                  inductance and 13.5 fF between neighbours
+   aggressors     two lanes at ten times the victim's current (22 to 222 uA), PRBS9
+                  and PRBS15 with other seeds, offset 0.37 and 0.71 UI, each with its
+                  own detector, rxpad, TIA and CTLE on its own supply
+   clocks         four 625 MHz phases with 50 ps 20-80% edges, each through 100 Ohm,
+                  placed on the model's eye centre at the trained codes
+   reference      ``iref``, 50 uA into the bias block
+   reset          ``rst_n`` released 5.13 ns into the run, through 100 Ohm
+   loads          each ``data`` output drives a kit flip-flop (``sg13g2_dfrbpq_1``)
+                  and 10 fF, ``clk_div`` the eight flip-flops and 20 fF
+   ============== ====================================================================
+
+3 Specification
+===============
+
+The figures below come from the sign-off run of a clean clone of 86a3b71, which ran
+every bench of both configurations at every corner. The circuits have not changed
+since that run. The tables of this section and of sections 5 and 7 are generated by
+``make datasheet`` from that run's ``spec/values.csv``, command logs and operating-point
+tables, so a later sign-off run refreshes them.
+
+Each figure is marked with the netlist that made it, by the rule below.
+
+* **extracted layout.** The bench's cell list in the lane's configuration includes the
+  TIA, so it simulates Magic's extraction of the drawn TIA (without the capacitors
+  under 0.05 fF) with every other block from its schematic. The TIA's own
+  configuration simulates the whole extraction. Signoff's own table calls the lane's
+  rows schematic, because only the TIA is drawn.
+* **model.** The row is a figure of the bit-by-bit model, whose pulse responses and
+  limiter come from the same netlists at the corner.
+* **model and extracted layout.** The row compares the model with the transistor lane.
+* **schematic.** The bench holds no TIA (``ctle_ac``, ``startup``, and the bench
+  detector's own ``detector`` bench).
+* **logic simulation** and **routed logic.** The row comes from the logic's Icarus
+  bench or from the routed logic of the stock OpenROAD flow.
+
+In the table, n/a marks a corner where the row is not specified, ``not run`` a
+corner where the run gave no figure, and a figure in bold misses the limit. Where a
+row has mismatch samples, the corner's worst sample is given with the sample count.
+A PRBS row proves no low error rate, because the lane runs 320 bits of which 272 are
+compared, and ngspice's devices add no noise in transient.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. rows-start
+   :end-before: .. rows-end
+
+Each row measures what the definitions below say.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. about-start
+   :end-before: .. about-end
+
+3.1 Rows not met
+----------------
+
+Two binding rows miss their limit in this run, and both are listed as pending.
+
+* ``xtalk_closure`` misses at ss with 29.7%. The coupling is capacitive, through the
+  13.5 fF between adjacent bond wires, and it grows with the swing of the aggressors'
+  TIA inputs. The pending list records the best of three attempts on the schematic
+  TIA, 25.5%, and the extracted TIA of this run gives 29.7% (rufrx design failures,
+  section 12).
+* ``bandwidth`` of the TIA's own configuration misses at ss with 0.89 GHz after four
+  recorded layout attempts. The follower gate and the coupling capacitor's plates load
+  the common-gate drain (rufrx design failures, section 14). The lane's rows are
+  judged on this extraction, where the CTLE makes up the difference.
+
+The stretch row ``margin_1e12`` is printed and gates nothing. At ss the model
+estimates -6.1 mV with the noise that it assumes from the noise bench (1.26 mV rms at
+the CTLE output) and 1 ps rms of clock jitter. It is an estimate, not a measured rate.
+
+Six rows have no figure in this run. The five rows of the logic's OpenROAD flow are
+pending because the flow was not written when the run was made, and the ``overload``
+stretch row (the lane at 1.6 mApp, ss) had no bench then. The overload row is
+expected to stay unmet until the sink loop is widened and an input clamp is added.
+The pending list also holds the crossed corners, which are run outside sign-off.
+
+4 Energy
+========
+
+The lane bench gives 4.645 pJ/bit at tt over its 320 bits, counting every lane supply
+and the energy into the clock pins, and not the logic. The split below was measured by
+``make energy`` in one 40-bit transient at tt, extracted TIA and schematic blocks, on
+the lane bench's own deck at the codes trained at tt (CTLE code 5, trim code 257, clock
+phase 0.6654 ns). The lane's parents are copied at run time so that each leaf instance
+takes ``vdd`` through its own zero-volt source, and energy is integrated over the whole
+run and divided by the bits, as the lane bench does.
+
+.. table:: Energy by block at tt, 40-bit run of make energy (extracted TIA)
+
+   ============== ============ =============== =====
+   block          current (mA) energy (pJ/bit) share
+   ============== ============ =============== =====
+   ``bias``       0.313        0.150           3.3%
+   ``rxpad`` (2)  0.000        0.000           0.0%
+   ``tia``        1.422        0.683           14.8%
+   ``ctle``       3.261        1.565           33.9%
+   ``la_stage`` 1 0.698        0.335           7.3%
+   ``la_stage`` 2 0.692        0.332           7.2%
+   ``la_stage`` 3 2.028        0.973           21.1%
+   ``trimdac``    0.000        0.000           0.0%
+   ``slicer`` (4) 0.862        0.414           9.0%
+   ``demux`` (4)  0.196        0.094           2.0%
+   ``rstsync``    0.050        0.024           0.5%
+   ``clkdiv``     0.025        0.012           0.3%
+   clock pins (4) 0.015        0.007           0.2%
+   ``iref``       0.050        0.024           0.5%
+   total          9.611        4.613           100%
+   ============== ============ =============== =====
+
+The total is 0.7% under the lane bench's 4.645 pJ/bit. The lane bench's own waveforms
+of the same run give 4.612 pJ/bit over their first 40 bits, so the difference is the
+share of the run before the reset release (5.13 ns), in which the demultiplexers and
+the divider do not toggle. The trim DAC's current flows through the first stage's
+load, so it is counted under ``la_stage`` 1, and the DAC's own ``vdd`` feeds only its
+code inverters. The pads carry only diode leakage. Clock pin energy is what the four
+clock sources deliver into the lane's pins, without their 100 Ohm resistors. The
+transient took 364 and 452 CPU s in two runs, which gave the same figures.
+
+The CTLE draws 3.26 mA against its block budget of 2.0 mA, because its pair current
+was raised to 1.57 mA to hold the model's eye at ss on the extracted TIA (rufrx design
+failures, section 16). The lane still
+uses 29% of the specification's 16 pJ/bit.
+
+5 Operating point and training
+==============================
+
+The operating-point bench solves the lane at each corner with the photocurrent at its
+PRBS mean. For each interface it gives the common-mode level of both nets and the
+headroom, the least saturation margin (``vds - vdsat``) of the amplifying devices of
+the two blocks that meet there, with the device that sets it. The TIA is extracted,
+and its devices are placed on the schematic's names by their nets and sizes.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. oppoint-start
+   :end-before: .. oppoint-end
+
+The logic chose the codes below at each corner, running in Icarus on the model's flip
+table, and the transistor lane then ran at them with its clocks on the model's eye
+centre. The spans are the error-free trim codes of each CTLE code in the model's own
+run of the same search. A higher code is kept only when its span is wider by more than
+the margin register (4), so at ss code 5 is kept against code 6.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. training-start
+   :end-before: .. training-end
+
+6 Plots
+=======
+
+The eyes at the slicer inputs are the lane bench's waveforms from the sign-off run of
+86a3b71 (extracted TIA) at the trained codes, overlaid over two UI from bit 36 onwards.
+
+.. figure:: eye_tt.png
+
+   Slicer input at tt, lane bench, sign-off run of 86a3b71, extracted TIA.
+
+.. figure:: eye_ss.png
+
+   Slicer input at ss, lane bench, sign-off run of 86a3b71, extracted TIA.
+
+.. figure:: eye_ff.png
+
+   Slicer input at ff, lane bench, sign-off run of 86a3b71, extracted TIA.
+
+The detector plot has two panes. The left one is the bench detector alone, from an AC
+run of ``bench/detector_ac.sp`` at tt, with its drift and diffusion halves. The right
+one is the TIA's output from ``bench/detector_wire_ac.sp`` at tt, normalised to its
+value at 100 MHz: driven by the detector through the three bond wires with their
+mutual inductance and coupling capacitance and both aggressors' inputs, and driven by a
+current source at the pad. The TIA is the schematic one. At 1.25 GHz the detector alone
+is 5.0 dB down, the TIA's output from the detector and bond wire 7.2 dB and from the
+source at the pad 2.3 dB.
+
+.. figure:: detector_response.png
+
+   Bench detector, drift and diffusion halves and their sum, and its current into the
+   TIA through the bond wire (schematic benches, tt).
+
+The margin scan is the model's, from the characterisation of the tt lane run of
+86a3b71.
+
+.. figure:: margin_tt.png
+
+   Model margin scan at tt, sign-off run of 86a3b71 (model).
+
+The training plot gives the spans of error-free trim codes that the boost search
+measures on the model's flip table at tt, from the lane bench of the sign-off run of
+86a3b71 (extracted TIA). The kept code is orange.
+
+.. figure:: training_tt.png
+
+   Boost search on the model's tt flip table, lane bench of the sign-off run of
+   86a3b71 (model, extracted TIA).
+
+.. figure:: tia_layout.png
+
+   The drawn TIA with its dummy half, from the GDS of ``make layout``.
+
+7 Simulation time
+=================
+
+The CPU time of every bench in the sign-off run of 86a3b71 is given below, from the
+figures that each bench prints. The lane bench's time is its characterisation, the
+model's long run, the logic run and the transistor transient. The offset bench's time
+is the sum of its 20 samples at the corner. Deck benches, the operating-point bench
+and the TIA's bandwidth bench print no CPU time.
+
+.. include:: datasheet_rows.rst
+   :start-after: .. cpu-start
+   :end-before: .. cpu-end
+
+The whole sign-off run of 86a3b71 on a clean clone took 4565 s (76 minutes) on the
+8 cores of this machine, against the 30 minutes aimed at. The lane bench is the
+longest path, because its transient costs 8.9 to 9.2 CPU s a bit on the extracted TIA.

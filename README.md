@@ -49,8 +49,9 @@ of section 3.
 | ff | 6 | 257 | 256 | none |
 
 The spans that the boost search measured on the model's table at tt are shown below
-(`make plots`, from the model's tt table, `tests/cases/model_tt.tab`, with the training
-rule that the logic bench checks against the RTL). The kept code is orange.
+(`make plots`, from the flip table of the tt lane bench in the same sign-off run, with
+the training rule that the logic bench checks against the RTL). The kept code is
+orange. The lane's datasheet is doc/datasheet.rst.
 
 ![boost search at tt](doc/training_tt.png)
 
