@@ -85,9 +85,11 @@ written yet is named as planned.
    * - R9
      - At 1.6 mApp even the zeros exceed the common-gate current.
      - moderate
-     - None yet. The stretch row is expected to stay unmet until a wider sink and an
-       input clamp are added.
-     - overload bench (planned, not written yet)
+     - None yet. The overload bench confirms it at ss: 29 bit errors of 135, the
+       input swinging from 0.29 V to the ESD diode at 1.82 V (rufrx overload at
+       1.6 mApp, section 4). The stretch row stays unmet until an input clamp and a
+       wider sink loop are designed.
+     - overload bench, stretch row overload
    * - R10
      - One CPU second a bit is optimistic for the lane with three TIAs.
      - moderate

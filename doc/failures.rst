@@ -456,3 +456,16 @@ drawn a decade long, which cuts the low-frequency gain nearly tenfold. With the 
 applied, the model bench kept code 2 at both corners and gave 182 mVppd at tt, which
 still meets the row, and 91 mVppd at ss against 155 mVppd without it, which misses
 (model bench on a copy of 86a3b71 with the patch).
+
+18 Overload at 1.6 mApp
+=======================
+
+The stretch row asks for PRBS7 without errors at 1.6 mApp of victim photocurrent at
+ss. The overload bench gave 29 bit errors of 135 compared (run of 67a9cbc, extracted
+TIA). The sink loop's gate sat at the supply, holding the mean of 0.986 mA only with
+the input raised to 0.557 V, and the swing of 0.8 mA either way of the mean, against
+the common-gate device's 170 uA, turned that device off on ones and drove the input
+from 0.29 V to the pad's ESD diode at 1.82 V. The fix, not made, is an input clamp
+that takes the photocurrent's excess above the mean, driven by a slow detector of the
+TIA's output, with a wider sink loop for the mean (rufrx overload at 1.6 mApp,
+section 5). The row gates nothing and stays listed.
