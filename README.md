@@ -176,7 +176,8 @@ benches simulate Magic's extraction without its capacitors under 0.05 fF
 ## 6 Use
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog 13, Yosys
-with read_slang, Magic, Netgen and KLayout, tclsh 8.6, Python 3.11, the IHP SG13G2 kit
+with read_slang, OpenROAD with the stock OpenROAD flow (OpenROAD-flow-scripts) under
+`$FLOW_HOME`, Magic, Netgen and KLayout, tclsh 8.6, Python 3.11, the IHP SG13G2 kit
 under `$PDK_ROOT`, and `signoff`, the sign-off command. The Python packages (NumPy,
 pytest, Matplotlib and KLayout's module) are pinned in `requirements.txt`. Only a last
 line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
@@ -201,10 +202,13 @@ characterisation, because its transient costs 8.9 to 9.2 CPU s a bit on the extr
 TIA with every bench running at once. The 60 offset samples cost 129 to 184 CPU s
 each, about 2.7 CPU hours in all. Other targets are
 `make model` (characterisation and model at typical), `make logic` (the logic bench),
-`make logic-synth`, `make model-cases` (the model's flip tables for the logic bench),
-`make oppoint`, `make boost-sweep`, `make plots`, `make layout-plot` and
-`make crossed` (the block benches and the trained lane at the crossed corners,
-outside CI, doc/crossed.rst).
+`make logic-synth`, `make flow` (the logic through the stock OpenROAD flow, doc/logic.rst,
+section 7), `make model-cases` (the model's flip tables for the logic bench),
+`make oppoint`, `make boost-sweep`, `make overload` (the lane at 1.6 mApp at ss,
+doc/overload.rst), `make energy` (the energy split by block at tt),
+`make datasheet SIGNOFF_BUILD=DIR` (the datasheet's tables from a sign-off run's
+folder), `make plots`, `make layout-plot` and `make crossed` (the block benches and the
+trained lane at the crossed corners, outside CI, doc/crossed.rst).
 
 ## 7 Contents
 
@@ -219,6 +223,7 @@ The repository is laid out as below.
 | `bench/standin/` | behavioural stand-ins of every leaf, for bench work only |
 | `rufrx/` | stimulus, measurements, characterisation, the model, the training rule and plots in Python |
 | `layout/` | the TIA's Magic script and the resistor markers that Magic leaves out |
+| `flow/` | the logic's stock OpenROAD flow: its settings, hooks and constraints |
 | `signoff/` | the sign-off configurations of the lane and the drawn TIA, the locked limits and the pending list |
 | `tests/` | pytest tests, flip tables in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | interfaces, logic, model, noise, crosstalk, offset, layout, crossed corners, design review, design failures and plots |
+| `doc/` | the datasheet, interfaces, logic and its flow, model, noise, crosstalk, offset, overload, layout, crossed corners, design review, design failures, attempt records and plots |
