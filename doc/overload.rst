@@ -66,8 +66,9 @@ TIA half into the currents of the table below with them.
 3 Result
 ========
 
-The bench ran once, by ``signoff sim signoff/rufrx.toml overload --corner ss`` on the
-tree of commit 67a9cbc (extracted TIA) on 2026-12-21. Training at the normal
+The figures below come from the release sign-off run of a clean clone of 67a9cbc
+(extracted TIA). A work-tree run of ``signoff sim signoff/rufrx.toml overload --corner
+ss`` with the same bench before that commit gave the same figures, CPU times aside. Training at the normal
 photocurrent chose CTLE code 5 and trim code 256 with ``clk0`` at 0.7377 ns, as the
 lane bench does at ss. At 1.6 mApp the lane then made the errors below.
 
@@ -91,9 +92,9 @@ lane bench does at ss. At 1.6 mApp the lane then made the errors below.
    ``sink_resistor_start_ua``   222 uA
    ``tia_output_min_mv``, max   -648, 44 mV
    ``slicer_input_min_mv``, max -658, 491 mV
-   ``cpu_s_per_bit``            7.03 s
-   ``training_cpu_s``           539 s
-   ``cpu_s``                    1860 s
+   ``cpu_s_per_bit``            6.95 s
+   ``training_cpu_s``           572 s
+   ``cpu_s``                    1878 s
    ============================ ==========
 
 The stretch row misses with 29 bit errors of 135 compared. It gates nothing.
