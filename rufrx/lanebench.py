@@ -59,19 +59,29 @@ def frontend(arguments):
     print(f"clock_phase_ns = {phase * 1e9:.4f}")
 
 
-def received_words(table, vdd, release):
+def captured_bits(table, vdd, release):
+    """Bits of the capture flip-flops, eight at each clk_div edge after release.
+
+    Returns the bits, the edge of each bit and the edges; all are empty when no
+    clk_div edge follows the release.
+    """
     time = column(table, "time")
     edges = crossings(time, column(table, "v(clk_div)"), vdd / 2, +1)
     edges = edges[(edges > release) & (edges + CAPTURE_DELAY < time[-1])]
-    if len(edges) == 0:
-        raise WaveError("no clk_div edge after the reset release")
     bits, times = [], []
     for edge in edges:
         for line in range(8):
             value = np.interp(edge + CAPTURE_DELAY, time, column(table, f"v(capture{line})"))
             bits.append(1 if value > vdd / 2 else 0)
             times.append(edge)
-    return np.array(bits), np.array(times), edges
+    return np.array(bits, dtype=int), np.array(times), edges
+
+
+def received_words(table, vdd, release):
+    bits, times, edges = captured_bits(table, vdd, release)
+    if len(edges) == 0:
+        raise WaveError("no clk_div edge after the reset release")
+    return bits, times, edges
 
 
 def energy_per_bit(table, vdd, bits_simulated):

@@ -9,8 +9,8 @@ import numpy as np
 
 from rufrx import stimulus
 from rufrx.bits import compare
-from rufrx.lanebench import CAPTURE_DELAY, LATENCY_WINDOW, SETTLE_BITS, SLICER_INPUT
-from rufrx.waves import WaveError, column, crossings, read_table
+from rufrx.lanebench import LATENCY_WINDOW, SETTLE_BITS, SLICER_INPUT, captured_bits
+from rufrx.waves import WaveError, column, read_table
 
 UI = stimulus.UI
 
@@ -63,20 +63,6 @@ def write_stimulus(path, count):
 # ------------------------------------------------------------------------------
 # bits
 # ------------------------------------------------------------------------------
-
-def captured_bits(table, vdd, release):
-    """Bits of the capture flip-flops, eight at each clk_div edge after release."""
-    time = column(table, "time")
-    edges = crossings(time, column(table, "v(clk_div)"), vdd / 2, +1)
-    edges = edges[(edges > release) & (edges + CAPTURE_DELAY < time[-1])]
-    bits, times = [], []
-    for edge in edges:
-        for line in range(8):
-            value = np.interp(edge + CAPTURE_DELAY, time, column(table, f"v(capture{line})"))
-            bits.append(1 if value > vdd / 2 else 0)
-            times.append(edge)
-    return np.array(bits, dtype=int), np.array(times)
-
 
 def count_errors(received, capture_times, sent):
     """Errors, bits checked and latency (None when no word came out).
@@ -150,7 +136,7 @@ def figures(arguments):
     if time[-1] < arguments.bits * UI * 0.99:
         raise WaveError(f"the run stops at {time[-1] * 1e9:.1f} ns, short of {arguments.bits} bits")
     sent = stimulus.lane_bits("victim", arguments.bits)
-    received, capture_times = captured_bits(table, arguments.vdd, arguments.release)
+    received, capture_times, _ = captured_bits(table, arguments.vdd, arguments.release)
     errors, checked, latency = count_errors(received, capture_times, sent)
 
     print(f"bit_errors = {errors}")

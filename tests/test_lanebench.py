@@ -62,3 +62,28 @@ def test_buffer_delay_from_pin_to_internal_clock():
 def test_missing_table_fails(tmp_path):
     code = lanebench.main(["lane", str(tmp_path / "absent.txt"), "--bits", "320", "--vdd", "1.2"])
     assert code == 1
+
+
+def capture_table(clock):
+    """Eight capture lines holding 1 on even lines and 0 on odd ones."""
+    columns = {"time": np.linspace(0, 40e-9, 4001)}
+    columns["v(clk_div)"] = clock(columns["time"]) if callable(clock) else np.full(4001, clock)
+    for line in range(8):
+        columns[f"v(capture{line})"] = np.full(4001, 1.2 if line % 2 == 0 else 0.0)
+    return columns
+
+
+def test_captured_bits_eight_a_clk_div_edge():
+    clock = lambda t: np.where((t % 3.2e-9) < 1.6e-9, 0.0, 1.2)
+    bits, times, edges = lanebench.captured_bits(capture_table(clock), 1.2, 5.13e-9)
+    assert len(edges) > 0 and edges[0] > 5.13e-9
+    assert len(bits) == 8 * len(edges)
+    assert list(bits[:8]) == [1, 0, 1, 0, 1, 0, 1, 0]
+    assert times[0] == times[7] == edges[0]
+
+
+def test_received_words_without_clk_div_fails():
+    with pytest.raises(lanebench.WaveError):
+        lanebench.received_words(capture_table(0.0), 1.2, 5.13e-9)
+    bits, _, edges = lanebench.captured_bits(capture_table(0.0), 1.2, 5.13e-9)
+    assert len(bits) == 0 and len(edges) == 0
