@@ -418,4 +418,6 @@ The release run of 67a9cbc ran seven benches at a time on the 8 cores of this
 machine. Its specification check took 4633 s and its planted faults 1080 s, 5714 s
 (95 minutes) for the lane's configuration, against the 30 minutes aimed at. The lane
 transient cost 6.8 to 7.0 CPU s a bit on the extracted TIA. The overload bench starts
-after the offset samples and the model benches, so it ends last.
+after the offset samples and the model benches, so it ends last. The CI run of 3c37e90,
+eight benches at a time, gave the same figures in 5573 s (93 minutes) for the whole of
+``.ci/run``.

@@ -58,7 +58,9 @@ orange. The lane's datasheet is doc/datasheet.rst.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a clean clone of
-86a3b71 (every bench at every corner). Every block is simulated from its schematic except
+3c37e90 (every bench at every corner). Every design figure of that run equals those of
+the release run of 67a9cbc and of the CI run of 86a3b71, whose circuits are the same;
+only the CPU times differ. Every block is simulated from its schematic except
 the TIA, which is drawn (section 5) and simulated from its extracted layout in every
 bench of the lane, so each figure is marked extracted TIA unless it is marked model.
 The lane bench runs 320 bits of PRBS7 at 20 uApp with both aggressors and compares
@@ -82,7 +84,7 @@ unless marked model.
 | difference of the best phases (UI) | 0.016 | 0.016 | 0.047 | at most 0.05 (project) |
 | difference of the eye centres (UI) | 0.008 | 0.008 | 0.008 |  |
 | clk0 phase from the model (ns) | 0.665 | 0.738 | 0.595 |  |
-| simulation cost (CPU s a bit) | 9.2 | 8.9 | 9.2 |  |
+| simulation cost (CPU s a bit) | 7.6 | 7.2 | 7.1 |  |
 
 The model's long run and the other benches give the figures below, each at every
 corner, on the same netlists.
@@ -93,11 +95,11 @@ corner, on the same netlists.
 | long-run eye width (UI) | model | 0.81 | 0.62 | 0.84 |  |
 | margin at 1e-12, 1 ps rms jitter (mV) | model | 78 | -6 | 178 | at least 0 (stretch) |
 | CTLE output noise assumed (mV rms) | model | 1.14 | 1.26 | 1.17 |  |
-| model bench cost (CPU s) | model | 824 | 691 | 1032 |  |
+| model bench cost (CPU s) | model | 646 | 563 | 796 |  |
 | input-referred noise, code 4 (nArms) | noise | 394 | 416 | 357 | at most 450 |
 | transimpedance at 100 MHz (kOhm) | noise | 2.73 | 2.82 | 2.54 |  |
 | crosstalk closure at the CTLE output, worse of codes 4 and 7 (%) | xtalk | 21.7 | 29.7 | 15.7 | at most 25 |
-| crosstalk bench cost (CPU s) | xtalk | 2044 | 1997 | 2039 |  |
+| crosstalk bench cost (CPU s) | xtalk | 1546 | 1511 | 1556 |  |
 | least saturation margin (mV) | oppoint | 83 | 54 | 74 | at least 50 (project) |
 
 The offset bench runs the logic's calibration on the transistor front end and slicers
@@ -109,9 +111,9 @@ the slicer inputs below, against the specification's 12 mV.
 | samples | 20 | 20 | 20 |  |
 | worst residual (mV) | 6.49 | 5.40 | 5.97 | at most 12 |
 | mean residual (mV) | 2.78 | 2.15 | 2.39 |  |
-| CPU a sample (s) | 132 to 177 | 129 to 163 | 149 to 184 |  |
+| CPU a sample (s) | 97 to 153 | 108 to 135 | 102 to 142 |  |
 
-The logic bench gives failures = 0 and reset_unknown_outputs = 0 over 16 cases and the reset test, in 82 CPU s.
+The logic bench gives failures = 0 and reset_unknown_outputs = 0 over 16 cases and the reset test, in 59 CPU s.
 
 The eye at the slicer inputs at typical (from the lane waveforms of the same run) is
 shown below, with the detector's response that the CTLE equalises and the model's
@@ -121,19 +123,42 @@ margin scan at typical. The plots are made by `make plots`.
 ![detector response](doc/detector_response.png)
 ![margin scan at tt](doc/margin_tt.png)
 
-Not every row of the specification is met or built yet. `signoff/pending` lists each
-open item with its reason. The crosstalk row misses at ss (29.7 % in this run, 25.5 %
-at best over three recorded attempts), and the TIA's own bandwidth row misses at ss
-after four recorded attempts (0.89 GHz). The crossed corners miss the eye width at
-ss_cold and the headroom row at all four crossings (doc/crossed.rst). The logic's
-OpenROAD flow, its five rows and the overload stretch row are not built yet. The
-stretch row margin_1e12 is printed and missed at ss. Only a last line of
-`SIGNOFF PASS` is signed off. In the run of 86a3b71 the TIA's configuration ended
-`SIGNOFF OPEN` and the lane's `SIGNOFF FAIL`, on two items: the model phase row was
-met at every corner while it still stood in `signoff/pending`, and the planted TIA
-load fault no longer reached the lane, which simulates the drawn TIA (design
-failures, section 17). The next commit removes the row and moves that fault to the
-CTLE's degeneration resistor, which stays schematic.
+The logic runs through the kit's stock OpenROAD flow (`make flow`, doc/logic.rst,
+section 7), repaired and timed at the slow and fast corners with a 5% derate and
+propagated clocks. `data[7:0]` is held to the lane bench's worst data window against
+`clk_div` (input delays of 1.059 ns minimum and 2.339 ns maximum), so the capture of
+the lane's bytes is timed through the logic's clock tree. The flow bench of the same
+run gives:
+
+| figure | value | limit |
+|---|---|---|
+| detailed route violations | 0 | 0 |
+| worst setup, hold slack at slow, 1.08 V 125 C (ns) | 0.749, 0.196 | at least 0 |
+| worst setup, hold slack at fast, 1.32 V -40 C (ns) | 0.826, 0.067 | at least 0 |
+
+The overload bench trains the lane at ss at the normal photocurrent and then runs it
+at 1.6 mApp (0.18 to 1.78 mA) over 188 bits (`make overload`, doc/overload.rst). The
+stretch row misses with 29 bit errors of 135 compared: the swing of 0.8 mA either way
+of the mean turns the TIA's common-gate device off on ones and drives the input to the
+pad's ESD diode at 1.82 V. An input clamp with a wider sink loop would be needed, and
+is not designed. The row gates nothing.
+
+Not every row is met. `signoff/pending` lists each open item with its reason. The
+crosstalk row misses at ss (29.7 % in this run, 25.5 % at best over three recorded
+attempts), and the TIA's own bandwidth row misses at ss after four recorded attempts
+(0.89 GHz). The crossed corners miss the eye width at ss_cold and the headroom row at
+all four crossings (doc/crossed.rst). The stretch rows overload and margin_1e12 are
+printed and missed at ss. The lane's datasheet, with every row, its source and run,
+the energy split by block and the plots, is doc/datasheet.rst.
+
+Only a last line of `SIGNOFF PASS` is signed off, and the lane is not released. The
+release run (`signoff run --release`) of 67a9cbc ended `SIGNOFF OPEN` for the TIA,
+whose bandwidth row carries its four recorded attempts as out of reach, and
+`SIGNOFF FAIL` for the lane, on one item: the crosstalk row at ss. That row is locked,
+so it cannot carry its attempts as out of reach, and it is what stands between the
+lane and a release. In `.ci/run`, where pending rows are allowed, the TIA ends
+`SIGNOFF OPEN` and so does the lane, whose only failed item, the crosstalk row, stands
+in `signoff/pending`.
 
 ## 4 Operating point
 
@@ -196,11 +221,15 @@ of what is still open. This command installs what it needs too:
 
     make check
 
-`.ci/run` checks for the tools and runs `make check`. The run of 86a3b71 took 76 minutes (4565 s) on 8 cores, far above the 30 minutes
-aimed at. The lane bench is the longest path, at about 70 minutes a corner with its
-characterisation, because its transient costs 8.9 to 9.2 CPU s a bit on the extracted
-TIA with every bench running at once. The 60 offset samples cost 129 to 184 CPU s
-each, about 2.7 CPU hours in all. Other targets are
+`.ci/run` checks for the tools and runs `make check`. The run of 3c37e90 took 93
+minutes (5573 s) on 8 cores, far above the 30 minutes aimed at: 4360 s for the lane's
+specification rows and 1128 s for its planted faults, whose model fault runs the model
+bench at each corner. The lane bench at tt took 57 minutes with its characterisation,
+at 7.1 to 7.6 CPU s a bit on the extracted TIA with every bench running at once. The
+60 offset samples cost 97 to 153 CPU s each, about 2 CPU hours in all. The overload
+bench starts after the offset samples and the model benches, because sign-off takes
+the benches in the order of the locked rows, and ends last, 73 minutes into the
+specification check. Other targets are
 `make model` (characterisation and model at typical), `make logic` (the logic bench),
 `make logic-synth`, `make flow` (the logic through the stock OpenROAD flow, doc/logic.rst,
 section 7), `make model-cases` (the model's flip tables for the logic bench),
