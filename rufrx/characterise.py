@@ -26,6 +26,11 @@ CODES = range(8)
 SOURCES = ("victim", "aggressor_a", "aggressor_b")
 BINS = 2560                     # f_k = k * df, k = 1..BINS
 STEP_HZ = 1 / (256 * UI)        # 9.766 MHz, a 256 UI window
+AC_PER_DECADE = 100             # computed points, filled in onto the bins
+AC_STOP_HZ = 26e9               # past the last bin
+AC_DELAY_HZ = 2e9               # the delay taken out before filling in
+AC_PHASE_LIMIT = math.pi / 2    # largest turn between computed points
+AC_PHASE_FLOOR = 0.01           # of the peak magnitude, below which any turn is allowed
 NOISE_CODES = tuple(range(8))
 NOISE_BAND_HZ = (1e6, 1.75e9)
 TRIM_BITS = 9
@@ -64,6 +69,14 @@ class CharacterisationError(Exception):
 
 def frequencies():
     return STEP_HZ * np.arange(1, BINS + 1)
+
+
+def ac_frequencies():
+    """Points of ngspice's 'ac dec' sweep from the first bin to AC_STOP_HZ,
+    whose ratio ngspice stretches so that the last point is the stop."""
+    decades = math.log10(AC_STOP_HZ / STEP_HZ)
+    steps = int(math.floor(AC_PER_DECADE * decades))
+    return STEP_HZ * 10 ** (decades * np.arange(steps + 1) / steps)
 
 
 def photo_sources():
@@ -149,8 +162,8 @@ def slicer_sources(common, first_edges):
 # readers
 # ------------------------------------------------------------------------------
 
-def read_response(path):
-    """Complex vector of a one-vector AC wrdata file and its frequencies."""
+def read_ac(path, expected):
+    """Complex vector of a one-vector AC wrdata file at the expected frequencies."""
     try:
         with open(path) as table:
             header = table.readline().split()
@@ -167,10 +180,99 @@ def read_response(path):
         raise CharacterisationError(f"{path}: rows without exactly three fields")
     if not np.all(np.isfinite(data)):
         raise CharacterisationError(f"{path}: a value is not finite")
-    expected = frequencies()
     if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=1e-6):
-        raise CharacterisationError(f"{path}: frequencies are not k * {STEP_HZ:.6g} Hz, k = 1..{BINS}")
+        raise CharacterisationError(f"{path}: frequencies are not the {len(expected)} expected, "
+                                    f"{expected[0]:.6g} to {expected[-1]:.6g} Hz")
     return data[:, 1] + 1j * data[:, 2]
+
+
+def fill(response, points=None):
+    """Response on every bin k * STEP_HZ from a response at the points of
+    ac_frequencies(). The delay at AC_DELAY_HZ is taken out, magnitude and
+    the phase left are interpolated linearly, and the delay is put back.
+    The phase must turn slowly between points wherever the magnitude is
+    above AC_PHASE_FLOOR of its peak."""
+    points = ac_frequencies() if points is None else points
+    if len(response) != len(points):
+        raise CharacterisationError(f"need {len(points)} computed points, got {len(response)}")
+    if np.any(np.abs(response) == 0):
+        raise CharacterisationError("a computed point has no magnitude to interpolate")
+    near = int(np.searchsorted(points, AC_DELAY_HZ))
+    phase = np.angle(response[0]) + np.concatenate(([0.0], np.cumsum(np.angle(response[1:] / response[:-1]))))
+    delay = -(phase[near] - phase[0]) / (2 * math.pi * (points[near] - points[0]))
+    flat = response * np.exp(2j * math.pi * points * delay)
+    steps = np.angle(flat[1:] / flat[:-1])
+    strong = np.minimum(np.abs(flat[1:]), np.abs(flat[:-1])) > AC_PHASE_FLOOR * np.max(np.abs(flat))
+    if np.any(np.abs(steps[strong]) > AC_PHASE_LIMIT):
+        raise CharacterisationError(f"the phase turns by {np.max(np.abs(steps[strong])):.2f} rad between "
+                                    "computed points, too far to interpolate")
+    angle = np.angle(flat[0]) + np.concatenate(([0.0], np.cumsum(steps)))
+    bins = frequencies()
+    magnitude = np.interp(bins, points, np.abs(flat))
+    return magnitude * np.exp(1j * (np.interp(bins, points, angle) - 2 * math.pi * bins * delay))
+
+
+def response_path(folder, source, code):
+    return Path(folder) / f"char_response_{source}_{code}.txt"
+
+
+def read_response(folder, source, code):
+    """Response of one source at one code on every bin of the grid."""
+    return fill(read_ac(response_path(folder, source, code), ac_frequencies()))
+
+
+# ------------------------------------------------------------------------------
+# operating point
+# ------------------------------------------------------------------------------
+
+def read_operating_point(path):
+    """Vectors of an ngspice ASCII raw file that holds one operating point."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CharacterisationError(f"cannot read {path}: {error}") from None
+    fields = {}
+    for index, line in enumerate(lines):
+        if line.strip() in ("Variables:", "Values:"):
+            fields[line.strip()] = index
+            continue
+        match = re.match(r"^No\. (Variables|Points): (\d+)$", line.strip())
+        if match:
+            fields[match.group(1)] = int(match.group(2))
+    if any(key not in fields for key in ("Variables", "Points", "Variables:", "Values:")):
+        raise CharacterisationError(f"{path}: not an ngspice ASCII raw file")
+    if fields["Points"] != 1:
+        raise CharacterisationError(f"{path}: {fields['Points']} points, not one operating point")
+    count = fields["Variables"]
+    names = []
+    for line in lines[fields["Variables:"] + 1:fields["Variables:"] + 1 + count]:
+        parts = line.split()
+        if len(parts) != 3 or parts[0] != str(len(names)):
+            raise CharacterisationError(f"{path}: unreadable variable line '{line.strip()}'")
+        names.append(parts[1])
+    values = []
+    for line in lines[fields["Values:"] + 1:fields["Values:"] + 1 + count]:
+        parts = line.split()
+        try:
+            values.append(float(parts[-1]))
+        except (IndexError, ValueError):
+            raise CharacterisationError(f"{path}: unreadable value line '{line.strip()}'") from None
+    if len(names) != count or len(values) != count:
+        raise CharacterisationError(f"{path}: {len(names)} names and {len(values)} values for {count}")
+    if not all(math.isfinite(value) for value in values):
+        raise CharacterisationError(f"{path}: a value is not finite")
+    return dict(zip(names, values))
+
+
+def nodesets(values):
+    """.nodeset lines for every circuit node; device-internal nodes (with #)
+    and branch currents are left to the solver."""
+    lines = [f".nodeset {name}={value:.9e}" for name, value in values.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise CharacterisationError("the operating point holds no node voltage")
+    return "* node voltages of the first operating point, written by python3 -m rufrx.characterise nodeset\n" \
+        + "\n".join(lines) + "\n"
 
 
 def read_figures(path):
@@ -432,7 +534,7 @@ def report(folder, corner, vdd, temp, cpu):
     for source in SOURCES:
         front[source] = {}
         for code in CODES:
-            response = read_response(folder / f"char_response_{source}_{code}.txt")
+            response = read_response(folder, source, code)
             front[source][str(code)] = {"re": response.real.tolist(), "im": response.imag.tolist()}
     change, tail = 0.0, 0.0
     for source in SOURCES:
@@ -533,6 +635,9 @@ def main(argv=None):
     command.add_argument("output")
     command.add_argument("--common", type=float, required=True)
     command.add_argument("--edges", required=True, help="first rising clock edge of each slicer, s")
+    command = commands.add_parser("nodeset")
+    command.add_argument("raw")
+    command.add_argument("output")
     command = commands.add_parser("report")
     command.add_argument("folder")
     command.add_argument("--corner", required=True)
@@ -548,6 +653,8 @@ def main(argv=None):
             text, stop = limiter_sources(arguments.common)
             Path(arguments.output).write_text(text)
             print(f"stop = {stop:.6e}")
+        elif arguments.command == "nodeset":
+            Path(arguments.output).write_text(nodesets(read_operating_point(arguments.raw)))
         elif arguments.command == "slicer":
             edges = [float(value) for value in arguments.edges.split(",")]
             text, stop = slicer_sources(arguments.common, edges)

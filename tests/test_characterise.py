@@ -103,33 +103,134 @@ def one_pole(resistance, corner):
     return resistance / (1 + 1j * characterise.frequencies() / corner)
 
 
+def delayed_pole(resistance, corner, delay=0.4e-9, frequencies=None):
+    f = characterise.frequencies() if frequencies is None else frequencies
+    return resistance / (1 + 1j * f / corner) * np.exp(-2j * math.pi * f * delay)
+
+
+def write_sweep(folder, source, code, response):
+    write_response(characterise.response_path(folder, source, code), response, characterise.ac_frequencies())
+
+
+def test_sweep_points_are_those_of_ngspice_ac_dec():
+    points = characterise.ac_frequencies()
+    # 'ac dec 100 9.765625e6 2.6e10' in ngspice 45 gives 343 points, the last at the stop
+    assert len(points) == 343
+    assert points[0] == pytest.approx(characterise.STEP_HZ)
+    assert points[-1] == pytest.approx(26e9)
+    assert points[-2] == pytest.approx(2.5407266e10, rel=1e-7)
+
+
 def test_response_reader_round_trip(tmp_path):
-    response = one_pole(2500.0, 1e9)
-    path = tmp_path / "response.txt"
-    write_response(path, response)
-    assert np.allclose(characterise.read_response(path), response, rtol=1e-6)
+    points = characterise.ac_frequencies()
+    write_sweep(tmp_path, "victim", 3, delayed_pole(2500.0, 1e9, frequencies=points))
+    found = characterise.read_response(tmp_path, "victim", 3)
+    exact = delayed_pole(2500.0, 1e9)
+    assert len(found) == characterise.BINS
+    assert np.max(np.abs(found - exact)) < 1e-3 * 2500.0
+
+
+def test_fill_keeps_the_delay_and_the_pulse():
+    points = characterise.ac_frequencies()
+    for delay in (0.2e-9, 0.6e-9):
+        exact = delayed_pole(2500.0, 1e9, delay)
+        filled = characterise.fill(delayed_pole(2500.0, 1e9, delay, points))
+        assert np.max(np.abs(filled - exact)) < 1e-3 * 2500.0
+        assert characterise.pulse_peak(filled, 20e-6) == pytest.approx(
+            characterise.pulse_peak(exact, 20e-6), rel=1e-4)
+    # values one point out of place move the response well past that
+    later = np.append(points[1:], points[-1] * points[-1] / points[-2])
+    slipped = characterise.fill(delayed_pole(2500.0, 1e9, 0.4e-9, later))
+    assert np.max(np.abs(slipped - delayed_pole(2500.0, 1e9))) > 1e-2 * 2500.0
+
+
+def test_fill_refuses_a_phase_that_turns_too_fast_or_a_short_sweep():
+    points = characterise.ac_frequencies()
+    # a resonance at 3 GHz turns the phase by pi within one point
+    resonant = 2500.0 / (1 - (points / 3e9) ** 2 + 1j * points / 3e9 / 500)
+    with pytest.raises(CharacterisationError):
+        characterise.fill(resonant)
+    with pytest.raises(CharacterisationError):
+        characterise.fill(delayed_pole(2500.0, 1e9, frequencies=points)[:-1])
 
 
 def test_response_reader_rejects_garbled_table(tmp_path):
-    path = tmp_path / "response.txt"
-    write_response(path, one_pole(2500.0, 1e9))
+    write_sweep(tmp_path, "victim", 0, delayed_pole(2500.0, 1e9, frequencies=characterise.ac_frequencies()))
+    path = characterise.response_path(tmp_path, "victim", 0)
     lines = path.read_text().splitlines()
     lines[40] = " 3.9e8 2.1e3 x"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CharacterisationError):
-        characterise.read_response(path)
+        characterise.read_response(tmp_path, "victim", 0)
 
 
 def test_response_reader_rejects_wrong_grid_and_missing_file(tmp_path):
-    path = tmp_path / "response.txt"
-    write_response(path, one_pole(2500.0, 1e9), 2 * characterise.frequencies())
+    points = characterise.ac_frequencies()
+    response = delayed_pole(2500.0, 1e9, frequencies=points)
+    path = characterise.response_path(tmp_path, "victim", 0)
+    write_response(path, response, 2 * points)
     with pytest.raises(CharacterisationError):
-        characterise.read_response(path)
-    write_response(path, one_pole(2500.0, 1e9)[:-1])
+        characterise.read_response(tmp_path, "victim", 0)
+    write_response(path, response[:-1], points[:-1])
     with pytest.raises(CharacterisationError):
-        characterise.read_response(path)
+        characterise.read_response(tmp_path, "victim", 0)
+    path.unlink()
     with pytest.raises(CharacterisationError):
-        characterise.read_response(tmp_path / "absent.txt")
+        characterise.read_response(tmp_path, "victim", 0)
+
+
+# ------------------------------------------------------------------------------
+# operating point
+# ------------------------------------------------------------------------------
+
+RAW = """Title: rufrx frontend bench
+Date: Mon Dec 21 14:49:29  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(pd_in)\tvoltage
+\t1\tv(xlane.xafe.ctle_outp)\tvoltage
+\t2\tv(n.xlane.xafe.xtia.xm1.nsg13_lv_nmos#gp)\tvoltage
+\t3\ti(vdd)\tcurrent
+\t4\tv(xlane.xafe.ctle_outn)\tvoltage
+Values:
+ 0\t4.000000e-01
+\t9.230000e-01
+\t1.100000e-01
+\t-1.300000e-02
+\t9.180000e-01
+"""
+
+
+def test_nodesets_of_circuit_nodes_only(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    values = characterise.read_operating_point(path)
+    assert values["v(xlane.xafe.ctle_outp)"] == pytest.approx(0.923)
+    assert values["v(xlane.xafe.ctle_outn)"] == pytest.approx(0.918)
+    lines = [line for line in characterise.nodesets(values).splitlines() if not line.startswith("*")]
+    assert lines == [".nodeset v(pd_in)=4.000000000e-01",
+                     ".nodeset v(xlane.xafe.ctle_outp)=9.230000000e-01",
+                     ".nodeset v(xlane.xafe.ctle_outn)=9.180000000e-01"]
+
+
+def test_operating_point_reader_rejects_garbled_and_missing_files(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW.replace("\t9.180000e-01", "\tx"))
+    with pytest.raises(CharacterisationError):
+        characterise.read_operating_point(path)
+    path.write_text(RAW.replace("No. Points: 1", "No. Points: 2"))
+    with pytest.raises(CharacterisationError):
+        characterise.read_operating_point(path)
+    path.write_text(RAW.split("Values:")[0] + "Values:\n 0\t4.0e-01\n")
+    with pytest.raises(CharacterisationError):
+        characterise.read_operating_point(path)
+    with pytest.raises(CharacterisationError):
+        characterise.read_operating_point(tmp_path / "absent.raw")
+    with pytest.raises(CharacterisationError):
+        characterise.nodesets({"i(vdd)": 0.01})
 
 
 def test_missing_figure_fails(tmp_path):

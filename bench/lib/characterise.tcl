@@ -7,7 +7,6 @@
 # ------------------------------------------------------------------------------
 
 namespace eval characterise {
-    variable bins        2560
     variable step        9.765625e6  ;# 1 / (256 UI)
     variable noise_codes {0 1 2 3 4 5 6 7}
     variable ctle_out    {v(xlane.xafe.ctle_outp) v(xlane.xafe.ctle_outn)}
@@ -70,9 +69,14 @@ proc characterise::boost_lines {code} {
     return $text
 }
 
-proc characterise::frontend {} {
-    variable bins
+# Each AC run starts with its own operating point, so one logarithmic sweep a
+# source, 100 points a decade, and rufrx.characterise fills in the bins.
+proc characterise::ac_sweep {} {
     variable step
+    return [format "ac dec 100 %.9e 2.6e10" $step]
+}
+
+proc characterise::frontend {} {
     variable ctle_out
     set difference "([lindex $ctle_out 0] - [lindex $ctle_out 1])"
 
@@ -91,13 +95,21 @@ proc characterise::frontend {} {
         foreach source {victim aggressor_a aggressor_b} {
             # The detector reads volts as milliamps, so 1 V of AC is 1 mA.
             append control "alter v$source acmag = 1\n"
-            append control [format "ac lin %d %.9e %.9e\n" $bins $step [expr {$bins * $step}]]
+            append control "[ac_sweep]\n"
             append control "let response = 1000 * $difference\n"
             append control "wrdata char_response_${source}_$code.txt response\n"
             append control "alter v$source acmag = 0\n"
             append control "destroy all\n"
         }
     }
+    return [frontend_deck ".include char_frontend.inc\n.include char_nodeset.inc" $control]
+}
+
+# Direct Newton iteration fails on this deck and gmin stepping costs about
+# 600 iterations, so one operating point is solved here and its node
+# voltages start every analysis of the AC and noise decks.
+proc characterise::operating_point {} {
+    set control "op\nset filetype=ascii\nwrite char_op.raw all\n"
     return [frontend_deck ".include char_frontend.inc" $control]
 }
 
@@ -115,7 +127,7 @@ proc characterise::noise {} {
         append control "echo \"noise_code$code = \$&total\"\n"
         append control "destroy all\n"
     }
-    return [frontend_deck ".include char_noise.inc" $control]
+    return [frontend_deck ".include char_noise.inc\n.include char_nodeset.inc" $control]
 }
 
 proc characterise::photo_include {folder name options} {
@@ -263,9 +275,13 @@ proc characterise {folder} {
     spice::spiceinit $folder
     set cpu 0.0
 
-    # front end responses and noise
-    characterise::photo_include $folder char_frontend.inc ""
+    # front-end operating point, then its responses and noise; KLU cannot
+    # apply a .nodeset and breaks .noise, so both decks keep the sparse solver
+    characterise::photo_include $folder char_frontend.inc ".options sparse\n"
     characterise::photo_include $folder char_noise.inc ".options sparse\n"
+    spice::write [file join $folder char_op.sp] [characterise::operating_point]
+    characterise::run $folder char_op cpu
+    characterise::python nodeset [file join $folder char_op.raw] [file join $folder char_nodeset.inc]
     spice::write [file join $folder char_frontend.sp] [characterise::frontend]
     spice::write [file join $folder char_noise.sp] [characterise::noise]
 
