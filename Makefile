@@ -24,10 +24,14 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, the drawn TIA's first because the lane simulates its extraction
+# every configuration, the drawn TIA's first because the lane simulates its extraction,
+# then the CPU time of every bench and fault from the runs' own figures
 signoff: extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU time by bench"; \
+	$(PYTHON) -m rufrx.cpu table $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
+	exit $$status
 
 # whole transistor lane at typical, with its figures and rows
 lane: setup

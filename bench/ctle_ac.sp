@@ -162,6 +162,9 @@ ac dec 40 1meg 20g
 let gain = db(v(outp0) - v(outn0))
 let limit = {$lowplot}.low[0] - 3
 meas ac bandwidth_hz_code0 when gain = limit fall=1
+
+* CPU time, read by the bench's post script
+rusage all
 .endc
 
 .end

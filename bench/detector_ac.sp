@@ -21,5 +21,8 @@ echo "detector_loss_db = $&loss"
 set wr_singlescale
 set wr_vecnames
 wrdata detector_ac.txt mag(response) mag(drift) mag(tail)
+
+* CPU time, read by the bench's post script
+rusage all
 .endc
 .end

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench lib spice.tcl]
 cd $root
 
 set work  [file join $root build flow]
@@ -85,3 +86,4 @@ if {[catch {exec python3 -m rufrx.flowreport --route [file join $logs 5_2_route.
     fail $figures
 }
 puts $figures
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

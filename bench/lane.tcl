@@ -48,6 +48,7 @@ puts "characterise_cpu_s = [format %.1f $characterise_cpu]"
 if {$stop eq "model"} {
     puts $text
     puts "cpu_s = [format %.1f [expr {$characterise_cpu + $model_cpu}]]"
+    puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]
     exit 0
 }
 foreach line [split $text \n] {
@@ -109,3 +110,4 @@ puts "clock_phase_ns = [format %.4f [expr {$phase * 1e9}]]"
 
 puts [analyse model compare $json [file join $dir lane.txt] \
     --boost $boost_code --trim $trim_code --bits $lane_bits]
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

@@ -96,3 +96,4 @@ foreach name $figures {
 
 lassign [read [set in [open [file join $dir cpu.txt]]]][close $in] user system
 puts [format "cpu_seconds = %.2f" [expr {$user + $system}]]
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

@@ -20,3 +20,4 @@ if {[catch {spice::run $dir [file join $dir oppoint.sp]} message]} {
 }
 puts [analyse oppoint report {*}$netlists --log [file join $dir oppoint.log] \
     --table [file join $dir oppoint.md]]
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

@@ -111,3 +111,4 @@ puts "trim_code = $trim_code"
 puts "clock_phase_ns = [format %.4f [expr {$phase * 1e9}]]"
 puts "training_cpu_s = [format %.1f $training_cpu]"
 puts "cpu_s = [format %.1f [expr {$training_cpu + $lane_cpu}]]"
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

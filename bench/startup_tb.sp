@@ -378,6 +378,9 @@ if holdcount gt 0
 else
   echo "hold_window_ns = failed"
 end
+
+* CPU time, read by the bench's post script
+rusage all
 .endc
 
 .end

@@ -60,6 +60,9 @@ let bandwidth_ghz = bwhz / 1e9
 let transimpedance_kohm = 10^(zt100db / 20) / 1e3
 echo "bandwidth_ghz = $&bandwidth_ghz"
 echo "transimpedance_kohm = $&transimpedance_kohm"
+
+* CPU time, read by the bench's post script
+rusage all
 .endc
 
 .end

@@ -73,6 +73,24 @@ proc spice::write {path text} {
     close $out
 }
 
+# CPU seconds of this process and of every child that it has waited for.
+# The kernel counts them in ticks of 1/100 s (USER_HZ), after the command
+# name, which may hold spaces and parentheses.
+proc spice::process_cpu {{path /proc/self/stat}} {
+    set text [read [set in [open $path]]][close $in]
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    set ticks [lrange $fields 11 14]
+    if {[llength $ticks] != 4} {
+        error "$path holds no CPU times"
+    }
+    foreach value $ticks {
+        if {![string is integer -strict $value]} {
+            error "$path holds no CPU times"
+        }
+    }
+    return [expr {[tcl::mathop::+ {*}$ticks] / 100.0}]
+}
+
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
