@@ -75,7 +75,7 @@ foreach net {drainmain regmain sinkgate sinkmain} { lappend probes v(xlane.xafe.
 # Bench copies of the TIA's load, sink and degeneration resistors, each across
 # 1 V, give their conductance at the corner, so that the analysis can turn the
 # node voltages into currents.
-set replicas "* resistor replicas at 1 V, bench only\n"
+set replicas "$lane_options\n\n* resistor replicas at 1 V, bench only\n"
 foreach {name length width} {load 23.3u 2u sink 17.2u 2u degeneration 7.6u 4u} {
     append replicas "vreplica_$name replica_$name 0 1\n"
     append replicas "xreplica_$name replica_$name 0 0 rppd w=$width l=$length b=0\n"
@@ -83,7 +83,7 @@ foreach {name length width} {load 23.3u 2u sink 17.2u 2u degeneration 7.6u 4u} {
 }
 
 set control "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-append control [format "tran 1e-12 %.4e 0 5e-12\n" [expr {$overload_bits * $ui}]]
+append control "[transient $overload_bits]\n"
 append control "wrdata overload.txt [join $probes { }]\n"
 
 set text [deck lane $overload_bits $phase $control]

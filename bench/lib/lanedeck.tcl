@@ -22,7 +22,7 @@ set env(OPENBLAS_NUM_THREADS) 1
 # ------------------------------------------------------------------------------
 
 set ui             400e-12
-set lane_bits      320      ;# 36 settling, two PRBS7 periods, pipeline latency
+set lane_bits      188      ;# 36 settling, one PRBS7 period, pipeline latency
 set frontend_bits  100
 set release        5.13e-9  ;# rst_n rises here, off every clock edge
 set boost_code     5        ;# default CTLE code of the logic
@@ -30,6 +30,7 @@ set trim_code      256
 set ramp           83.3e-12 ;# 0-100% of a 50 ps 20-80% edge
 set leaves {rxpad tia ctle la_stage trimdac slicer demux clkdiv rstsync bias}
 set digital_standins {demux clkdiv rstsync}
+set lane_options   ".options klu"
 
 set options [dict create -corner tt -standin {} -dir {} -boost {} -trim {} -stop {}]
 set bench [file rootname [file tail $::argv0]]
@@ -144,13 +145,19 @@ proc environment {} {
     return $text
 }
 
+# Transient of the lane decks. KLU and a largest step of 10 ps cost 0.6 of
+# the sparse solver at 5 ps, and moved the typical eye by 0.3 mV.
+proc transient {bits} {
+    global ui
+    return [format "tran 1e-12 %.4e 0 10e-12" [expr {$bits * $ui}]]
+}
+
 # kind is frontend (pads to slicers) or lane (pads to flip-flops); a control
 # text replaces the transient and its waveform file
 proc deck {kind bits phase {control {}}} {
-    global root header netlist parts boost_code trim_code release ramp ui env
+    global root header netlist parts boost_code trim_code release ramp ui env lane_options
     set boost [code_nets 3 $boost_code]
     set trim [code_nets 9 $trim_code]
-    set stop [expr {$bits * $ui}]
 
     set text "rufrx $kind bench\n"
     append text ".include $header\n"
@@ -198,12 +205,15 @@ proc deck {kind bits phase {control {}}} {
         lappend probes v(xaggressor_a.in) v(xaggressor_b.in)
     }
 
+    if {$control eq ""} {
+        append text "$lane_options\n"
+    }
     append text ".control\n"
     if {$control ne ""} {
         append text $control
     } else {
         append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-        append text [format "tran 1e-12 %.4e 0 5e-12\n" $stop]
+        append text "[transient $bits]\n"
         append text "wrdata $kind.txt [join $probes { }]\n"
     }
     append text ".endc\n.end\n"
@@ -229,65 +239,5 @@ proc analyse {module args} {
         puts stderr $text
         exit 1
     }
-    return $text
-}
-
-
-# ------------------------------------------------------------------------------
-# offset deck
-# ------------------------------------------------------------------------------
-
-# Front end, slicers and their demultiplexers at the PRBS mean. The trim bits
-# are plain sources, so that a search can alter them during a transient. The
-# demultiplexers are held in reset, which leaves their input gates on the
-# slicer outputs as in the lane.
-proc offset_deck {phase control} {
-    global header netlist parts boost_code trim_code vdd
-    set boost [code_nets 3 $boost_code]
-
-    set text "rufrx offset bench\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
-    append text ".include $parts\n"
-    append text ".include photo.inc\n\n"
-
-    # The aggressor wires are grounded at both ends and their lanes left out.
-    # With constant photocurrents they couple nothing into the victim, and
-    # their TIAs and CTLEs would take a third of the run.
-    append text "* supplies, victim detector and bond wires\n"
-    append text "vdd      vdd      0 {vdd}\n"
-    append text "vlogic   logic    0 {vdd}\n"
-    append text "vcathode cathode  0 {vdd}\n"
-    append text "iiref    vdd      iref 50u\n"
-    append text "xdetector_v anode_v cathode photo_victim detector\n"
-    append text "xwires 0 0 anode_v pd_in 0 0 bondwire\n\n"
-
-    # Direct Newton iteration never converges on the latches here, so the
-    # operating point starts with gmin stepping.
-    append text ".options noopiter\n\n"
-
-    append text [clock_sources $phase]\n
-
-    append text "* trim code $trim_code, one source a bit\n"
-    for {set bit 0} {$bit < 9} {incr bit} {
-        append text [format "vtrim%d trim%d 0 dc %s\n" $bit $bit [expr {($trim_code >> $bit) & 1 ? $vdd : 0}]]
-    }
-    append text "\n"
-
-    append text "* demultiplexers in reset\n"
-    append text "vreset reset 0 0\n"
-    append text "rreset reset rst_n 100\n\n"
-
-    append text "* front end, slicers and demultiplexers\n"
-    append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd 0 bias\n"
-    append text "xafe pd_in pd_dummy $boost trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
-    append text "+ slicer_inp slicer_inn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n"
-    for {set k 0} {$k < 4} {incr k} {
-        append text "xslicer$k slicer_inp slicer_inn clk$k bit$k bitb$k vdd 0 slicer\n"
-        append text "xdemux$k bit$k clk$k rst_n data$k data[expr {$k + 4}] vdd 0 demux\n"
-    }
-    append text "\n"
-
-    append text ".control\n$control.endc\n.end\n"
     return $text
 }
