@@ -12,8 +12,14 @@ export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: check setup test signoff lane model logic logic-synth flow cases model-cases standin oppoint boost-sweep bondwire plots datasheet energy crossed layout extracted layout-plot overload clean
 
-# tests, then sign-off, then the list of what is open
-check: setup test signoff
+# tests beside the sign-off, then the list of what is open and the CPU table;
+# the tests print last
+check: setup
+	@mkdir -p build; status=0; \
+	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
+	wait $$tests || status=1; \
+	echo "== tests"; cat build/test.log; exit $$status
 
 # Debian's tcl and time where missing, then the Python packages pinned in one file
 setup:
@@ -24,10 +30,13 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, the drawn TIA's first because the lane simulates its extraction,
-# then the CPU time of every bench and fault from the runs' own figures
+# both configurations at once, after the extraction that the lane simulates, then the
+# CPU time of every bench and fault from the runs' own figures
 signoff: extracted
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@status=0; \
+	signoff run signoff/tia.toml -j 2 > build/signoff-tia.log 2>&1 & tia=$$!; \
+	signoff run signoff/rufrx.toml || status=$$?; \
+	wait $$tia || status=1; cat build/signoff-tia.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CPU time by bench"; \
 	$(PYTHON) -m rufrx.cpu table $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \

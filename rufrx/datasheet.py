@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rufrx import cpu
+
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss", "ff")
 COMPARISONS = {"lane.model_error_pct", "lane.phase_difference_ui"}
@@ -236,27 +238,6 @@ def read_oppoint(path):
     return body
 
 
-def cpu_seconds(folder):
-    """CPU seconds that a bench's command log prints, or None."""
-    log = Path(folder) / "command.log"
-    if not log.exists():
-        return None
-    figures = read_figures(log)
-    for name in ("cpu_s", "cpu_seconds"):
-        if name in figures:
-            return figures[name]
-    parts = [value for name, value in figures.items() if name.endswith("_cpu_s")]
-    if not parts:
-        return None
-    timer = Path(folder) / "cpu.txt"
-    if timer.exists():
-        try:
-            parts.extend(float(value) for value in timer.read_text().split())
-        except ValueError:
-            raise DatasheetError(f"{timer}: unreadable CPU seconds") from None
-    return sum(parts)
-
-
 def cpu_table(specs):
     """CPU seconds of every bench at each corner, samples summed, and the
     number of runs a corner; None where the bench prints no CPU time."""
@@ -270,7 +251,7 @@ def cpu_table(specs):
                 if not folders:
                     continue
                 runs = max(runs, len(folders))
-                values = [cpu_seconds(folder) for folder in folders]
+                values = [cpu.run_seconds(folder) for folder in folders]
                 seconds[corner] = None if None in values else sum(values)
             if not seconds:
                 raise DatasheetError(f"{bench} holds no corner of {', '.join(CORNERS)}")

@@ -159,8 +159,8 @@ def test_cpu_of_lane_and_samples(tmp_path):
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(f"residual_mv = 1.0\ncpu_s = {seconds}\n")
     table = {bench: (seconds, runs) for _, bench, seconds, runs in datasheet.cpu_table([("case", spec)])}
-    # 730 + 55.5 + 10.13 from the log and 2944.54 from the timer
-    assert table["lane"][0]["tt"] == pytest.approx(3740.17)
+    # the whole process tree, not the sum of the parts that the log also prints
+    assert table["lane"][0]["tt"] == pytest.approx(3740.2)
     assert table["offset"] == ({"ss": 250.5}, 2)
     assert table["oppoint"] == ({"tt": None, "ss": None, "ff": None}, 1)
 
