@@ -9,8 +9,9 @@ source [file join [file dirname [info script]] lib lanedeck.tcl]
 # settings
 # ------------------------------------------------------------------------------
 
-set xtalk_bits   163
+set xtalk_bits   169      ;# 36 settling, one PRBS7 period compared, 6 UI of eye span
 set xtalk_codes  {4 7}
+set xtalk_step   10e-12   ;# largest time step
 set parallel     2
 
 foreach option {-boost -stop} {
@@ -26,7 +27,7 @@ foreach option {-boost -stop} {
 
 # aggressors is running (PRBS photocurrent) or held (DC at the PRBS mean)
 proc xtalk_deck {code aggressors} {
-    global header netlist parts trim_code xtalk_bits ui
+    global header netlist parts trim_code xtalk_bits xtalk_step ui
     set boost [code_nets 3 $code]
     set trim [code_nets 9 $trim_code]
 
@@ -46,11 +47,20 @@ proc xtalk_deck {code aggressors} {
     append text "xafe pd_in pd_dummy $boost $trim\n"
     append text "+ la_outp la_outn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n\n"
 
+    # KLU gives the sparse solver's waveforms to the last digit here. An
+    # abstol of 10 nA (default 1 pA) cuts the Newton iterations a time point
+    # from 2.8 to 2.1 and moved no eye height by more than 0.01 mV. The 10 ps
+    # step lowers the held eye at code 7 by 0.07 mV against 5 ps, the
+    # trapezoidal error that grows with the square of the step.
+    append text "* solver and tolerance\n"
+    append text ".options klu abstol=1e-8\n\n"
+
     set probes {v(xafe.ctle_outp) v(xafe.ctle_outn) v(xaggressor_a.in) v(xaggressor_b.in)}
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append text [format "tran 1e-12 %.4e 0 5e-12\n" [expr {$xtalk_bits * $ui}]]
+    append text [format "tran 1e-12 %.4e 0 %.4e\n" [expr {$xtalk_bits * $ui}] $xtalk_step]
     append text "wrdata xtalk_${code}_$aggressors.txt [join $probes { }]\n"
+    append text "rusage all\n"
     append text ".endc\n.end\n"
     return $text
 }
@@ -131,3 +141,4 @@ foreach code $xtalk_codes {
 }
 puts [analyse xtalk closure --bits $xtalk_bits --cpu $cpu {*}$tables]
 puts "trim_code = $trim_code"
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

@@ -14,10 +14,11 @@ trim code is 256 as in the lane bench. The LA loads the CTLE as it does in the l
 The slicers and their clocks are left off the LA output, three stages past the node
 measured, to save simulation time.
 
-Four transient runs of 163 bits are made at each corner, as the table below lists.
+Four transient runs of 169 bits are made at each corner, as the table below lists.
 The held aggressors carry a constant photocurrent at the mean of their PRBS, so every
 run starts from the same operating point, and the victim's bits are the same in all
-four.
+four. Every PWL source starts at its mean, so the running aggressors begin at the same
+operating point as well.
 
 .. table:: Runs of one corner
 
@@ -33,13 +34,17 @@ four.
 2 Measurement
 =============
 
-The inner eye height of ``v(ctle_outp) - v(ctle_outn)`` is taken over bits 36 to 156,
-121 bits after 36 bits of settling. Each run is read at its own best phase, found
-among delays of 0 to 6 UI from the source in steps of 1/64 UI. The closure at a code
-is 100 (1 - H\ :sub:`running` / H\ :sub:`held`), and ``closure_pct`` is the larger
-of the two codes. The locked limit is 25% at every corner. A closed eye with the
-aggressors held, a missing or garbled waveform table and a run that stops short all
-fail the bench.
+The inner eye height of ``v(ctle_outp) - v(ctle_outn)`` is taken over bits 36 to 162,
+one whole PRBS7 period of 127 bits after 36 bits of settling. The last 6 bits of the
+run are the span of the phase search. Each run is read at its own best phase, found
+among delays of 0 to 6 UI from the source in steps of 1/64 UI. The waveform is read at
+each phase by a cubic through the four nearest time points of the run, so the height
+does not depend on where ngspice placed its points. A point closer than 1.6 ps to the
+one before it (a quarter of the phase step) is left out of the cubic. The closure at a code is
+100 (1 - H\ :sub:`running` / H\ :sub:`held`), and ``closure_pct`` is the larger of the
+two codes. The locked limit is 25% at every corner. A closed eye with the aggressors
+held, a missing or garbled waveform table, a run that stops short and a table with
+fewer than four distinct time points all fail the bench.
 
 The bench prints the figures in the table below.
 
@@ -58,52 +63,145 @@ The bench prints the figures in the table below.
    ``aggressor_b_excursion_mv``     mV     the same for aggressor B
    ``bits_simulated``                      bits in each run
    ``bits_compared``                       bits in each eye
-   ``cpu_s``                        s      CPU time of all four runs
+   ``cpu_s``                        s      CPU time of the four ngspice runs
+   ``bench_cpu_s``                  s      CPU time of the whole bench, analysis
+                                           included
    ================================ =====  ========================================
 
-3 Results
+3 Simulation settings
+=====================
+
+Each run is a transient on the KLU solver with a largest step of 10 ps and an abstol
+of 10 nA. The deck has no slicers, so its fastest edges are the 50 ps photocurrent
+edges. With a largest step of 5 ps every run took 2.3 to 2.9 Newton iterations at
+each of 13500 to 14600 time points, none of them rejected, and the step bound every
+point. Device loading took 72% of the run, the factorisation 16% and the solution 4%.
+The settings were changed one at a time at ss on the extracted TIA, each against the
+run before it, as the table below gives. H4 and H7 are the eye heights at codes 4 and
+7 with the aggressors running and held, C4 and C7 the closures, A and B the
+excursions of the aggressors' TIA inputs, and the iterations are the Newton
+iterations of the four runs. The first row is the bench as it was (sparse solver,
+largest step 5 ps, 163 bits, the waveform read by straight lines between its time
+points). The first and last rows are runs of
+``signoff sim signoff/rufrx.toml xtalk --corner ss`` on the work tree of 2026-12-21.
+The second row reads the first run again, and the rows after it rerun the four decks
+of the first by hand with one more change each. The CPU times were measured while other simulations shared the machine,
+and the Newton iterations do not depend on that.
+
+.. table:: Settings of the bench at ss, extracted TIA
+
+   ======================== ======= ======= ======= ======= ======= ======= ======= ======= ========== =====
+   change                   H4 run  H4 held C4      H7 run  H7 held C7      A       B       iterations CPU
+                            (mV)    (mV)    (%)     (mV)    (mV)    (%)     (mV)    (mV)               (s)
+   ======================== ======= ======= ======= ======= ======= ======= ======= ======= ========== =====
+   as before                24.38   34.67   29.66   34.84   48.31   27.87   24.10   23.93   148228     2267
+   cubic reading            24.39   34.67   29.65   34.84   48.32   27.89   24.10   23.93   148228     2267
+   KLU                      24.39   34.67   29.65   34.84   48.32   27.89   24.10   23.93   148228     1820
+   largest step 10 ps       24.38   34.66   29.65   34.85   48.25   27.76   24.10   23.93   81816      1153
+   abstol 10 nA             24.38   34.67   29.68   34.85   48.26   27.78   24.10   23.93   60965      837
+   169 bits                 24.38   34.67   29.68   34.85   48.26   27.78   24.10   23.93   63273      816
+   ======================== ======= ======= ======= ======= ======= ======= ======= ======= ========== =====
+
+The cubic reading changes no waveform. Straight lines between points 5 ps apart
+read the top of a rounded eye low, by up to 0.012 mV here, and by 0.12 mV at code 7
+held when every fourth point of the same run is kept. The cubic reads the thinned run
+to within 0.001 mV of the whole one. KLU gives the same waveforms as the sparse solver
+to the seventh digit of the table.
+
+The largest step of 10 ps lowers the held eye at code 7 by 0.069 mV, and that
+closure by 0.13%, while code 4 is unchanged. The move is the error of the trapezoidal
+rule, which grows with the square of the step. At 20 ps the same eye lost 0.31 mV and
+the closure at code 7 fell by 0.55%, about four times as much, so the runs at 5 ps
+carry about a quarter of the move at 10 ps themselves. The waveforms at 10 ps differ
+from those at 5 ps by 0.019 mV rms, most of which is a delay of 0.09 ps.
+
+An abstol of 10 nA (default 1 pA) lets most time points end after two Newton
+iterations, which brings the mean from 2.8 to 2.1 a time point. Loosening reltol or
+vntol saved no iterations, so the third had been asked for by the absolute part of
+the current checks. The abstol moved no eye height
+by more than 0.007 mV and no closure by more than 0.03%. The extra 6 bits compare
+one whole PRBS7 period (bits 36 to 162) in place of bits 36 to 156. They lengthen every
+run by 4% and moved nothing at ss.
+
+The settings below were tried at ss and not kept.
+
+* A largest step of 20 ps: the closure at code 7 fell by 0.55% (27.34% against
+  27.89%), at 0.32 of the iterations at 5 ps.
+* A largest step of 50 ps with the step set by the truncation error (chgtol 1e-18):
+  1900 to 3200 time points a run, and the held eye at code 7 fell by 1.2 mV.
+* A reltol of 2e-3 or a vntol of 10 uV at 10 ps: 1% fewer Newton iterations or none,
+  in the first 20 ns of the running deck at code 7.
+* The held and running runs of a code in one ngspice session, which share their
+  operating point because every source starts at its mean. Loading, parsing and the
+  operating point take about 9 s of each run, so the saving would be about 2%.
+
+4 Results
 =========
 
-The figures below come from the schematic, with estimated wire loads, in runs of
-``tclsh bench/xtalk.tcl -corner C`` at each corner. The closure meets the limit at
-tt and ff and misses it at ss, at both codes.
+The figures below come from runs of ``signoff sim signoff/rufrx.toml xtalk --corner C``
+at each corner on the work tree of 2026-12-21, with the extracted TIA and the
+settings of section 3. The row above the last gives the closure over the bits that
+the bench compared before (36 to 156), read from the same runs, and the last row the
+closure of the sign-off run of 67a9cbc, which used those bits, the sparse solver and
+a 5 ps step.
 
-.. table:: Eye heights at the CTLE output and closure
+.. table:: Eye heights at the CTLE output and closure (extracted TIA)
 
-   ============================== ======= ======= =======
-   figure                         tt      ss      ff
-   ============================== ======= ======= =======
-   code 4, held (mVppd)           42.0    36.8    38.4
-   code 4, running (mVppd)        32.7    26.6    32.3
-   code 4, closure (%)            22.1    27.8    15.9
-   code 7, held (mVppd)           49.2    45.9    46.0
-   code 7, running (mVppd)        38.4    31.7    41.6
-   code 7, closure (%)            22.0    30.9    9.6
-   ``closure_pct`` (%)            22.1    30.9    15.9
-   aggressor A input (mV)         14.6    24.2    8.4
-   aggressor B input (mV)         14.5    24.2    8.4
-   ============================== ======= ======= =======
+   ================================ ======= ======= =======
+   figure                           tt      ss      ff
+   ================================ ======= ======= =======
+   code 4, held (mVppd)             40.63   34.67   37.87
+   code 4, running (mVppd)          30.74   24.38   30.70
+   code 4, closure (%)              24.33   29.68   18.94
+   code 7, held (mVppd)             53.47   48.26   50.01
+   code 7, running (mVppd)          41.87   34.85   43.43
+   code 7, closure (%)              21.70   27.78   13.16
+   ``closure_pct`` (%)              24.33   29.68   18.94
+   aggressor A input (mV)           14.47   24.10   8.35
+   aggressor B input (mV)           14.37   23.93   8.28
+   closure, bits 36 to 156 (%)      21.70   29.68   15.75
+   67a9cbc, bits 36 to 156 (%)      21.69   29.66   15.73
+   ================================ ======= ======= =======
+
+Over the same bits the settings reproduce the sign-off run of 67a9cbc to within
+0.02% at every corner. The whole PRBS7 period raises the closure at code 4 to 24.33% at tt and
+18.94% at ff. At both corners it is set by bit 161, a lone one after three zeros, which
+meets an aggressor pattern that no bit from 36 to 156 meets. At tt that bit's sample
+at the best phase is 15.8 mV with the aggressors running against 17.2 mV for the
+worst one of the shorter window, while the held eye is the same in both windows. The
+aggressors' PRBS9 and PRBS15 do not repeat within the run, so the closure is that of
+the aggressor patterns that the 127 compared bits meet. The two code 4 decks of the tt
+run, rerun by hand with the earlier settings (sparse solver, 5 ps, abstol 1 pA), give
+24.30% over the same 127 bits and 20.63% over bits 36 to 156, so the rise comes from
+the bits and not from the settings. At ss the extra bits move nothing and the row
+misses the limit at both codes.
 
 The closure follows the excursion of the aggressors' TIA inputs, which is largest at
-ss (24 mV against 15 mV at tt). Code 7 closes the eye more than code 4 at ss and less
-at ff, and the two codes are equal at tt. The coupling is capacitive. Two further pairs of runs
-at ss and code 7 were made on copies of the bond-wire model, outside the bench.
-Without the capacitance between adjacent wires the closure fell to 1.5%, and without
-the mutual inductance it was 32.4%.
+ss (24 mV against 14 mV at tt). The coupling is capacitive. Two further pairs of runs
+at ss and code 7 were made on copies of the bond-wire model, outside the bench, with
+the schematic TIA, a 5 ps step and the shorter window. Without the capacitance between
+adjacent wires the closure fell to 1.5%, and without the mutual inductance it was
+32.4%.
 
-4 Cost
+5 Cost
 ======
 
-Each run takes 168 to 307 CPU seconds, 1.0 to 1.9 CPU s a bit, measured while other
-simulations shared the machine. The table below gives the CPU time of the four runs
-of each corner, which the bench runs two at a time, one thread each.
+The bench runs its four runs two at a time, one thread each. The table below gives
+the CPU time of the four runs of each corner (``cpu_s``) in the runs of section 4,
+with that of the sign-off run of 67a9cbc. Both were measured while other simulations
+shared the machine, and the load was heavier in the runs of section 4. At ss the
+earlier settings took 2267 CPU s under that load, against 1532 s in the sign-off run
+of 67a9cbc and 816 s with the settings of section 3. The Newton iterations of a
+corner fell from 148228 to 63273, and KLU takes 0.8 of the sparse solver's CPU time
+an iteration, so a corner is estimated at 0.34 of its earlier CPU time under equal
+load.
 
 .. table:: CPU time of one corner
 
-   ======= ======= ===============
-   corner  CPU s   wall time, min
-   ======= ======= ===============
-   tt      1032    8.8
-   ss      764     6.4
-   ff      831     7.0
-   ======= ======= ===============
+   ======= ===================== ===================== ===============
+   corner  CPU s, 67a9cbc        CPU s, these settings wall time, min
+   ======= ===================== ===================== ===============
+   tt      1585                  846                   7.2
+   ss      1532                  816                   7.0
+   ff      1570                  958                   8.3
+   ======= ===================== ===================== ===============

@@ -5,6 +5,8 @@
 import argparse
 import sys
 
+import numpy as np
+
 from rufrx import stimulus
 from rufrx.eye import inner_eye
 from rufrx.lanebench import EYE_SPAN_UI, SETTLE_BITS, excursion
@@ -14,6 +16,7 @@ UI = stimulus.UI
 CTLE_OUTPUT = ("v(xafe.ctle_outp)", "v(xafe.ctle_outn)")
 AGGRESSOR_INPUTS = {"a": "v(xaggressor_a.in)", "b": "v(xaggressor_b.in)"}
 AGGRESSORS = ("aggressor_a", "aggressor_b")
+PHASE_STEPS = 64                # eye phases a UI, the waveform is read at each
 
 
 def held_sources(count):
@@ -35,14 +38,52 @@ def compared_bits(count):
     return SETTLE_BITS, last
 
 
+def resample(time, signal, step):
+    """Signal at every multiple of step inside the run, read by a cubic
+    through the four nearest simulated points."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) != len(signal):
+        raise WaveError(f"{len(time)} times against {len(signal)} values")
+    if np.any(np.diff(time) < 0):
+        raise WaveError("time runs backwards")
+
+    # Steps after a source corner can be as short as 10 fs. Two points so
+    # close give the cubic large weights of opposite sign, which magnify the
+    # seven-digit rounding of the table, so a point within a quarter step of
+    # the last one kept is dropped.
+    keep = [0]
+    for index in range(1, len(time)):
+        if time[index] - time[keep[-1]] >= step / 4:
+            keep.append(index)
+    if len(keep) < 4:
+        raise WaveError(f"{len(keep)} distinct time points, a cubic needs 4")
+    time, signal = time[keep], signal[keep]
+
+    points = np.arange(np.ceil(time[0] / step), np.floor(time[-1] / step) + 1) * step
+    points = points[(points >= time[0]) & (points <= time[-1])]
+    first = np.clip(np.searchsorted(time, points, side="right") - 2, 0, len(time) - 4)
+    near = [time[first + k] for k in range(4)]
+    values = np.zeros_like(points)
+    for j in range(4):
+        weight = np.ones_like(points)
+        for k in range(4):
+            if k != j:
+                weight *= (points - near[k]) / (near[j] - near[k])
+        values += weight * signal[first + j]
+    return points, values
+
+
 def eye_height(table, count):
     time = column(table, "time")
     if time[-1] < count * UI * 0.99:
         raise WaveError(f"the run stops at {time[-1] * 1e9:.2f} ns, short of {count} bits")
     signal = column(table, CTLE_OUTPUT[0]) - column(table, CTLE_OUTPUT[1])
+    time, signal = resample(time, signal, UI / PHASE_STEPS)
     first, last = compared_bits(count)
     bits = stimulus.lane_bits("victim", count)
-    return inner_eye(time, signal, bits, UI, first, last, span_ui=EYE_SPAN_UI).height
+    eye = inner_eye(time, signal, bits, UI, first, last, span_ui=EYE_SPAN_UI, steps=PHASE_STEPS)
+    return eye.height
 
 
 def closure(height_running, height_held):

@@ -9,7 +9,7 @@ from conftest import UI, nrz
 from rufrx import stimulus, xtalk
 from rufrx.prbs import prbs
 
-BITS = 163
+BITS = 169
 VICTIM = stimulus.lane_bits("victim", BITS)
 NOISE = prbs(9, 0x0A5, BITS)
 STEP = 5e-12
@@ -91,6 +91,75 @@ def test_held_sources_keep_the_victim_and_hold_the_mean():
     assert "vaggressor_a photo_aggressor_a 0 dc 1.221957e-01" in text
     assert "vaggressor_b photo_aggressor_b 0 dc 1.220031e-01" in text
     assert "pwl" not in text.split("vaggressor_a")[1]
+
+
+# ------------------------------------------------------------------------------
+# reading between time points
+# ------------------------------------------------------------------------------
+
+def uneven_times(stop, shortest, longest, seed=7):
+    steps = np.random.default_rng(seed).uniform(shortest, longest, int(stop / shortest) + 1)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def nyquist_nrz(bits, swing, time, delay=1.5 * UI):
+    """Bits as raised-cosine pulses of full roll-off centred on delay + n UI,
+    where the signal is exactly +-swing / 2 and the eye is widest."""
+    signal = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        x = (time - delay) / UI - index
+        near = np.abs(x) < 12
+        y = x[near]
+        edge = np.isclose(np.abs(y), 0.5)
+        pulse = np.sinc(y) * np.cos(np.pi * y) / np.where(edge, 1.0, 1 - 4 * y ** 2)
+        signal[near] += (swing / 2 if bit else -swing / 2) * np.where(edge, 0.5, pulse)
+    return signal
+
+
+def ctle_table(time, signal):
+    return {"time": time, "v(xafe.ctle_outp)": 0.9 + signal / 2, "v(xafe.ctle_outn)": 0.9 - signal / 2}
+
+
+def test_resample_is_exact_on_a_cubic():
+    time = uneven_times(5e-9, 3e-12, 25e-12)
+    def cubic(t):
+        x = t / 1e-9
+        return 0.1 - 0.3 * x + 0.05 * x ** 2 + 0.02 * x ** 3
+    points, values = xtalk.resample(time, cubic(time), UI / 64)
+    assert points[0] == 0.0
+    assert np.diff(points) == pytest.approx(UI / 64)
+    assert points[-1] <= time[-1] < points[-1] + UI / 64
+    assert np.max(np.abs(values - cubic(points))) < 1e-12
+
+
+def test_resample_ignores_a_point_just_past_another():
+    # seven-digit outputs and a second point 10 fs after every tenth one
+    time = np.arange(0, 20e-9, 20e-12)
+    time = np.sort(np.concatenate([time, time[10::10] + 1e-14]))
+    def wave(t):
+        return 0.02 * np.sin(2 * np.pi * 1.25e9 * t) + 0.01 * np.sin(2 * np.pi * 0.4e9 * t + 1)
+    rounded = [np.array([float(f"{value:.6e}") for value in 0.9 + sign * wave(time) / 2]) for sign in (1, -1)]
+    points, values = xtalk.resample(time, rounded[0] - rounded[1], UI / 64)
+    assert np.max(np.abs(values - wave(points))) < 2e-6
+
+
+def test_coarse_steps_read_the_whole_eye():
+    # straight lines between these points would read 0.5 mV less
+    time = uneven_times((BITS + 2) * UI, 8e-12, 20e-12)
+    signal = nyquist_nrz(VICTIM, 0.2, time)
+    assert xtalk.eye_height(ctle_table(time, signal), BITS) == pytest.approx(0.2, abs=5e-6)
+
+
+@pytest.mark.parametrize("time, signal", [
+    (np.array([0.0, 1e-12, 2e-12]), np.zeros(3)),
+    (np.array([0.0, 1e-14, 2e-14, 3e-14, 4e-14]), np.zeros(5)),
+    (np.array([0.0, 20e-12, 10e-12, 30e-12, 40e-12]), np.zeros(5)),
+    (np.arange(5) * 20e-12, np.zeros(4)),
+])
+def test_resample_refuses_too_few_or_disordered_points(time, signal):
+    with pytest.raises(xtalk.WaveError):
+        xtalk.resample(time, signal, UI / 64)
 
 
 # ------------------------------------------------------------------------------
