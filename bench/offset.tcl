@@ -131,3 +131,4 @@ if {![string is double -strict $user] || ![string is double -strict $system]} {
     exit 1
 }
 puts [analyse offset report [file join $dir offset.log] --cpu [expr {$user + $system}]]
+puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

@@ -241,3 +241,63 @@ proc analyse {module args} {
     }
     return $text
 }
+
+
+# ------------------------------------------------------------------------------
+# offset deck
+# ------------------------------------------------------------------------------
+
+# Front end, slicers and their demultiplexers at the PRBS mean. The trim bits
+# are plain sources, so that a search can alter them during a transient. The
+# demultiplexers are held in reset, which leaves their input gates on the
+# slicer outputs as in the lane.
+proc offset_deck {phase control} {
+    global header netlist parts boost_code trim_code vdd
+    set boost [code_nets 3 $boost_code]
+
+    set text "rufrx offset bench\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    append text ".include $parts\n"
+    append text ".include photo.inc\n\n"
+
+    # The aggressor wires are grounded at both ends and their lanes left out.
+    # With constant photocurrents they couple nothing into the victim, and
+    # their TIAs and CTLEs would take a third of the run.
+    append text "* supplies, victim detector and bond wires\n"
+    append text "vdd      vdd      0 {vdd}\n"
+    append text "vlogic   logic    0 {vdd}\n"
+    append text "vcathode cathode  0 {vdd}\n"
+    append text "iiref    vdd      iref 50u\n"
+    append text "xdetector_v anode_v cathode photo_victim detector\n"
+    append text "xwires 0 0 anode_v pd_in 0 0 bondwire\n\n"
+
+    # Direct Newton iteration never converges on the latches here, so the
+    # operating point starts with gmin stepping.
+    append text ".options noopiter\n\n"
+
+    append text [clock_sources $phase]\n
+
+    append text "* trim code $trim_code, one source a bit\n"
+    for {set bit 0} {$bit < 9} {incr bit} {
+        append text [format "vtrim%d trim%d 0 dc %s\n" $bit $bit [expr {($trim_code >> $bit) & 1 ? $vdd : 0}]]
+    }
+    append text "\n"
+
+    append text "* demultiplexers in reset\n"
+    append text "vreset reset 0 0\n"
+    append text "rreset reset rst_n 100\n\n"
+
+    append text "* front end, slicers and demultiplexers\n"
+    append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd 0 bias\n"
+    append text "xafe pd_in pd_dummy $boost trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
+    append text "+ slicer_inp slicer_inn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n"
+    for {set k 0} {$k < 4} {incr k} {
+        append text "xslicer$k slicer_inp slicer_inn clk$k bit$k bitb$k vdd 0 slicer\n"
+        append text "xdemux$k bit$k clk$k rst_n data$k data[expr {$k + 4}] vdd 0 demux\n"
+    }
+    append text "\n"
+
+    append text ".control\n$control.endc\n.end\n"
+    return $text
+}
