@@ -36,8 +36,10 @@ block once at every crossing, one run folder a bench under ``build/crossed/CORNE
 and then the trained lane at the crossings named by ``LANES`` (``ss_bcs`` by
 default). The lane run is ``tclsh bench/lane.tcl -corner CORNER``: the blocks are
 characterised at the crossing, the model and the logic choose the CTLE and trim codes,
-and 320 bits of PRBS7 run on the transistor lane. Up to three runs go at once, and a
-lane costs about 40 CPU minutes. The script prints one line a check and exits non-zero
+and the lane bench's PRBS7 run follows on the transistor lane. The runs recorded below
+were made with 320 bits (two PRBS7 periods compared) and the sparse solver at 5 ps;
+the lane bench now runs 188 bits with KLU at 10 ps (doc/signoff_time.rst), and the
+crossings have not been run again with it. Up to three runs go at once. The script prints one line a check and exits non-zero
 when a check misses or a run fails, and ``-run no`` prints the table again from the
 run folders. Each folder's ``run.txt`` holds the command, the revision and the times.
 

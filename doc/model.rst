@@ -384,7 +384,7 @@ With the limiter fitted over all seven groups the model's figures were
 ===================
 
 The lane model takes every block parameter from ngspice runs of the transistor blocks
-at the corner being judged. Four decks are written and run by ``characterise DIR``
+at the corner being judged. Five decks are written and run by ``characterise DIR``
 (``bench/lib/characterise.tcl``), which reads the same header, cell netlist and bench
 parts as the lane bench, so the model sees exactly the circuit that carries the PRBS.
 The results are reduced by ``python3 -m rufrx.characterise`` and written to
@@ -398,7 +398,7 @@ systematic and small.
 11.1 Runs
 ---------
 
-The four runs, their sources and their loads are listed below. Every deck file and
+The five runs, their sources and their loads are listed below. Every deck file and
 result in the run folder starts with ``char_``.
 
 .. table:: Characterisation runs
@@ -406,9 +406,11 @@ result in the run folder starts with ``char_``.
    ============ ============================== ================================ =============================
    run          source                         load                             analyses
    ============ ============================== ================================ =============================
+   operating    every photocurrent at its PRBS as front end                       op at code 0, every vector
+   point        mean                                                            written as ASCII raw file
    front end    1 mA AC on one photocurrent    victim LA, four slicers in       per CTLE code: op, three AC
-                at a time, every photocurrent  reset (clocks low), 8 fF on each sweeps
-                at its PRBS mean               slicer output
+                at a time, every photocurrent  reset (clocks low), 8 fF on each sweeps, each analysis started
+                at its PRBS mean               slicer output                    from the operating point
    noise        as front end                   as front end                     per CTLE code: ``.noise``,
                                                                                 sparse solver
    LA           PWL through 480 Ohm (``rppd``  four slicers clocked at 625 MHz  op, AC at 1 MHz, op with each
@@ -424,8 +426,29 @@ The front-end run is the lane's own front-end deck, with detectors, bond wires, 
 aggressor lanes, the lane supplies, the 50 uA reference and the victim's bias block.
 The boost pins are moved to sources, so the eight codes and three sources share one
 ngspice session. The output is ``v(ctle_outp) - v(ctle_outn)`` inside the victim's
-``afe``, loaded by the LA as in the lane. The frequency grid is f_k = k df with
+``afe``, loaded by the LA as in the lane. The model's frequency grid is f_k = k df with
 df = 1/(256 UI) = 9.765625 MHz and k = 1 to 2560, which ends at 25 GHz.
+
+Every AC and noise analysis of ngspice starts with an operating point of its own,
+and direct Newton iteration fails on this deck, so each one took about 660 iterations
+of gmin stepping. The operating-point run therefore solves the front end once, and
+``python3 -m rufrx.characterise nodeset`` turns its node voltages (device-internal
+nodes and branch currents left out) into ``.nodeset`` lines that the front-end and
+noise decks include. Each later operating point then converges in six iterations to
+the same solution: the offsets and noise figures of the typical corner did not move
+in their printed digits. KLU cannot apply a ``.nodeset`` and breaks ``.noise``, so both
+decks keep the sparse solver.
+
+Each source is swept once a code, by ``ac dec 100`` from df to 26 GHz (343 points,
+the last stretched onto 26 GHz by ngspice). ``fill`` takes the response onto the
+2560 bins: the delay of the phase at 2 GHz is taken out, magnitude and the remaining
+phase are interpolated linearly between the computed points, and the delay is put
+back. The remaining phase must turn by less than pi/2 between points wherever the
+magnitude is above 1% of its peak, else the characterisation stops. Against the
+2560-point sweeps of the same run (typical corner, extracted TIA, 21 December 2026)
+the pulse peaks moved by at most 0.001 mV, the model's eye at a code by at most
+0.02 mV, and the flip table, the trained codes, the long-run eye and the margin at
+1e-12 not at all.
 
 The LA run uses ``la`` with its trim DAC at code 256 and the lane's bias block, whose
 TIA and CTLE outputs are sunk in copies of those blocks' bias diodes. The transient
@@ -534,9 +557,13 @@ symmetric about the victim. The pulse-response check left at most 0.02% of the p
 the tail and changed the peak by at most 0.006% at every corner. The CTLE output sits
 at 0.924 V (tt), 0.877 V (ss) and 0.971 V (ff).
 
-Of the CPU time, the front-end run takes 131 to 149 s, the LA run 49 to 61 s, the
-noise run 19 to 27 s and the slicer run 26 to 31 s. The front-end AC sweeps dominate. Halving the bins would
-halve that cost with a peak change below 0.01%, but the grid is kept at 256 UI.
+The CPU row above is from the schematic TIA. With the extracted TIA, 24 operating
+points by gmin stepping and 24 sweeps of 2560 points cost 594 CPU s at the typical
+corner (``signoff sim`` of the model bench, 21 December 2026, seven other runs on the
+machine), the noise run 85 s, the LA run 64 s and the slicer run 32 s. With one
+operating point by gmin stepping and one logarithmic sweep a source, the same
+characterisation cost 14 s for the operating point, 113 s for the front end, 19 s for
+noise, 56 s for the LA and 22 s for the slicers, 224 CPU s in all against 776.
 
 11.4 Slicer memory
 ------------------
