@@ -223,3 +223,61 @@ table below keeps each fault that the reading showed and the run that now covers
        that the lane sees (up to 64 mVppd), and the lane compares the two eyes each at
        its own best phase.
      - lane row model_phase (at most 0.05 UI) at every corner
+
+4 Review of the release
+=======================
+
+After the release run, the lane as built was read again against its recorded runs,
+without simulation. The finding below is the one that concerns the cost of sign-off.
+The others of that reading concern the TIA, the CTLE, the LA and the bias, and are
+kept with the changes that answer them.
+
+.. list-table:: Finding of the review of the release on sign-off cost
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - CI took 93 minutes on 8 cores in one run and 119.3 minutes in a review run of
+       the same design, against 120 at which CI is stopped, about 9.5 CPU hours. The
+       offset bench cost 97 to 153 CPU s a sample against a planned minute, and the
+       lane bench at tt took 57 minutes with its characterisation.
+     - serious
+     - Budgets of 40 minutes on 8 cores and 5 CPU hours (aiming at 30 minutes and
+       4 hours), every saving measured at one corner for its effect on the figures
+       (doc/signoff_time.rst, section 3).
+     - CPU table printed by ``make check``; CI run of 5dfd584, 4781 s and 7.37 CPU hours, both budgets still missed (rufrx sign-off time, section 5)
+
+5 Review of the second cut
+==========================
+
+Section 10 of the plan, written after the release run, was read against the lane as
+built, without simulation. The finding below is the one that concerns the cost of
+sign-off.
+
+.. list-table:: Finding of the review of the second cut on sign-off cost
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V5
+     - The measured total is about 7.5 CPU hours, and what the first plan kept costs
+       5 to 7 CPU hours at its most favourable figures, so 4 CPU hours cannot be met
+       by settings alone. The overload bench starts after about 26 minutes of earlier
+       rows and ends near 51 to 57 minutes.
+     - serious
+     - At most 5 CPU hours, aiming at 4, from what moves: one compared PRBS7 period
+       in the lane run, cheaper characterisation (one operating point by gmin stepping
+       for every analysis, one logarithmic AC sweep a source), offset samples near
+       35 CPU s, shorter crosstalk runs, and the overload bench's training and
+       transient at the lane's new cost. Every saving is measured at one corner and
+       every row at all three corners in the CI run.
+     - CPU table printed by ``make check``; CI run of 5dfd584, 4781 s and 7.37 CPU hours, both budgets still missed (rufrx sign-off time, section 5)

@@ -1,0 +1,182 @@
+=====================================
+rufrx sign-off time
+=====================================
+
+1 Budget
+========
+
+One sign-off runs every bench of both configurations at tt, ss and ff, the 20
+mismatch seeds of the offset row at each corner, and the four planted faults. It must
+finish within 40 minutes of wall time on 8 cores, aiming at 30, and the CPU time of
+every bench and fault must add up to at most 5 hours, aiming at 4, so that a machine
+with 4 cores still lands inside the 120 minutes at which CI is stopped.
+
+Every bench prints its own CPU time. A command bench prints ``bench_cpu_s``, the CPU
+time of its process and of every child that it has waited for, read from
+``/proc/self/stat`` (``spice::process_cpu``). A deck ends with ``rusage all``, and its
+post script (``python3 -m rufrx.cpu deck``) prints ``cpu_s`` as the sum of ngspice's
+netlist loading, expansion, parsing and analysis timers. ``make check`` ends with the
+table of every bench and fault of the run (``python3 -m rufrx.cpu table``) and its
+total, and fails when a bench printed no CPU time. DRC, LVS, extraction and the builds
+of the planted faults are checks of the sign-off command, not benches, and are not in
+the table.
+
+2 Order and critical path
+=========================
+
+The sign-off command starts the benches in the order of the rows that name them,
+the locked rows first, on as many cores as the machine has. The three lane benches
+start first and are the critical path. A lane bench characterises the blocks, runs
+the model and the logic, places the clocks and runs the whole transistor lane, so
+its wall time is the sum of those steps on one core. The overload bench is named by a
+stretch row after the offset and model rows, so it starts only when the crosstalk,
+noise, offset and model benches have freed their cores, and ends near the end of the
+run. The faults run after every row, each at every corner.
+
+3 Savings and their effect
+==========================
+
+Each saving was measured at one corner against the run before it, on the extracted
+TIA. The table below gives the change, the run and the figures that it moved. A figure
+that moved by more than 2% of its limit's margin is explained in the text after the
+table.
+
+.. table:: Savings measured at one corner
+
+   ================================ ========= ================== ==================================
+   change                           corner    CPU before, after  figures moved
+   ================================ ========= ================== ==================================
+   characterisation: one operating  tt        776 s, 224 s       pulse peaks at most 0.001 mV,
+   point by gmin stepping starts                                 model eye at a code at most
+   every later analysis, one                                     0.02 mV; offsets, noise, flip
+   logarithmic AC sweep a source                                 table, codes, long-run eye,
+                                                                 margin at 1e-12 unchanged
+   lane transient: KLU in place of  tt        10.1, 8.4 s a bit  none
+   the sparse solver, step 5 ps
+   lane transient: largest step     tt        10.1, 8.1 s a bit  eye height -0.28 mV, excursions
+   10 ps in place of 5 ps, sparse                                -0.01 mV; eye width, errors and
+                                                                 retiming margins unchanged
+   lane transient: KLU and 10 ps    tt        10.1, 6.1 s a bit  as 10 ps alone
+   (kept)
+   lane transient: KLU and 20 ps    tt        10.1, 5.7 s a bit  eye height -0.68 mV, excursions
+   (not kept)                                                    +0.01 mV
+   lane run of 188 bits (one        tt        320 bits, 188      eye height +24.8 mV (model
+   PRBS7 period compared) in place                               +26.0 mV), eye width +0.06 UI,
+   of 320 (two)                                                  144 bits compared in place of
+                                                                 272
+   crosstalk: KLU, largest step     ss        2267 s, 837 s      code 7 closure -0.11 %, code 4
+   10 ps, abstol 10 nA, the eye                                  +0.02 %; excursions unchanged
+   read by a cubic
+   crosstalk: 169 bits, one whole   ss, tt,   837 s, 816 s (ss)  none at ss; tt 21.70 to 24.33 %,
+   PRBS7 period compared in place   ff                           ff 15.75 to 18.94 %
+   of 121 bits
+   offset: search by operating      tt        205 s, 113 s for   7 of 20 seeds end 2 or 4 codes
+   points, one clocked transient              sample 1 run side  away; worst residual tt 6.49 to
+   from the first code within                 by side            5.08 mV, ff 5.97 to 8.68 mV;
+   30 mV of the threshold                                        not kept
+   (not kept)
+   ================================ ========= ================== ==================================
+
+The characterisation runs come from ``signoff sim signoff/rufrx.toml model --corner
+tt`` on 21 December 2026 with seven other simulations on the machine, so both CPU
+figures carry the same load. The lane transients ran on the same netlist, codes (5 and
+257) and clock phase (0.6654 ns) as the typical lane bench of the CI run of 3c37e90,
+one deck a setting.
+
+The lane run of one PRBS7 period moves the eye rows by more than 2% of their margins,
+and for a reason outside the simulator. The aggressors carry PRBS9 and PRBS15, so the
+second period of the victim's PRBS7 meets other aggressor bits than the first. At tt
+the second period holds the worse alignment: the model on the same bits gives
+377.7 mVppd over the first period and 351.7 mVppd over both, which is also its figure
+over the second period alone. The transistor eye of one period is therefore 24.8 mV
+higher than that of two, and the rows eye_height, eye_width and model_agreement are
+judged over one alignment of the aggressors with each victim bit instead of two. The
+same holds at ss, where the lane bench on the new settings gave 228 mVppd and 0.703 UI
+over 136 compared bits (``signoff sim`` of the lane bench at ss, 21 December 2026)
+against 198 mVppd and 0.609 UI over 272 in the CI run of 3c37e90. The thin width margin
+at ss therefore came from the second period, and the one-period run no longer shows it.
+The model's long run (32768 bits) still covers every alignment: its eye at ss is
+155 mVppd and 0.625 UI, unchanged, and it stays below the transistor figures at every
+corner.
+
+The crosstalk bench compared only 121 bits before, because its eye search of 6 UI ran
+off the end of its 163 bits. It now runs 169 bits and compares one whole PRBS7 period,
+as the lane does. At tt and ff the newly compared bit 161 meets an aggressor pattern
+that no earlier compared bit meets, so the closure rises there with any simulator
+setting (24.30 % at tt with the old settings). The tt row keeps 0.67 % of margin. The
+10 ps step lowered the held code 7 eye at ss by 0.07 mV, the trapezoidal error that
+grows with the square of the step (0.31 mV at 20 ps), and code 4, the worst code, did
+not move. doc/xtalk.rst gives each change of the crosstalk bench on its own.
+
+The offset search by operating points took the four decisions as the sign of the
+slicer input while that lay more than 30 mV from zero (8.8 sigma of the slicer offset
+spread at ss), and clocked the slicers from the first code inside that bound. A slicer
+that starts clocking there decides differently, within a few millivolts of its
+threshold, from one that has run through every code before: the same slicer at the
+same code decided differently on two consecutive cycles in 11 of 24 such cases. Seven
+of 20 typical seeds therefore ended 2 or 4 codes away from the running search, and the
+worst residual at ff moved from 5.97 to 8.68 mV (sample 4, where the running search
+ends two codes lower at 2.82 mV). The saving was only 0.55 to 0.70 of the CPU, because
+about 4.7 codes a sample fall inside the bound and each costs about 15 CPU s clocked.
+The running search is closer to the logic, which calibrates on live data, so the
+change was dropped and the offset bench still costs about 150 CPU s a sample. It is
+the largest cost left.
+
+4 Time-outs
+===========
+
+Each bench's ``minutes`` in ``signoff/rufrx.toml`` is at least twice its wall time in the
+CI run of section 5: 60 for the lane and overload benches (about 27 and 25 minutes),
+30 for the crosstalk bench (about 8 minutes, two runs at a time), 15 for the model
+bench (about 6 minutes), 30 for the flow (about 10 minutes) and 10 for the logic bench.
+The offset, noise, operating-point and deck benches keep the default of 30 minutes for a
+run of a few minutes at most.
+
+5 CI run
+========
+
+``.ci/run`` ran on a clean clone of 5dfd584 with an empty HOME on the 8 cores of this
+machine, beside two other simulations for its first quarter hour. The table below gives
+the CPU time of every bench and fault, as ``make check`` printed it. The faults' own
+model benches are counted from their run folders in the same way.
+
+.. table:: CPU seconds by bench and fault, CI run of 5dfd584
+
+   ============= ================================ ======== ==== ======
+   configuration stage                            bench    runs CPU s
+   ============= ================================ ======== ==== ======
+   tia           specification                    tia      3    29
+   rufrx         specification                    ctle_ac  3    138
+   rufrx         specification                    detector 3    1
+   rufrx         specification                    flow     1    1832
+   rufrx         specification                    lane     3    4772
+   rufrx         specification                    logic    1    85
+   rufrx         specification                    model    3    1042
+   rufrx         specification                    noise    3    384
+   rufrx         specification                    offset   60   10837
+   rufrx         specification                    oppoint  3    92
+   rufrx         specification                    overload 1    1479
+   rufrx         specification                    startup  3    1769
+   rufrx         specification                    xtalk    3    2860
+   rufrx         fault ctle_decoder_polarity      ctle_ac  3    47
+   rufrx         fault ctle_degeneration_decade   model    3    1102
+   rufrx         fault logic_margin               logic    1    81
+   total                                                        26550
+   ============= ================================ ======== ==== ======
+
+The run is green and ends SIGNOFF OPEN on the pending list alone, with every met row
+still met and every fault caught (3 of 3 in the lane's configuration, 1 of 1 in the
+TIA's), but it misses both budgets of section 1. Its wall time
+was 4781 s (80 minutes, against 40), and its CPU time 26550 s (7.37 hours, against 5). Three costs stand out.
+
+* The offset bench, 10837 CPU s for its 60 samples (155 to 208 s a sample with every
+  core busy), is 41% of the total, and its saving was dropped (section 3).
+* The reset-order deck (``startup``) costs 1769 CPU s, about 590 s a corner. It printed
+  no CPU time before, so its cost was first seen in this run.
+* The overload bench is named after the offset and model rows, so it started about 45
+  minutes into the specification check and ended it at 67 minutes. The specification
+  check took 4029 s against 4360 s in the CI run of 3c37e90.
+
+The lane benches, the critical path before, now take about 27 minutes each with their
+training, and the characterisation, the crosstalk and the model benches cost a third
+to a half of what they did.
