@@ -155,18 +155,21 @@ is not designed. The row gates nothing.
 
 Not every row is met. `signoff/pending` lists each open item with its reason. The
 crosstalk row misses at ss (29.7 % in this run, 25.5 % at best over three recorded
-attempts), and the TIA's own bandwidth row misses at ss after four recorded attempts
-(0.89 GHz). The crossed corners miss the eye width at ss_cold and the headroom row at
+attempts), and the TIA's own bandwidth row misses at ss after four recorded layout attempts
+(0.89 GHz). Those attempts changed only the layout while the circuit alone reaches
+1.04 GHz, so the row no longer carries them as out of reach and stands in the pending
+list until the TIA's circuit is changed. The crossed corners miss the eye width at ss_cold and the headroom row at
 all four crossings (doc/crossed.rst). The stretch rows overload and margin_1e12 are
 printed and missed at ss. The lane's datasheet, with every row, its source and run,
 the energy split by block and the plots, is doc/datasheet.rst.
 
 Only a last line of `SIGNOFF PASS` is signed off, and the lane is not released. The
 release run (`signoff run --release`) of 67a9cbc ended `SIGNOFF OPEN` for the TIA,
-whose bandwidth row carries its four recorded attempts as out of reach, and
+whose bandwidth row then carried its four recorded attempts as out of reach, and
 `SIGNOFF FAIL` for the lane, on one item: the crosstalk row at ss. That row is locked,
 so it cannot carry its attempts as out of reach, and it is what stands between the
-lane and a release. In `.ci/run`, where pending rows are allowed, the TIA ends
+lane and a release, together with the TIA's bandwidth row now that it is pending. In
+`.ci/run`, where pending rows are allowed, the TIA ends
 `SIGNOFF OPEN` and so does the lane, whose only failed item, the crosstalk row, stands
 in `signoff/pending`.
 
