@@ -469,3 +469,27 @@ from 0.29 V to the pad's ESD diode at 1.82 V. The fix, not made, is an input cla
 that takes the photocurrent's excess above the mean, driven by a slow detector of the
 TIA's output, with a wider sink loop for the mean (rufrx overload at 1.6 mApp,
 section 5). The row gates nothing and stays listed.
+
+19 Offset search by operating points
+====================================
+
+To cut the offset bench's cost, the trim search was moved to operating points, with
+the four decisions taken as the sign of the slicer input while it lay more than 30 mV
+from zero, and the slicers clocked only from the first code inside that bound. A
+slicer that starts clocking there decides differently, within a few millivolts of its
+threshold, from one that has run through every earlier code, so 7 of 20 typical seeds
+ended 2 or 4 codes away from the running search and the worst residual at ff rose from
+5.97 to 8.68 mV, for a saving of only 30 to 45% of the CPU. The change was dropped and
+the running search kept (rufrx sign-off time, section 3). A cheaper search must keep
+the slicers clocked through every code that the logic would count.
+
+20 Eye margin hidden by a shorter run
+=====================================
+
+The lane bench was cut from two compared PRBS7 periods to one. The aggressors' PRBS9
+and PRBS15 meet the victim's second period with a worse alignment, so the transistor
+eye at ss rose from 198 mVppd and 0.609 UI to 228 mVppd and 0.703 UI, and the thin
+width margin at ss no longer shows in the lane rows (CI run of 5dfd584). The model's
+long run of 32768 bits still shows it (155 mVppd, 0.625 UI at ss). Any later cut of the
+lane bench is to be judged against the model's long run, not against the one-period
+eye.
