@@ -13,10 +13,11 @@ export OPENBLAS_NUM_THREADS := 1
 .PHONY: check setup test signoff lane model logic logic-synth flow cases model-cases standin oppoint boost-sweep bondwire plots datasheet energy crossed layout extracted layout-plot overload clean
 
 # tests beside the sign-off, then the list of what is open and the CPU table;
-# the tests print last
+# the tests print last. The tests run pytest directly, because the set-up has
+# run once already.
 check: setup
 	@mkdir -p build; status=0; \
-	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	wait $$tests || status=1; \
 	echo "== tests"; cat build/test.log; exit $$status
