@@ -247,10 +247,11 @@ proc analyse {module args} {
 # offset deck
 # ------------------------------------------------------------------------------
 
-# Front end, slicers and their demultiplexers at the PRBS mean. The trim bits
-# are plain sources, so that a search can alter them during a transient. The
-# demultiplexers are held in reset, which leaves their input gates on the
-# slicer outputs as in the lane.
+# Front end and slicers at the PRBS mean. The trim bits are plain sources, so
+# that a search can alter them during a transient. Each slicer output carries
+# 8 fF for its demultiplexer's input, as in the LA characterisation. The
+# demultiplexers sit behind the slicers' latches and were 47% of the devices,
+# and on the same mismatch draws the search took the same path without them.
 proc offset_deck {phase control} {
     global header netlist parts boost_code trim_code vdd
     set boost [code_nets 3 $boost_code]
@@ -284,17 +285,13 @@ proc offset_deck {phase control} {
     }
     append text "\n"
 
-    append text "* demultiplexers in reset\n"
-    append text "vreset reset 0 0\n"
-    append text "rreset reset rst_n 100\n\n"
-
-    append text "* front end, slicers and demultiplexers\n"
+    append text "* front end and slicers\n"
     append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd 0 bias\n"
     append text "xafe pd_in pd_dummy $boost trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
     append text "+ slicer_inp slicer_inn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n"
     for {set k 0} {$k < 4} {incr k} {
         append text "xslicer$k slicer_inp slicer_inn clk$k bit$k bitb$k vdd 0 slicer\n"
-        append text "xdemux$k bit$k clk$k rst_n data$k data[expr {$k + 4}] vdd 0 demux\n"
+        append text "cbit$k bit$k 0 8f\n"
     }
     append text "\n"
 
