@@ -38,17 +38,14 @@ REPLICAS = {name: f"i(vreplica_{name})" for name in ("load", "sink", "degenerati
 # ------------------------------------------------------------------------------
 
 def victim_lines(count, low=VICTIM_LOW, high=VICTIM_HIGH):
-    """PWL source of the victim at the overload level, starting at its mean."""
+    """Victim source at the overload level, starting at its mean."""
     if not 0 <= low < high:
         raise ValueError(f"victim levels {low} and {high} mA are not a rising pair")
     lane = stimulus.LANES["victim"]
     bits = stimulus.lane_bits("victim", count)
     start = stimulus.mean_level(lane["order"], low, high)
     points = stimulus.nrz_points(bits, low, high, start, lane["offset_ui"] * UI)
-    lines = ["vvictim photo_victim 0 pwl("]
-    lines += [f"+ {time:.6e} {value:.6e}" for time, value in points]
-    lines.append("+ )")
-    return "\n".join(lines) + "\n"
+    return stimulus.pwl_source("victim", "photo_victim", points)
 
 
 def write_stimulus(path, count):

@@ -53,16 +53,40 @@ def lane_bits(name, count):
     return prbs(lane["order"], lane["seed"], count)
 
 
+def pwl_source(name, node, points):
+    """Behavioural source b<name> that follows the PWL corners.
+
+    The corners of an independent PWL source are breakpoints, and each one
+    costs the transient several time points; a behavioural source sets none.
+    Its pwl() extrapolates the last segment, so a corner a second later holds
+    the last level.
+    """
+    points = list(points)
+    points.append((points[-1][0] + 1.0, points[-1][1]))
+    pairs = [f"+ {time:.6e}, {value:.6e}" for time, value in points]
+    return f"b{name} {node} 0 v = pwl(time,\n" + ",\n".join(pairs) + ")\n"
+
+
+def pwl_corners(text):
+    """(time, value) corners of one source written by pwl_source."""
+    head, _, body = text.partition("pwl(time,")
+    if not head or not body.rstrip().endswith(")"):
+        raise ValueError("not a behavioural PWL source")
+    lines = [line.strip() for line in body.rstrip().removesuffix(")").splitlines() if line.strip()]
+    if not all(line.startswith("+") for line in lines):
+        raise ValueError("a PWL line without its continuation mark")
+    numbers = [float(word) for line in lines for word in line[1:].replace(",", " ").split()]
+    if len(numbers) % 2:
+        raise ValueError("a PWL corner without its value")
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
 def source_lines(name, node, count):
     lane = LANES[name]
     bits = lane_bits(name, count)
     start = mean_level(lane["order"], lane["low"], lane["high"])
     points = nrz_points(bits, lane["low"], lane["high"], start, lane["offset_ui"] * UI)
-    lines = [f"v{name} {node} 0 pwl("]
-    for time, value in points:
-        lines.append(f"+ {time:.6e} {value:.6e}")
-    lines.append("+ )")
-    return "\n".join(lines) + "\n"
+    return pwl_source(name, node, points)
 
 
 def main():

@@ -81,8 +81,7 @@ def run_figures(path, bits, capsys):
 # ------------------------------------------------------------------------------
 
 def test_victim_swings_between_overload_levels_from_its_mean():
-    lines = overload.victim_lines(40).splitlines()
-    levels = [float(line.split()[2]) for line in lines[1:-1]]
+    levels = [value for _, value in stimulus.pwl_corners(overload.victim_lines(40))]
     assert levels[0] == pytest.approx((64 * 1.78 + 63 * 0.18) / 127, rel=1e-6)
     assert min(levels) == pytest.approx(0.18)
     assert max(levels) == pytest.approx(1.78)

@@ -27,7 +27,8 @@ def test_edges_are_50ps_from_20_to_80_percent():
 
 def test_waveform_starts_at_the_mean_and_reaches_both_levels():
     text = stimulus.source_lines("victim", "photo", 20)
-    values = [float(line.split()[2]) for line in text.splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+    assert text.startswith("bvictim photo 0 v = pwl(time,")
+    values = [value for _, value in stimulus.pwl_corners(text)]
     assert values[0] == pytest.approx(stimulus.mean_level(7, 0.0022, 0.0222))
     assert min(values) == pytest.approx(0.0022)
     assert max(values) == pytest.approx(0.0222)
@@ -45,3 +46,22 @@ def test_aggressors_are_ten_times_the_victim_and_offset():
 def test_edge_longer_than_a_bit_fails():
     with pytest.raises(ValueError):
         stimulus.nrz_points([0, 1], 0, 1, 0, ramp=500e-12)
+
+
+def test_corners_read_back_in_order_and_the_last_level_holds():
+    points = [(0.0, 1.5), (1e-10, 2.5), (3e-10, -0.5)]
+    corners = stimulus.pwl_corners(stimulus.pwl_source("x", "n", points))
+    assert corners[:3] == points
+    assert corners[3] == pytest.approx((1.0 + 3e-10, -0.5))
+    assert len(corners) == 4
+
+
+@pytest.mark.parametrize("text", [
+    "vx n 0 pwl(0 1 1e-9 2)",
+    "bx n 0 v = pwl(time,\n+ 0.0, 1.0,\n+ 1e-9)\n",
+    "bx n 0 v = pwl(time,\n+ 0.0, 1.0\n",
+    "",
+])
+def test_garbled_sources_are_refused(text):
+    with pytest.raises(ValueError):
+        stimulus.pwl_corners(text)

@@ -111,14 +111,21 @@ proc code_nets {width code} {
     return $nets
 }
 
+# Each clock is a trapezoid written as a behavioural source, because the
+# corners of a pulse source are breakpoints and cost the transient about ten
+# time points each, 16 of them every 1.6 ns. vclock carries no voltage and
+# gives the clock current.
 proc clock_sources {phase} {
     global ramp
     set text "* clocks, 625 MHz through 100 Ohm\n"
     for {set k 0} {$k < 4} {incr k} {
         set delay [expr {fmod($phase + $k * 400e-12 - $ramp / 2 + 3.2e-9, 1.6e-9)}]
         set width [expr {800e-12 - $ramp}]
-        append text [format "vclock%d clock%d 0 pulse(0 {vdd} %.4e %.4e %.4e %.4e 1.6e-9)\n" \
-            $k $k $delay $ramp $ramp $width]
+        set cycle [format "(time - %.4e - 1.6e-9 * floor((time - %.4e) / 1.6e-9))" $delay $delay]
+        append text [format "bclock%d drive%d 0 v = {vdd} * u(time - %.4e)\n" $k $k $delay]
+        append text [format "+ * (min(1, max(0, %s / %.4e))\n" $cycle $ramp]
+        append text [format "+ - min(1, max(0, (%s - %.4e) / %.4e)))\n" $cycle [expr {$ramp + $width}] $ramp]
+        append text [format "vclock%d clock%d drive%d 0\n" $k $k $k]
         append text [format "rclock%d clock%d clk%d 100\n" $k $k $k]
     }
     return $text
