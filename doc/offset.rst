@@ -11,9 +11,12 @@ a constant photocurrent equal to the PRBS7 mean of the lane bench (12.28 uA, fro
 2.2 to 22.2 uA at 20 uApp and 10 dB extinction) into its bond wire and ``rxpad``. Both
 TIA halves, the CTLE at the default code 5 and the three-stage LA with its trim DAC
 follow through the ``afe`` parent, and the ``bias`` block feeds them from 50 uA of
-``iref``. The four slicers load the LA, and each slicer drives its own ``demux``, held
-in reset, as it does in the lane. The clock phases come from the lane bench's sources,
-625 MHz with 50 ps 20-80% edges through 100 Ohm.
+``iref``. The four slicers load the LA, and each slicer output carries 8 fF for the
+input of its ``demux``, the load that the LA characterisation also uses. The
+demultiplexers themselves sit behind the slicers' latches and are left out (section 6).
+The clock phases come from the lane bench's sources, 625 MHz with 50 ps 20-80% edges
+through 100 Ohm, written as behavioural sources so that their corners set no
+breakpoints.
 
 The aggressor lanes are left out and their bond wires are grounded at both ends.
 With every photocurrent constant they couple nothing into the victim, and their TIAs
@@ -61,7 +64,7 @@ One transient runs the whole search from the operating point at trim 256. A step
 the search takes 3.2 ns. The trim code changes at its start, the front end settles for
 1.2 ns, and the next four rising clock edges, one of each slicer, give the decisions.
 Each decision is read as the sign of ``q - qb`` 0.75 ns after its edge, just before the
-demultiplexer latches it on the falling edge. The transient pauses at the end of each
+demultiplexer would latch it on the falling edge. The transient pauses at the end of each
 step, the rule reads the four decisions and alters the trim sources, and the transient
 resumes. Nine steps take 28.8 ns.
 
@@ -117,69 +120,50 @@ The bench prints the figures below.
 5 Results
 =========
 
-The results below come from ``signoff sim signoff/rufrx.toml offset --corner tt -j 2``,
-with the 20 fixed mismatch seeds at tt. Every block is simulated from its schematic
-except the TIA, which signoff supplies as its extracted layout (capacitance only). The
-mismatch draw follows the order of the devices in the netlist, so a new extraction of
-the TIA gives other samples from the same seeds.
-
-The table below gives the final trim code and the residual of every sample.
+The table below gives every sample at tt from the bench as it stands, run on 21
+December 2026 on the netlists that ``signoff sim signoff/rufrx.toml offset --corner tt``
+writes (schematic blocks, extracted TIA, capacitance only), one ngspice run a sample.
+The mismatch draw follows the order of the devices in the netlist, so a new extraction
+of the TIA, or a device added or removed ahead of a block, gives other samples from
+the same seeds.
 
 .. table:: Residual at the slicer inputs after the search at tt (schematic, extracted TIA)
 
-   ====== ===== ========
-   sample final residual
-          code  (mV)
-   ====== ===== ========
-   1      219   1.78
-   2      247   4.13
-   3      285   1.39
-   4      271   6.89
-   5      235   1.74
-   6      273   1.72
-   7      245   0.57
-   8      277   5.49
-   9      299   1.97
-   10     265   1.13
-   11     237   2.84
-   12     247   0.63
-   13     267   2.91
-   14     253   1.40
-   15     247   2.92
-   16     323   4.02
-   17     269   3.66
-   18     243   0.52
-   19     269   3.50
-   20     263   4.89
-   ====== ===== ========
+   ====== ===== ======== ============
+   sample final residual offset at
+          code  (mV)     256 (mV)
+   ====== ===== ======== ============
+   1      229   3.93     78.2
+   2      251   3.62     13.4
+   3      285   0.29     -76.6
+   4      267   0.44     -30.2
+   5      251   4.42     20.3
+   6      277   3.65     -56.4
+   7      249   3.57     18.6
+   8      259   4.45     -4.3
+   9      293   0.23     -103.3
+   10     257   1.70     -4.8
+   11     237   3.77     36.9
+   12     247   0.81     25.8
+   13     271   4.64     -36.8
+   14     239   1.20     45.6
+   15     247   0.96     14.4
+   16     325   1.97     -193.7
+   17     283   7.77     -68.1
+   18     253   1.59     1.5
+   19     277   2.83     -59.5
+   20     253   4.45     6.3
+   ====== ===== ======== ============
 
-The code step is the change of the DC level from code 256 to the final code over the
-number of codes between them, taken where the search moved more than 8 codes. It lay
-between 1.70 and 3.02 mV, below the 4 mV of the budget. The offset at code 256 had a
-sigma of 64.6 mV. The worst residual was 6.89 mV (sample 4) and the mean 2.71 mV, so
-the row trim_offset is met at tt with 5.1 mV to spare. No code was accepted, as section 2
-expects, and every search counted nine codes.
+The worst residual is 7.77 mV (sample 17) and the mean 2.81 mV, so the row trim_offset
+is met at tt with 4.2 mV to spare. The offset at code 256 has a sigma of 60.1 mV. No
+code was accepted, as section 2 expects, every search counted nine codes, and the
+smallest ``q - qb`` of any decision read was 1.19 V.
 
-The ss and ff corners were run only with an earlier version of the bench, whose steps
-settled for 0.4 ns, on an earlier extraction of the TIA. The table below sums up that
-run, ``signoff sim signoff/rufrx.toml offset --corner tt,ss,ff -j 2``. Its worst tt
-sample took another path than 1.2 ns of settling gives (section 3), so its figures are
-not those of the bench as it stands.
-
-.. table:: Earlier run with 0.4 ns of settling, 20 samples a corner (schematic, extracted TIA)
-
-   ====== ============== ============ ============= ============= ===========
-   corner offset at 256  code step    residual,     residual,     least
-          sigma (mV)     (mV)         worst (mV)    mean (mV)     q - qb (V)
-   ====== ============== ============ ============= ============= ===========
-   tt     92.3           2.44 to 3.17 10.56         3.25          1.20
-   ss     66.3           2.23 to 3.00 7.29          2.52          0.37
-   ff     123            2.51 to 3.30 6.33          1.94          1.26
-   ====== ============== ============ ============= ============= ===========
-
-In that run the slowest decision at ss still held 0.37 V between ``q`` and ``qb`` when
-it was read, so it had not fully settled 0.75 ns after its clock edge, but its sign was
-clear.
+The CI run of 5dfd584, with the demultiplexers in the netlist between the slicers, gave
+a worst residual of 6.49, 5.40 and 5.97 mV and a mean of 2.78, 2.15 and 2.39 mV at tt, ss
+and ff. Slicers 1 to 3 were drawn after a demultiplexer there, so their samples differ
+from those above (section 6).
 
 The step between codes 255 and 256, where the top bit of the DAC takes over from the
 eight below it, is wider than the others in some samples. In tt sample 19 of the
@@ -192,12 +176,37 @@ about two units.
 6 CPU cost
 ==========
 
-The CPU time of the ngspice run is printed as ``cpu_s``. At tt it was 130 to 202 s a
-sample, 166 s on average, with two samples running at once on a shared host, so the
-60 samples of the row cost about 2.8 CPU hours, against about a CPU minute a sample in
-the plan. The transient of 28.8 ns takes most of it, and three operating points with
-gmin stepping take about 5 s each. The extracted TIA (about 260 devices and 680
-capacitors, against 51 devices in the schematic) and the four demultiplexers (376
-devices) make up most of the circuit. The earlier version with 0.4 ns of settling took
-107 to 159 s a sample, and 72 s on the nominal circuit with the schematic TIA at tt
-(``tclsh bench/offset.tcl -corner tt``).
+The CPU time of the ngspice run is printed as ``cpu_s``. The transient of 28.8 ns takes
+most of it, and three operating points with gmin stepping take a few seconds each. In
+the CI run of 5dfd584 a sample cost 155 to 208 s (10837 CPU s for the 60 samples), for
+two reasons. The four demultiplexers, held in reset, were 376 of about 800 MOS devices,
+and the corners of the four pulse clocks were breakpoints, each of which costs the
+transient about ten time points, so a run took about 3900 time points.
+
+The demultiplexers are now left out and each slicer output carries 8 fF in their
+place, and the clocks are behavioural sources with the same trapezoid, so they set no
+breakpoints. Both changes were checked on the same mismatch draws. A first run kept
+the demultiplexers but placed them after the four slicers, which gives slicers 1 to 3
+the draws that they have without the demultiplexers. The table below compares it with
+the bench as it stands, at tt.
+
+.. table:: The same 20 mismatch draws at tt with and without the demultiplexers and the pulse clocks
+
+   ===================================== =========== ============= ==================
+   bench                                 time points CPU s a       final codes
+                                         (sample 1)  sample
+   ===================================== =========== ============= ==================
+   demultiplexers after the slicers,     not read    160 to 204    reference, 20
+   pulse clocks                                                    samples
+   8 fF in place of the demultiplexers,  3881        81 to 109     equal in 15 of 15
+   pulse clocks                                                    run
+   8 fF, behavioural clocks (kept)       1617        46 to 54      equal in 20 of 20
+   ===================================== =========== ============= ==================
+
+Every sample ended on the same code with the same residual to 0.1 uV, and the final
+code of the search fixes its path. In sample 1 the behavioural clocks moved the slicer
+input read at each step by up to 0.17 mV, because the kickback ripple is sampled on
+other time points, and no decision changed.
+A largest step of 40 ps in place of 20 ps saved only another 8% on sample 1 and was not
+kept. Five samples ran at a time beside other simulations, so the CPU figures carry
+that load.
