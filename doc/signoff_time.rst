@@ -75,6 +75,19 @@ table.
    from the first code within                 by side            5.08 mV, ff 5.97 to 8.68 mV;
    30 mV of the threshold                                        not kept
    (not kept)
+   model: 32 bisections of the      tt, ss,   62.1 s, 53.0 s     none; flip tables identical
+   flip voltage in place of 48      ff        (tt)
+   offset: 8 fF on each slicer      tt        160 to 204 s,      none; 15 of 15 samples end on
+   output in place of its                     81 to 109 s a      the same code, residual within
+   demultiplexer                              sample             0.1 uV
+   lane decks: clocks and           tt        offset 81 to 109   offset: none, 20 of 20 samples
+   photocurrents as behavioural               s, 46 to 54 s;     on the same code; lane: eye
+   sources, which set no                      lane transient     height -0.28 mV, model error
+   breakpoints                                6.21, 3.79 s a     -0.07 %, aggressor A excursion
+                                              bit                +0.01 mV, the rest unchanged
+   crosstalk: the same sources      ss        928 s, 788 s       code 7 closure -0.05 %, held
+                                                                 eyes -0.03 mV; code 4 closure
+                                                                 and excursions unchanged
    ================================ ========= ================== ==================================
 
 The characterisation runs come from ``signoff sim signoff/rufrx.toml model --corner
@@ -107,6 +120,30 @@ setting (24.30 % at tt with the old settings). The tt row keeps 0.67 % of margin
 10 ps step lowered the held code 7 eye at ss by 0.07 mV, the trapezoidal error that
 grows with the square of the step (0.31 mV at 20 ps), and code 4, the worst code, did
 not move. doc/xtalk.rst gives each change of the crosstalk bench on its own.
+
+The model's flip voltages were bisected 48 times over the trim range of about 124 mV,
+far below any code step. With 32 bisections the resolution is 30 pV, about 1e-7 of a
+code, and the flip tables, codes and every figure of ``python3 -m rufrx.model run`` on
+the characterisations of the CI run of 5dfd584 came out the same at tt, ss and ff.
+
+The offset bench kept the four demultiplexers in reset on the slicer outputs, and the
+corners of the four pulse clocks set breakpoints, each of which costs the transient
+about ten time points. A sample now carries 8 fF on each slicer output in place of its
+demultiplexer, and every lane deck writes its clocks, and its photocurrents through
+``rufrx.stimulus``, as behavioural sources with the same waveforms. A behavioural
+``pwl()`` extrapolates its last segment, so the source ends on a corner that holds the
+last level (a first lane run without it drove aggressor A's input to 1.5 V in its last
+nanosecond). The mismatch draw follows the order of the netlist, and the
+demultiplexers were drawn between the slicers, so leaving them out gives slicers 1 to 3
+of every sample new draws. Both changes were therefore checked on the same draws, with
+the demultiplexers moved after the slicers: all 20 typical samples ended on the same
+code with the same residual (doc/offset.rst, section 6, gives the table). On the new
+draws the worst typical residual is 7.77 mV (sample 17) against 6.49 mV before, with a
+mean of 2.81 against 2.78 mV, so the move of the row is the new draw and not the bench.
+The lane bench at tt on the same netlist as the CI run of 5dfd584 (``signoff sim
+signoff/rufrx.toml lane --corner tt`` in a clean clone, 21 December 2026) gave the
+figures of the table. Both lane runs ran beside other simulations, so the CPU per bit
+carries their load.
 
 The offset search by operating points took the four decisions as the sign of the
 slicer input while that lay more than 30 mV from zero (8.8 sigma of the slicer offset
