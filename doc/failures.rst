@@ -493,3 +493,15 @@ width margin at ss no longer shows in the lane rows (CI run of 5dfd584). The mod
 long run of 32768 bits still shows it (155 mVppd, 0.625 UI at ss). Any later cut of the
 lane bench is to be judged against the model's long run, not against the one-period
 eye.
+
+21 Photocurrent extrapolated past its last corner
+=================================================
+
+The lane decks' photocurrents were moved from independent PWL sources to behavioural
+sources, whose corners set no breakpoints. A behavioural ``pwl()`` does not hold its
+last value but extrapolates its last segment, and aggressor A's last corner ends a
+rising edge 1.1 ns before the end of the typical lane run, so its photocurrent kept
+rising and its TIA input reached 1.5 V (row aggressor_a_input, 1123 mV against 50). The
+victim's compared bits ended before it, and every other lane figure matched the run with
+the fix. ``rufrx.stimulus`` now ends every source on a corner a second after the last
+one, at the last level (rufrx sign-off time, section 3).
