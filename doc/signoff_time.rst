@@ -88,6 +88,10 @@ table.
    crosstalk: the same sources      ss        928 s, 788 s       code 7 closure -0.05 %, held
                                                                  eyes -0.03 mV; code 4 closure
                                                                  and excursions unchanged
+   overload: the same sources       ss        1479 s, 1000 s     29 errors of 135 as before;
+                                              (transient 5.75,   sink loop end -0.1 uA, least
+                                              3.62 s a bit)      load current -0.02 uA, the rest
+                                                                 within its last digit
    ================================ ========= ================== ==================================
 
 The characterisation runs come from ``signoff sim signoff/rufrx.toml model --corner
@@ -142,8 +146,10 @@ draws the worst typical residual is 7.77 mV (sample 17) against 6.49 mV before, 
 mean of 2.81 against 2.78 mV, so the move of the row is the new draw and not the bench.
 The lane bench at tt on the same netlist as the CI run of 5dfd584 (``signoff sim
 signoff/rufrx.toml lane --corner tt`` in a clean clone, 21 December 2026) gave the
-figures of the table. Both lane runs ran beside other simulations, so the CPU per bit
-carries their load.
+figures of the table, and the overload bench at ss (``signoff sim signoff/rufrx.toml
+overload --corner ss``, the same day) took 16.7 minutes of wall time with about four
+other simulations on the machine. Every run ran beside other simulations, so the CPU
+figures carry their load.
 
 The offset search by operating points took the four decisions as the sign of the
 slicer input while that lay more than 30 mV from zero (8.8 sigma of the slicer offset
