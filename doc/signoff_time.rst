@@ -85,6 +85,9 @@ table.
    sources, which set no                      lane transient     height -0.28 mV, model error
    breakpoints                                6.21, 3.79 s a     -0.07 %, aggressor A excursion
                                               bit                +0.01 mV, the rest unchanged
+   lane decks: the same sources     ss        lane transient     eye height +0.15 mV, model error
+                                              6.05, 3.44 s a     +0.10 %, excursions within
+                                              bit                0.01 mV, the rest unchanged
    crosstalk: the same sources      ss        928 s, 788 s       code 7 closure -0.05 %, held
                                                                  eyes -0.03 mV; code 4 closure
                                                                  and excursions unchanged
