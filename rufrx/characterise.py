@@ -26,7 +26,7 @@ CODES = range(8)
 SOURCES = ("victim", "aggressor_a", "aggressor_b")
 BINS = 2560                     # f_k = k * df, k = 1..BINS
 STEP_HZ = 1 / (256 * UI)        # 9.766 MHz, a 256 UI window
-AC_PER_DECADE = 100             # computed points, filled in onto the bins
+AC_PER_DECADE = 80              # computed points, filled in onto the bins
 AC_STOP_HZ = 26e9               # past the last bin
 AC_DELAY_HZ = 2e9               # the delay taken out before filling in
 AC_PHASE_LIMIT = math.pi / 2    # largest turn between computed points
@@ -186,12 +186,39 @@ def read_ac(path, expected):
     return data[:, 1] + 1j * data[:, 2]
 
 
+def spline(x, y, xi):
+    """Natural cubic spline through (x, y), x rising, evaluated at xi."""
+    n = len(x)
+    h = np.diff(x)
+    slope = np.diff(y) / h
+
+    # second derivatives, tridiagonal system by elimination
+    diagonal = np.ones(n)
+    upper = np.zeros(n)
+    rhs = np.zeros(n)
+    diagonal[1:-1] = 2 * (h[:-1] + h[1:])
+    upper[1:-1] = h[1:]
+    rhs[1:-1] = 6 * np.diff(slope)
+    for i in range(1, n - 1):
+        factor = h[i - 1] / diagonal[i - 1]
+        diagonal[i] -= factor * upper[i - 1]
+        rhs[i] -= factor * rhs[i - 1]
+    second = np.zeros(n)
+    for i in range(n - 2, 0, -1):
+        second[i] = (rhs[i] - upper[i] * second[i + 1]) / diagonal[i]
+
+    k = np.clip(np.searchsorted(x, xi, side="right") - 1, 0, n - 2)
+    a = (x[k + 1] - xi) / h[k]
+    b = 1 - a
+    return a * y[k] + b * y[k + 1] + ((a ** 3 - a) * second[k] + (b ** 3 - b) * second[k + 1]) * h[k] ** 2 / 6
+
+
 def fill(response, points=None):
     """Response on every bin k * STEP_HZ from a response at the points of
-    ac_frequencies(). The delay at AC_DELAY_HZ is taken out, magnitude and
-    the phase left are interpolated linearly, and the delay is put back.
-    The phase must turn slowly between points wherever the magnitude is
-    above AC_PHASE_FLOOR of its peak."""
+    ac_frequencies(). The delay at AC_DELAY_HZ is taken out, log magnitude
+    and the phase left are interpolated by cubic splines in log frequency,
+    and the delay is put back. The phase must turn slowly between points
+    wherever the magnitude is above AC_PHASE_FLOOR of its peak."""
     points = ac_frequencies() if points is None else points
     if len(response) != len(points):
         raise CharacterisationError(f"need {len(points)} computed points, got {len(response)}")
@@ -208,8 +235,9 @@ def fill(response, points=None):
                                     "computed points, too far to interpolate")
     angle = np.angle(flat[0]) + np.concatenate(([0.0], np.cumsum(steps)))
     bins = frequencies()
-    magnitude = np.interp(bins, points, np.abs(flat))
-    return magnitude * np.exp(1j * (np.interp(bins, points, angle) - 2 * math.pi * bins * delay))
+    x, xi = np.log(points), np.log(bins)
+    magnitude = np.exp(spline(x, np.log(np.abs(flat)), xi))
+    return magnitude * np.exp(1j * (spline(x, angle, xi) - 2 * math.pi * bins * delay))
 
 
 def response_path(folder, source, code):
@@ -264,11 +292,54 @@ def read_operating_point(path):
     return dict(zip(names, values))
 
 
-def nodesets(values):
-    """.nodeset lines for every circuit node; device-internal nodes (with #)
-    and branch currents are left to the solver."""
+def held_nodes(path):
+    """Nodes that a top-level voltage source (V, E, H or a B source of
+    voltage) holds to ground in a deck and the files it includes."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacterisationError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    held = set()
+    depth = 0
+    control = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+        elif control:
+            continue
+        elif words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth:
+            continue
+        elif words[0] == ".include":
+            held |= held_nodes(path.parent / words[1].strip("'\""))
+        elif len(words) > 2 and (words[0][0] in "veh" or (words[0][0] == "b" and re.search(r"\bv\s*=", line))):
+            if words[2] == "0":
+                held.add(words[1])
+            elif words[1] == "0":
+                held.add(words[2])
+    return held
+
+
+def nodesets(values, held=()):
+    """.nodeset lines for every circuit node. Device-internal nodes (with #),
+    the transistors' thermal nodes (dt), nodes that a source holds and
+    branch currents are left to the solver."""
+    held = {f"v({name})" for name in held}
     lines = [f".nodeset {name}={value:.9e}" for name, value in values.items()
-             if name.startswith("v(") and "#" not in name]
+             if name.startswith("v(") and "#" not in name and not name.endswith(".dt)") and name not in held]
     if not lines:
         raise CharacterisationError("the operating point holds no node voltage")
     return "* node voltages of the first operating point, written by python3 -m rufrx.characterise nodeset\n" \
@@ -638,6 +709,7 @@ def main(argv=None):
     command = commands.add_parser("nodeset")
     command.add_argument("raw")
     command.add_argument("output")
+    command.add_argument("--deck", help="deck of the operating point, whose held nodes get no nodeset")
     command = commands.add_parser("report")
     command.add_argument("folder")
     command.add_argument("--corner", required=True)
@@ -654,7 +726,8 @@ def main(argv=None):
             Path(arguments.output).write_text(text)
             print(f"stop = {stop:.6e}")
         elif arguments.command == "nodeset":
-            Path(arguments.output).write_text(nodesets(read_operating_point(arguments.raw)))
+            held = held_nodes(arguments.deck) if arguments.deck else ()
+            Path(arguments.output).write_text(nodesets(read_operating_point(arguments.raw), held))
         elif arguments.command == "slicer":
             edges = [float(value) for value in arguments.edges.split(",")]
             text, stop = slicer_sources(arguments.common, edges)

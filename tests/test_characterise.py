@@ -114,11 +114,12 @@ def write_sweep(folder, source, code, response):
 
 def test_sweep_points_are_those_of_ngspice_ac_dec():
     points = characterise.ac_frequencies()
-    # 'ac dec 100 9.765625e6 2.6e10' in ngspice 45 gives 343 points, the last at the stop
-    assert len(points) == 343
+    # 'ac dec 80 9.765625e6 2.6e10' in ngspice 45 gives 275 points, the last at the stop
+    assert len(points) == 275
     assert points[0] == pytest.approx(characterise.STEP_HZ)
+    assert points[1] == pytest.approx(1.005080948e7, rel=1e-8)
     assert points[-1] == pytest.approx(26e9)
-    assert points[-2] == pytest.approx(2.5407266e10, rel=1e-7)
+    assert points[-2] == pytest.approx(2.526226872e10, rel=1e-8)
 
 
 def test_response_reader_round_trip(tmp_path):
@@ -142,6 +143,30 @@ def test_fill_keeps_the_delay_and_the_pulse():
     later = np.append(points[1:], points[-1] * points[-1] / points[-2])
     slipped = characterise.fill(delayed_pole(2500.0, 1e9, 0.4e-9, later))
     assert np.max(np.abs(slipped - delayed_pole(2500.0, 1e9))) > 1e-2 * 2500.0
+
+
+def test_spline_known_answer():
+    x = np.linspace(0.0, 3.0, 7)
+    xi = np.linspace(0.0, 3.0, 61)
+    # a natural spline is exact on a straight line and close on a gentle curve
+    assert np.allclose(characterise.spline(x, 2 - 3 * x, xi), 2 - 3 * xi, atol=1e-12)
+    assert np.max(np.abs(characterise.spline(x, np.sin(x), xi) - np.sin(xi))) < 2e-3
+    assert characterise.spline(x, -np.sin(x), xi)[20] == pytest.approx(-math.sin(1.0), abs=2e-3)
+
+
+def test_fill_of_two_poles_is_tight():
+    points = characterise.ac_frequencies()
+    response = 2500.0 / ((1 + 1j * points / 1.5e9) * (1 + 1j * points / 4e9)) * np.exp(-0.4e-9j * 2 * math.pi * points)
+    exact = 2500.0 / ((1 + 1j * characterise.frequencies() / 1.5e9) * (1 + 1j * characterise.frequencies() / 4e9)) \
+        * np.exp(-0.4e-9j * 2 * math.pi * characterise.frequencies())
+    filled = characterise.fill(response)
+    assert np.max(np.abs(filled - exact)) < 2e-5 * 2500.0
+    assert characterise.pulse_peak(filled, 20e-6) == pytest.approx(characterise.pulse_peak(exact, 20e-6), rel=1e-5)
+    # the same points with the magnitude halved or the phase inverted are not the same response
+    assert characterise.pulse_peak(characterise.fill(response / 2), 20e-6) == pytest.approx(
+        characterise.pulse_peak(exact, 20e-6) / 2, rel=1e-4)
+    assert characterise.pulse_peak(characterise.fill(-response), 20e-6) == pytest.approx(
+        -characterise.pulse_peak(exact, 20e-6), rel=1e-4)
 
 
 def test_fill_refuses_a_phase_that_turns_too_fast_or_a_short_sweep():
@@ -214,6 +239,42 @@ def test_nodesets_of_circuit_nodes_only(tmp_path):
     assert lines == [".nodeset v(pd_in)=4.000000000e-01",
                      ".nodeset v(xlane.xafe.ctle_outp)=9.230000000e-01",
                      ".nodeset v(xlane.xafe.ctle_outn)=9.180000000e-01"]
+
+
+def test_nodesets_leave_out_thermal_and_held_nodes():
+    values = {"v(pd_in)": 0.4, "v(xlane.xafe.xtia.x97.dt)": 0.0, "v(photo_victim)": 0.0123,
+              "v(xlane.xafe.ctle_outp)": 0.923}
+    lines = [line for line in characterise.nodesets(values, {"photo_victim"}).splitlines()
+             if not line.startswith("*")]
+    assert lines == [".nodeset v(pd_in)=4.000000000e-01", ".nodeset v(xlane.xafe.ctle_outp)=9.230000000e-01"]
+
+
+DECK = """rufrx frontend bench
+.include sources.inc
+vdd      vdd      0 {vdd}
+iiref    vdd      iref 50u
+bclock0 drive0 0 v = {vdd} * u(time - 1e-9)
++ * 1
+vclock0 clock0 drive0 0
+bload load 0 i = 1e-6
+ebuffer 0 mirror pd_in 0 1
+.subckt bondwire a1 a2
+vinner a1 0 0
+.ends bondwire
+.control
+echo "x 0 0"
+.endc
+"""
+
+
+def test_held_nodes_of_a_deck_and_its_include(tmp_path):
+    (tmp_path / "sources.inc").write_text("* photocurrents\nVvictim photo_victim 0 dc 1.2e-2 ac 0\n")
+    deck = tmp_path / "char_op.sp"
+    deck.write_text(DECK)
+    assert characterise.held_nodes(deck) == {"vdd", "drive0", "photo_victim", "mirror"}
+    (tmp_path / "sources.inc").unlink()
+    with pytest.raises(CharacterisationError):
+        characterise.held_nodes(deck)
 
 
 def test_operating_point_reader_rejects_garbled_and_missing_files(tmp_path):

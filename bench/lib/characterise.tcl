@@ -70,32 +70,36 @@ proc characterise::boost_lines {code} {
 }
 
 # Each AC run starts with its own operating point, so one logarithmic sweep a
-# source, 100 points a decade, and rufrx.characterise fills in the bins.
+# source, 80 points a decade, and rufrx.characterise fills in the bins.
 proc characterise::ac_sweep {} {
     variable step
-    return [format "ac dec 100 %.9e 2.6e10" $step]
+    return [format "ac dec 80 %.9e 2.6e10" $step]
 }
 
+# keepopinfo keeps each sweep's operating point as plot op1, and that of the
+# first sweep of a code gives the code's offset.
 proc characterise::frontend {} {
     variable ctle_out
     set difference "([lindex $ctle_out 0] - [lindex $ctle_out 1])"
+    set first "(op1.[lindex $ctle_out 0] - op1.[lindex $ctle_out 1])"
 
-    set control "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    set control "set wr_singlescale\nset wr_vecnames\noption numdgt=7\noption keepopinfo\n"
     append control "save [join $ctle_out { }]\n"
     for {set code 0} {$code < 8} {incr code} {
         append control "\n* code $code\n"
         append control [boost_lines $code]
-        append control "op\n"
-        append control "let offset = $difference\n"
-        append control "echo \"offset_code$code = \$&offset\"\n"
-        if {$code == 0} {
-            append control "let common = ([join $ctle_out { + }]) / 2\n"
-            append control "echo \"output_cm = \$&common\"\n"
-        }
         foreach source {victim aggressor_a aggressor_b} {
             # The detector reads volts as milliamps, so 1 V of AC is 1 mA.
             append control "alter v$source acmag = 1\n"
             append control "[ac_sweep]\n"
+            if {$source eq "victim"} {
+                append control "let offset = $first\n"
+                append control "echo \"offset_code$code = \$&offset\"\n"
+                if {$code == 0} {
+                    append control "let common = (op1.[join $ctle_out { + op1.}]) / 2\n"
+                    append control "echo \"output_cm = \$&common\"\n"
+                }
+            }
             append control "let response = 1000 * $difference\n"
             append control "wrdata char_response_${source}_$code.txt response\n"
             append control "alter v$source acmag = 0\n"
@@ -106,11 +110,12 @@ proc characterise::frontend {} {
 }
 
 # Direct Newton iteration fails on this deck and gmin stepping costs about
-# 600 iterations, so one operating point is solved here and its node
-# voltages start every analysis of the AC and noise decks.
+# 560 iterations, so one operating point is solved here and its node
+# voltages start every analysis of the AC and noise decks. The op skips the
+# direct iterations (noopiter), which only fail.
 proc characterise::operating_point {} {
-    set control "op\nset filetype=ascii\nwrite char_op.raw all\n"
-    return [frontend_deck ".include char_frontend.inc" $control]
+    set control "option noopiter\nop\nset filetype=ascii\nwrite char_op.raw all\n"
+    return [frontend_deck ".include char_noise.inc" $control]
 }
 
 proc characterise::noise {} {
@@ -275,13 +280,16 @@ proc characterise {folder} {
     spice::spiceinit $folder
     set cpu 0.0
 
-    # front-end operating point, then its responses and noise; KLU cannot
-    # apply a .nodeset and breaks .noise, so both decks keep the sparse solver
-    characterise::photo_include $folder char_frontend.inc ".options sparse\n"
+    # front-end operating point, then its responses on KLU and its noise on
+    # the sparse solver, which .noise needs. KLU holds a .nodeset only where
+    # the matrix has a diagonal element, which a node that only a voltage
+    # source drives lacks, so the nodes that sources hold get none.
+    characterise::photo_include $folder char_frontend.inc ".options klu\n"
     characterise::photo_include $folder char_noise.inc ".options sparse\n"
     spice::write [file join $folder char_op.sp] [characterise::operating_point]
     characterise::run $folder char_op cpu
-    characterise::python nodeset [file join $folder char_op.raw] [file join $folder char_nodeset.inc]
+    characterise::python nodeset [file join $folder char_op.raw] [file join $folder char_nodeset.inc] \
+        --deck [file join $folder char_op.sp]
     spice::write [file join $folder char_frontend.sp] [characterise::frontend]
     spice::write [file join $folder char_noise.sp] [characterise::noise]
 
