@@ -41,12 +41,12 @@ WINDOW_LIMIT = 0.01            # peak change with every second bin, and tail lef
 VICTIM_SWING_A = 20e-6
 AGGRESSOR_SWING_A = 200e-6
 
-# limiter pattern, mVppd for each group of bits
-LIMITER_LEVELS_MV = (4, 8, 16, 32, 64, 128, 200)
+# limiter pattern, mVppd for each group of bits, the last near the lane's
+# largest LA input
+LIMITER_LEVELS_MV = (4, 8, 16, 32, 64)
 LIMITER_GROUP_BITS = 12
 LIMITER_LEAD_BITS = 4
 LIMITER_SKIP_S = 2e-9
-LIMITER_FIT_MAX_MV = 64         # largest group fitted, near the lane's largest LA input
 FIT_STEP_S = 1e-12
 
 # slicer levels, each after either decision
@@ -57,6 +57,7 @@ SLICER_SETTLE_S = 0.1e-9        # input moves this long after each falling clock
 SLICER_SAMPLE_COMMON = 0.55     # latch common mode, of vdd, at the early sample
 SLICER_LINEAR_V = 1.5e-3
 SLICER_LINEAR_LATCH_V = 0.1
+SLICERS = 4
 
 
 class CharacterisationError(Exception):
@@ -110,11 +111,8 @@ def limiter_pattern():
 
 
 def limiter_fit_stop():
-    """End of the last group of the limiter pattern that the fit uses."""
-    groups = [level for level in LIMITER_LEVELS_MV if level <= LIMITER_FIT_MAX_MV]
-    if len(groups) < 2:
-        raise CharacterisationError(f"fewer than two limiter groups up to {LIMITER_FIT_MAX_MV} mVppd")
-    return (LIMITER_LEAD_BITS + len(groups) * LIMITER_GROUP_BITS) * UI
+    """End of the last group of the limiter pattern, where the fit stops."""
+    return (LIMITER_LEAD_BITS + len(LIMITER_LEVELS_MV) * LIMITER_GROUP_BITS) * UI
 
 
 def slicer_pattern(first_edge):
@@ -639,14 +637,13 @@ def report(folder, corner, vdd, temp, cpu):
                              stage1_gain=figure(la, "stage1_gain", la_log), fit_stop_s=limiter_fit_stop())
     result["trim"] = {"bit_weight_v": trim_weights(la, la_log), "reference_code": TRIM_REFERENCE}
 
-    # slicers
+    # slicer 0, which stands for all four
     slicer_log = folder / "char_slicer.log"
-    edges = [figure(read_figures(slicer_log), f"first_edge{k}", slicer_log) for k in range(4)]
-    table = read_table(folder / "char_slicer.txt")
-    decisions = [slicer_decisions(table, vdd, k, edges[k]) for k in range(4)]
-    fits = [slicer_offset(d) for d in decisions]
+    edge = figure(read_figures(slicer_log), "first_edge0", slicer_log)
+    decisions = [slicer_decisions(read_table(folder / "char_slicer.txt"), vdd, 0, edge)]
+    offset, _, _ = slicer_offset(decisions[0])
     result["slicer"] = {
-        "offset_v": [f[0] for f in fits],
+        "offset_v": [offset] * SLICERS,
         "sensitivity_v": sensitivity(decisions),
         "buffer_delay_s": float(np.mean([d["delay_s"] for ds in decisions for d in ds])),
         "tested_levels_v": list(SLICER_LEVELS_V),

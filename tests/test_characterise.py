@@ -54,16 +54,15 @@ def test_limiter_fit_rejects_garbled_input():
 
 
 def test_limiter_fit_stop_ends_the_64_mvppd_group():
-    stop = characterise.limiter_fit_stop()
-    assert stop == pytest.approx(64 * characterise.UI)
-    groups = (round(stop / characterise.UI) - characterise.LIMITER_LEAD_BITS) // characterise.LIMITER_GROUP_BITS
-    assert characterise.LIMITER_LEVELS_MV[groups - 1] == 64
-    assert characterise.LIMITER_LEVELS_MV[groups] > characterise.LIMITER_FIT_MAX_MV
+    points, stop = characterise.limiter_pattern()
+    assert characterise.limiter_fit_stop() == pytest.approx(64 * characterise.UI)
+    assert characterise.limiter_fit_stop() == pytest.approx(stop)
+    assert characterise.LIMITER_LEVELS_MV[-1] == 64
 
 
 def test_limiter_fit_ignores_the_output_after_its_window():
     time, x = pattern_wave()
-    stop = characterise.limiter_fit_stop()
+    stop = (characterise.LIMITER_LEAD_BITS + 4 * characterise.LIMITER_GROUP_BITS) * characterise.UI
     y = characterise.limiter(x, 1e-12, 10.0, 0.3, 2.5e9, 40e-12)
     harder = characterise.limiter(x, 1e-12, 20.0, 0.15, 1.2e9, 90e-12)
     y = np.where(time < stop, y, harder)
@@ -420,7 +419,7 @@ def test_slicer_levels_hold_from_reset_to_the_sampling_edge():
 
 def test_limiter_pattern_steps_up_in_amplitude():
     points, stop = characterise.limiter_pattern()
-    assert stop == pytest.approx((characterise.LIMITER_LEAD_BITS + 84) * characterise.UI)
+    assert stop == pytest.approx((characterise.LIMITER_LEAD_BITS + 60) * characterise.UI)
     peaks = []
     group = characterise.LIMITER_GROUP_BITS * characterise.UI
     for index in range(len(characterise.LIMITER_LEVELS_MV)):

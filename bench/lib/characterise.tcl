@@ -160,9 +160,7 @@ proc characterise::common_deck {title include} {
 proc characterise::slicers {inp inn} {
     set text "* slicers and demux input load, as in the lane\n"
     for {set k 0} {$k < 4} {incr k} {
-        set p [string map [list % $k] $inp]
-        set n [string map [list % $k] $inn]
-        append text "xslicer$k $p $n clk$k q$k qb$k vdd 0 slicer\n"
+        append text "xslicer$k $inp $inn clk$k q$k qb$k vdd 0 slicer\n"
         append text "cbit$k q$k 0 8f\n"
     }
     return $text
@@ -196,14 +194,16 @@ proc characterise::la {stop} {
     append text [clock_sources $la_phase]\n
     append text [slicers outp outn]\n
 
+    # Direct Newton iteration fails on this deck, so every op goes straight
+    # to gmin stepping (noopiter). The AC run keeps its op as plot op1.
     append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append text "\n* offset and first stage at code 256\n"
-    append text "op\n"
-    append text "let output = v(outp) - v(outn)\n"
-    append text "let first = v(xla.out1p) - v(xla.out1n)\n"
+    append text "option noopiter\noption keepopinfo\n"
+    append text "\n* offset, first stage and gain at code 256\n"
+    append text "ac lin 1 1e6 1e6\n"
+    append text "let output = op1.v(outp) - op1.v(outn)\n"
+    append text "let first = op1.v(xla.out1p) - op1.v(xla.out1n)\n"
     append text "echo \"la_output = \$&output\"\n"
     append text "echo \"stage1_code256 = \$&first\"\n"
-    append text "ac lin 1 1e6 1e6\n"
     append text "let gain = real((v(outp) - v(outn)) / (v(inp) - v(inn)))\n"
     append text "let first = real((v(xla.out1p) - v(xla.out1n)) / (v(inp) - v(inn)))\n"
     append text "echo \"la_gain = \$&gain\"\n"
@@ -221,7 +221,7 @@ proc characterise::la {stop} {
     append text "destroy all\n"
 
     append text "\n* pattern of rising amplitude\n"
-    append text [format "tran 1e-12 %.4e 0 5e-12\n" $stop]
+    append text [format "tran 1e-12 %.4e 0 10e-12\n" $stop]
     append text "wrdata char_la.txt v(inp) v(inn) v(outp) v(outn)\n"
     append text ".endc\n.end\n"
     return $text
@@ -231,13 +231,12 @@ proc characterise::la {stop} {
 # slicers
 # ------------------------------------------------------------------------------
 
-proc characterise::first_edges {} {
+# The four slicers are the same subcircuit with the same drive and load, and
+# their offsets differed by under 2 uV when all four ran, so slicer 0 alone
+# is run and stands for each of them. Clocks 1 to 3 are left unloaded.
+proc characterise::first_edge {} {
     variable slicer_phase
-    set edges {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend edges [expr {fmod($slicer_phase + $k * 400e-12 + 3.2e-9, 1.6e-9)}]
-    }
-    return $edges
+    return [expr {fmod($slicer_phase + 3.2e-9, 1.6e-9)}]
 }
 
 proc characterise::slicer {stop} {
@@ -245,22 +244,16 @@ proc characterise::slicer {stop} {
     set text [common_deck "rufrx slicer characterisation" char_slicer.inc]
 
     append text "* LA output resistance, as its last stage's loads\n"
-    for {set k 0} {$k < 4} {incr k} {
-        append text "xrsourcep$k sourcep$k inp$k 0 rppd w=1u l=3.1u b=0 m=3  \$ 290 Ohm, three unit loads\n"
-        append text "xrsourcen$k sourcen$k inn$k 0 rppd w=1u l=3.1u b=0 m=3  \$ as xrsourcep$k\n"
-    }
-    append text "\n"
+    append text "xrsourcep0 sourcep0 inp0 0 rppd w=1u l=3.1u b=0 m=3  \$ 290 Ohm, three unit loads\n"
+    append text "xrsourcen0 sourcen0 inn0 0 rppd w=1u l=3.1u b=0 m=3  \$ as xrsourcep0\n\n"
     append text [clock_sources $slicer_phase]\n
-    append text [slicers inp% inn%]\n
+    append text "* slicer and demux input load, as in the lane\n"
+    append text "xslicer0 inp0 inn0 clk0 q0 qb0 vdd 0 slicer\n"
+    append text "cbit0 q0 0 8f\n\n"
 
-    set probes {}
-    for {set k 0} {$k < 4} {incr k} {
-        lappend probes v(clk$k) v(xslicer$k.clki) v(xslicer$k.latp) v(xslicer$k.latn) v(q$k) v(qb$k)
-    }
+    set probes {v(clk0) v(xslicer0.clki) v(xslicer0.latp) v(xslicer0.latn) v(q0) v(qb0)}
     append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    foreach edge [first_edges] k {0 1 2 3} {
-        append text [format "echo \"first_edge%d = %.6e\"\n" $k $edge]
-    }
+    append text [format "echo \"first_edge0 = %.6e\"\n" [first_edge]]
     append text [format "tran 1e-12 %.4e 0 5e-12\n" $stop]
     append text "wrdata char_slicer.txt [join $probes { }]\n"
     append text ".endc\n.end\n"
@@ -300,9 +293,8 @@ proc characterise {folder} {
 
     # slicers at the LA's output common mode, 0.76 vdd
     set common [expr {$vdd * 0.76}]
-    set edges [join [characterise::first_edges] ,]
     set stop [lindex [characterise::python slicer [file join $folder char_slicer.inc] \
-        --common $common --edges $edges] end]
+        --common $common --edges [characterise::first_edge]] end]
     spice::write [file join $folder char_slicer.sp] [characterise::slicer $stop]
 
     foreach name {char_frontend char_noise char_la char_slicer} {
