@@ -406,18 +406,19 @@ result in the run folder starts with ``char_``.
    ============ ============================== ================================ =============================
    run          source                         load                             analyses
    ============ ============================== ================================ =============================
-   operating    every photocurrent at its PRBS as front end                       op at code 0, every vector
-   point        mean                                                            written as ASCII raw file
-   front end    1 mA AC on one photocurrent    victim LA, four slicers in       per CTLE code: op, three AC
-                at a time, every photocurrent  reset (clocks low), 8 fF on each sweeps, each analysis started
-                at its PRBS mean               slicer output                    from the operating point
+   operating    every photocurrent at its PRBS as front end                       op at code 0 by gmin stepping,
+   point        mean                                                            every vector written as ASCII
+                                                                                raw file, sparse solver
+   front end    1 mA AC on one photocurrent    victim LA, four slicers in       per CTLE code: three AC sweeps,
+                at a time, every photocurrent  reset (clocks low), 8 fF on each each started from the operating
+                at its PRBS mean               slicer output                    point, KLU
    noise        as front end                   as front end                     per CTLE code: ``.noise``,
                                                                                 sparse solver
-   LA           PWL through 480 Ohm (``rppd``  four slicers clocked at 625 MHz  op, AC at 1 MHz, op with each
-                as the CTLE load) and 10 fF a  through 100 Ohm, 83 ps ramps     trim bit flipped, transient
-                side, at 10/13 of vdd                                           of 35.2 ns
-   slicer       DC level a cycle through       8 fF on each q, clocked as in    transient of 41 ns
-                290 Ohm (three ``rppd`` units  the lane
+   LA           PWL through 480 Ohm (``rppd``  four slicers clocked at 625 MHz  AC at 1 MHz, op with each trim
+                as the CTLE load) and 10 fF a  through 100 Ohm, 83 ps ramps     bit flipped, transient of
+                side, at 10/13 of vdd                                           25.6 ns with steps up to 10 ps
+   slicer       DC level a cycle through       slicer 0, 8 fF on q, clocked as  transient of 41 ns with steps
+                290 Ohm (three ``rppd`` units  in the lane                      up to 5 ps
                 as the LA's last stage), at
                 0.76 vdd
    ============ ============================== ================================ =============================
@@ -430,35 +431,52 @@ ngspice session. The output is ``v(ctle_outp) - v(ctle_outn)`` inside the victim
 df = 1/(256 UI) = 9.765625 MHz and k = 1 to 2560, which ends at 25 GHz.
 
 Every AC and noise analysis of ngspice starts with an operating point of its own,
-and direct Newton iteration fails on this deck, so each one took about 660 iterations
-of gmin stepping. The operating-point run therefore solves the front end once, and
-``python3 -m rufrx.characterise nodeset`` turns its node voltages (device-internal
-nodes and branch currents left out) into ``.nodeset`` lines that the front-end and
-noise decks include. Each later operating point then converges in six iterations to
-the same solution: the offsets and noise figures of the typical corner did not move
-in their printed digits. KLU cannot apply a ``.nodeset`` and breaks ``.noise``, so both
-decks keep the sparse solver.
+and direct Newton iteration fails on this deck, so each one would take about 560
+iterations of gmin stepping. The operating-point run therefore solves the front end
+once, by gmin stepping straight away (``option noopiter``, since the direct iterations
+only fail), and ``python3 -m rufrx.characterise nodeset`` turns its node voltages into
+``.nodeset`` lines that the front-end and noise decks include. Device-internal nodes,
+the transistors' thermal nodes (``dt``, at zero) and branch currents are left out, and
+so are the nodes that a top-level voltage source holds to ground (supplies, boost pins,
+photocurrent nodes and clock drives). KLU can hold a nodeset only at a node whose
+diagonal element exists, and a node driven by nothing but a voltage source has none,
+so the front-end deck runs on KLU with these nodes left out. Each later operating
+point then converges in about six iterations to the same solution. ngspice runs no
+``.noise`` under KLU, so the noise deck keeps the sparse solver. Each AC sweep keeps
+its operating point (``option keepopinfo``), and that of the first sweep of a code
+gives the code's offset.
 
-Each source is swept once a code, by ``ac dec 100`` from df to 26 GHz (343 points,
+Each source is swept once a code, by ``ac dec 80`` from df to 26 GHz (275 points,
 the last stretched onto 26 GHz by ngspice). ``fill`` takes the response onto the
-2560 bins: the delay of the phase at 2 GHz is taken out, magnitude and the remaining
-phase are interpolated linearly between the computed points, and the delay is put
-back. The remaining phase must turn by less than pi/2 between points wherever the
-magnitude is above 1% of its peak, else the characterisation stops. Against the
-2560-point sweeps of the same run (typical corner, extracted TIA, 21 December 2026)
-the pulse peaks moved by at most 0.001 mV, the model's eye at a code by at most
-0.02 mV, and the flip table, the trained codes, the long-run eye and the margin at
-1e-12 not at all.
+2560 bins: the delay of the phase at 2 GHz is taken out, the log magnitude and the
+remaining phase are interpolated by natural cubic splines in log frequency, and the
+delay is put back. The remaining phase must turn by less than pi/2 between points
+wherever the magnitude is above 1% of its peak, else the characterisation stops. At
+80 points a decade it turned by at most 0.92 rad on the design at tt and ss and by
+0.98 rad on the planted CTLE degeneration fault (ss), where 50 points a decade would
+reach 1.59 rad on that fault (the sweeps of the CI run of 5dfd584, resampled). Against
+sweeps computed on all 2560 bins (typical corner, extracted TIA, 21 December 2026),
+the pulse response moved by at most 0.00005 mV for the victim and 0.0004 mV for an
+aggressor at any time and code, where the linear fill of 100 points a decade had
+moved it by 0.0046 mV and 0.0017 mV. With the fault, the model's eye at ss came out at
+90.72 mVppd and its margin at 1e-12 at -9.09 mV, both as before these changes (commit
+a43cdce), so the eye row still catches it.
 
 The LA run uses ``la`` with its trim DAC at code 256 and the lane's bias block, whose
 TIA and CTLE outputs are sunk in copies of those blocks' bias diodes. The transient
-carries PRBS7 in groups of 12 bits at 4, 8, 16, 32, 64, 128 and 200 mVppd after 4
-bits at zero, with 83 ps edges. The fit uses the groups up to 64 mVppd (section 11.2).
+carries PRBS7 in groups of 12 bits at 4, 8, 16, 32 and 64 mVppd after 4 bits at zero,
+with 83 ps edges, and the fit uses all of it (section 11.2). Its operating points go
+straight to gmin stepping as in the operating-point run, and the AC run keeps its own
+for the offset.
 
-The slicer run drives each of the four slicers with its own sequence of levels. After
-a lead decision at -5 mV, each level L of 3, 2, 1.5, 1, 0.5 and 0.1 mV is applied as
-+L, +L, -L, -L, so every level follows a decision of either sign. The input moves
-100 ps after each falling clock edge.
+The slicer run drives slicer 0 with a sequence of levels. After a lead decision at
+-5 mV, each level L of 3, 2, 1.5, 1, 0.5 and 0.1 mV is applied as +L, +L, -L, -L, so
+every level follows a decision of either sign. The input moves 100 ps after each
+falling clock edge. The four slicers are the same subcircuit with the same drive and
+load, so slicer 0 stands for all four. When all four ran, each on its own clock
+phase, their offsets differed by 0.25 uV at tt and 0.02 uV at ss (``signoff sim`` of
+the model bench, 21 December 2026) and by 1.7 uV at ff (CI run of 5dfd584), as their
+time steps differed.
 
 11.2 Reduction
 --------------
@@ -477,27 +495,30 @@ The parameters are taken from the runs as follows.
                                         20 points a decade, per code
    ``limiter.gain``, ``swing_v``,       least squares of delay(pole(A tanh(G (x + o) / A))) on the
    ``pole_hz``, ``delay_s``             differential LA pins, resampled to 1 ps, from 2 ns to the end
-                                        of the 64 mVppd group (``limiter.fit_stop_s``, 25.6 ns)
+                                        of the pattern (``limiter.fit_stop_s``, 25.6 ns)
    ``limiter.offset_v``                 LA output at zero input over its 1 MHz gain, held in the fit
    ``limiter.fit_rms_v``                rms of the fit residual
    ``trim.bit_weight_v``                change of the first-stage output when the bit is flipped from
                                         code 256, over the first stage's 1 MHz gain
    ``slicer.offset_v``                  input at which the latch difference, taken when the latch
                                         common mode falls to 0.55 vdd, is zero, fitted with a term for
-                                        the previous decision over levels up to 1.5 mV
-   ``slicer.sensitivity_v``             smallest tested level at and above which every slicer's ``q``
+                                        the previous decision over levels up to 1.5 mV, slicer 0's
+                                        value given to all four
+   ``slicer.sensitivity_v``             smallest tested level at and above which the slicer's ``q``
                                         is right at the falling clock edge (where the demux samples it)
                                         for both signs after either decision
    ``slicer.buffer_delay_s``            clock pin to ``clki``, both rising through vdd/2, mean of all
-                                        edges of all four slicers
+                                        edges
    ==================================== ==================================================================
 
-The limiter fit stops after the 64 mVppd group. At the codes that training chooses,
-the CTLE output stays within 41 mV of its mean at every corner (model), so the 128 and
-200 mVppd groups, where the LA limits hard, lie beyond anything the lane carries. Fitted
-over all seven groups, those two groups set most of the residual, and the fit traded the
-shape at the lane's level for the shape at theirs. The model's ff eye then came out
-flatter on top than the transistors', with its best phase 0.063 UI late (section 10.1).
+The pattern ends with the 64 mVppd group. At the codes that training chooses, the CTLE
+output stays within 41 mV of its mean at every corner (model), so the 128 and 200 mVppd
+groups that the pattern once carried, where the LA limits hard, lay beyond anything the
+lane carries. Fitted over all seven groups, those two groups set most of the residual,
+and the fit traded the shape at the lane's level for the shape at theirs. The model's ff
+eye then came out flatter on top than the transistors', with its best phase 0.063 UI
+late (section 10.1). Once the fit stopped after the 64 mVppd group, the last two groups
+were simulated for nothing, and they were dropped.
 
 The sign conventions are those of the lane. More victim light gives a positive
 ``outp - outn``. A set trim bit raises ``outp - outn``, so its weight is positive, and
@@ -544,7 +565,6 @@ one aggressor, at the CTLE output.
    slicer offset, all four (uV)           -33       -36       -20
    slicer sensitivity (mV)                1.5       1.0       1.5
    clock buffer delay (ps)                59.6      74.8      48.9
-   CPU, all four runs (s)                 246       264       235
    ====================================== ========= ========= =========
 
 The limiter rows come from the LA runs of the sign-off run of commit c0d4722 (lane
@@ -556,14 +576,6 @@ Aggressors A and B give the same response to four digits, because the bond wires
 symmetric about the victim. The pulse-response check left at most 0.02% of the peak in
 the tail and changed the peak by at most 0.006% at every corner. The CTLE output sits
 at 0.924 V (tt), 0.877 V (ss) and 0.971 V (ff).
-
-The CPU row above is from the schematic TIA. With the extracted TIA, 24 operating
-points by gmin stepping and 24 sweeps of 2560 points cost 594 CPU s at the typical
-corner (``signoff sim`` of the model bench, 21 December 2026, seven other runs on the
-machine), the noise run 85 s, the LA run 64 s and the slicer run 32 s. With one
-operating point by gmin stepping and one logarithmic sweep a source, the same
-characterisation cost 14 s for the operating point, 113 s for the front end, 19 s for
-noise, 56 s for the LA and 22 s for the slicers, 224 CPU s in all against 776.
 
 11.4 Slicer memory
 ------------------
@@ -585,3 +597,99 @@ between -0.5 and 0 mV at tt, which holds the fitted -33 uV.
 The TIA bandwidth is not printed by these runs. Mismatch, device noise in transient
 and clock jitter are not part of the characterisation. The noise figure is the output
 noise of the front end alone and is not referred to the input here.
+
+11.6 Cost
+---------
+
+The characterisation runs at the start of every lane, model and overload bench, ten
+times in a sign-off (the lane and model benches and the CTLE degeneration fault's model
+bench at three corners each, and the overload bench at ss). Its cost by run is given
+below, from ``signoff sim signoff/rufrx.toml model`` on 21 December 2026 with the
+extracted TIA, before the changes of this section (commit a43cdce) and after them.
+Other simulations shared the machine, and the same unchanged run varied by up to a
+third in CPU time from one bench run to the next. The fault's model bench at ss cost
+209.0 CPU s in characterisation before and 114.6 s after.
+
+.. table:: CPU seconds of the characterisation runs
+
+   ================== ======== ======== ======== ========
+   run                tt,      tt,      ss,      ss,
+                      before   after    before   after
+   ================== ======== ======== ======== ========
+   operating point    15.1     9.6      11.7     7.9
+   front end          114.2    37.5     113.2    35.7
+   noise              19.6     18.8     23.1     20.8
+   LA                 55.6     22.9     43.6     24.9
+   slicer             32.6     4.2      21.4     6.0
+   total              236.9    92.9     213.1    95.3
+   ================== ======== ======== ======== ========
+
+The decks of commit d44d013 were run alone at tt with ``rusage`` after each analysis
+to find where the time went. Each operating point of the front-end deck cost 1.5 to
+2.1 s, nearly all of it in the first few iterations, while the nodesets were held
+(about 0.2 s an iteration against 0.011 s for a free one), so its 32 operating points
+took about 59 s. Its 24 sweeps of 343 points took about 58 s, 7.9 ms a point on the
+sparse solver, of which 4.3 ms was the complex factorisation. The LA transient took
+47.6 s for 8783 time points, nine tenths of it in device evaluation, over 35.2 ns of
+which the fit read 25.6 ns, and its 12 operating points went through about 100 failing
+direct iterations each before gmin stepping. The slicer transient of four slicers took
+28.6 s. Each of the three front-end decks spends about 5 s reading the netlist.
+
+The changes and their measured effect at tt are listed below. The first row was run
+on commit e4d043a, whose clocks were pulse sources, against that commit. The second
+row holds the first two changes on a43cdce, against a43cdce, and each later row adds
+one change to the row above.
+
+.. table:: Changes to the characterisation, typical corner
+
+   ===================================== ============ ===================================
+   change                                CPU, total   figures moved
+   ===================================== ============ ===================================
+   offsets from the operating points of  242 s, 234 s none
+   the AC sweeps (``keepopinfo``), noise
+   in the AC deck's session
+   gmin stepping without direct          237 s, 192 s none
+   iterations; no nodesets on thermal
+   nodes
+   50 points a decade, cubic fill        192 s, 170 s pulse peaks 0.001 mV, eye at a code
+                                                      0.02 mV
+   LA pattern ends at 64 mVppd           170 s, 181 s none
+   LA operating points without direct    181 s, 167 s none
+   iterations, the AC run's kept
+   LA time step up to 10 ps              167 s, 139 s limiter A -0.3 mV, long-run eye
+                                                      -0.03 mV, margin at 1e-12 -0.01 mV
+   slicer 0 alone                        139 s, 114 s slicer offsets 0.5 to 0.8 uV,
+                                                      no model figure
+   front end on KLU, noise in a deck of  114 s, 86 s  none
+   its own on the sparse solver
+   80 points a decade                    86 s, 93 s   pulse peaks 0.001 mV
+   ===================================== ============ ===================================
+
+At ss the kept set moved the pulse peaks by at most 0.001 mV, the long-run eye from
+155.19 to 155.16 mVppd, the margin at 1e-12 from -6.12 to -6.13 mV and the eye at a
+code by at most 0.02 mV, except code 7 (113.24 to 113.39 mVppd). The flip table's
+spans at codes 5 and 6 moved by one trim code (52 to 53 and 54 to 53), and training
+still chose code 5 and trim 256. With the old and the new limiter fit swapped alone
+into the same characterisation, the spans and code 7 followed the limiter (its delay
+moved from 113.4 to 113.6 ps with the 10 ps step), a shift smaller than one trim step
+at the span's edge. The LA is now characterised with the same largest step as the
+lane's own transient.
+
+Tried and not kept, on single decks at tt:
+
+* LA slicers with their clocks held low: the pole moved from 1.64 to 2.21 GHz and the
+  delay from 98.7 to 81.2 ps, because an evaluating slicer loads the LA more than one
+  in reset.
+* LA time step up to 20 ps (pulse clocks): A +1.8 mV and the pole -0.3%.
+* Four slicers with a time step up to 10 ps: offsets +1.5 uV and the clock buffer
+  delay from 59.67 to 60.47 ps, for a transient of 14.5 s against 5.1 s for slicer 0
+  alone at 5 ps.
+* The nine trim steps as one DC sweep of behavioural trim bits: four steps fell back to
+  gmin stepping, for 1999 iterations against 2673 for the nine operating points.
+* The operating point by source stepping: 221 iterations in place of 561, but a CTLE
+  switch node moved by 1.0 mV.
+* The operating point on KLU (7.1 s against 7.6 s, node voltages within 8 nV) and
+  the LA transient on KLU (21.1 s against 20.2 s): device evaluation sets their cost.
+* 10 points a decade for ``.noise``: 0.45 s a code less, and the noise 0.22% lower.
+* 25 to 40 points a decade: aggressor pulse responses off by up to 0.009 mV, and at
+  40 points a decade the phase turned by 1.47 rad of the pi/2 allowed.
