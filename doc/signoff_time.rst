@@ -91,6 +91,15 @@ table.
    crosstalk: the same sources      ss        928 s, 788 s       code 7 closure -0.05 %, held
                                                                  eyes -0.03 mV; code 4 closure
                                                                  and excursions unchanged
+   characterisation: the same       ss        not read           limiter amplitude +2.0 mV,
+   sources (its clocked LA and                                   model eye at 1e-12 -0.06 mV
+   slicer decks)
+   characterisation: front end on   tt, ss    237 s, 93 s (tt);  tt: model eye -0.03 mV, margin
+   KLU, 80 points a decade with a             213 s, 95 s (ss)   -0.01 mV; ss: model eye -0.03
+   cubic fill, LA and operating                                  mV, flip spans of codes 5 and 6
+   points without direct Newton,                                 one trim code apart, training
+   LA step 10 ps, slicer 0 alone                                 unchanged (doc/model.rst,
+                                                                 section 11.6)
    overload: the same sources       ss        1479 s, 1000 s     29 errors of 135 as before;
                                               (transient 5.75,   sink loop end -0.1 uA, least
                                               3.62 s a bit)      load current -0.02 uA, the rest
