@@ -92,7 +92,7 @@ table.
                                                                  eyes -0.03 mV; code 4 closure
                                                                  and excursions unchanged
    characterisation: the same       ss        not read           limiter amplitude +2.0 mV,
-   sources (its clocked LA and                                   model eye at 1e-12 -0.06 mV
+   sources (its clocked LA and                                   model long-run eye -0.06 mV
    slicer decks)
    characterisation: front end on   tt, ss    237 s, 93 s (tt);  tt: model eye -0.03 mV, margin
    KLU, 80 points a decade with a             213 s, 95 s (ss)   -0.01 mV; ss: model eye -0.03
