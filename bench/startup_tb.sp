@@ -17,11 +17,17 @@ vdddemux    vdddemux 0 {vdd}
 vddclkdiv   vddclkdiv 0 {vdd}
 vddrstsync  vddrstsync 0 {vdd}
 
-* 625 MHz, 50 ps 20-80% edges, clkk rising at 1.0 ns + 0.4k ns + m * 1.6 ns
-vclk0   clksource0 0 pulse(0 {vdd} 0.95833n 83.33p 83.33p 0.71667n 1.6n)
-vclk1   clksource1 0 pulse(0 {vdd} 1.35833n 83.33p 83.33p 0.71667n 1.6n)
-vclk2   clksource2 0 pulse(0 {vdd} 1.75833n 83.33p 83.33p 0.71667n 1.6n)
-vclk3   clksource3 0 pulse(0 {vdd} 2.15833n 83.33p 83.33p 0.71667n 1.6n)
+* 625 MHz, 50 ps 20-80% edges, clkk rising at 1.0 ns + 0.4k ns + m * 1.6 ns.
+* The clocks and the slicer outputs are B-sources, which set no breakpoints.
+* After each PULSE or PWL corner ngspice cuts the step to a tenth, and with an
+* edge every 0.2 ns those cuts set most of the time points.
+.func clockedge(u) {u < 83.33p ? u / 83.33p : u < 0.8n ? 1 : u < 0.88333n ? (0.88333n - u) / 83.33p : 0}
+.func clock(t, delay) {t < delay ? 0 : clockedge(t - delay - 1.6n * floor((t - delay) / 1.6n))}
+
+bclk0   clksource0 0 v = {vdd} * clock(time, 0.95833n)
+bclk1   clksource1 0 v = {vdd} * clock(time, 1.35833n)
+bclk2   clksource2 0 v = {vdd} * clock(time, 1.75833n)
+bclk3   clksource3 0 v = {vdd} * clock(time, 2.15833n)
 rclk0   clksource0 clk0 100
 rclk1   clksource1 clk1 100
 rclk2   clksource2 clk2 100
@@ -32,40 +38,41 @@ rclk3   clksource3 clk3 100
 * ------------------------------------------------------------------------------
 
 * Stream bit n is the PRBS5 (x^5 + x^3 + 1) bit n mod 31. Slicer n mod 4
-* decides it at 1.0 ns + 0.4n ns and its output moves 0.25 ns later. Each
-* source holds 31 bits over 49.6 ns, repeated, and starts 0.1 ns before its
-* first decision.
-vslicer0  slicer0 0 pwl(
-+ 0 {vdd}           6.4583n {vdd}     6.5417n 0         11.2583n 0        11.3417n {vdd}    14.4583n {vdd}
-+ 14.5417n 0        16.0583n 0        16.1417n {vdd}    20.8583n {vdd}    20.9417n 0        22.4583n 0
-+ 22.5417n {vdd}    24.0583n {vdd}    24.1417n 0        25.6583n 0        25.7417n {vdd}    27.2583n {vdd}
-+ 27.3417n 0        33.6583n 0        33.7417n {vdd}    35.2583n {vdd}    35.3417n 0        38.4583n 0
-+ 38.5417n {vdd}    40.0583n {vdd}    40.1417n 0        41.6583n 0        41.7417n {vdd}    44.8583n {vdd}
-+ 44.9417n 0        48.0583n 0        48.1417n {vdd}    49.6000n {vdd} ) r=0 td=1.15n
+* decides it at 25.0 ns + 0.4n ns, n taking negative values too, and its
+* output moves 0.25 ns later. Each source repeats its 31 bits every 49.6 ns.
+* The 25.0 ns offset sets the bits that the last release reads, over which
+* the supply currents are measured.
+bslicer0  slicer0 0 v = pwl(time - 25.15n - 49.6n * floor((time - 25.15n) / 49.6n),
++ 0, {vdd},          6.4583n, {vdd},    6.5417n, 0,        11.2583n, 0,       11.3417n, {vdd},   14.4583n, {vdd},
++ 14.5417n, 0,       16.0583n, 0,       16.1417n, {vdd},   20.8583n, {vdd},   20.9417n, 0,       22.4583n, 0,
++ 22.5417n, {vdd},   24.0583n, {vdd},   24.1417n, 0,       25.6583n, 0,       25.7417n, {vdd},   27.2583n, {vdd},
++ 27.3417n, 0,       33.6583n, 0,       33.7417n, {vdd},   35.2583n, {vdd},   35.3417n, 0,       38.4583n, 0,
++ 38.5417n, {vdd},   40.0583n, {vdd},   40.1417n, 0,       41.6583n, 0,       41.7417n, {vdd},   44.8583n, {vdd},
++ 44.9417n, 0,       48.0583n, 0,       48.1417n, {vdd},   49.6000n, {vdd} )
 
-vslicer1  slicer1 0 pwl(
-+ 0 {vdd}           1.6583n {vdd}     1.7417n 0         3.2583n 0         3.3417n {vdd}     8.0583n {vdd}
-+ 8.1417n 0         9.6583n 0         9.7417n {vdd}     11.2583n {vdd}    11.3417n 0        12.8583n 0
-+ 12.9417n {vdd}    14.4583n {vdd}    14.5417n 0        20.8583n 0        20.9417n {vdd}    22.4583n {vdd}
-+ 22.5417n 0        25.6583n 0        25.7417n {vdd}    27.2583n {vdd}    27.3417n 0        28.8583n 0
-+ 28.9417n {vdd}    32.0583n {vdd}    32.1417n 0        35.2583n 0        35.3417n {vdd}    43.2583n {vdd}
-+ 43.3417n 0        48.0583n 0        48.1417n {vdd}    49.6000n {vdd} ) r=0 td=1.55n
+bslicer1  slicer1 0 v = pwl(time - 25.55n - 49.6n * floor((time - 25.55n) / 49.6n),
++ 0, {vdd},          1.6583n, {vdd},    1.7417n, 0,        3.2583n, 0,        3.3417n, {vdd},    8.0583n, {vdd},
++ 8.1417n, 0,        9.6583n, 0,        9.7417n, {vdd},    11.2583n, {vdd},   11.3417n, 0,       12.8583n, 0,
++ 12.9417n, {vdd},   14.4583n, {vdd},   14.5417n, 0,       20.8583n, 0,       20.9417n, {vdd},   22.4583n, {vdd},
++ 22.5417n, 0,       25.6583n, 0,       25.7417n, {vdd},   27.2583n, {vdd},   27.3417n, 0,       28.8583n, 0,
++ 28.9417n, {vdd},   32.0583n, {vdd},   32.1417n, 0,       35.2583n, 0,       35.3417n, {vdd},   43.2583n, {vdd},
++ 43.3417n, 0,       48.0583n, 0,       48.1417n, {vdd},   49.6000n, {vdd} )
 
-vslicer2  slicer2 0 pwl(
-+ 0 0               0.0583n 0         0.1417n {vdd}     1.6583n {vdd}     1.7417n 0         8.0583n 0
-+ 8.1417n {vdd}     9.6583n {vdd}     9.7417n 0         12.8583n 0        12.9417n {vdd}    14.4583n {vdd}
-+ 14.5417n 0        16.0583n 0        16.1417n {vdd}    19.2583n {vdd}    19.3417n 0        22.4583n 0
-+ 22.5417n {vdd}    30.4583n {vdd}    30.5417n 0        35.2583n 0        35.3417n {vdd}    38.4583n {vdd}
-+ 38.5417n 0        40.0583n 0        40.1417n {vdd}    44.8583n {vdd}    44.9417n 0        46.4583n 0
-+ 46.5417n {vdd}    48.0583n {vdd}    48.1417n 0        49.6000n 0 ) r=0 td=1.95n
+bslicer2  slicer2 0 v = pwl(time - 25.95n - 49.6n * floor((time - 25.95n) / 49.6n),
++ 0, 0,              0.0583n, 0,        0.1417n, {vdd},    1.6583n, {vdd},    1.7417n, 0,        8.0583n, 0,
++ 8.1417n, {vdd},    9.6583n, {vdd},    9.7417n, 0,        12.8583n, 0,       12.9417n, {vdd},   14.4583n, {vdd},
++ 14.5417n, 0,       16.0583n, 0,       16.1417n, {vdd},   19.2583n, {vdd},   19.3417n, 0,       22.4583n, 0,
++ 22.5417n, {vdd},   30.4583n, {vdd},   30.5417n, 0,       35.2583n, 0,       35.3417n, {vdd},   38.4583n, {vdd},
++ 38.5417n, 0,       40.0583n, 0,       40.1417n, {vdd},   44.8583n, {vdd},   44.9417n, 0,       46.4583n, 0,
++ 46.5417n, {vdd},   48.0583n, {vdd},   48.1417n, 0,       49.6000n, 0 )
 
-vslicer3  slicer3 0 pwl(
-+ 0 0               0.0583n 0         0.1417n {vdd}     1.6583n {vdd}     1.7417n 0         3.2583n 0
-+ 3.3417n {vdd}     6.4583n {vdd}     6.5417n 0         9.6583n 0         9.7417n {vdd}     17.6583n {vdd}
-+ 17.7417n 0        22.4583n 0        22.5417n {vdd}    25.6583n {vdd}    25.7417n 0        27.2583n 0
-+ 27.3417n {vdd}    32.0583n {vdd}    32.1417n 0        33.6583n 0        33.7417n {vdd}    35.2583n {vdd}
-+ 35.3417n 0        36.8583n 0        36.9417n {vdd}    38.4583n {vdd}    38.5417n 0        44.8583n 0
-+ 44.9417n {vdd}    46.4583n {vdd}    46.5417n 0        49.6000n 0 ) r=0 td=2.35n
+bslicer3  slicer3 0 v = pwl(time - 26.35n - 49.6n * floor((time - 26.35n) / 49.6n),
++ 0, 0,              0.0583n, 0,        0.1417n, {vdd},    1.6583n, {vdd},    1.7417n, 0,        3.2583n, 0,
++ 3.3417n, {vdd},    6.4583n, {vdd},    6.5417n, 0,        9.6583n, 0,        9.7417n, {vdd},    17.6583n, {vdd},
++ 17.7417n, 0,       22.4583n, 0,       22.5417n, {vdd},   25.6583n, {vdd},   25.7417n, 0,       27.2583n, 0,
++ 27.3417n, {vdd},   32.0583n, {vdd},   32.1417n, 0,       33.6583n, 0,       33.7417n, {vdd},   35.2583n, {vdd},
++ 35.3417n, 0,       36.8583n, 0,       36.9417n, {vdd},   38.4583n, {vdd},   38.5417n, 0,       44.8583n, 0,
++ 44.9417n, {vdd},   46.4583n, {vdd},   46.5417n, 0,       49.6000n, 0 )
 
 rslicer0  slicer0 d0 1k
 rslicer1  slicer1 d1 1k
@@ -76,15 +83,18 @@ rslicer3  slicer3 d3 1k
 * reset
 * ------------------------------------------------------------------------------
 
-* Release k (k = 0 to 7) is at 4.25 ns + 24.2k ns, which is 0.05 ns + 0.2k ns
-* after a clk0 edge. Reset is asserted again 20 ns after each release.
+* Release k (k = 0 to 7) is at 1.05 ns + 21k ns, which is 0.05 ns + 0.2k ns
+* after a clk0 edge. Reset is asserted again 20 ns after each release, after
+* the last word that is read, and held low for 1 ns. That is long enough for
+* the clears to return every flip-flop of rstsync, the demux dividers and
+* clkdiv to its reset state before the next release.
 vreset  resetsource 0 pwl(
-+ 0 0               4.2083n 0         4.2917n {vdd}     24.2083n {vdd}    24.2917n 0        28.4083n 0
-+ 28.4917n {vdd}    48.4083n {vdd}    48.4917n 0        52.6083n 0        52.6917n {vdd}    72.6083n {vdd}
-+ 72.6917n 0        76.8083n 0        76.8917n {vdd}    96.8083n {vdd}    96.8917n 0        101.0083n 0
-+ 101.0917n {vdd}   121.0083n {vdd}   121.0917n 0       125.2083n 0       125.2917n {vdd}   145.2083n {vdd}
-+ 145.2917n 0       149.4083n 0       149.4917n {vdd}   169.4083n {vdd}   169.4917n 0       173.6083n 0
-+ 173.6917n {vdd} )
++ 0 0               1.0083n 0         1.0917n {vdd}     21.0083n {vdd}    21.0917n 0        22.0083n 0
++ 22.0917n {vdd}    42.0083n {vdd}    42.0917n 0        43.0083n 0        43.0917n {vdd}    63.0083n {vdd}
++ 63.0917n 0        64.0083n 0        64.0917n {vdd}    84.0083n {vdd}    84.0917n 0        85.0083n 0
++ 85.0917n {vdd}    105.0083n {vdd}   105.0917n 0       106.0083n 0       106.0917n {vdd}   126.0083n {vdd}
++ 126.0917n 0       127.0083n 0       127.0917n {vdd}   147.0083n {vdd}   147.0917n 0       148.0083n 0
++ 148.0917n {vdd} )
 rreset  resetsource rst_n 100
 
 * ------------------------------------------------------------------------------
@@ -130,13 +140,17 @@ cwclkdiv  clk_div 0 20f  $ word clock route to the logic
 * run and checks
 * ------------------------------------------------------------------------------
 
+.options klu
+
 .control
-tran 5p 194n 0 20p
+* The 30 ps step limit puts the clk_div edges about 9 ps late at tt, against
+* a run with 5 ps steps.
+tran 5p 168.4n 0 30p
 
 * supply currents over the last release's three words
-meas tran demuxsupply avg i(vdddemux) from=183.45n to=193.05n
-meas tran clkdivsupply avg i(vddclkdiv) from=183.45n to=193.05n
-meas tran rstsyncsupply avg i(vddrstsync) from=183.45n to=193.05n
+meas tran demuxsupply avg i(vdddemux) from=157.85n to=167.45n
+meas tran clkdivsupply avg i(vddclkdiv) from=157.85n to=167.45n
+meas tran rstsyncsupply avg i(vddrstsync) from=157.85n to=167.45n
 let demuxua = -demuxsupply / 4 * 1e6
 let clkdivua = -clkdivsupply * 1e6
 let rstsyncua = -rstsyncsupply * 1e6
@@ -192,7 +206,7 @@ let holdcount = 0
 
 let release = 0
 while release lt 8
-  let trelease = 4.25n + 24.2n * release
+  let trelease = 1.05n + 21n * release
   let index = floor((trelease + 9.8n) / step)
   let indexend = floor((trelease + 19.8n) / step)
   let indexreset = floor((trelease + 20n) / step)
@@ -253,7 +267,7 @@ while release lt 8
     end
     let wordrelease[wordcount] = release
     if matches eq 1
-      let latency = tclock - 1.0n - 0.4n * place
+      let latency = tclock - 25.0n - 0.4n * place
       let latency = latency - 12.4n * floor(latency / 12.4n)
       let wordlatency[wordcount] = latency
       let wordgood[wordcount] = 1
