@@ -100,6 +100,13 @@ table.
    points without direct Newton,                                 one trim code apart, training
    LA step 10 ps, slicer 0 alone                                 unchanged (doc/model.rst,
                                                                  section 11.6)
+   reset order: clocks and slicer   tt, ss,   432 s, 210 s (tt,  misordered releases 0 at every
+   outputs as behavioural sources,  ff        back to back);     corner; latency +5 ps, setup
+   step 30 ps, KLU, releases 21 ns            ss 566, 243 s;     and hold windows within 5 ps,
+   apart with 1 ns of reset in                ff 613, 264 s      supply currents within 1.2 %;
+   place of 24.2 ns with 4.2 ns                                  clk_div edges 9.3 ps late
+                                                                 against a 5 ps reference (2.7
+                                                                 ps before)
    overload: the same sources       ss        1479 s, 1000 s     29 errors of 135 as before;
                                               (transient 5.75,   sink loop end -0.1 uA, least
                                               3.62 s a bit)      load current -0.02 uA, the rest
