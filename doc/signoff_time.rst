@@ -15,7 +15,11 @@ Every bench prints its own CPU time. A command bench prints ``bench_cpu_s``, the
 time of its process and of every child that it has waited for, read from
 ``/proc/self/stat`` (``spice::process_cpu``). A deck ends with ``rusage all``, and its
 post script (``python3 -m rufrx.cpu deck``) prints ``cpu_s`` as the sum of ngspice's
-netlist loading, expansion, parsing and analysis timers. ``make check`` ends with the
+netlist loading, expansion, parsing and analysis timers. These timers follow elapsed
+time, not CPU time: a small transient beside ten busy loops reported 4.69 s of analysis
+against 2.27 s of process CPU. A deck's figure therefore overstates its CPU on a busy
+machine, and the decks (reset order, CTLE, detector and TIA bandwidth) are counted on the
+high side. ``make check`` ends with the
 table of every bench and fault of the run (``python3 -m rufrx.cpu table``) and its
 total, and fails when a bench printed no CPU time. DRC, LVS, extraction and the builds
 of the planted faults are checks of the sign-off command, not benches, and are not in
