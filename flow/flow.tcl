@@ -2,11 +2,11 @@
 # flow.tcl  stock OpenROAD flow of the receive logic
 # ==============================================================================
 
-# The stock flow sources this file back as two hooks. As MAKE_TRACKS it is
-# called once, on a floorplan without tracks. As LAYER_PARASITICS_FILE it is
-# called at every load, where it puts the word clock buffer in after synthesis,
-# reads the SDC again because the flow's own copy of it loses the derate, and
-# sets the platform's wire RC.
+# The stock flow sources this file back as three hooks. As MAKE_TRACKS it is
+# called once, on a floorplan without tracks, and as FASTROUTE_TCL right after
+# it. As LAYER_PARASITICS_FILE it is called at every load, where it puts the
+# word clock buffer in after synthesis, reads the SDC again because the flow's
+# own copy of it loses the derate, and sets the platform's wire RC.
 if {[info commands ord::get_db_block] ne ""} {
     set block [ord::get_db_block]
 
@@ -17,6 +17,21 @@ if {[info commands ord::get_db_block] ne ""} {
         }
         make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
         make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
+        set ::flow_tracks_made 1
+        return
+    }
+
+    # Global routing keeps most of Metal2 and Metal3 free for the pins' vias and
+    # their short links, and sends the long runs up to Metal4 and Metal5. The
+    # detailed router then leaves less than half the violations after its
+    # first pass.
+    if {[info exists ::flow_tracks_made]} {
+        unset ::flow_tracks_made
+        set_global_routing_layer_adjustment Metal2 0.9
+        set_global_routing_layer_adjustment Metal3 0.7
+        set_global_routing_layer_adjustment Metal4 0.3
+        set_global_routing_layer_adjustment Metal5 0.3
+        set_routing_layers -signal Metal2-Metal5
         return
     }
 
