@@ -250,7 +250,7 @@ kept with the changes that answer them.
      - Budgets of 40 minutes on 8 cores and 5 CPU hours (aiming at 30 minutes and
        4 hours), every saving measured at one corner for its effect on the figures
        (doc/signoff_time.rst, section 3).
-     - CPU table printed by ``make check``; CI run of 5dfd584, 4781 s and 7.37 CPU hours, both budgets still missed (rufrx sign-off time, section 5)
+     - CPU table printed by ``make check``; CI run of 90961be, 2268 s (37.8 minutes) and 3.26 CPU hours, both budgets met and the 4-hour aim too, the 30-minute aim not (rufrx sign-off time, section 5)
 
 5 Review of the second cut
 ==========================
@@ -279,5 +279,7 @@ sign-off.
        for every analysis, one logarithmic AC sweep a source), offset samples near
        35 CPU s, shorter crosstalk runs, and the overload bench's training and
        transient at the lane's new cost. Every saving is measured at one corner and
-       every row at all three corners in the CI run.
-     - CPU table printed by ``make check``; CI run of 5dfd584, 4781 s and 7.37 CPU hours, both budgets still missed (rufrx sign-off time, section 5)
+       every row at all three corners in the CI run. The offset samples came to 41 to
+       63 CPU s by leaving the demultiplexers out and by clocks that set no
+       breakpoints, with the slicers still clocked through every code.
+     - CPU table printed by ``make check``; CI run of 90961be, 3.26 CPU hours, every row re-measured at tt, ss and ff; the overload bench started 21 minutes in and took 11 (rufrx sign-off time, sections 3 and 5)

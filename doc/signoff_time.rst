@@ -34,8 +34,10 @@ start first and are the critical path. A lane bench characterises the blocks, ru
 the model and the logic, places the clocks and runs the whole transistor lane, so
 its wall time is the sum of those steps on one core. The overload bench is named by a
 stretch row after the offset and model rows, so it starts only when the crosstalk,
-noise, offset and model benches have freed their cores, and ends near the end of the
-run. The faults run after every row, each at every corner.
+noise, offset and model benches have freed their cores. In the CI run of section 5 the
+lane benches took 19 to 20 minutes from the start of the specification check, the
+overload bench started 21 minutes in and took 11, and the flow started at the same time
+and took 13. The faults run after every row, each at every corner.
 
 3 Savings and their effect
 ==========================
@@ -192,57 +194,59 @@ the largest cost left.
 ===========
 
 Each bench's ``minutes`` in ``signoff/rufrx.toml`` is at least twice its wall time in the
-CI run of section 5: 60 for the lane and overload benches (about 27 and 25 minutes),
-30 for the crosstalk bench (about 8 minutes, two runs at a time), 15 for the model
-bench (about 6 minutes), 30 for the flow (about 10 minutes) and 10 for the logic bench.
+CI run of section 5: 60 for the lane and overload benches (about 20 and 11 minutes),
+30 for the crosstalk bench (about 10 minutes, two runs at a time), 15 for the model
+bench (about 2 minutes), 30 for the flow (about 13 minutes) and 10 for the logic bench.
 The offset, noise, operating-point and deck benches keep the default of 30 minutes for a
 run of a few minutes at most.
 
 5 CI run
 ========
 
-``.ci/run`` ran on a clean clone of 5dfd584 with an empty HOME on the 8 cores of this
-machine, beside two other simulations for its first quarter hour. The table below gives
-the CPU time of every bench and fault, as ``make check`` printed it. The faults' own
-model benches are counted from their run folders in the same way.
+``.ci/run`` ran on a clean clone of 90961be with an empty HOME on the 8 cores of this
+machine, with one flow experiment on two threads beside it. The table below gives the
+CPU time of every bench and fault, as ``make check`` printed it. The faults' own
+benches are counted from their run folders in the same way.
 
-.. table:: CPU seconds by bench and fault, CI run of 5dfd584
+.. table:: CPU seconds by bench and fault, CI run of 90961be
 
    ============= ================================ ======== ==== ======
    configuration stage                            bench    runs CPU s
    ============= ================================ ======== ==== ======
-   tia           specification                    tia      3    29
-   rufrx         specification                    ctle_ac  3    138
+   tia           specification                    tia      3    19
+   rufrx         specification                    ctle_ac  3    111
    rufrx         specification                    detector 3    1
-   rufrx         specification                    flow     1    1832
-   rufrx         specification                    lane     3    4772
-   rufrx         specification                    logic    1    85
-   rufrx         specification                    model    3    1042
-   rufrx         specification                    noise    3    384
-   rufrx         specification                    offset   60   10837
-   rufrx         specification                    oppoint  3    92
-   rufrx         specification                    overload 1    1479
-   rufrx         specification                    startup  3    1769
-   rufrx         specification                    xtalk    3    2860
-   rufrx         fault ctle_decoder_polarity      ctle_ac  3    47
-   rufrx         fault ctle_degeneration_decade   model    3    1102
-   rufrx         fault logic_margin               logic    1    81
-   total                                                        26550
+   rufrx         specification                    flow     1    1365
+   rufrx         specification                    lane     3    2476
+   rufrx         specification                    logic    1    63
+   rufrx         specification                    model    3    438
+   rufrx         specification                    noise    3    312
+   rufrx         specification                    offset   60   2901
+   rufrx         specification                    oppoint  3    90
+   rufrx         specification                    overload 1    693
+   rufrx         specification                    startup  3    782
+   rufrx         specification                    xtalk    3    2054
+   rufrx         fault ctle_decoder_polarity      ctle_ac  3    38
+   rufrx         fault ctle_degeneration_decade   model    3    340
+   rufrx         fault logic_margin               logic    1    53
+   total                                                        11738
    ============= ================================ ======== ==== ======
 
 The run is green and ends SIGNOFF OPEN on the pending list alone, with every met row
 still met and every fault caught (3 of 3 in the lane's configuration, 1 of 1 in the
-TIA's), but it misses both budgets of section 1. Its wall time
-was 4781 s (80 minutes, against 40), and its CPU time 26550 s (7.37 hours, against 5). Three costs stand out.
+TIA's), and 357 tests passed beside it. Its wall time was 2268 s (37.8 minutes) against
+the 40 minutes budgeted, and its CPU time 11738 s (3.26 hours) against 5 and the 4
+aimed at. The specification check took 2015 s and the faults 226 s. The 30 minutes
+aimed at are not reached: the lane benches take about 20 minutes on their own, and the
+overload bench and the flow, which start after the offset and model rows, end the
+specification check at about 34 minutes.
 
-* The offset bench, 10837 CPU s for its 60 samples (155 to 208 s a sample with every
-  core busy), is 41% of the total, and its saving was dropped (section 3).
-* The reset-order deck (``startup``) costs 1769 CPU s, about 590 s a corner. It printed
-  no CPU time before, so its cost was first seen in this run.
-* The overload bench is named after the offset and model rows, so it started about 45
-  minutes into the specification check and ended it at 67 minutes. The specification
-  check took 4029 s against 4360 s in the CI run of 3c37e90.
-
-The lane benches, the critical path before, now take about 27 minutes each with their
-training, and the characterisation, the crosstalk and the model benches cost a third
-to a half of what they did.
+The CI run of 5dfd584 took 4781 s and 26550 CPU s. The savings of section 3 account for
+the difference: the offset samples cost 41 to 63 s each in place of 155 to 208 s, the
+lane transient 3.2 to 3.5 CPU s a bit in place of 5.7 to 6.2, a characterisation about
+90 s in place of about 300, and the reset-order deck 245 to 269 s a corner in place of
+566 to 613. The flow's settings did not change, and it took 1365 CPU s against 1832, a
+spread that was not looked into. The figures of every row are those of the CI run of 5dfd584 within the
+moves named in section 3, except the offset row, whose samples are new draws: its worst
+residual is 7.77, 6.12 and 5.97 mV at tt, ss and ff (sample 17 at every corner) against
+6.49, 5.40 and 5.97 mV, with a mean of 2.81, 2.15 and 3.08 mV.

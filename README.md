@@ -58,13 +58,14 @@ orange. The lane's datasheet is doc/datasheet.rst.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a clean clone of
-5dfd584 (every bench at every corner). The circuits are those of the release run of
+90961be (every bench at every corner). The circuits are those of the release run of
 67a9cbc and the CI run of 3c37e90. What changed is how long and how finely the benches
 simulate (doc/signoff_time.rst), and the figures that moved are named there. Every
 block is simulated from its schematic except the TIA, which is drawn (section 5) and
 simulated from its extracted layout in every bench of the lane, so each figure is
 marked extracted TIA unless it is marked model. The lane bench runs 188 bits of PRBS7
-at 20 uApp with both aggressors, with KLU and a largest step of 10 ps, and compares
+at 20 uApp with both aggressors, with KLU, a largest step of 10 ps and clocks and
+photocurrents that set no breakpoints, and compares
 one whole PRBS7 period after 36 bits of settling (136 to 144 bits, as the pipeline
 latency allows). A short transient proves no low error rate, and ngspice's devices add
 no noise in transient.
@@ -82,19 +83,19 @@ unless marked model.
 | figure | tt | ss (1.14 V, 85 C) | ff (1.26 V, -20 C) | limit |
 |---|---|---|---|---|
 | bit errors, of bits compared | 0 of 144 | 0 of 136 | 0 of 144 | 0, at least 127 |
-| inner eye height at the slicer inputs (mVppd) | 384 | 228 | 577 | at least 150 |
+| inner eye height at the slicer inputs (mVppd) | 383 | 228 | 577 | at least 150 |
 | eye width at the slicer inputs (UI) | 0.812 | 0.703 | 0.859 | at least 0.6 |
 | energy, every lane supply and clock pin (pJ/bit) | 4.64 | 3.87 | 5.59 | at most 16 at tt |
 | setup, hold margin at the clk_div flip-flops (ns) | 0.68, 1.00 | 0.72, 0.96 | 0.66, 1.03 | at least 0.5 (project) |
 | aggressor TIA input excursion, A and B (mV) | 14.5, 14.4 | 24.1, 23.9 | 8.3, 8.3 | at most 50 (project) |
 | model eye height, same bits and codes (mVppd, model) | 378 | 222 | 583 |  |
-| model against the transistors (%) | 1.5 | 2.7 | 1.0 | at most 20 |
+| model against the transistors (%) | 1.5 | 2.8 | 1.1 | at most 20 |
 | best phase, model and transistors (UI) | 1.812, 1.797 | 2.047, 2.047 | 1.578, 1.531 |  |
 | difference of the best phases (UI) | 0.016 | 0.000 | 0.047 | at most 0.05 (project) |
 | difference of the eye centres (UI) | 0.008 | 0.000 | 0.016 |  |
 | clk0 phase from the model (ns) | 0.665 | 0.738 | 0.595 |  |
-| simulation cost (CPU s a bit) | 6.2 | 6.0 | 5.7 |  |
-| lane bench, characterisation to comparison (CPU s) | 1636 | 1598 | 1539 |  |
+| simulation cost (CPU s a bit) | 3.5 | 3.2 | 3.3 |  |
+| lane bench, characterisation to comparison (CPU s) | 860 | 795 | 821 |  |
 
 The model's long run and the other benches give the figures below, each at every
 corner, on the same netlists.
@@ -105,11 +106,11 @@ corner, on the same netlists.
 | long-run eye width (UI) | model | 0.81 | 0.62 | 0.84 |  |
 | margin at 1e-12, 1 ps rms jitter (mV) | model | 78 | -6 | 178 | at least 0 (stretch) |
 | CTLE output noise assumed (mV rms) | model | 1.14 | 1.26 | 1.17 |  |
-| model bench cost (CPU s) | model | 347 | 338 | 356 |  |
+| model bench cost (CPU s) | model | 144 | 145 | 150 |  |
 | input-referred noise, code 4 (nArms) | noise | 394 | 416 | 357 | at most 450 |
 | transimpedance at 100 MHz (kOhm) | noise | 2.73 | 2.82 | 2.54 |  |
 | crosstalk closure at the CTLE output, worse of codes 4 and 7, 127 bits compared (%) | xtalk | 24.3 | 29.7 | 18.9 | at most 25 |
-| crosstalk bench cost (CPU s) | xtalk | 964 | 928 | 968 |  |
+| crosstalk bench cost (CPU s) | xtalk | 679 | 672 | 703 |  |
 | least saturation margin (mV) | oppoint | 83 | 54 | 74 | at least 50 (project) |
 
 The offset bench runs the logic's calibration on the transistor front end and slicers
@@ -119,11 +120,15 @@ the slicer inputs below, against the specification's 12 mV.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | samples | 20 | 20 | 20 |  |
-| worst residual (mV) | 6.49 | 5.40 | 5.97 | at most 12 |
-| mean residual (mV) | 2.78 | 2.15 | 2.39 |  |
-| CPU a sample, every core busy (s) | 170 to 208 | 155 to 174 | 179 to 207 |  |
+| worst residual (mV) | 7.77 | 6.12 | 5.97 | at most 12 |
+| mean residual (mV) | 2.81 | 2.15 | 3.08 |  |
+| CPU a sample, every core busy (s) | 43 to 63 | 41 to 50 | 43 to 53 |  |
 
-The logic bench gives failures = 0 and reset_unknown_outputs = 0 over 16 cases and the reset test, in 85 CPU s.
+The offset bench leaves the demultiplexers out of its netlist, so its samples are new
+draws of the same seeds; the CI run of 5dfd584, with them, gave 6.49, 5.40 and 5.97 mV
+(doc/offset.rst, section 6).
+
+The logic bench gives failures = 0 and reset_unknown_outputs = 0 over 16 cases and the reset test, in 63 CPU s.
 
 The eye at the slicer inputs at typical (from the lane waveforms of the same run) is
 shown below, with the detector's response that the CTLE equalises and the model's
@@ -222,13 +227,14 @@ line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
 The main job characterises the blocks, runs the model and the logic, and runs the
-whole transistor lane at typical at the codes that the logic chose. It takes about half
-an hour on one core (the layout, its extraction and the lane bench at tt), installs the
+whole transistor lane at typical at the codes that the logic chose. It takes about a
+quarter of an hour on one core (the layout, its extraction and the lane bench at tt),
+installs the
 Python packages first and prints its figures and rows:
 
     make extracted lane
 
-A first figure comes in about five minutes from the characterisation and the model
+A first figure comes in about three minutes from the characterisation and the model
 alone at typical, which print the model's trained codes, eye and margin:
 
     make extracted model
@@ -240,17 +246,14 @@ what it needs too:
 
     make check
 
-`.ci/run` checks for the tools and runs `make check`. The run of 5dfd584 took 80
-minutes (4781 s) on 8 cores, against the 40 minutes budgeted and the 30 aimed at, and
-its benches and faults added up to 7.37 CPU hours against 5 (doc/signoff_time.rst,
-which gives the whole CPU table). The run of 3c37e90 had taken 93 minutes and about
-9.5 CPU hours. The lane bench now takes about 27 minutes a corner with its training, at
-5.7 to 6.2 CPU s a bit with every core busy. The 60 offset samples cost 10837 CPU s,
-155 to 208 s each, and are the largest cost left; the reset-order deck costs 1769 CPU s.
-The overload bench starts only after the offset samples and the model benches, because
-sign-off takes the benches in the order of the locked rows, and it ends the
-specification check 67 minutes in. `make check` ends with the CPU table and fails when
-a bench printed no CPU time.
+`.ci/run` checks for the tools and runs `make check`. The run of 90961be took 37.8
+minutes (2268 s) on 8 cores, against the 40 minutes budgeted and the 30 aimed at, and
+its benches and faults added up to 3.26 CPU hours against 5 (doc/signoff_time.rst,
+which gives the whole CPU table). The run of 5dfd584 had taken 80 minutes and 7.37 CPU
+hours. The lane bench takes about 20 minutes a corner with its training, at 3.2 to 3.5
+CPU s a bit with every core busy, and sets the wall time with the overload bench and the
+flow, which start about 21 minutes in. The 60 offset samples cost 2901 CPU s, 41 to 63 s
+each. `make check` ends with the CPU table and fails when a bench printed no CPU time.
 Other targets are
 `make model` (characterisation and model at typical), `make logic` (the logic bench),
 `make logic-synth`, `make flow` (the logic through the stock OpenROAD flow, doc/logic.rst,
