@@ -113,6 +113,11 @@ table.
    place of 24.2 ns with 4.2 ns                                  clk_div edges 9.3 ps late
                                                                  against a 5 ps reference (2.7
                                                                  ps before)
+   flow: pin access once, one free  tt        1835 s, 492 s      route violations 0; setup and
+   site beside each cell, no stage                               hold slack at the slow and fast
+   reports or IR drop, one thread,                               corners 0.745, 0.232, 0.845 and
+   hold repair margin 0.08 ns                                    0.069 ns (0.749, 0.196, 0.826,
+                                                                 0.067 before)
    overload: the same sources       ss        1479 s, 1000 s     29 errors of 135 as before;
                                               (transient 5.75,   sink loop end -0.1 uA, least
                                               3.62 s a bit)      load current -0.02 uA, the rest
@@ -245,8 +250,11 @@ The CI run of 5dfd584 took 4781 s and 26550 CPU s. The savings of section 3 acco
 the difference: the offset samples cost 41 to 63 s each in place of 155 to 208 s, the
 lane transient 3.2 to 3.5 CPU s a bit in place of 5.7 to 6.2, a characterisation about
 90 s in place of about 300, and the reset-order deck 245 to 269 s a corner in place of
-566 to 613. The flow's settings did not change, and it took 1365 CPU s against 1832, a
-spread that was not looked into. The figures of every row are those of the CI run of 5dfd584 within the
+566 to 613. The flow's settings did not change in that run, and it took 1365 CPU s against 1832, a
+spread that was not looked into. The flow settings of section 3 came after the clone of
+90961be. Their flow bench on the tree that holds them (``signoff sim signoff/rufrx.toml
+flow`` on a clean clone, 22 December 2026) met its five rows in 403 CPU s and about 11
+minutes on one thread, so they are not in the CI run's table. The figures of every row are those of the CI run of 5dfd584 within the
 moves named in section 3, except the offset row, whose samples are new draws: its worst
 residual is 7.77, 6.12 and 5.97 mV at tt, ss and ff (sample 17 at every corner) against
 6.49, 5.40 and 5.97 mV, with a mean of 2.81, 2.15 and 3.08 mV.
