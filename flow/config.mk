@@ -58,6 +58,6 @@ export PWR_NETS_VOLTAGES   =
 export GND_NETS_VOLTAGES   =
 
 # One thread costs the least CPU time. A second one halves the detailed
-# router's wall time, but placement, clock tree and timing repair then take
+# router's wall time, but global placement and the clock tree step then take
 # nearly twice the CPU time for the same result.
 export NUM_CORES           = 1
