@@ -371,30 +371,51 @@ The settings that differ from the platform's defaults are listed below.
 
 .. table:: Flow settings
 
-   ============================ ========================= =================================
-   setting                      value                     reason
-   ============================ ========================= =================================
-   ``CORNERS``                  slow fast                 slow 1.08 V 125 C, fast 1.32 V
-                                                          -40 C, repaired together
-   ``HOLD_SLACK_MARGIN``        0.05 ns                   hold repair with some margin
-   ``SETUP_SLACK_MARGIN``       0.05 ns                   setup repair with some margin
-   ``CORE_UTILIZATION``         45 %
-   ``PLACE_DENSITY``            0.60
-   ``CTS_CLUSTER_SIZE``         8                         Liberty's fanout limit of 8
-   ``CTS_BUF_DISTANCE``         100 um                    the same, at the tree's root
-   ``ROUTING_LAYER_ADJUSTMENT`` 0.3                       Metal2 to Metal5
-   routing tracks               0.48 um in x, 0.42 um in  on the cells' grid, which the
-                                y, Metal1 to Metal5       platform's tracks miss
-   ``FILL_CELLS``               fill_1, fill_2            no decap cells
-   ``ABC_CLOCK_PERIOD_IN_PS``   3200                      the platform's guess from the
-                                                          SDC reads 0
-   ``NUM_CORES``                2
-   ============================ ========================= =================================
+   ======================================== ========================= ================================
+   setting                                  value                     reason
+   ======================================== ========================= ================================
+   ``CORNERS``                              slow fast                 slow 1.08 V 125 C, fast 1.32 V
+                                                                      -40 C, repaired together
+   ``HOLD_SLACK_MARGIN``                    0.08 ns                   the flow's hold view mixes the
+                                                                      corners, and 0.05 ns left
+                                                                      0.039 ns at fast at sign-off
+   ``SETUP_SLACK_MARGIN``                   0.05 ns                   setup repair with some margin
+   ``CORE_UTILIZATION``                     45 %
+   ``PLACE_DENSITY``                        0.60
+   ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``   1 site                    no abutting cells, so pin access
+                                                                      checks no pairs of cells
+   ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``   1 site                    the same, when legalised
+   ``CTS_CLUSTER_SIZE``                     8                         Liberty's fanout limit of 8
+   ``CTS_BUF_DISTANCE``                     100 um                    the same, at the tree's root
+   layer adjustment (``FASTROUTE_TCL``)     Metal2 0.9, Metal3 0.7,   Metal2 and Metal3 kept mostly
+                                            Metal4 and Metal5 0.3     for the pins' vias
+   routing tracks                           0.48 um in x, 0.42 um in  on the cells' grid, which the
+                                            y, Metal1 to Metal5       platform's tracks miss
+   ``DETAILED_ROUTE_ARGS``                  the stock arguments and   pin access found once, at
+                                            ``-no_pin_access``        global routing
+   ``FILL_CELLS``                           fill_1, fill_2            no decap cells
+   ``ABC_CLOCK_PERIOD_IN_PS``               3200                      the platform's guess from the
+                                                                      SDC reads 0
+   ``SKIP_REPORT_METRICS``                  1                         no stage reports, not read
+   ``PWR_NETS_VOLTAGES``                    empty                     no IR drop analysis, not read
+   ``GND_NETS_VOLTAGES``                    empty                     the same
+   ``NUM_CORES``                            1                         least CPU time
+   ======================================== ========================= ================================
 
-The flow sources ``flow/flow.tcl`` back at two points. On the empty floorplan it makes
-the routing tracks. At every load of the design it places the word clock buffer after
-synthesis, reads ``flow/core.sdc`` again and sets the platform's wire RC. The SDC is
-read again because the copy that the flow writes between its steps drops the derate.
+The flow sources ``flow/flow.tcl`` back at three points. On the empty floorplan it makes
+the routing tracks and then sets the global router's layer adjustments. At every load
+of the design it places the word clock buffer after synthesis, reads ``flow/core.sdc``
+again and sets the platform's wire RC. The SDC is read again because the copy that the
+flow writes between its steps drops the derate.
+
+The layer adjustments hold back 90% of Metal2 and 70% of Metal3 from global routing,
+which sends the long runs to Metal4 and Metal5 and leaves the lower layers to the
+pins' vias and their short links. The detailed router's first pass then leaves fewer
+than half as many violations. The free site beside every cell keeps the
+pins of neighbouring cells apart, and the access points that global routing finds are
+reused by the detailed router. A second thread halves the wall time of detailed
+routing at the same CPU time, but nearly doubles the CPU time of global placement and
+of the clock tree step, so the flow runs on one.
 
 A generated clock on the output of the divider's register stops the clock tree
 builder, so a buffer (``word_clock_buffer``, sg13g2_buf_8) is inserted between
@@ -447,9 +468,8 @@ forwarded ``clk_word``, and each side of that interface is given 20% of its peri
 7.3 Results
 -----------
 
-The figures below come from the routed logic of a work-tree run on 2026-12-21 (the
-tree of the commit that adds the flow), made by ``signoff sim signoff/rufrx.toml
-flow``. That bench (``tclsh bench/flow.tcl``) runs the whole flow and then times the
+The figures below come from the routed logic of a work-tree run of commit 79305a4 on
+2026-12-22, made by ``signoff sim signoff/rufrx.toml flow``. That bench (``tclsh bench/flow.tcl``) runs the whole flow and then times the
 final design in OpenSTA with one corner's Liberty loaded at a time, the SPEF that
 OpenRCX extracted, propagated clocks and ``flow/core.sdc`` with its derate. The
 violations are the detailed router's count after its last iteration.
@@ -460,19 +480,19 @@ violations are the detailed router's count after its last iteration.
    figure               value    worst path
    ==================== ======== =====================================================
    route_violations     0
-   setup_slack_slow_ns  0.7486   ``data[0]`` to the gearbox's word register
-   hold_slack_slow_ns   0.1955   ``wdata[12]`` to a time-out register
-   setup_slack_fast_ns  0.8261   ``data[0]`` to the gearbox's word register
-   hold_slack_fast_ns   0.0672   ``wdata[12]`` to a time-out register
+   setup_slack_slow_ns  0.7451   ``data[1]`` to the gearbox's word register
+   hold_slack_slow_ns   0.2322   ``wdata[10]`` to a time-out register
+   setup_slack_fast_ns  0.8448   ``data[7]`` to the gearbox's word register
+   hold_slack_fast_ns   0.0694   ``wdata[1]`` to a time-out register
    ==================== ======== =====================================================
 
 The window of ``data[7:0]`` is met at both corners. Its setup slack is the worst
-setup slack of the design, and its worst hold slack, ``data[7]`` into the gearbox, is
-0.782 ns at slow and 0.929 ns at fast (the same OpenSTA sessions with
-``report_checks -path_delay min -from data[*]``).
+setup slack of the design, and its worst hold slack into the gearbox is 0.773 ns at
+slow (``data[2]``) and 0.913 ns at fast (``data[3]``), from the same OpenSTA sessions
+with ``report_checks -path_delay min -from data[*]``.
 
-The routed design holds 4137 cells (fillers aside) on a die of 404 by 404 um, with a
-cell area of 67 886 um^2 at 50% utilisation. The flow's final report lists them as
+The routed design holds 4147 cells (fillers aside) on a die of 404 by 404 um, with a
+cell area of 68 359 um^2 at 51% utilisation. The flow's final report lists them as
 below.
 
 .. table:: Cells of the routed logic
@@ -483,13 +503,19 @@ below.
    flip-flops              552     27 044
    combinational           2775    29 384
    inverters               176     960
-   clock buffers           157     6 751
-   clock inverters         52      434
-   timing repair buffers   424     3 290
+   clock buffers           164     7 200
+   clock inverters         58      481
+   timing repair buffers   421     3 268
    word clock buffer       1       24
    ======================= ======= ============
 
-The resizer put 32 buffers on the inputs, 62 on the outputs and 391 on 143 nets over
-the fanout limit, and the repair after the clock tree added 23 hold buffers. The flow
-took 9.8 minutes of wall time and 16.6 CPU minutes of user time on two threads, most
-of them in detailed routing.
+The resizer put 32 buffers on the inputs, 62 on the outputs and 392 on 143 nets over
+the fanout limit, and the repair after the clock tree added 23 hold buffers. The
+detailed router made four passes, which left 668, 48, 19 and 0 violations.
+
+The bench took 7.0 minutes of wall time and 423 CPU seconds (``bench_cpu_s``) on one
+thread, 284 of them in detailed routing. The settings before commit 79305a4 took 11.4
+minutes and 1231 CPU seconds on two threads in the same conditions, with five passes
+of the detailed router (1511, 477, 427, 8 and 0 violations) and the figures of their
+CI run, in a work-tree run of commit 8fcca68 on 2026-12-22. A machine loaded by other
+runs stretches both.
