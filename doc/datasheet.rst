@@ -417,7 +417,8 @@ model and its long run, the logic run, the clock placement, the transistor trans
 and the comparison, and the overload bench's the same at 1.6 mApp. The offset bench's
 time is the sum of its 20 samples at the corner. A deck bench prints ngspice's own
 timers through its post script, which follow elapsed time and so overstate its CPU on a
-busy machine. The flow runs once on two threads.
+busy machine. The flow ran once on two threads in that run, and its settings now run
+it on one thread.
 
 .. include:: datasheet_rows.rst
    :start-after: .. cpu-start
