@@ -38,12 +38,16 @@ xdetector   anode     vddtia    photo     detector
 xdetectora  anode_a   vddtia    0         detector
 xdetectorb  anode_b   vddtia    0         detector
 xwires      anode_a   pad_a     anode     pad       anode_b   pad_b     bondwire
-xaggressora pad_a     vdd       0         aggressor
-xaggressorb pad_b     vdd       0         aggressor
+xaggressora pad_a     pad       vdd       0         aggressor
+xaggressorb pad_b     pad       vdd       0         aggressor
+crun0       pad       0         25f
+crun1       pad_a     0         25f
+crun2       pad       0         25f
+crun3       pad_b     0         25f
 
 xpad        pad       in        vddtia    0         rxpad
 xpaddummy   paddummy  in_dummy  vddtia    0         rxpad
-xtia        in        in_dummy  outp      outn      vddtia    0         ibias     tia
+xtia        in        in_dummy  pad_a     pad_b     outp      outn      vddtia    0         ibias     tia
 cwoutp      outp      0         10f
 cwoutn      outn      0         10f
 xctle       outp      outn      ctlep     ctlen     0 0 hi    vdd       0         ibctle    ctle
@@ -58,7 +62,11 @@ iphoto2     vddtia    pad2      dc 12.2u ac 1
 cjunction2  pad2      vddtia    150f
 xpad2       pad2      in2       vddtia    0         rxpad
 xpaddummy2  paddummy2 in_dummy2 vddtia    0         rxpad
-xtia2       in2       in_dummy2 outp2     outn2     vddtia    0         ibias2    tia
+xneighboura pad2      0         cap_cmim  w=2.5u    l=2.5u
+xneighbourb pad2      0         cap_cmim  w=2.5u    l=2.5u
+cruna       pad2      0         25f
+crunb       pad2      0         25f
+xtia2       in2       in_dummy2 0         0         outp2     outn2     vddtia    0         ibias2    tia
 cwoutp2     outp2     0         10f
 cwoutn2     outn2     0         10f
 xctle2      outp2     outn2     ctlep2    ctlen2    0 0 hi    vdd       0         ibctle2   ctle

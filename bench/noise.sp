@@ -45,8 +45,14 @@ xdetector_v  anode_v    cathode    photo_v    detector
 xdetector_a  anode_a    cathode    photo_a    detector
 xdetector_b  anode_b    cathode    photo_b    detector
 xwires       anode_a    pad_a      anode_v    pd_in      anode_b    pad_b      bondwire
-xaggressor_a pad_a      vdd_a      0          aggressor
-xaggressor_b pad_b      vdd_b      0          aggressor
+xaggressor_a pad_a      pd_in      vdd_a      0          aggressor
+xaggressor_b pad_b      pd_in      vdd_b      0          aggressor
+
+* runs between lanes, estimated as in the lane decks
+crun0        pd_in      0          25f
+crun1        pad_a      0          25f
+crun2        pd_in      0          25f
+crun3        pad_b      0          25f
 
 * test current across the victim junction, in the photocurrent's direction
 iac          cathode    anode_v    dc 0 ac 1
@@ -56,7 +62,7 @@ iac          cathode    anode_v    dc 0 ac 1
 * ------------------------------------------------------------------------------
 
 xbias        iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd 0 bias
-xafe         pd_in pd_dummy 0 0 logic 0 0 0 0 0 0 0 0 logic
+xafe         pd_in pd_dummy pad_a pad_b 0 0 logic 0 0 0 0 0 0 0 0 logic
 +            slicer_inp slicer_inn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe
 
 * The clocks are held low through 100 Ohm, so the slicers sit in precharge and

@@ -47,7 +47,15 @@ xpaddummy   paddummy  in_dummy  vddtia    0         rxpad
 * TIA and its load
 * ------------------------------------------------------------------------------
 
-xtia        in        in_dummy  outp      outn      vddtia    0         ibias     tia
+* Neighbour lanes at rest. Their cancelling capacitors and the runs that
+* reach this pad load it, and this lane's capacitors end on their inputs,
+* which are taken as ground here.
+xneighboura pad       0         cap_cmim  w=2.5u    l=2.5u
+xneighbourb pad       0         cap_cmim  w=2.5u    l=2.5u
+cruna       pad       0         25f
+crunb       pad       0         25f
+
+xtia        in        in_dummy  0         0         outp      outn      vddtia    0         ibias     tia
 
 * route to the CTLE, estimated
 cwoutp      outp      0         10f

@@ -44,7 +44,7 @@ proc xtalk_deck {code aggressors} {
     # because they are three stages past the node measured.
     append text "* victim bias and front end\n"
     append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd 0 bias\n"
-    append text "xafe pd_in pd_dummy $boost $trim\n"
+    append text "xafe pd_in pd_dummy pad_a pad_b $boost $trim\n"
     append text "+ la_outp la_outn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n\n"
 
     # KLU gives the sparse solver's waveforms to the last digit here. An

@@ -2,13 +2,13 @@
 * lane.sp  receive lane, pads to 8-bit words
 * ==============================================================================
 
-.subckt lane pd_in pd_dummy clk0 clk1 clk2 clk3 rst_n boost0 boost1 boost2
+.subckt lane pd_in pd_dummy cancel_a cancel_b clk0 clk1 clk2 clk3 rst_n boost0 boost1 boost2
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 iref
 + data0 data1 data2 data3 data4 data5 data6 data7 clk_div vdd vss
 
 xbias     iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd vss bias
 
-xafe      pd_in pd_dummy boost0 boost1 boost2
+xafe      pd_in pd_dummy cancel_a cancel_b boost0 boost1 boost2
 +         trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
 +         slicer_inp slicer_inn vdd vss ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe
 

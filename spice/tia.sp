@@ -23,7 +23,7 @@
 * The sink cannot reach its 80 nArms share. Sinking 150 uA through 0.38 V costs
 * 4kT*I/V, about 90 nArms, even from a bare resistor.
 
-.subckt tia in in_dummy outp outn vdd vss ibias
+.subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
 * ------------------------------------------------------------------------------
 * bias
@@ -51,9 +51,9 @@ xclevel       level     vss       cap_cmim  w=20u  l=20u
 * ------------------------------------------------------------------------------
 
 * load and common-gate device
-xrloadmain    vdd       drainmain vss       rppd  w=2u   l=23.3u b=0             $ 2.98 kOhm for 2.5 kOhm after the follower
-xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 172 (153) uA, gm 2.1 mS, narrow for drain C
-xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ off at the victim, see below
+xrloadmain    vdd       drainmain outp      rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
+xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 168 (153) uA, gm 2.1 mS, narrow for drain C
+xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ off at the victim, see below
 
 * An aggressor at 22 uA asks the common-gate device for 270 uA, more than the
 * load can pass above the input level. The clamp then feeds the drain from the
@@ -65,21 +65,39 @@ xrboostmain   vdd       regmain   vss       rppd  w=2u   l=12.3u b=0            
 xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=24u  l=0.13u ng=4   $ keeps booster Cgd out of Miller
 xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8   $ 177 uA, gm 3.3 mS, A = 5.3, sets in at 0.38 V
 
+* crosstalk cancellation
+* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input
+* with its pole near 3 GHz. Each capacitor feeds that copy of this lane's input
+* into a neighbour's input, where it cancels the current that the 13.5 fF
+* between the bond wires couples in. The capacitors sit at this end, and the
+* run to the neighbour carries the neighbour's input, screened. An edge lane
+* ties its unused port to its own dummy input.
+xccancela     boostmain cancel_a  cap_cmim w=2.5u  l=2.5u                         $ 9.8 fF, 13.5 fF over the ss gain
+xccancelb     boostmain cancel_b  cap_cmim w=2.5u  l=2.5u
+
 * sink, resistor for most of the bias, loop device for the photocurrent
-xrsinkmain    in        vss       vss       rppd  w=2u   l=17.2u b=0             $ 2.25 kOhm, 170 uA at 0.38 V
+* Half of the sink resistor is rhigh, whose value rises as it cools. The input
+* level rises with the booster's threshold at the cold end, and the rhigh half
+* holds the common-gate current, and so the load drop, at 153 uA at ss and
+* 151 uA at ss_cold, where a plain rppd sink gave 174 uA.
+xrsinkmain    in        sinkmidmain vss     rppd  w=2u   l=7.9u  b=0             $ rppd half
+xrsinkhighmain sinkmidmain vss     vss       rhigh w=1u   l=0.75u b=0             $ rhigh half, 168 (153) uA with the loop device
 xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=40u  l=0.5u  ng=8   $ 5 uA plus the mean photocurrent, 255 uA max
 xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
 
 * follower, AC coupled
 xccouplemain  drainmain followmain cap_cmim w=18.2u l=18.2u                      $ 0.5 pF, smaller plates on the drain, 1.2% divider loss
-xrgatemain    level     tapmain   vss       rhigh w=0.5u l=725u  b=0             $ 2.35 MOhm, 2.6 MOhm in all, 122 kHz corner
-xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=77u   b=0             $ 250 kOhm, screens the lumped cap above
+xrgatemain    level     tapmain   vss       rhigh w=0.5u l=752u  b=0             $ 2.44 MOhm, 2.6 MOhm in all, 122 kHz corner
+xrgatenearmain tapmain  followmain outp     rhigh w=0.5u l=50u   b=0             $ 160 kOhm, screens the lumped cap above
 xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
 xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
 
 * The kit's resistor model lumps half of its substrate capacitance at each end.
 * The gate resistor is split, so only the short segment's share loads the
-* follower gate, as on silicon where the long segment is distributed.
+* follower gate, as on silicon where the long segment is distributed. The load,
+* the gate resistor's short segment and the OTA feed sit over an n-well tied to
+* the follower's output, so their plate capacitance to the drain and follower
+* gate moves with them (gain 0.88) and loads those nodes about eight times less.
 
 * ------------------------------------------------------------------------------
 * dummy half
@@ -87,9 +105,9 @@ xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 
 xcjunction    in_dummy  vss       cap_cmim  w=9.95u l=9.95u                      $ 150 fF detector junction replica
 
-xrloaddummy   vdd       draindummy vss      rppd  w=2u   l=23.3u b=0
+xrloaddummy   vdd       draindummy outdummy rppd  w=1u   l=11.65u b=0
 xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=4
-xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=4u   l=0.13u ng=1
+xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=3u   l=0.13u ng=1
 
 xrboostdummy  vdd       regdummy  vss       rppd  w=2u   l=12.3u b=0
 xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=24u  l=0.13u ng=4
@@ -97,12 +115,13 @@ xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror
 * set the common-gate current that the loop copies into the main half.
-xrsinkdummy   in_dummy  vss       vss       rppd  w=2u   l=17.2u b=0
+xrsinkdummy   in_dummy  sinkmiddummy vss    rppd  w=2u   l=7.9u  b=0
+xrsinkhighdummy sinkmiddummy vss    vss       rhigh w=1u   l=0.75u b=0
 xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
 
 xccoupledummy draindummy followdummy cap_cmim w=18.2u l=18.2u
-xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=725u  b=0
-xrgateneardummy tapdummy followdummy vss    rhigh w=0.5u l=77u   b=0
+xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=752u  b=0
+xrgateneardummy tapdummy followdummy outdummy rhigh w=0.5u l=50u  b=0
 xmfollowdummy outdummy  followdummy vss     outdummy sg13_lv_pmos w=20u l=0.13u ng=4
 xmsourcedummy vdd       psource   outdummy  vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12
 
@@ -119,8 +138,8 @@ xcfilter      outn      vss       cap_cmim  w=51.6u l=51.6u                     
 * crosses over at 10 to 70 kHz over the corners and photocurrents. The OTA
 * gates are fed through 100 kOhm to keep their capacitance off the drains.
 xmotatail     otatail   ibias     vss       vss  sg13_lv_nmos w=0.4u l=1u    ng=1   $ 1 uA
-xrotamain     drainmain otagatemain vss     rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
-xrotadummy    draindummy otagatedummy vss   rhigh w=0.5u l=31u   b=0
+xrotamain     drainmain otagatemain outp    rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
+xrotadummy    draindummy otagatedummy outdummy rhigh w=0.5u l=31u b=0
 xmotamain     otamain   otagatemain otatail vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ weak inversion, 15 uS
 xmotadummy    otadummy  otagatedummy otatail vss sg13_lv_nmos w=2u   l=1u    ng=1
 xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20 $ 20 units, each copy takes one

@@ -131,7 +131,25 @@ proc clock_sources {phase} {
     return $text
 }
 
+# Screened runs between lanes, one capacitor a run on the input that it
+# carries. Each is taken as 120 um of Metal3 over Metal2 with grounded Metal3
+# 1 um to either side, about 0.2 fF/um by the kit's extraction table (34 aF/um
+# of area and 99 aF/um of fringe to Metal2, 75 aF/um of sidewall), so 25 fF.
+proc runs {nets} {
+    set text "* runs between lanes, estimated\n"
+    set index 0
+    foreach net $nets {
+        append text "crun$index $net 0 25f\n"
+        incr index
+    }
+    return "$text\n"
+}
+
 # supplies, detectors, bond wires and aggressor lanes of every lane deck
+# The lanes are wired as in the array. Each aggressor's cancelling capacitor
+# toward the victim ends on the victim's input and the victim's two end on the
+# aggressors' inputs, each through a run. The aggressors are edge lanes, so
+# their outer ports are tied to their own dummy inputs inside the part.
 proc environment {} {
     set text ""
     append text "* supplies, one a lane\n"
@@ -147,8 +165,9 @@ proc environment {} {
     append text "xdetector_a anode_a cathode photo_aggressor_a detector\n"
     append text "xdetector_b anode_b cathode photo_aggressor_b detector\n"
     append text "xwires anode_a pad_a anode_v pd_in anode_b pad_b bondwire\n"
-    append text "xaggressor_a pad_a vdd_a 0 aggressor\n"
-    append text "xaggressor_b pad_b vdd_b 0 aggressor\n\n"
+    append text "xaggressor_a pad_a pd_in vdd_a 0 aggressor\n"
+    append text "xaggressor_b pad_b pd_in vdd_b 0 aggressor\n\n"
+    append text [runs {pd_in pad_a pd_in pad_b}]
     return $text
 }
 
@@ -178,17 +197,17 @@ proc deck {kind bits phase {control {}}} {
 
     if {$kind eq "frontend"} {
         append text "* front end and slicers, named as in the lane\n"
-        append text ".subckt frontend pd_in pd_dummy clk0 clk1 clk2 clk3 boost0 boost1 boost2\n"
+        append text ".subckt frontend pd_in pd_dummy cancel_a cancel_b clk0 clk1 clk2 clk3 boost0 boost1 boost2\n"
         append text "+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 iref vdd vss\n"
         append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd vss bias\n"
-        append text "xafe pd_in pd_dummy boost0 boost1 boost2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
+        append text "xafe pd_in pd_dummy cancel_a cancel_b boost0 boost1 boost2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
         append text "+ slicer_inp slicer_inn vdd vss ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n"
         for {set k 0} {$k < 4} {incr k} {
             append text "xslicer$k slicer_inp slicer_inn clk$k bit$k bitb$k vdd vss slicer\n"
             append text "cbit$k bit$k vss 8f\n"
         }
         append text ".ends frontend\n"
-        append text "xlane pd_in pd_dummy clk0 clk1 clk2 clk3 $boost $trim iref vdd 0 frontend\n\n"
+        append text "xlane pd_in pd_dummy pad_a pad_b clk0 clk1 clk2 clk3 $boost $trim iref vdd 0 frontend\n\n"
         set probes {v(xlane.slicer_inp) v(xlane.slicer_inn) v(clk0) v(xlane.xslicer0.clki)}
     } else {
         set pdk $env(PDK_ROOT)
@@ -197,7 +216,7 @@ proc deck {kind bits phase {control {}}} {
         append text [format "vreset reset 0 pwl(0 0 %.4e 0 %.4e {vdd})\n" $release [expr {$release + $ramp}]]
         append text "rreset reset rst_n 100\n\n"
         append text "* lane\n"
-        append text "xlane pd_in pd_dummy clk0 clk1 clk2 clk3 rst_n $boost $trim iref\n"
+        append text "xlane pd_in pd_dummy pad_a pad_b clk0 clk1 clk2 clk3 rst_n $boost $trim iref\n"
         append text "+ data0 data1 data2 data3 data4 data5 data6 data7 clk_div vdd 0 lane\n\n"
         append text "* capture flip-flops and wires\n"
         for {set k 0} {$k < 8} {incr k} {
@@ -278,7 +297,10 @@ proc offset_deck {phase control} {
     append text "vcathode cathode  0 {vdd}\n"
     append text "iiref    vdd      iref 50u\n"
     append text "xdetector_v anode_v cathode photo_victim detector\n"
-    append text "xwires 0 0 anode_v pd_in 0 0 bondwire\n\n"
+    append text "xwires 0 0 anode_v pd_in 0 0 bondwire\n"
+    append text "xneighbour_a pd_in 0 cap_cmim w=2.5u l=2.5u\n"
+    append text "xneighbour_b pd_in 0 cap_cmim w=2.5u l=2.5u\n"
+    append text [runs {pd_in pd_in}]\n
 
     # Direct Newton iteration never converges on the latches here, so the
     # operating point starts with gmin stepping.
@@ -294,7 +316,7 @@ proc offset_deck {phase control} {
 
     append text "* front end and slicers\n"
     append text "xbias iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim vdd 0 bias\n"
-    append text "xafe pd_in pd_dummy $boost trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
+    append text "xafe pd_in pd_dummy 0 0 $boost trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8\n"
     append text "+ slicer_inp slicer_inn vdd 0 ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim afe\n"
     for {set k 0} {$k < 4} {incr k} {
         append text "xslicer$k slicer_inp slicer_inn clk$k bit$k bitb$k vdd 0 slicer\n"

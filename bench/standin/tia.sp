@@ -6,7 +6,7 @@
 * input current behind a 1 GHz pole, less its mean over 1 ms, which stands in
 * for the sink loop.
 
-.subckt tia in in_dummy outp outn vdd vss ibias
+.subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
 * input
 rin      in       sense    100
@@ -15,6 +15,10 @@ rdummy   in_dummy dsense   100
 vdummy   dsense   vss      0.4
 cdummy   in_dummy vss      150f
 ribias   ibias    vss      10k
+
+* cancelling ports, loaded only
+ccancela cancel_a vss      10f
+ccancelb cancel_b vss      10f
 
 * mean and signal
 bmean    vss      mean     i = i(vin)
