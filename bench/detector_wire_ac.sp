@@ -40,10 +40,10 @@ xdetectorb  anode_b   vddtia    0         detector
 xwires      anode_a   pad_a     anode     pad       anode_b   pad_b     bondwire
 xaggressora pad_a     pad       vdd       0         aggressor
 xaggressorb pad_b     pad       vdd       0         aggressor
-crun0       pad       0         25f
-crun1       pad_a     0         25f
-crun2       pad       0         25f
-crun3       pad_b     0         25f
+crun0       pad       0         15f
+crun1       pad_a     0         15f
+crun2       pad       0         15f
+crun3       pad_b     0         15f
 
 xpad        pad       in        vddtia    0         rxpad
 xpaddummy   paddummy  in_dummy  vddtia    0         rxpad
@@ -62,10 +62,10 @@ iphoto2     vddtia    pad2      dc 12.2u ac 1
 cjunction2  pad2      vddtia    150f
 xpad2       pad2      in2       vddtia    0         rxpad
 xpaddummy2  paddummy2 in_dummy2 vddtia    0         rxpad
-xneighboura pad2      0         cap_cmim  w=2.5u    l=2.5u
-xneighbourb pad2      0         cap_cmim  w=2.5u    l=2.5u
-cruna       pad2      0         25f
-crunb       pad2      0         25f
+xneighboura pad2      0         cap_cmim  w=1.75u   l=1.75u
+xneighbourb pad2      0         cap_cmim  w=1.75u   l=1.75u
+cruna       pad2      0         15f
+crunb       pad2      0         15f
 xtia2       in2       in_dummy2 0         0         outp2     outn2     vddtia    0         ibias2    tia
 cwoutp2     outp2     0         10f
 cwoutn2     outn2     0         10f

@@ -49,10 +49,10 @@ xaggressor_a pad_a      pd_in      vdd_a      0          aggressor
 xaggressor_b pad_b      pd_in      vdd_b      0          aggressor
 
 * runs between lanes, estimated as in the lane decks
-crun0        pd_in      0          25f
-crun1        pad_a      0          25f
-crun2        pd_in      0          25f
-crun3        pad_b      0          25f
+crun0        pd_in      0          15f
+crun1        pad_a      0          15f
+crun2        pd_in      0          15f
+crun3        pad_b      0          15f
 
 * test current across the victim junction, in the photocurrent's direction
 iac          cathode    anode_v    dc 0 ac 1

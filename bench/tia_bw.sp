@@ -37,10 +37,10 @@ xpaddummy   paddummy  in_dummy  vddtia    0         rxpad
 * Neighbour lanes at rest. Their cancelling capacitors and the runs that
 * reach this pad load it, and this lane's capacitors end on their inputs,
 * which are taken as ground here.
-xneighboura pad       0         cap_cmim  w=2.5u    l=2.5u
-xneighbourb pad       0         cap_cmim  w=2.5u    l=2.5u
-cruna       pad       0         25f
-crunb       pad       0         25f
+xneighboura pad       0         cap_cmim  w=1.75u   l=1.75u
+xneighbourb pad       0         cap_cmim  w=1.75u   l=1.75u
+cruna       pad       0         15f
+crunb       pad       0         15f
 
 xtia        in        in_dummy  0         0         outp      outn      vddtia    0         ibias     tia
 

@@ -66,14 +66,16 @@ xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=24u  l=0.13u ng=
 xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8   $ 177 uA, gm 3.3 mS, A = 5.3, sets in at 0.38 V
 
 * crosstalk cancellation
-* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input
-* with its pole near 3 GHz. Each capacitor feeds that copy of this lane's input
-* into a neighbour's input, where it cancels the current that the 13.5 fF
-* between the bond wires couples in. The capacitors sit at this end, and the
-* run to the neighbour carries the neighbour's input, screened. An edge lane
-* ties its unused port to its own dummy input.
-xccancela     boostmain cancel_a  cap_cmim w=2.5u  l=2.5u                         $ 9.8 fF, 13.5 fF over the ss gain
-xccancelb     boostmain cancel_b  cap_cmim w=2.5u  l=2.5u
+* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input.
+* Each capacitor feeds that copy of this lane's input into a neighbour's input,
+* where it cancels the current that the 13.5 fF between the bond wires couples
+* in. The capacitors sit at this end, and the run to the neighbour carries the
+* neighbour's input, screened. An edge lane ties its unused port to its own
+* dummy input. The node lags the input by 26 degrees at 1 GHz, so a match at
+* low frequency (11 fF) leaves more closure at code 7 than it removes, and the
+* capacitor is sized for the least closure at ss.
+xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss over 4.9 to 9.8 fF
+xccancelb     boostmain cancel_b  cap_cmim w=1.75u l=1.75u
 
 * sink, resistor for most of the bias, loop device for the photocurrent
 * Half of the sink resistor is rhigh, whose value rises as it cools. The input

@@ -132,14 +132,15 @@ proc clock_sources {phase} {
 }
 
 # Screened runs between lanes, one capacitor a run on the input that it
-# carries. Each is taken as 120 um of Metal3 over Metal2 with grounded Metal3
-# 1 um to either side, about 0.2 fF/um by the kit's extraction table (34 aF/um
-# of area and 99 aF/um of fringe to Metal2, 75 aF/um of sidewall), so 25 fF.
+# carries. Each is taken as 100 um of 0.2 um Metal3 over Metal2 with grounded
+# Metal3 2 um to either side, about 0.15 fF/um by the kit's extraction table
+# (13 aF/um of area and 99 aF/um of fringe to Metal2, 38 aF/um of sidewall),
+# so 15 fF.
 proc runs {nets} {
     set text "* runs between lanes, estimated\n"
     set index 0
     foreach net $nets {
-        append text "crun$index $net 0 25f\n"
+        append text "crun$index $net 0 15f\n"
         incr index
     }
     return "$text\n"
@@ -298,8 +299,8 @@ proc offset_deck {phase control} {
     append text "iiref    vdd      iref 50u\n"
     append text "xdetector_v anode_v cathode photo_victim detector\n"
     append text "xwires 0 0 anode_v pd_in 0 0 bondwire\n"
-    append text "xneighbour_a pd_in 0 cap_cmim w=2.5u l=2.5u\n"
-    append text "xneighbour_b pd_in 0 cap_cmim w=2.5u l=2.5u\n"
+    append text "xneighbour_a pd_in 0 cap_cmim w=1.75u l=1.75u\n"
+    append text "xneighbour_b pd_in 0 cap_cmim w=1.75u l=1.75u\n"
     append text [runs {pd_in pd_in}]\n
 
     # Direct Newton iteration never converges on the latches here, so the
