@@ -53,7 +53,7 @@ xclevel       level     vss       cap_cmim  w=20u  l=20u
 * load and common-gate device
 xrloadmain    vdd       drainmain outp      rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
 xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 168 (153) uA, gm 2.1 mS, narrow for drain C
-xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ off at the victim, see below
+xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ off at the victim, see below
 
 * An aggressor at 22 uA asks the common-gate device for 270 uA, more than the
 * load can pass above the input level. The clamp then feeds the drain from the
@@ -61,9 +61,9 @@ xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=3u   l=0.13u ng=
 * within 25 mV.
 
 * booster
-xrboostmain   vdd       regmain   vss       rppd  w=2u   l=12.3u b=0             $ 1.61 kOhm, 0.28 (0.21) V drop
-xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=24u  l=0.13u ng=4   $ keeps booster Cgd out of Miller
-xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8   $ 177 uA, gm 3.3 mS, A = 5.3, sets in at 0.38 V
+xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.21) V drop
+xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=36u  l=0.13u ng=6   $ keeps booster Cgd out of Miller, 2.7 mS at ss
+xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 267 (175) uA, gm 5.0 (3.2) mS, A = 5.3 (3.8), sets in at 0.38 V
 
 * crosstalk cancellation
 * The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input.
@@ -84,7 +84,7 @@ xccancelb     boostmain cancel_b  cap_cmim w=1.75u l=1.75u
 * 151 uA at ss_cold, where a plain rppd sink gave 174 uA.
 xrsinkmain    in        sinkmidmain vss     rppd  w=2u   l=7.9u  b=0             $ rppd half
 xrsinkhighmain sinkmidmain vss     vss       rhigh w=1u   l=0.75u b=0             $ rhigh half, 168 (153) uA with the loop device
-xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=40u  l=0.5u  ng=8   $ 5 uA plus the mean photocurrent, 255 uA max
+xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=20u  l=0.5u  ng=4   $ 5 uA plus the mean photocurrent, 255 uA max, narrow for input C
 xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
 
 * follower, AC coupled
@@ -109,11 +109,11 @@ xcjunction    in_dummy  vss       cap_cmim  w=9.95u l=9.95u                     
 
 xrloaddummy   vdd       draindummy outdummy rppd  w=1u   l=11.65u b=0
 xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=4
-xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=3u   l=0.13u ng=1
+xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
-xrboostdummy  vdd       regdummy  vss       rppd  w=2u   l=12.3u b=0
-xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=24u  l=0.13u ng=4
-xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8
+xrboostdummy  vdd       regdummy  vss       rppd  w=3u   l=12.3u b=0
+xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=36u  l=0.13u ng=6
+xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror
 * set the common-gate current that the loop copies into the main half.
@@ -148,8 +148,8 @@ xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=
 xmotaloaddummy otadummy otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
 xmotaup       sinkgate  otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
 xmotacopy     otacopy   otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
-xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=0.3u l=2u    ng=1 m=20 $ narrow for a higher vgs, 65 mV over vdsat at ss
-xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=0.3u l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
+xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=20 $ short for a high threshold, 65 mV over vdsat at ff_hot_low
+xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ 1/20 copy, 25 nA
 xcloop        sinkgate  vss       cap_cmim  w=58u  l=58u                         $ 5 pF
 
 .ends tia
