@@ -7,21 +7,36 @@
 * leaves the drains at 0.62 to 0.75 V over the corners and no follower off that
 * level reaches the 0.75 to 0.9 V window at every corner.
 *
-* Noise, input-referred, 1 MHz to 1.75 GHz at 85 C. The estimate takes a
-* 1.1 GHz noise bandwidth for white sources and a 1.0 GHz second-order roll-off
-* for sources that rise with frequency. The check column sums the per-device
-* contributions of a .noise run of the noise bench at ss (230 nArms in all).
+* Budget at ss, schematic with device parasitics. Every change shares the
+* input node, the regulated gate and the drain, so each was chosen against the
+* budget below. The noise column is each group's share of the noise bench's
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (463 nArms on
+* the schematic, wiring not included).
 *
-*   group       estimate                                   nArms   check
-*   load        4kT/3.3k                                      81      77
-*   sink        4kT/2.5k and 15 uA at 2qI/(1+gm*Rs)^2        116     110
-*   booster     en 3.1 nV/rtHz into 450 fF, rising with f    200     157
-*   cg          4kT*gm*(w*Cin/(gm*(1+A)))^2                   41      66
-*   followers   4kT*(gm+gms)/gm^2 over 1.75 GHz, not budgeted 56      72
-*   dummy       filtered at 10 MHz, kT/C included             27      21
+*   node        load                                          fF
+*   in          junction 150, pad and ESD 200                 350
+*               booster 44, overlaps 40 and 39 x 2.2 Miller   170
+*               common-gate source 20, sink device 13          33
+*               neighbours' capacitors 11, runs 30             41
+*   regmain     common-gate gate 20, cascode drain 22           46
+*               clamp 2, booster load 2
+*   drainmain   common-gate drain 11, clamp 2, follower 8      21
+*               bootstrapped resistors under 2
 *
-* The sink cannot reach its 80 nArms share. Sinking 150 uA through 0.38 V costs
-* 4kT*I/V, about 90 nArms, even from a bare resistor.
+*   group       sources                                    nArms
+*   booster     booster, its load and cascode                313
+*   sink        resistors, loop device, degeneration         167
+*   cg          common-gate device                           155
+*   followers   both followers and their sources             122
+*   load        load resistor                                114
+*   ctle        CTLE at code 4                               185
+*
+* The booster group rises with the input capacitance at high frequency. Its
+* current is 1.5 times that of the first cut in a 1.5 times wider device,
+* which holds the input level and the common-gate headroom and took 18 nArms
+* off at equal bandwidth. Every change that widens the bandwidth adds about
+* 2 to 6 nArms for each 10 MHz at ss, so the bandwidth is held near 1.0 GHz
+* after extraction and not pushed further.
 
 .subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
