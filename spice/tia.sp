@@ -93,12 +93,13 @@ xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                      
 xccancelb     boostmain cancel_b  cap_cmim w=1.75u l=1.75u
 
 * sink, resistor for most of the bias, loop device for the photocurrent
-* Half of the sink resistor is rhigh, whose value rises as it cools. The input
-* level rises with the booster's threshold at the cold end, and the rhigh half
-* holds the common-gate current, and so the load drop, at 153 uA at ss and
-* 151 uA at ss_cold, where a plain rppd sink gave 174 uA.
-xrsinkmain    in        sinkmidmain vss     rppd  w=2u   l=7.9u  b=0             $ rppd half
-xrsinkhighmain sinkmidmain vss     vss       rhigh w=1u   l=0.75u b=0             $ rhigh half, 168 (153) uA with the loop device
+* Part of the sink conductance is rhigh, whose value rises as it cools. The
+* input level rises with the booster's threshold at the cold end, and the rhigh
+* share holds the common-gate current, and so the load drop, at 153 uA at ss
+* and 150 uA at ss_cold, where a plain rppd sink gave 174 uA. The two sit in
+* parallel, because KLU cannot apply a nodeset between two kit resistors.
+xrsinkmain    in        vss       vss       rppd  w=1u   l=24u   b=0             $ rppd share
+xrsinkhighmain in       vss       vss       rhigh w=1u   l=2.4u  b=0             $ rhigh share, 169 (153) uA in all with the loop device
 xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=20u  l=0.5u  ng=4   $ 5 uA plus the mean photocurrent, 255 uA max, narrow for input C
 xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
 
@@ -132,8 +133,8 @@ xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror
 * set the common-gate current that the loop copies into the main half.
-xrsinkdummy   in_dummy  sinkmiddummy vss    rppd  w=2u   l=7.9u  b=0
-xrsinkhighdummy sinkmiddummy vss    vss       rhigh w=1u   l=0.75u b=0
+xrsinkdummy   in_dummy  vss       vss       rppd  w=1u   l=24u   b=0
+xrsinkhighdummy in_dummy vss      vss       rhigh w=1u   l=2.4u  b=0
 xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
 
 xccoupledummy draindummy followdummy cap_cmim w=18.2u l=18.2u
