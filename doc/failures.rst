@@ -505,3 +505,39 @@ rising and its TIA input reached 1.5 V (row aggressor_a_input, 1123 mV against 5
 victim's compared bits ended before it, and every other lane figure matched the run with
 the fix. ``rufrx.stimulus`` now ends every source on a corner a second after the last
 one, at the last level (rufrx sign-off time, section 3).
+
+22 Cancellation matched at low frequency
+========================================
+
+The first cancelling capacitors were sized to match the 13.5 fF between bond wires
+through the booster's cascode source, whose gain is -1.2 at ss at low frequency
+(9.8 fF). The closure at code 4 fell from 29.7% to 10.5%, but code 7 rose to 36.6% on
+the schematic at ss (doc/attempts/xtalk_closure_4.rst). The cascode source carries
+the booster's drain overlap with a Miller gain of 2.2, so its pole sits near 2.5 GHz
+and not near 8 GHz as the plan had estimated, and the cancelling current lags by 26
+degrees at 1 GHz. Above 2 GHz the residual exceeded the uncancelled coupling. The
+capacitor was swept for the least closure, which came at 4.9 fF (11.9% at code 7 and
+8.6% at code 4, doc/attempts/xtalk_closure_5.rst). A faster cancelling node needs a
+transconductance of the booster's size on a smaller node, which would double the
+input capacitance.
+
+23 Noise of the bandwidth changes
+=================================
+
+The drain-node changes for the TIA's bandwidth (narrower load, bootstrapped resistor
+bodies, smaller clamp, shorter gate-resistor segment) and the cancellation's load on
+the input (the neighbours' capacitors and two runs of 25 fF) took the noise bench at
+ss from 453 to 510 nArms on the schematic, against 450. Every change contributed a
+similar share, 11 to 14 nArms each in quadrature. The noise at the CTLE output rises
+with the TIA's response between 1 and 1.75 GHz, where code 4 boosts and where 59% of
+the noise power lies, so every widening of the bandwidth costs noise, 2 to 6 nArms for
+each 10 MHz at ss. The booster group (booster, its load and its cascode) carried 65%
+of the noise power. The fix runs the booster at 1.5 times its current in a device 1.5
+times wider with a cascode to match, so that the input level and the common-gate
+headroom stay, which took about 18 nArms off at equal bandwidth; it narrows the sink
+device, which sits on the input, and the clamp; and it takes the runs between lanes
+as 100 um of narrow screened Metal3 (15 fF). The noise bench then gave 463 nArms at
+ss on the schematic with 1.135 GHz of bandwidth, and about 428 nArms with 10 fF on
+each drain for its wiring and 1.0 GHz. Twice the booster current in the same device
+raised the input by 28 mV and took the common-gate device out of saturation, and
+twice the current in twice the width gave 403 nArms but only 0.91 GHz.

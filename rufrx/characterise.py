@@ -331,6 +331,106 @@ def held_nodes(path):
     return held
 
 
+KIT_RESISTORS = {"rppd", "rhigh", "rsil"}
+
+
+def _deck_lines(path, seen=None, title=True):
+    """Element and dot lines of a deck and the files it includes, lower case,
+    with continuations joined and control sections left out. A deck's first
+    line is its title, an included file's is not."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise CharacterisationError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacterisationError(f"cannot read {path}: {error}") from None
+    joined = []
+    for line in text.lower().splitlines()[1 if title else 0:]:
+        line = re.split(r"\s\$|;", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    lines = []
+    control = False
+    for line in joined:
+        words = line.split()
+        if words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+        elif control:
+            continue
+        elif words[0] == ".include":
+            lines.extend(_deck_lines(path.parent / words[1].strip("'\""), seen, False))
+        else:
+            lines.append(line)
+    return lines
+
+
+def resistor_nodes(path):
+    """Nodes that only terminals of kit resistors reach, by their full
+    names (x1.x2.net). KLU gave no diagonal element for such a node in the
+    lane's decks, so a .nodeset there stops the analysis."""
+    circuits = {}
+    top = []
+    current = None
+    for line in _deck_lines(path):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise CharacterisationError(f"subcircuit without a name: {line}")
+            current = words[1]
+            circuits[current] = {"ports": set(words[2:]), "lines": []}
+        elif words[0].startswith(".ends"):
+            current = None
+        elif not words[0].startswith("."):
+            (circuits[current]["lines"] if current else top).append(words)
+
+    def nets_of(words):
+        """Nets of an element, the kit resistors' two terminals apart."""
+        plain = [word for word in words[1:] if "=" not in word]
+        kind = words[0][0]
+        if kind == "x":
+            if len(plain) < 2:
+                raise CharacterisationError(f"instance without a master: {' '.join(words)}")
+            master, nets = plain[-1], plain[:-1]
+            if master in KIT_RESISTORS:
+                return master, nets[:2], nets[2:]
+            return master, [], nets
+        if kind == "k":
+            return None, [], []
+        count = 4 if kind in "egmq" else 2
+        return None, [], plain[:count]
+
+    def local(lines, ports):
+        terminals, others, children = set(), set(), []
+        for words in lines:
+            master, ends, rest = nets_of(words)
+            terminals.update(ends)
+            others.update(rest)
+            if master in circuits:
+                children.append((words[0], master))
+        return terminals - others - ports - {"0"}, children
+
+    found = set()
+
+    def walk(name, prefix, depth):
+        if depth > 20:
+            raise CharacterisationError(f"subcircuit {name} is placed inside itself")
+        nodes, children = local(circuits[name]["lines"], circuits[name]["ports"])
+        found.update(prefix + node for node in nodes)
+        for instance, master in children:
+            walk(master, f"{prefix}{instance}.", depth + 1)
+
+    nodes, children = local(top, set())
+    found.update(nodes)
+    for instance, master in children:
+        walk(master, f"{instance}.", 1)
+    return found
+
+
 def nodesets(values, held=()):
     """.nodeset lines for every circuit node. Device-internal nodes (with #),
     the transistors' thermal nodes (dt), nodes that a source holds and
@@ -706,7 +806,8 @@ def main(argv=None):
     command = commands.add_parser("nodeset")
     command.add_argument("raw")
     command.add_argument("output")
-    command.add_argument("--deck", help="deck of the operating point, whose held nodes get no nodeset")
+    command.add_argument("--deck", help="deck of the operating point, whose held nodes and nodes between kit "
+                         "resistors get no nodeset")
     command = commands.add_parser("report")
     command.add_argument("folder")
     command.add_argument("--corner", required=True)
@@ -723,7 +824,7 @@ def main(argv=None):
             Path(arguments.output).write_text(text)
             print(f"stop = {stop:.6e}")
         elif arguments.command == "nodeset":
-            held = held_nodes(arguments.deck) if arguments.deck else ()
+            held = held_nodes(arguments.deck) | resistor_nodes(arguments.deck) if arguments.deck else ()
             Path(arguments.output).write_text(nodesets(read_operating_point(arguments.raw), held))
         elif arguments.command == "slicer":
             edges = [float(value) for value in arguments.edges.split(",")]

@@ -276,6 +276,50 @@ def test_held_nodes_of_a_deck_and_its_include(tmp_path):
         characterise.held_nodes(deck)
 
 
+RESISTORS = """rufrx frontend bench
+.include half.inc
+xtop a tap 0 rhigh w=0.5u l=10u b=0
+xtop2 tap 0 0 rhigh w=0.5u l=10u b=0
+rplain a 0 1k
+xlane a 0 lane
+.subckt lane in vss
+xhalf in vss half
+xload in mid vss rppd w=1u l=10u b=0
+cmid mid vss 10f
+.ends lane
+.control
+echo "xfake p q 0 rppd"
+.endc
+"""
+
+HALF = """* half
+.subckt half in vss
+xfar in tap vss rppd w=1u l=24u b=0
+xnear tap gate out rhigh w=0.5u l=50u
++ b=0
+xsink in vss vss rhigh w=1u l=2.4u b=0
+xm out gate vss vss sg13_lv_nmos w=1u l=1u
+.ends half
+"""
+
+
+def test_resistor_nodes_by_full_name(tmp_path):
+    (tmp_path / "half.inc").write_text(HALF)
+    deck = tmp_path / "char_op.sp"
+    deck.write_text(RESISTORS)
+    assert characterise.resistor_nodes(deck) == {"tap", "xlane.xhalf.tap"}
+
+
+def test_resistor_nodes_reject_garbled_and_missing_files(tmp_path):
+    deck = tmp_path / "char_op.sp"
+    deck.write_text(RESISTORS)
+    with pytest.raises(CharacterisationError):
+        characterise.resistor_nodes(deck)
+    (tmp_path / "half.inc").write_text(HALF.replace("xm out gate vss vss sg13_lv_nmos", "xm"))
+    with pytest.raises(CharacterisationError):
+        characterise.resistor_nodes(deck)
+
+
 def test_operating_point_reader_rejects_garbled_and_missing_files(tmp_path):
     path = tmp_path / "op.raw"
     path.write_text(RAW.replace("\t9.180000e-01", "\tx"))
