@@ -14,6 +14,15 @@ trim code is 256 as in the lane bench. The LA loads the CTLE as it does in the l
 The slicers and their clocks are left off the LA output, three stages past the node
 measured, to save simulation time.
 
+The three lanes are wired as in the four-lane array. Each TIA feeds a copy of its
+input, inverted, through a 4.9 fF capacitor into each neighbour's input (section 6).
+The victim's two capacitors end on the aggressors' pads, and each aggressor's
+capacitor toward the victim ends on the victim's pad. The aggressors are edge lanes,
+so their outer ports are tied to their own dummy inputs. Each run between lanes
+carries the input of the lane that it ends on, screened, and is estimated at 15 fF
+(100 um of 0.2 um Metal3 over Metal2, with grounded Metal3 2 um to either side, from
+the kit's extraction table).
+
 Four transient runs of 169 bits are made at each corner, as the table below lists.
 The held aggressors carry a constant photocurrent at the mean of their PRBS, so every
 run starts from the same operating point, and the victim's bits are the same in all
@@ -205,3 +214,58 @@ load.
    ss      1532                  816                   7.0
    ff      1570                  958                   8.3
    ======= ===================== ===================== ===============
+
+6 Cancellation
+==============
+
+The capacitance between adjacent bond wires carries nearly all of the coupling
+(section 4), and the coupled current follows the aggressor's TIA input. Each lane
+therefore injects into its neighbours a current of the opposite sign, taken from the
+source of its booster's cascode. That node carries the input times the booster's gm
+over the cascode's, -1.23 at ss, -1.45 at tt and -1.64 at ff at 100 MHz, and the
+MIM's own spread (0.9 at bcs and 1.1 at wcs) brings the products of gain and
+capacitance at the three corners within 10% of each other.
+
+The node lags the input by 24 degrees at 1 GHz at ss. The booster's drain overlap
+sits on it with a Miller gain of 2.2, so its pole lies near 2.5 GHz. A capacitor that
+matches the bond wires at low frequency (9.8 fF) therefore leaves most of the coupling
+at 1 to 1.25 GHz, where code 7 boosts, and adds to it above 2 GHz. The capacitor was
+chosen for the least closure at ss, as the table below gives (schematic TIA with
+10 fF on each drain for its wiring, runs of ``signoff sim`` on a copy of the lane
+configuration without the TIA's layout, work tree of 2026-12-22).
+
+.. table:: Closure at ss by cancelling capacitor (schematic)
+
+   =============== ============ ============
+   capacitor (fF)  code 4 (%)   code 7 (%)
+   =============== ============ ============
+   none            27.8         30.9
+   13.1            17.5         46.0
+   9.8             9.6          30.3
+   7.6             6.5          22.8
+   6.3             7.0          17.9
+   4.9             8.6          11.9
+   3.6             12.2         14.8
+   =============== ============ ============
+
+The row without a capacitor is the first attempt's run of the schematic (rufrx
+design failures, section 12). The circuit as built gives the closures below on the
+schematic with no wire estimate on the TIA's own nets, from the same kind of runs.
+
+.. table:: Closure with cancellation, schematic TIA
+
+   ======================== ======= ======= =======
+   figure                   tt      ss      ff
+   ======================== ======= ======= =======
+   code 4 (%)               9.15    9.54    8.34
+   code 7 (%)               11.65   13.07   2.61
+   aggressor A input (mV)   16.64   30.76   8.67
+   ======================== ======= ======= =======
+
+At low frequency the 4.9 fF cancels about half of the coupling: by the gains above
+and the MIM's corners, 0.51 of it is left at ss, 0.47 at tt and 0.46 at ff. A 10%
+spread of the capacitance between the bond wires against the MIM moves that residual
+by about 5 points of the coupling, and the closure at code 4, which the lower
+frequencies set, by an estimated 1 point at ss. Above 1 GHz the residual is set by
+the node's lag, which a spread of the capacitors does not change.
+
