@@ -10,7 +10,7 @@
 * Budget at ss, schematic with device parasitics. Every change shares the
 * input node, the regulated gate and the drain, so each was chosen against the
 * budget below. The noise column is each group's share of the noise bench's
-* input-referred figure at CTLE code 4, integrated to 1.75 GHz (463 nArms on
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (457 nArms on
 * the schematic, wiring not included).
 *
 *   node        load                                          fF
@@ -21,15 +21,15 @@
 *   regmain     common-gate gate 20, cascode drain 22           46
 *               clamp 2, booster load 2
 *   drainmain   common-gate drain 11, clamp 2, follower 8      21
-*               bootstrapped resistors under 2
+*               resistor plates about 3
 *
 *   group       sources                                    nArms
-*   booster     booster, its load and cascode                313
-*   sink        resistors, loop device, degeneration         167
-*   cg          common-gate device                           155
-*   followers   both followers and their sources             122
-*   load        load resistor                                114
-*   ctle        CTLE at code 4                               185
+*   booster     booster, its load and cascode                308
+*   sink        resistors, loop device, degeneration         163
+*   cg          common-gate device                           152
+*   followers   both followers and their sources             119
+*   load        load resistor                                112
+*   ctle        CTLE at code 4                               188
 *
 * The booster group rises with the input capacitance at high frequency. Its
 * current is 1.5 times that of the first cut in a 1.5 times wider device,
@@ -66,7 +66,7 @@ xclevel       level     vss       cap_cmim  w=20u  l=20u
 * ------------------------------------------------------------------------------
 
 * load and common-gate device
-xrloadmain    vdd       drainmain outp      rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
+xrloadmain    vdd       drainmain vss       rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
 xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 168 (153) uA, gm 2.1 mS, narrow for drain C
 xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ off at the victim, see below
 
@@ -89,7 +89,7 @@ xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=
 * dummy input. The node lags the input by 26 degrees at 1 GHz, so a match at
 * low frequency (11 fF) leaves more closure at code 7 than it removes, and the
 * capacitor is sized for the least closure at ss.
-xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss over 4.9 to 9.8 fF
+xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss of six sizes, 3.6 to 13.1 fF
 xccancelb     boostmain cancel_b  cap_cmim w=1.75u l=1.75u
 
 * sink, resistor for most of the bias, loop device for the photocurrent
@@ -105,17 +105,14 @@ xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0            
 
 * follower, AC coupled
 xccouplemain  drainmain followmain cap_cmim w=18.2u l=18.2u                      $ 0.5 pF, smaller plates on the drain, 1.2% divider loss
-xrgatemain    level     tapmain   vss       rhigh w=0.5u l=752u  b=0             $ 2.44 MOhm, 2.6 MOhm in all, 122 kHz corner
-xrgatenearmain tapmain  followmain outp     rhigh w=0.5u l=50u   b=0             $ 160 kOhm, screens the lumped cap above
+xrgatemain    level     tapmain   vss       rhigh w=0.5u l=767u  b=0             $ 2.49 MOhm, 2.6 MOhm in all, 122 kHz corner
+xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=35u   b=0             $ 114 kOhm, screens the lumped cap above
 xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
 xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
 
 * The kit's resistor model lumps half of its substrate capacitance at each end.
 * The gate resistor is split, so only the short segment's share loads the
-* follower gate, as on silicon where the long segment is distributed. The load,
-* the gate resistor's short segment and the OTA feed sit over an n-well tied to
-* the follower's output, so their plate capacitance to the drain and follower
-* gate moves with them (gain 0.88) and loads those nodes about eight times less.
+* follower gate, as on silicon where the long segment is distributed.
 
 * ------------------------------------------------------------------------------
 * dummy half
@@ -123,7 +120,7 @@ xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 
 xcjunction    in_dummy  vss       cap_cmim  w=9.95u l=9.95u                      $ 150 fF detector junction replica
 
-xrloaddummy   vdd       draindummy outdummy rppd  w=1u   l=11.65u b=0
+xrloaddummy   vdd       draindummy vss      rppd  w=1u   l=11.65u b=0
 xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=4
 xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
@@ -138,8 +135,8 @@ xrsinkhighdummy in_dummy vss      vss       rhigh w=1u   l=2.4u  b=0
 xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
 
 xccoupledummy draindummy followdummy cap_cmim w=18.2u l=18.2u
-xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=752u  b=0
-xrgateneardummy tapdummy followdummy outdummy rhigh w=0.5u l=50u  b=0
+xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=767u  b=0
+xrgateneardummy tapdummy followdummy vss    rhigh w=0.5u l=35u   b=0
 xmfollowdummy outdummy  followdummy vss     outdummy sg13_lv_pmos w=20u l=0.13u ng=4
 xmsourcedummy vdd       psource   outdummy  vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12
 
@@ -156,8 +153,8 @@ xcfilter      outn      vss       cap_cmim  w=51.6u l=51.6u                     
 * crosses over at 10 to 70 kHz over the corners and photocurrents. The OTA
 * gates are fed through 100 kOhm to keep their capacitance off the drains.
 xmotatail     otatail   ibias     vss       vss  sg13_lv_nmos w=0.4u l=1u    ng=1   $ 1 uA
-xrotamain     drainmain otagatemain outp    rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
-xrotadummy    draindummy otagatedummy outdummy rhigh w=0.5u l=31u b=0
+xrotamain     drainmain otagatemain vss     rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
+xrotadummy    draindummy otagatedummy vss      rhigh w=0.5u l=31u b=0
 xmotamain     otamain   otagatemain otatail vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ weak inversion, 15 uS
 xmotadummy    otadummy  otagatedummy otatail vss sg13_lv_nmos w=2u   l=1u    ng=1
 xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20 $ 20 units, each copy takes one
