@@ -30,7 +30,10 @@ set trim_code      256
 set ramp           83.3e-12 ;# 0-100% of a 50 ps 20-80% edge
 set leaves {rxpad tia ctle la_stage trimdac slicer demux clkdiv rstsync bias}
 set digital_standins {demux clkdiv rstsync}
-set lane_options   ".options klu"
+# Direct Newton iteration never finds the lane's operating point, and gmin
+# stepping does, so the operating point starts there (noopiter). At ss_cold
+# the failed direct attempt also reported a singular matrix.
+set lane_options   ".options klu noopiter"
 
 set options [dict create -corner tt -standin {} -dir {} -boost {} -trim {} -stop {}]
 set bench [file rootname [file tail $::argv0]]
