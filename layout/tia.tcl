@@ -5,6 +5,9 @@
 # A fixed seed gives the generated cells the same names on every run.
 random seed 1
 drc off
+
+# side of each cancelling capacitor, which may still move by about 10%
+set cancel 2.5
 set out build/layout
 file mkdir $out
 cellname rename (UNNAMED) tia
@@ -63,8 +66,10 @@ proc via {level x y} {
 # fifth metal above and below it, from which a stub runs to the channel.
 set pins {}
 
-proc pin {net x y layer} {
-    lappend ::pins [list $net [snap $x] [snap $y] $layer]
+# A pin also carries the half width of the metal at its end, 1.5 um for a
+# capacitor's top plate pad.
+proc pin {net x y layer {half 0.2}} {
+    lappend ::pins [list $net [snap $x] [snap $y] $layer $half]
 }
 
 # device instance: bounding box, child box and labels in the parent's frame
@@ -123,35 +128,81 @@ proc extent {name} {
 # transistor
 # ------------------------------------------------------------------------------
 
+# Layer on which a stub at x can rise from below the device row: third metal
+# 0.9 um clear of the device row's pins (2 um of a quiet net's), else fifth
+# metal 1 um clear of the pins that come down from above, else none.
+proc lane {x {extra {}}} {
+    set free3 1
+    set free5 1
+    foreach p [concat $::pins $extra] {
+        lassign $p net xp - layer
+        if {$layer eq "metal3" && abs($x - $xp) < ($net in $::quiet ? 2.0 : 0.9)} {set free3 0}
+        if {$layer eq "metal5" && abs($x - $xp) < max(1.0, [lindex $p 4] + 0.75)} {set free5 0}
+    }
+    if {$free3} {return metal3}
+    if {$free5} {return metal5}
+    return ""
+}
+
+# least step right, in 0.05 um steps, at which every stub at xs has a lane,
+# taken in order as the pins will be
+proc slide {xs} {
+    set offset 0.0
+    while {1} {
+        set taken {}
+        foreach x $xs {
+            set layer [lane [expr {$x + $offset}] $taken]
+            if {$layer eq ""} break
+            lappend taken [list - [expr {$x + $offset}] 0 $layer 0.2]
+        }
+        if {[llength $taken] == [llength $xs]} {return $offset}
+        set offset [expr {$offset + 0.05}]
+    }
+}
+
 # Fingers are strapped on second metal. Wide fingers take both straps inside
 # the device. Narrow ones jog to a strap above the guard ring (drain) or below
 # it (source). nets: drain gate source bulk. side 1 puts the drain stub right.
-proc mos {name model x y w l nf nets {side 1} {copies 1}} {
+# The device hangs from y, and copies stack downwards. The pins are on third
+# metal, or on fifth metal where a device of the row below (layer rise) can
+# not rise on third metal between the device row's stubs.
+proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
     lassign $nets drain gate source bulk
     set finger [expr {$w / $nf}]
-    set top $y
+    set ceiling $y
+    set upper {}
     for {set copy 0} {$copy < $copies} {incr copy} {
         set cell $name$copy
         place $cell $model [expr {$side < 0}] w $finger l $l nf $nf guard 1 conn_gates 1 \
             viasrc 0 viadrn 0 viagate 0
-        shift $cell $x $top
         lassign [extent $cell] x1 y1 x2 y2
-        set top [expr {$y2 + 1.6}]
+        shift $cell $x [expr {$ceiling - ($y2 - $y1)}]
+        lassign [extent $cell] x1 y1 x2 y2
+        set ceiling [expr {$y1 - 1.6}]
 
         # Columns alternate from the drain, or from the source where the
         # finger count is even, so that the drains are inner columns as the
-        # kit's model assumes.
-        lassign [at $cell [expr {$nf == 1 ? "D" : "D0"}]] first ycentre
-        lassign [at $cell [expr {$nf == 1 ? "S" : "S1"}]] second
-        set pitch [expr {$second - $first}]
-        set last [expr {$first + $nf * $pitch}]
-        lassign [at $cell B] - ybulk
-        set ring [expr {$ycentre - $ybulk}]
-        lassign [at $cell G] xgate ygate
+        # kit's model assumes. A device of the row below is slid right until
+        # every stub has a way up, and measured again.
+        for {set pass 0} {$pass < 2} {incr pass} {
+            lassign [at $cell [expr {$nf == 1 ? "D" : "D0"}]] first ycentre
+            lassign [at $cell [expr {$nf == 1 ? "S" : "S1"}]] second
+            set pitch [expr {$second - $first}]
+            set last [expr {$first + $nf * $pitch}]
+            lassign [at $cell B] - ybulk
+            set ring [expr {$ycentre - $ybulk}]
+            lassign [at $cell G] xgate ygate
 
-        set dstub [expr {$last + $side * 1.3}]
-        set sstub [expr {$first - $side * 1.3}]
-        set bstub [expr {$first - $side * 0.45}]
+            set dstub [expr {$last + $side * 1.3}]
+            set sstub [expr {$first - $side * 1.3}]
+            set bstub [expr {$first - $side * 0.45}]
+            if {$copy > 0 || $layer ne "rise" || $pass > 0} break
+            set offset [slide [list $dstub $sstub $xgate $bstub]]
+            if {$offset == 0} break
+            set x [expr {$x + $offset}]
+            shift $cell $x $y1
+            lassign [extent $cell] x1 y1 x2 y2
+        }
 
         if {$finger >= 1.2} {
             set ydrain [expr {$ycentre + $finger / 2.0 - 0.4}]
@@ -187,21 +238,53 @@ proc mos {name model x y w l nf nets {side 1} {copies 1}} {
         via1 $bstub $ybulk
         via 2 $bstub $ybulk
 
-        # Copies stack upwards, and their stubs run through the copy above,
-        # which has the same nets in the same places.
-        if {$copy == $copies - 1} {
-            pin $drain $dstub $ydrain metal3
-            pin $source $sstub $ysource metal3
-            pin $gate $xgate $ygate metal3
-            pin $bulk $bstub $ybulk metal3
+        # The top copy holds the pins, and each copy below joins the one
+        # above it on third metal, at the same places.
+        set stubs [list $dstub $ydrain $sstub $ysource $xgate $ygate $bstub $ybulk]
+        if {$copy == 0} {
+            foreach {xs ys} $stubs net [list $drain $source $gate $bulk] {
+                if {$layer eq "rise" && [lane $xs] eq "metal5"} {
+                    via 3 $xs $ys
+                    via 4 $xs $ys
+                    pin $net $xs $ys metal5
+                } else {
+                    pin $net $xs $ys metal3
+                }
+            }
         } else {
-            set next [expr {$top + 0.1}]
-            foreach xs [list $dstub $sstub $xgate $bstub] ys [list $ydrain $ysource $ygate $ybulk] {
-                wire metal3 $xs $ys $xs [expr {$next + 4.0}]
+            foreach {xs ys} $stubs {- ya} $upper {
+                wire metal3 $xs $ys $xs $ya
             }
         }
+        set upper $stubs
     }
     return [list [expr {min($x1, $sstub, $dstub) - 0.3}] [expr {max($x2, $sstub, $dstub) + 0.3}]]
+}
+
+# ------------------------------------------------------------------------------
+# wells tied to the follower outputs
+# ------------------------------------------------------------------------------
+
+# The load, the near gate resistor, the OTA feed and the coupling capacitor of
+# each half sit over an n-well tied to that half's follower output, which
+# carries the drain's signal at a gain of 0.88. The resistors take their body
+# terminal from it, and the plate and wiring capacitance over it is bootstrapped.
+proc nwell {x1 y1 x2 y2} {
+    rect nwell [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+}
+
+# n-tap with its pin on fifth metal, or on third metal in the device row
+proc ntap {net x y {layer metal5}} {
+    centred nsd $x $y 0.4 0.4
+    centred nsc $x $y 0.15 0.15
+    centred metal1 $x $y 0.25 0.25
+    via1 $x $y
+    via 2 $x $y
+    if {$layer eq "metal5"} {
+        via 3 $x $y
+        via 4 $x $y
+    }
+    pin $net $x $y $layer
 }
 
 # ------------------------------------------------------------------------------
@@ -226,6 +309,26 @@ proc res {name model x y w l nets {side 1} {above 0} {segment 30.0}} {
         shift $name$i [expr {$x + $side * $i * $pitch - ($side < 0 ? $x2 - $x1 : 0)}] $y
         set top($i) [at $name$i R1]
         set bottom($i) [at $name$i R2]
+
+        # Below the device rows the resistor moves outwards until both its
+        # ends are clear of the stubs already placed, since its pins rise.
+        if {$i == 0 && $above && $::rising} {
+            set first [lindex $top(0) 0]
+            set far [expr {$first + $side * ($count - 1) * $pitch}]
+            set offset 0.0
+            set yhead [lindex $top(0) 1]
+            while {![free [expr {$first + $offset}] 0.2 $yhead]
+                    || ![free [expr {$far + $offset}] 0.2 $yhead]} {
+                set offset [expr {$offset + $side * 0.05}]
+            }
+            if {$offset != 0} {
+                set x [expr {$x + $offset}]
+                lassign [extent $name$i] x1 y1 x2 y2
+                shift $name$i [expr {$x1 + $offset}] $y1
+                set top($i) [at $name$i R1]
+                set bottom($i) [at $name$i R2]
+            }
+        }
     }
     set last [expr {$count - 1}]
     for {set i 1} {$i < $count} {incr i} {
@@ -268,50 +371,78 @@ proc res {name model x y w l nets {side 1} {above 0} {segment 30.0}} {
 # capacitors
 # ------------------------------------------------------------------------------
 
-# x moved left in 0.9 um steps until no fifth metal pin placed so far is near,
-# so that stubs rising from below meet none coming down from above
-proc clear {x} {
-    while {1} {
-        set free 1
-        foreach p $::pins {
-            if {[lindex $p 3] eq "metal5" && abs([lindex $p 1] - $x) < 1.5} {set free 0}
-        }
-        if {$free} {return $x}
-        set x [expr {$x - 0.9}]
+# Whether a stub rising on fifth metal from y at x, ending in a pad of half
+# width half, misses the pins placed so far. The stub passes every pin above
+# its foot, and the pad meets those whose stubs rise from below it. Without y
+# every pin counts.
+proc free {x {half 0.2} {y -1e9}} {
+    foreach p $::pins {
+        lassign $p - xp yp layer width
+        if {$layer ne "metal5"} continue
+        set d [expr {abs($xp - $x)}]
+        if {$yp > $y - 1.2 && $d < max(1.5, $width + 0.75)} {return 0}
+        if {$yp <= $y + 1.2 && $d < $half + $width + 0.6} {return 0}
     }
+    return 1
 }
 
-# MIM between fifth and top metal, one or more side by side. The top plate
-# comes out through a top metal strap and a top via beside the bottom plate.
-# Both plates of each cap end in pins on fifth metal. Their stubs run down to
-# the channel from caps above it (toward -1) and up from caps below the device
-# row (toward 1). The bottom plate's pin is on the side given.
-proc cap {name x y w l nets toward {side 1} {columns 1}} {
-    lassign $nets plate bottom
-    set xs $x
-    for {set i 0} {$i < $columns} {incr i} {
-        place $name$i cap_cmim 0 w $w l $l
-        shift $name$i $xs $y
-        lassign [extent $name$i] x1 y1 x2 y2
-        lassign [at $name$i C1] xc yc
-        if {$toward > 0} {
-            set xc [clear $xc]
+# x moved left in 0.9 um steps until its stub is free
+proc clear {x {y -1e9}} {
+    while {![free $x 0.2 $y]} {set x [expr {$x - 0.9}]}
+    return $x
+}
+
+# nearest x to x0 within lo to hi, in 0.1 um steps either way, that is free
+proc within {x0 lo hi {half 0.2} {y -1e9}} {
+    for {set step 0} {$step < 1000} {incr step} {
+        foreach x [list [expr {$x0 - $step * 0.1}] [expr {$x0 + $step * 0.1}]] {
+            if {$x >= $lo && $x <= $hi && [free $x $half $y]} {return $x}
         }
-        set edge [expr {$toward < 0 ? $y1 : $y2}]
-        set near [expr {$edge + $toward * 1.2}]
-        set far [expr {$edge + $toward * 3.2}]
-        set middle [expr {($near + $far) / 2.0}]
-        rect metal6 [expr {$xc - 1.5}] $far [expr {$xc + 1.5}] $yc
-        rect metal5 [expr {$xc - 1.5}] $near [expr {$xc + 1.5}] $far
-        centred via5 $xc $middle 0.5 0.5
-        pin $plate $xc $middle metal5
-        set xb [expr {$side > 0 ? $x2 - 1.0 : $x1 + 1.0}]
-        if {$toward > 0} {set xb [clear $xb]}
-        pin $bottom $xb $edge metal5
-        if {$i == 0} {set left $x1}
-        set xs [expr {$x2 + 3.0}]
     }
-    return [list $left [expr {$xs - 3.0}]]
+    error "no free place for a stub between $lo and $hi"
+}
+
+# MIM between fifth and top metal, one or a column of two whose plates the
+# generator joins. The top plate comes out through a top metal strap and a
+# top via beside the bottom plate. Both plates end in pins on fifth metal,
+# whose stubs run down to the channel from caps above it (toward -1) and up
+# from caps below the device rows (toward 1). The bottom plate's pin is on the
+# side given.
+proc cap {name x y w l nets toward {side 1} {rows 1}} {
+    lassign $nets plate bottom
+    place $name cap_cmim 0 w $w l $l nx 1 ny $rows
+    shift $name $x $y
+    lassign [extent $name] x1 y1 x2 y2
+    lassign [at $name C1] xc
+    set xcentre $xc
+    # the strap starts inside the nearest plate
+    set yc [expr {$toward > 0 ? $y2 - 4.0 : $y1 + 4.0}]
+    set edge [expr {$toward < 0 ? $y1 : $y2}]
+    set near [expr {$edge + $toward * 1.2}]
+    set far [expr {$edge + $toward * 3.2}]
+    set middle [expr {($near + $far) / 2.0}]
+    if {$toward > 0} {
+        set xc [within $xc [expr {$x1 + 2.0}] [expr {$x2 - 2.0}] 1.5 $middle]
+    }
+    # the strap also covers the generator's own top plate bar at the centre
+    rect metal6 [expr {min($xc, $xcentre) - 1.5}] $far [expr {max($xc, $xcentre) + 1.5}] $yc
+    rect metal5 [expr {$xc - 1.5}] $near [expr {$xc + 1.5}] $far
+    centred via5 $xc $middle 0.5 0.5
+    pin $plate $xc $middle metal5 1.5
+    set xb [expr {$side > 0 ? $x2 - 1.0 : $x1 + 1.0}]
+    if {$w < 8.0} {
+        # a small plate leaves no room beside the top plate's pad, so the
+        # bottom plate reaches out sideways on a fifth metal tab
+        set xb [expr {$side > 0 ? $x2 + 0.8 : $x1 - 0.8}]
+        rect metal5 [expr {$side > 0 ? $x2 - 0.5 : $x1 + 0.5}] $y1 [expr {$xb + $side * 0.2}] $y2
+    }
+    if {$toward > 0} {
+        set xb [within $xb [expr {min($xb, $x1 + 0.6)}] [expr {max($xb, $x2 - 0.6)}] 0.2 $edge]
+    }
+    # the stub reaches into the plate, whose edge may lie inside the cell's
+    wire metal5 $xb $edge $xb [expr {$edge - $toward * 3.0}]
+    pin $bottom $xb $edge metal5
+    return [list $x1 $x2]
 }
 
 # ------------------------------------------------------------------------------
@@ -361,8 +492,11 @@ proc channel {ybase order {quiet {}}} {
         wire metal4 $x1 $y $x2 $y 0.3
         dict set tracks $net [list $x1 $x2 $y]
         foreach p [dict get $nets $net] {
-            lassign $p - x yp layer
-            lappend stubs [list $net $layer $x [expr {min($yp, $y)}] [expr {max($yp, $y)}]]
+            lassign $p - x yp layer half
+            lappend stubs [list $net $layer $x [expr {min($yp, $y)}] [expr {max($yp, $y)}] 0.2]
+            if {$half > 0.2} {
+                lappend stubs [list $net $layer $x [expr {$yp - 1.0}] [expr {$yp + 1.0}] $half]
+            }
             if {$layer eq "metal3"} {
                 wire metal3 $x $yp $x $y 0.2
                 centred metal3 $x $y 0.2 0.2
@@ -379,9 +513,9 @@ proc channel {ybase order {quiet {}}} {
     set clashes {}
     foreach a $stubs {
         foreach b $stubs {
-            lassign $a neta layera xa a1 a2
-            lassign $b netb layerb xb b1 b2
-            if {$neta < $netb && $layera eq $layerb && abs($xa - $xb) < 0.65
+            lassign $a neta layera xa a1 a2 halfa
+            lassign $b netb layerb xb b1 b2 halfb
+            if {$neta < $netb && $layera eq $layerb && abs($xa - $xb) < max(0.65, $halfa + $halfb + 0.3)
                     && $a1 < $b2 + 0.5 && $b1 < $a2 + 0.5} {
                 lappend clashes "$layera $neta at $xa, $netb at $xb"
             }
@@ -404,14 +538,40 @@ proc terminal {net side index} {
 # floorplan
 # ------------------------------------------------------------------------------
 
-# The device row holds the transistors, the degeneration resistor and the OTA
-# gate resistor, with the channel above it, so that their stubs stay short. The
-# coupling capacitors and the other resistors sit above the channel, near the
-# nodes they load, and the large capacitors below the device row. The main half
-# runs from its input at the left inwards; the dummy is its mirror image about
-# the axis, slot for slot, and - leaves a slot empty. In the nets, @ names the
-# half, and IN and OUT its input and output. A resistor's finger column holds
-# its number of segments.
+# bounds of every cell whose name starts with a prefix
+proc bounds {prefix} {
+    global geometry
+    set found {}
+    dict for {name g} $geometry {
+        if {[string match $prefix* $name]} {
+            lassign $g x1 y1 x2 y2
+            if {![llength $found]} {
+                set found [list $x1 $y1 $x2 $y2]
+            } else {
+                lassign $found a b c d
+                set found [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                               [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+            }
+        }
+    }
+    return $found
+}
+
+# The device row holds the two halves, the main half on the left and the dummy
+# its mirror image on the right, each from its input at the outer edge to its
+# output stage at the axis. The channel runs above the device row, the
+# resistors and coupling capacitors of each half above the channel, over the
+# devices they serve. The bias and loop devices form a second row below,
+# whose pins rise on fifth metal, and the large capacitors and the gate
+# resistors sit at the bottom on quiet nets.
+
+# ------------------------------------------------------------------------------
+# device row
+# ------------------------------------------------------------------------------
+
+# In the nets, @ names the half, IN and OUT its input and output. - leaves the
+# slot empty. A resistor's finger column holds its number of segments, and
+# well names the net of the n-well under it.
 proc half {side devices} {
     global axis slots
     if {$side > 0} {
@@ -435,7 +595,8 @@ proc half {side devices} {
             set span [mos $cell $model $x 0 $w $l $nf $nets $side]
             set edge [lindex [extent ${cell}0] 2]
         } else {
-            set span [res $cell $model $x 0 $w $l $nets $side 0 [expr {double($l) / $nf}]]
+            set segment [expr {double($l) / $nf}]
+            set span [res $cell $model $x [expr {-$segment - 0.9}] $w $l $nets $side 0 $segment]
             set edge $x
         }
         if {$side > 0} {dict set slots $slot $edge}
@@ -445,65 +606,50 @@ proc half {side devices} {
 }
 
 set devices {
-    mos xmsink@     sg13_lv_nmos 40 0.5  8  {IN sinkgate sinkmain vss}
-    res xrdegen@    rppd         4  7.6  1  {sinkmain vss}
-    mos xmboost@    sg13_lv_nmos 64 0.2  8  {boost@ IN vss vss}
-    mos xmcasc@     sg13_lv_nmos 24 0.13 4  {reg@ casc boost@ vss}
-    mos xmcg@       sg13_lv_nmos 16 0.2  4  {drain@ reg@ IN vss}
-    mos xmclamp@    sg13_lv_nmos 4  0.13 1  {vdd reg@ drain@ vss}
-    res xrota@      rhigh        0.5 31  4  {drain@ otagate@}
-    mos xmota@      sg13_lv_nmos 2  1    1  {ota@ otagate@ otatail vss}
-    mos xmfollow@   sg13_lv_pmos 20 0.13 4  {OUT follow@ vss OUT}
-    mos xmsource@   sg13_lv_pmos 60 0.3  12 {vdd psource OUT vdd}
+    res xrdegen@    rppd         4   7.6  1  {sinkmain vss}
+    mos xmsink@     sg13_lv_nmos 40  0.5  8  {IN sinkgate sinkmain vss}
+    mos xmboost@    sg13_lv_nmos 64  0.2  8  {boost@ IN vss vss}
+    mos xmcasc@     sg13_lv_nmos 24  0.13 4  {reg@ casc boost@ vss}
+    mos xmcg@       sg13_lv_nmos 16  0.2  4  {drain@ reg@ IN vss}
+    mos xmclamp@    sg13_lv_nmos 3   0.13 1  {vdd reg@ drain@ vss}
+    res xrota@      rhigh        0.5 31   4  {drain@ otagate@}
+    mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}
+    mos xmsource@   sg13_lv_pmos 60  0.3  12 {vdd psource OUT vdd}
 }
 set axis 0.0
 set slots {}
+set quiet {drainmain draindummy followmain followdummy}
+set rising 0
 set mainend [half 1 $devices]
-
-# Bias and the rest of the sink loop, between the halves. Each 20-unit device
-# is drawn as two stacks of two five-finger copies.
-set cursor [expr {$mainend + 1.0}]
-foreach {kind name model w l nf nets copies} {
-    mos xmbias          sg13_lv_nmos 20  1   4 {ibias ibias vss vss}          1
-    mos xmbiascopy      sg13_lv_nmos 20  1   4 {pbias ibias vss vss}          1
-    mos xmpdiode        sg13_lv_pmos 10  0.3 2 {pbias pbias vdd vdd}          1
-    mos xmotatail       sg13_lv_nmos 0.4 1   1 {otatail ibias vss vss}        1
-    mos xmotaup         sg13_lv_pmos 1   2   1 {sinkgate otamain vdd vdd}     1
-    mos xmotaloadmaina  sg13_lv_pmos 5   2   5 {otamain otamain vdd vdd}      2
-    mos xmotaloadmainb  sg13_lv_pmos 5   2   5 {otamain otamain vdd vdd}      2
-    mos xmotaloaddummya sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}    2
-    mos xmotaloaddummyb sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}    2
-    mos xmotacopya      sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}     2
-    mos xmotacopyb      sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}     2
-    mos xmotadiodea     sg13_lv_nmos 1.5 2   5 {otacopy otacopy vss vss}      2
-    mos xmotadiodeb     sg13_lv_nmos 1.5 2   5 {otacopy otacopy vss vss}      2
-    mos xmotadown       sg13_lv_nmos 0.3 2   1 {sinkgate otacopy vss vss}     1
-} {
-    set x [expr {$cursor + 2.0}]
-    set span [mos $name $model $x 0 $w $l $nf $nets 1 $copies]
-    set cursor [expr {[lindex $span 1] + 1.5}]
-}
-set axis [expr {($cursor + $mainend) / 2.0}]
+set axis [expr {$mainend + 1.5}]
 
 set devices [string map {
-    "xmsink@     sg13_lv_nmos 40 0.5  8  {IN sinkgate sinkmain vss}"
-    "xmsink@     sg13_lv_nmos 2  1    1  {IN ibias vss vss}"
+    "xmsink@     sg13_lv_nmos 40  0.5  8  {IN sinkgate sinkmain vss}"
+    "xmsink@     sg13_lv_nmos 2   1    1  {IN ibias vss vss}"
     "res xrdegen@" "- xrdegen@"
 } $devices]
 half -1 $devices
+
+# OTA feeds over n-wells that reach the followers' own wells
+foreach h {main dummy} {
+    lassign [bounds xrota$h] x1 y1 x2 y2
+    lassign [bounds xmfollow$h] fx1 fy1 fx2 fy2
+    nwell [expr {min($x1, $fx1) - 0.6}] [expr {$y1 - 0.6}] [expr {max($x2, $fx2) + 0.6}] [expr {min($y2 + 0.6, $fy2)}]
+}
+
+set row [bounds xm]
+lassign $row left bottom right top
+dict for {name g} $geometry {
+    set top [expr {max($top, [lindex $g 3])}]
+    set bottom [expr {min($bottom, [lindex $g 1])}]
+}
 
 # ------------------------------------------------------------------------------
 # above the channel
 # ------------------------------------------------------------------------------
 
-set top 0.0
-set bottom 0.0
-dict for {name g} $geometry {
-    set top [expr {max($top, [lindex $g 3])}]
-    set bottom [expr {min($bottom, [lindex $g 1])}]
-}
 set ybase [expr {$top + 1.5}]
-set yupper [expr {$ybase + 13.0}]
+set yupper [expr {$ybase + 15.0}]
 
 # x of the main half's element, mirrored for the dummy (width for a cap)
 proc spot {name side x {width 0}} {
@@ -515,84 +661,163 @@ proc spot {name side x {width 0}} {
     return [expr {2 * $axis - [dict get $places $name] - $width}]
 }
 
-# Per half, from the input inwards: input resistor over the sink device,
-# booster and load resistors, the coupling capacitor over its drain and
-# follower, the gate resistors. The dummy's output filter sits inward of its
-# input resistor.
+# Per half, from the input inwards: sink resistors over the sink device, the
+# cancelling capacitors (main) or the junction replica (dummy) over the
+# booster, the booster resistor over the cascode, the load over the
+# common-gate drain, the coupling capacitor over the clamp, the OTA feed and
+# the follower, and the near gate resistor. The last three stand over one
+# n-well tied to the half's output.
 proc upper {side} {
-    global axis yupper places
-    if {$side > 0} {set h main; set input in} else {set h dummy; set input in_dummy}
+    global axis yupper places cancel
+    if {$side > 0} {
+        set h main; set input in; set output outp
+    } else {
+        set h dummy; set input in_dummy; set output outdummy
+    }
 
     lassign [extent xmsink${h}0] x1 - x2
     set x [spot sink $side [expr {$side > 0 ? $x1 : $x2}]]
-    set span [res xrsink$h rppd $x $yupper 2 17.2 [list $input vss] $side 1]
-    if {$side < 0} {
-        set x [expr {[lindex $span 0] - 1.5}]
-        res xrfilter rppd $x $yupper 1 15.3 {outdummy outn} -1 1
+    set span [res xrsink$h rppd $x $yupper 2 7.9 [list $input sinkmid$h] $side 1]
+    set x [expr {$side > 0 ? [lindex $span 1] + 1.0 : [lindex $span 0] - 1.0}]
+    set span [res xrsinkhigh$h rhigh $x $yupper 1 0.75 [list sinkmid$h vss] $side 1]
+
+    lassign [extent xmboost${h}0] x1 - x2
+    set x [spot boost $side [expr {$side > 0 ? $x1 + 1.0 : $x2 - 1.0}]]
+    if {$side > 0} {
+        set span [cap xccancela $x $yupper $cancel $cancel {boostmain cancel_a} -1 -1]
+        set span [cap xccancelb [expr {[lindex $span 1] + 3.0}] $yupper $cancel $cancel {boostmain cancel_b} -1 -1]
+        set clearance [expr {[lindex $span 1] + 1.5}]
+    } else {
+        # junction replica and output filter resistor inwards of the sink
+        set x [expr {[lindex $span 0] - 1.5 - 11.2}]
+        lassign [cap xcjunction $x $yupper 9.95 9.95 {in_dummy vss} -1 -1] left
+        res xrfilter rppd [expr {$left - 1.5}] $yupper 1 15.3 {outdummy outn} -1 1
     }
 
     lassign [extent xmcasc${h}0] x1 - x2
-    set x [spot boost $side [expr {$side > 0 ? $x1 : $x2}]]
+    set x [spot cascode $side [expr {$side > 0 ? max($x1, $clearance) : $x2}]]
     set span [res xrboost$h rppd $x $yupper 2 12.3 [list vdd reg$h] $side 1]
+
     # load with its drain end over the common-gate drain
-    set x [expr {$side > 0 ? [lindex $span 1] + 1.5 : [lindex $span 0] - 1.5}]
+    set x [expr {$side > 0 ? [lindex $span 1] + 3.5 : [lindex $span 0] - 3.5}]
     lassign [extent xmcg${h}0] - - x2
     set x [spot load $side [expr {$side > 0 ? max($x, $x2 - 2.3) : $x}]]
-    set span [res xrload$h rppd $x $yupper 2 23.3 [list vdd drain$h] $side 1]
+    set span [res xrload$h rppd $x $yupper 1 11.65 [list vdd drain$h] $side 1]
+    set wellstart [expr {$side > 0 ? [lindex $span 0] - 2.2 : [lindex $span 1] + 2.2}]
+    set xtap [expr {$side > 0 ? [lindex $span 0] - 1.1 : [lindex $span 1] + 1.1}]
 
-    set x [spot couple $side [expr {[lindex $span 1] + 2.0}] 19.4]
+    set x [spot couple $side [expr {$side > 0 ? [lindex $span 1] + 2.0 : 0}] 19.4]
     lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side] left right
-    set x [expr {$side > 0 ? $right + 3.0 : $left - 3.0}]
-    set span [res xrgatenear$h rhigh $x $yupper 0.5 77 [list tap$h follow$h] $side 1]
-    set x [expr {$side > 0 ? [lindex $span 1] + 1.5 : [lindex $span 0] - 1.5}]
-    set span [res xrgate$h rhigh $x $yupper 0.5 725 [list level tap$h] $side 1]
-    return [expr {$side > 0 ? [lindex $span 1] : [lindex $span 0]}]
+    set x [expr {$side > 0 ? $right + 2.0 : $left - 2.0}]
+    set span [res xrgatenear$h rhigh $x $yupper 0.5 50 [list tap$h follow$h] $side 1 12.5]
+    set wellend [expr {$side > 0 ? [lindex $span 1] + 0.6 : [lindex $span 0] - 0.6}]
+
+    lassign [bounds xccouple$h] - - - ytop
+    lassign [bounds xrgatenear$h] - - - yres
+    nwell $wellstart [expr {$yupper - 1.0}] $wellend [expr {max($ytop, $yres) + 0.6}]
+    ntap $output $xtap [expr {$yupper + 3.0}]
+    return [expr {$side > 0 ? $wellend + 1.0 : $wellend - 1.0}]
 }
 set places {}
 set inner(main) [upper 1]
 set inner(dummy) [upper -1]
 
-# bias dividers and filter between them
-set x [expr {$inner(main) + 2.0}]
-foreach {name l nets} {
-    xrpfilter  150 {pbias psource}
-    xrcasctop  25  {vdd casc}
-    xrcascbot  50  {casc vss}
-    xrleveltop 58  {vdd level}
-    xrlevelbot 13  {level vss}
+# ------------------------------------------------------------------------------
+# bias and loop row
+# ------------------------------------------------------------------------------
+
+# width of the row, from its first build, to centre it on the axis
+set loopwidth 130.0
+
+# Each 20-unit device is drawn as a stack of four five-finger copies. The row
+# is centred on the axis.
+set loop {
+    mos xmbias          sg13_lv_nmos 20  1   4 {ibias ibias vss vss}          1
+    mos xmbiascopy      sg13_lv_nmos 20  1   4 {pbias ibias vss vss}          1
+    mos xmpdiode        sg13_lv_pmos 10  0.3 2 {pbias pbias vdd vdd}          1
+    mos xmotatail       sg13_lv_nmos 0.4 1   1 {otatail ibias vss vss}        1
+    mos xmotamain       sg13_lv_nmos 2   1   1 {otamain otagatemain otatail vss}   1
+    mos xmotadummy      sg13_lv_nmos 2   1   1 {otadummy otagatedummy otatail vss} 1
+    mos xmotaup         sg13_lv_pmos 1   2   1 {sinkgate otamain vdd vdd}     1
+    mos xmotaloadmain   sg13_lv_pmos 5   2   5 {otamain otamain vdd vdd}      4
+    mos xmotaloaddummy  sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}    4
+    mos xmotacopy       sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}     4
+    mos xmotadiode      sg13_lv_nmos 1.5 2   5 {otacopy otacopy vss vss}      4
+    mos xmotadown       sg13_lv_nmos 0.3 2   1 {sinkgate otacopy vss vss}     1
+}
+set ytop2 [expr {$bottom - 2.5}]
+set cursor [expr {$axis - $loopwidth / 2.0}]
+foreach {kind name model w l nf nets copies} $loop {
+    set x [expr {$cursor + 2.0}]
+    set span [mos $name $model $x $ytop2 $w $l $nf $nets 1 $copies rise]
+    set cursor [expr {[lindex $span 1] + 1.5}]
+}
+puts "loop row from [snap [expr {$axis - $loopwidth / 2.0}]] to [snap $cursor]"
+set loopbottom [lindex [bounds xmota] 1]
+
+# ------------------------------------------------------------------------------
+# bottom row
+# ------------------------------------------------------------------------------
+
+# Loop capacitor under the main half, output filter under the dummy, the gate
+# resistors between them. Their pins rise on fifth metal through both device
+# rows. The gate resistors take an even number of segments, so that both ends
+# are at the top.
+set rising 1
+set ylow [expr {$loopbottom - 3.0}]
+set gatesegments 16
+set gatelength [expr {752.0 / $gatesegments}]
+set yres [expr {$ylow - $gatelength - 1.0}]
+set span [res xrgatemain rhigh [expr {$axis - 0.75}] $yres 0.5 752 {level tapmain} -1 1 $gatelength]
+set gateleft [lindex $span 0]
+set span [res xrgatedummy rhigh [expr {$axis + 0.75}] $yres 0.5 752 {level tapdummy} 1 1 $gatelength]
+set x [expr {[lindex $span 1] + 1.5}]
+
+# bias dividers beside the dummy's gate resistor, with even segment counts
+# so that both ends are at the top, clear of the capacitors
+foreach {name l count nets} {
+    xrpfilter  150 4 {pbias psource}
+    xrcasctop  25  2 {vdd casc}
+    xrcascbot  50  2 {casc vss}
+    xrleveltop 58  2 {vdd level}
+    xrlevelbot 13  2 {level vss}
 } {
-    set span [res $name rhigh $x $yupper 0.5 $l $nets 1 1]
+    set span [res $name rhigh $x [expr {$ylow - $l / $count - 1.0}] 0.5 $l $nets 1 1 [expr {double($l) / $count}]]
     set x [expr {[lindex $span 1] + 1.5}]
 }
-if {$x > $inner(dummy) - 0.5} {
-    error "bias resistors overrun the dummy's gate resistors by [snap [expr {$x - $inner(dummy)}]] um"
+set dividers $x
+
+# The bias filter capacitors lie over the lower ends of the gate resistors
+# and dividers, which need no metal there, and their pins rise past the
+# upper ends.
+set x [expr {$gateleft + 0.5}]
+foreach {name nets} {
+    xcpfilter {vdd psource}
+    xccasc    {casc vss}
+    xclevel   {level vss}
+} {
+    set span [cap $name $x $yres 20 20 $nets 1 1]
+    set x [expr {[lindex $span 1] + 2.5}]
 }
 
-# junction replica over the dummy's input
-lassign [extent xmboostdummy0] x1 - x2
-cap xcjunction [expr {$x1 - 2.0}] $yupper 9.95 9.95 {in_dummy vss} -1 -1
-
-# ------------------------------------------------------------------------------
-# below the device row
-# ------------------------------------------------------------------------------
-
-set ylow [expr {$bottom - 8.0 - 30.2}]
-lassign [extent xmsinkmain0] x1
-set span [cap xcloop $x1 $ylow 29 29 {sinkgate vss} 1 1 4]
-foreach {name w nets columns} {
-    xcpfilter 20   {vdd psource} 1
-    xccasc    20   {casc vss}    1
-    xclevel   20   {level vss}   1
-    xcfilter  25.8 {outn vss}    4
-} {
-    set span [cap $name [expr {[lindex $span 1] + 3.0}] $ylow $w $w $nets 1 1 $columns]
+# loop and output filter capacitors, each as two columns of two
+set side 29.0
+set x [expr {$gateleft - 2.0 - 2 * ($side + 1.2) - 3.0}]
+foreach column {a b} {
+    lassign [cap xcloop$column $x [expr {$ylow - 2 * $side - 3.0}] $side $side {sinkgate vss} 1 1 2] - right
+    set x [expr {$right + 3.0}]
+}
+set side 25.8
+set x [expr {max($x, $dividers) + 1.5}]
+foreach column {a b} {
+    lassign [cap xcfilter$column $x [expr {$ylow - 2 * $side - 3.0}] $side $side {outn vss} 1 -1 2] - right
+    set x [expr {$right + 3.0}]
 }
 
 # ------------------------------------------------------------------------------
 # channel and ports
 # ------------------------------------------------------------------------------
 
-set quiet {drainmain draindummy followmain followdummy}
 set ceiling [channel $ybase [concat $quiet {in in_dummy}] $quiet]
 puts "channel from [snap $ybase] to [snap $ceiling], upper row at [snap $yupper]"
 if {$ceiling > $yupper - 0.5} {
@@ -601,11 +826,13 @@ if {$ceiling > $yupper - 0.5} {
 
 terminal in       -1 1
 terminal in_dummy  1 2
-terminal outp     -1 3
-terminal outn      1 4
-terminal vdd      -1 5
-terminal vss      -1 6
-terminal ibias     1 7
+terminal cancel_a -1 3
+terminal cancel_b  1 4
+terminal outp     -1 5
+terminal outn      1 6
+terminal vdd      -1 7
+terminal vss      -1 8
+terminal ibias     1 9
 
 select top cell
 puts "tia: [box values]"
