@@ -128,44 +128,25 @@ proc extent {name} {
 # transistor
 # ------------------------------------------------------------------------------
 
-# Layer on which a stub at x can rise from below the device row: third metal
-# 0.9 um clear of the device row's pins (2 um of a quiet net's), else fifth
-# metal 1 um clear of the pins that come down from above, else none.
-proc lane {x {extra {}}} {
-    set free3 1
-    set free5 1
-    foreach p [concat $::pins $extra] {
-        lassign $p net xp - layer
-        if {$layer eq "metal3" && abs($x - $xp) < ($net in $::quiet ? 2.0 : 0.9)} {set free3 0}
-        if {$layer eq "metal5" && abs($x - $xp) < max(1.0, [lindex $p 4] + 0.75)} {set free5 0}
-    }
-    if {$free3} {return metal3}
-    if {$free5} {return metal5}
-    return ""
-}
-
-# least step right, in 0.05 um steps, at which every stub at xs has a lane,
-# taken in order as the pins will be
-proc slide {xs} {
-    set offset 0.0
-    while {1} {
-        set taken {}
+# whether fifth metal stubs at xs, moved by offset, keep 1 um from the pins of
+# the shared channel's nets placed so far (2.25 um from a capacitor's pad)
+proc missed {xs offset} {
+    foreach p $::pins {
+        lassign $p net xp - layer half
+        if {$layer ne "metal5" || $net ni $::shared} continue
         foreach x $xs {
-            set layer [lane [expr {$x + $offset}] $taken]
-            if {$layer eq ""} break
-            lappend taken [list - [expr {$x + $offset}] 0 $layer 0.2]
+            if {abs($x + $offset - $xp) < max(1.0, $half + 0.75)} {return 0}
         }
-        if {[llength $taken] == [llength $xs]} {return $offset}
-        set offset [expr {$offset + 0.05}]
     }
+    return 1
 }
 
 # Fingers are strapped on second metal. Wide fingers take both straps inside
 # the device. Narrow ones jog to a strap above the guard ring (drain) or below
 # it (source). nets: drain gate source bulk. side 1 puts the drain stub right.
 # The device hangs from y, and copies stack downwards. The pins are on third
-# metal, or on fifth metal where a device of the row below (layer rise) can
-# not rise on third metal between the device row's stubs.
+# metal, or on fifth metal for the row under the shared channel, whose stubs
+# rise while those of the device row come down on third metal.
 proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
     lassign $nets drain gate source bulk
     set finger [expr {$w / $nf}]
@@ -182,26 +163,35 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
 
         # Columns alternate from the drain, or from the source where the
         # finger count is even, so that the drains are inner columns as the
-        # kit's model assumes. A device of the row below is slid right until
-        # every stub has a way up, and measured again.
-        for {set pass 0} {$pass < 2} {incr pass} {
-            lassign [at $cell [expr {$nf == 1 ? "D" : "D0"}]] first ycentre
-            lassign [at $cell [expr {$nf == 1 ? "S" : "S1"}]] second
-            set pitch [expr {$second - $first}]
-            set last [expr {$first + $nf * $pitch}]
-            lassign [at $cell B] - ybulk
-            set ring [expr {$ycentre - $ybulk}]
-            lassign [at $cell G] xgate ygate
+        # kit's model assumes.
+        lassign [at $cell [expr {$nf == 1 ? "D" : "D0"}]] first ycentre
+        lassign [at $cell [expr {$nf == 1 ? "S" : "S1"}]] second
+        set pitch [expr {$second - $first}]
+        set last [expr {$first + $nf * $pitch}]
+        lassign [at $cell B] - ybulk
+        set ring [expr {$ycentre - $ybulk}]
+        lassign [at $cell G] xgate ygate
 
-            set dstub [expr {$last + $side * 1.3}]
-            set sstub [expr {$first - $side * 1.3}]
-            set bstub [expr {$first - $side * 0.45}]
-            if {$copy > 0 || $layer ne "rise" || $pass > 0} break
-            set offset [slide [list $dstub $sstub $xgate $bstub]]
-            if {$offset == 0} break
-            set x [expr {$x + $offset}]
-            shift $cell $x $y1
-            lassign [extent $cell] x1 y1 x2 y2
+        set dstub [expr {$last + $side * 1.3}]
+        set sstub [expr {$first - $side * 1.3}]
+        set bstub [expr {$first - $side * 0.45}]
+
+        # A device with its pins on fifth metal is slid right until its stubs
+        # miss those of the shared channel's nets that come down from above,
+        # and measured again.
+        if {$copy == 0 && $layer eq "metal5"} {
+            set offset 0.0
+            while {![missed [list $dstub $sstub $xgate $bstub] $offset]} {
+                set offset [expr {$offset + 0.05}]
+            }
+            if {$offset > 0} {
+                set x [expr {$x + $offset}]
+                shift $cell $x $y1
+                lassign [extent $cell] x1 y1 x2 y2
+                foreach v {first last xgate dstub sstub bstub} {
+                    set $v [expr {[set $v] + $offset}]
+                }
+            }
         }
 
         if {$finger >= 1.2} {
@@ -243,13 +233,11 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         set stubs [list $dstub $ydrain $sstub $ysource $xgate $ygate $bstub $ybulk]
         if {$copy == 0} {
             foreach {xs ys} $stubs net [list $drain $source $gate $bulk] {
-                if {$layer eq "rise" && [lane $xs] eq "metal5"} {
+                if {$layer eq "metal5"} {
                     via 3 $xs $ys
                     via 4 $xs $ys
-                    pin $net $xs $ys metal5
-                } else {
-                    pin $net $xs $ys metal3
                 }
+                pin $net $xs $ys $layer
             }
         } else {
             foreach {xs ys} $stubs {- ya} $upper {
@@ -371,16 +359,16 @@ proc res {name model x y w l nets {side 1} {above 0} {segment 30.0}} {
 # capacitors
 # ------------------------------------------------------------------------------
 
-# Whether a stub rising on fifth metal from y at x, ending in a pad of half
-# width half, misses the pins placed so far. The stub passes every pin above
-# its foot, and the pad meets those whose stubs rise from below it. Without y
-# every pin counts.
+# Whether a stub rising on fifth metal from y at x to the shared channel,
+# ending in a pad of half width half, misses the pins of that channel's nets
+# placed so far. The stub passes every pin above its foot, and the pad meets
+# those whose stubs rise from below it. Without y every pin counts.
 proc free {x {half 0.2} {y -1e9}} {
     foreach p $::pins {
-        lassign $p - xp yp layer width
-        if {$layer ne "metal5"} continue
+        lassign $p net xp yp layer width
+        if {$layer ne "metal5" || $net ni $::shared} continue
         set d [expr {abs($xp - $x)}]
-        if {$yp > $y - 1.2 && $d < max(1.5, $width + 0.75)} {return 0}
+        if {$yp > $y - 1.2 && $d < max(0.8, $width + 0.75)} {return 0}
         if {$yp <= $y + 1.2 && $d < $half + $width + 0.6} {return 0}
     }
     return 1
@@ -449,20 +437,23 @@ proc cap {name x y w l nets toward {side 1} {rows 1}} {
 # channel
 # ------------------------------------------------------------------------------
 
-# Each net gets one track on fourth metal between its outermost pins. Nets that
-# do not overlap share a row, taken in the order given, so the drains and the
-# inputs sit next to the device row. Beside the track of a quiet net only other
-# quiet nets may run, which keeps the drains and follower gates clear of their
-# neighbours. Vias onto a track stay within its width, so that two of them side
-# by side leave no notch.
-proc channel {ybase order {quiet {}}} {
-    global pins tracks
+# Each net of a channel gets one track on fourth metal between its outermost
+# pins. Nets that do not overlap share a row, taken in the order given. Beside
+# the track of a quiet net only other quiet nets may run, which keeps the
+# drains and follower gates clear of their neighbours. Vias onto a track stay
+# within its width, so that two of them side by side leave no notch. Stubs of
+# every channel so far are checked against each other.
+set stubs {}
+proc channel {ybase order quiet only} {
+    global pins tracks stubs
     set nets {}
-    foreach p $pins {dict lappend nets [lindex $p 0] $p}
+    foreach p $pins {
+        if {[lindex $p 0] in $only} {dict lappend nets [lindex $p 0] $p}
+    }
     foreach net [dict keys $nets] {if {$net ni $order} {lappend order $net}}
     set rows {}
-    set stubs {}
     foreach net $order {
+        if {![dict exists $nets $net]} continue
         set xs {}
         foreach p [dict get $nets $net] {lappend xs [lindex $p 1]}
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
@@ -559,19 +550,30 @@ proc bounds {prefix} {
 
 # The device row holds the two halves, the main half on the left and the dummy
 # its mirror image on the right, each from its input at the outer edge to its
-# output stage at the axis. The channel runs above the device row, the
-# resistors and coupling capacitors of each half above the channel, over the
-# devices they serve. The bias and loop devices form a second row below,
-# whose pins rise on fifth metal, and the large capacitors and the gate
-# resistors sit at the bottom on quiet nets.
+# output stage at the axis. Right above it a local channel carries the nets of
+# the halves, and above that stand each half's resistors and coupling
+# capacitor, over the devices they serve. The bias and loop nets run in a
+# channel under the device row, with the bias and loop devices below it and
+# the large capacitors and gate resistors at the bottom.
+
+# nets of the channel under the device row, the rest being local
+set shared {
+    otamain otadummy otacopy otatail otagatemain otagatedummy sinkgate ibias pbias
+    psource casc level vdd vss tapmain tapdummy outn
+}
+set quiet {drainmain draindummy followmain followdummy}
 
 # ------------------------------------------------------------------------------
 # device row
 # ------------------------------------------------------------------------------
 
+# heights of the two channels and width of the loop row, from their first build
+set localheight 8.2
+set sharedheight 11.5
+set loopwidth 142.0
+
 # In the nets, @ names the half, IN and OUT its input and output. - leaves the
-# slot empty. A resistor's finger column holds its number of segments, and
-# well names the net of the n-well under it.
+# slot empty. A resistor's finger column holds its number of segments.
 proc half {side devices} {
     global axis slots
     if {$side > 0} {
@@ -618,7 +620,6 @@ set devices {
 }
 set axis 0.0
 set slots {}
-set quiet {drainmain draindummy followmain followdummy}
 set rising 0
 set mainend [half 1 $devices]
 set axis [expr {$mainend + 1.5}]
@@ -637,19 +638,18 @@ foreach h {main dummy} {
     nwell [expr {min($x1, $fx1) - 0.6}] [expr {$y1 - 0.6}] [expr {max($x2, $fx2) + 0.6}] [expr {min($y2 + 0.6, $fy2)}]
 }
 
-set row [bounds xm]
-lassign $row left bottom right top
+lassign [bounds xm] left bottom right top
 dict for {name g} $geometry {
     set top [expr {max($top, [lindex $g 3])}]
     set bottom [expr {min($bottom, [lindex $g 1])}]
 }
 
 # ------------------------------------------------------------------------------
-# above the channel
+# above the local channel
 # ------------------------------------------------------------------------------
 
 set ybase [expr {$top + 1.5}]
-set yupper [expr {$ybase + 15.0}]
+set yupper [expr {$ybase + $localheight}]
 
 # x of the main half's element, mirrored for the dummy (width for a cap)
 proc spot {name side x {width 0}} {
@@ -726,30 +726,28 @@ set inner(dummy) [upper -1]
 # bias and loop row
 # ------------------------------------------------------------------------------
 
-# width of the row, from its first build, to centre it on the axis
-set loopwidth 130.0
-
 # Each 20-unit device is drawn as a stack of four five-finger copies. The row
-# is centred on the axis.
+# hangs under the shared channel, centred on the axis, and its pins rise on
+# fifth metal.
+set ychannel [expr {$bottom - 1.5 - $sharedheight}]
 set loop {
-    mos xmbias          sg13_lv_nmos 20  1   4 {ibias ibias vss vss}          1
-    mos xmbiascopy      sg13_lv_nmos 20  1   4 {pbias ibias vss vss}          1
-    mos xmpdiode        sg13_lv_pmos 10  0.3 2 {pbias pbias vdd vdd}          1
-    mos xmotatail       sg13_lv_nmos 0.4 1   1 {otatail ibias vss vss}        1
-    mos xmotamain       sg13_lv_nmos 2   1   1 {otamain otagatemain otatail vss}   1
-    mos xmotadummy      sg13_lv_nmos 2   1   1 {otadummy otagatedummy otatail vss} 1
-    mos xmotaup         sg13_lv_pmos 1   2   1 {sinkgate otamain vdd vdd}     1
-    mos xmotaloadmain   sg13_lv_pmos 5   2   5 {otamain otamain vdd vdd}      4
-    mos xmotaloaddummy  sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}    4
-    mos xmotacopy       sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}     4
-    mos xmotadiode      sg13_lv_nmos 1.5 2   5 {otacopy otacopy vss vss}      4
-    mos xmotadown       sg13_lv_nmos 0.3 2   1 {sinkgate otacopy vss vss}     1
+    mos xmbias          sg13_lv_nmos 20  1   4 {ibias ibias vss vss}                1
+    mos xmbiascopy      sg13_lv_nmos 20  1   4 {pbias ibias vss vss}                1
+    mos xmpdiode        sg13_lv_pmos 10  0.3 2 {pbias pbias vdd vdd}                1
+    mos xmotatail       sg13_lv_nmos 0.4 1   1 {otatail ibias vss vss}              1
+    mos xmotamain       sg13_lv_nmos 2   1   1 {otamain otagatemain otatail vss}    1
+    mos xmotadummy      sg13_lv_nmos 2   1   1 {otadummy otagatedummy otatail vss}  1
+    mos xmotaup         sg13_lv_pmos 1   2   1 {sinkgate otamain vdd vdd}           1
+    mos xmotadown       sg13_lv_nmos 0.3 2   1 {sinkgate otacopy vss vss}           1
+    mos xmotaloadmain   sg13_lv_pmos 5   2   5 {otamain otamain vdd vdd}            4
+    mos xmotaloaddummy  sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}          4
+    mos xmotacopy       sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}           4
+    mos xmotadiode      sg13_lv_nmos 1.5 2   5 {otacopy otacopy vss vss}            4
 }
-set ytop2 [expr {$bottom - 2.5}]
 set cursor [expr {$axis - $loopwidth / 2.0}]
 foreach {kind name model w l nf nets copies} $loop {
     set x [expr {$cursor + 2.0}]
-    set span [mos $name $model $x $ytop2 $w $l $nf $nets 1 $copies rise]
+    set span [mos $name $model $x [expr {$ychannel - 1.5}] $w $l $nf $nets 1 $copies metal5]
     set cursor [expr {[lindex $span 1] + 1.5}]
 }
 puts "loop row from [snap [expr {$axis - $loopwidth / 2.0}]] to [snap $cursor]"
@@ -760,8 +758,7 @@ set loopbottom [lindex [bounds xmota] 1]
 # ------------------------------------------------------------------------------
 
 # Loop capacitor under the main half, output filter under the dummy, the gate
-# resistors between them. Their pins rise on fifth metal through both device
-# rows. The gate resistors take an even number of segments, so that both ends
+# resistors between them. Their pins rise on fifth metal past the loop row. The gate resistors take an even number of segments, so that both ends
 # are at the top.
 set rising 1
 set ylow [expr {$loopbottom - 3.0}]
@@ -815,13 +812,33 @@ foreach column {a b} {
 }
 
 # ------------------------------------------------------------------------------
-# channel and ports
+# channels and ports
 # ------------------------------------------------------------------------------
 
-set ceiling [channel $ybase [concat $quiet {in in_dummy}] $quiet]
-puts "channel from [snap $ybase] to [snap $ceiling], upper row at [snap $yupper]"
-if {$ceiling > $yupper - 0.5} {
-    error "channel reaches [snap $ceiling], the upper row starts at $yupper"
+set local {}
+foreach p $pins {
+    set net [lindex $p 0]
+    if {$net ni $shared && $net ni $local} {lappend local $net}
+}
+set ceiling [channel $ybase [concat $quiet {in in_dummy}] $quiet $local]
+puts "local channel from [snap $ybase] to [snap $ceiling], upper row at [snap $yupper]"
+# the capacitors' pads hang 3.2 um below the upper row
+if {$ceiling > $yupper - 3.7} {
+    error "local channel reaches [snap $ceiling], the upper row starts at $yupper"
+}
+set ceiling [channel $ychannel {} {} $shared]
+puts "shared channel from [snap $ychannel] to [snap $ceiling], device row from [snap $bottom]"
+if {$ceiling > $bottom - 0.5} {
+    error "shared channel reaches [snap $ceiling], the device row starts at $bottom"
+}
+
+# The well under the upper row of each half reaches down under its drain and
+# follower gate tracks, so that their wiring to the substrate moves with the
+# output too.
+foreach h {main dummy} {
+    lassign [dict get $tracks drain$h] dx1 dx2 dy
+    lassign [dict get $tracks follow$h] fx1 fx2 fy
+    nwell [expr {min($dx1, $fx1) - 0.8}] [expr {$top + 0.8}] [expr {max($dx2, $fx2) + 0.8}] $yupper
 }
 
 terminal in       -1 1
