@@ -703,18 +703,24 @@ proc upper {side} {
     lassign [extent xmcg${h}0] - - x2
     set x [spot load $side [expr {$side > 0 ? max($x, $x2 - 2.3) : $x}]]
     set span [res xrload$h rppd $x $yupper 1 11.65 [list vdd drain$h] $side 1]
-    set wellstart [expr {$side > 0 ? [lindex $span 0] - 2.2 : [lindex $span 1] + 2.2}]
-    set xtap [expr {$side > 0 ? [lindex $span 0] - 1.1 : [lindex $span 1] + 1.1}]
+    set wellstart [expr {$side > 0 ? [lindex $span 0] - 0.6 : [lindex $span 1] + 0.6}]
 
     set x [spot couple $side [expr {$side > 0 ? [lindex $span 1] + 2.0 : 0}] 19.4]
     lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side] left right
     set x [expr {$side > 0 ? $right + 2.0 : $left - 2.0}]
-    set span [res xrgatenear$h rhigh $x $yupper 0.5 50 [list tap$h follow$h] $side 1 12.5]
-    set wellend [expr {$side > 0 ? [lindex $span 1] + 0.6 : [lindex $span 0] - 0.6}]
+    # five segments, so that the follower gate end is at the foot, near the
+    # local channel, and the tap end's stub starts at the far end
+    set span [res xrgatenear$h rhigh $x $yupper 0.5 50 [list tap$h follow$h] $side 1 10.0]
+    set wellend [expr {$side > 0 ? [lindex $span 1] + 2.2 : [lindex $span 0] - 2.2}]
+
+    # The tap sits at the inner end, near the follower, so that the output's
+    # track stays away from the regulated gate's.
+    set xtap [expr {$side > 0 ? [lindex $span 1] + 1.1 : [lindex $span 0] - 1.1}]
 
     lassign [bounds xccouple$h] - - - ytop
     lassign [bounds xrgatenear$h] - - - yres
-    nwell $wellstart [expr {$yupper - 1.0}] $wellend [expr {max($ytop, $yres) + 0.6}]
+    # The well reaches 2 um past the plate, to take its fringe field too.
+    nwell $wellstart [expr {$yupper - 1.0}] $wellend [expr {max($ytop, $yres) + 2.0}]
     ntap $output $xtap [expr {$yupper + 3.0}]
     return [expr {$side > 0 ? $wellend + 1.0 : $wellend - 1.0}]
 }
