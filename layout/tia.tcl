@@ -253,26 +253,27 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
 # wells tied to the follower outputs
 # ------------------------------------------------------------------------------
 
-# The load, the near gate resistor, the OTA feed and the coupling capacitor of
-# each half sit over an n-well tied to that half's follower output, which
-# carries the drain's signal at a gain of 0.88. The resistors take their body
-# terminal from it, and the plate and wiring capacitance over it is bootstrapped.
+# The load, the near gate resistor and the OTA feed of each half sit over an
+# n-well tied to that half's follower output, which carries the drain's signal
+# at a gain of 0.88, and take their body terminal from it.
 proc nwell {x1 y1 x2 y2} {
     rect nwell [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
-# n-tap with its pin on fifth metal, or on third metal in the device row
-proc ntap {net x y {layer metal5}} {
+# via stack at a point from one metal up to another
+proc climb {x y upper {lower metal1}} {
+    set from [string index $lower end]
+    set to [string index $upper end]
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level == 1} {via1 $x $y} else {via $level $x $y}
+    }
+}
+
+# n-tap on first metal
+proc ntap {x y} {
     centred nsd $x $y 0.4 0.4
     centred nsc $x $y 0.15 0.15
     centred metal1 $x $y 0.25 0.25
-    via1 $x $y
-    via 2 $x $y
-    if {$layer eq "metal5"} {
-        via 3 $x $y
-        via 4 $x $y
-    }
-    pin $net $x $y $layer
 }
 
 # ------------------------------------------------------------------------------
@@ -569,6 +570,13 @@ set quiet {drainmain draindummy followmain followdummy}
 
 # heights of the two channels and width of the loop row, from their first build
 set localheight 8.2
+
+# layer of the shield under each coupling capacitor
+set shield metal2
+
+# layer of the shield under each coupling capacitor
+
+# layer of the shield under each coupling capacitor
 set sharedheight 11.5
 set loopwidth 142.0
 
@@ -668,7 +676,7 @@ proc spot {name side x {width 0}} {
 # the follower, and the near gate resistor. The last three stand over one
 # n-well tied to the half's output.
 proc upper {side} {
-    global axis yupper places cancel
+    global axis yupper places cancel shield
     if {$side > 0} {
         set h main; set input in; set output outp
     } else {
@@ -703,30 +711,48 @@ proc upper {side} {
     lassign [extent xmcg${h}0] - - x2
     set x [spot load $side [expr {$side > 0 ? max($x, $x2 - 2.3) : $x}]]
     set span [res xrload$h rppd $x $yupper 1 11.65 [list vdd drain$h] $side 1]
-    set wellstart [expr {$side > 0 ? [lindex $span 0] - 0.6 : [lindex $span 1] + 0.6}]
+    set inward [expr {$side > 0 ? [lindex $span 1] : [lindex $span 0]}]
 
-    set x [spot couple $side [expr {$side > 0 ? [lindex $span 1] + 2.0 : 0}] 19.4]
+    set x [spot couple $side [expr {$side > 0 ? $inward + 3.0 : 0}] 19.4]
     lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side] left right
-    set x [expr {$side > 0 ? $right + 2.0 : $left - 2.0}]
+    set x [expr {$side > 0 ? $right + 3.0 : $left - 3.0}]
     # five segments, so that the follower gate end is at the foot, near the
     # local channel, and the tap end's stub starts at the far end
-    set span [res xrgatenear$h rhigh $x $yupper 0.5 50 [list tap$h follow$h] $side 1 10.0]
-    set wellend [expr {$side > 0 ? [lindex $span 1] + 2.2 : [lindex $span 0] - 2.2}]
+    res xrgatenear$h rhigh $x $yupper 0.5 50 [list tap$h follow$h] $side 1 10.0
 
-    # The tap sits at the inner end, near the follower, so that the output's
-    # track stays away from the regulated gate's.
-    set xtap [expr {$side > 0 ? [lindex $span 1] + 1.1 : [lindex $span 0] - 1.1}]
-
-    lassign [bounds xccouple$h] - - - ytop
-    lassign [bounds xrgatenear$h] - - - yres
-    # The well reaches 2 um past the plate, to take its fringe field too.
-    nwell $wellstart [expr {$yupper - 1.0}] $wellend [expr {max($ytop, $yres) + 2.0}]
-    ntap $output $xtap [expr {$yupper + 3.0}]
-    return [expr {$side > 0 ? $wellend + 1.0 : $wellend - 1.0}]
+    # The load and the near gate resistor stand over n-wells tied through a
+    # tap on the side that faces the capacitor, and a shield under the
+    # capacitor joins the taps and comes out to the output on the inner side. The shield takes the bottom plate's field off the substrate. A
+    # well under the plate would do the same but load the output with its
+    # junction, which is several times the shield's own capacitance.
+    set ytap [expr {$yupper + 1.5}]
+    foreach name [list xrload$h xrgatenear$h] toward [list $side [expr {-$side}]] {
+        lassign [bounds $name] x1 y1 x2 y2
+        if {$toward > 0} {
+            nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.6}] [expr {$x2 + 1.9}] [expr {$y2 + 0.6}]
+            set xtap [expr {$x2 + 1.0}]
+        } else {
+            nwell [expr {$x1 - 1.9}] [expr {$y1 - 0.6}] [expr {$x2 + 0.3}] [expr {$y2 + 0.6}]
+            set xtap [expr {$x1 - 1.0}]
+        }
+        ntap $xtap $ytap
+        set xjoin [expr {$toward > 0 ? $left : $right}]
+        rect metal1 $xtap [expr {$ytap - 0.25}] $xjoin [expr {$ytap + 0.25}]
+        lassign [bounds xccouple$h] cx1 cy1 cx2 cy2
+        set xjoin [expr {$toward > 0 ? $cx1 - 0.5 : $cx2 + 0.5}]
+        centred metal1 $xjoin $ytap 0.25 0.25
+        climb $xjoin $ytap $shield
+    }
+    lassign [bounds xccouple$h] cx1 cy1 cx2 cy2
+    rect $shield [expr {$cx1 - 1.0}] [expr {$cy1 - 0.5}] [expr {$cx2 + 1.0}] [expr {$cy2 + 0.5}]
+    set xshield [expr {$side > 0 ? $cx2 + 0.7 : $cx1 - 0.7}]
+    set yshield [expr {$cy1 - 0.2}]
+    climb $xshield $yshield metal5 $shield
+    pin $output $xshield $yshield metal5
 }
 set places {}
-set inner(main) [upper 1]
-set inner(dummy) [upper -1]
+upper 1
+upper -1
 
 # ------------------------------------------------------------------------------
 # bias and loop row
@@ -836,15 +862,6 @@ set ceiling [channel $ychannel {} {} $shared]
 puts "shared channel from [snap $ychannel] to [snap $ceiling], device row from [snap $bottom]"
 if {$ceiling > $bottom - 0.5} {
     error "shared channel reaches [snap $ceiling], the device row starts at $bottom"
-}
-
-# The well under the upper row of each half reaches down under its drain and
-# follower gate tracks, so that their wiring to the substrate moves with the
-# output too.
-foreach h {main dummy} {
-    lassign [dict get $tracks drain$h] dx1 dx2 dy
-    lassign [dict get $tracks follow$h] fx1 fx2 fy
-    nwell [expr {min($dx1, $fx1) - 0.8}] [expr {$top + 0.8}] [expr {max($dx2, $fx2) + 0.8}] $yupper
 }
 
 terminal in       -1 1
