@@ -66,7 +66,7 @@ proc via {level x y} {
 # fifth metal above and below it, from which a stub runs to the channel.
 set pins {}
 
-# A pin also carries the half width of the metal at its end, 1.5 um for a
+# A pin also carries the half width of the metal at its end, 0.9 um for a
 # capacitor's top plate pad.
 proc pin {net x y layer {half 0.2}} {
     lappend ::pins [list $net [snap $x] [snap $y] $layer $half]
@@ -407,17 +407,17 @@ proc cap {name x y w l nets toward {side 1} {rows 1}} {
     # the strap starts inside the nearest plate
     set yc [expr {$toward > 0 ? $y2 - 4.0 : $y1 + 4.0}]
     set edge [expr {$toward < 0 ? $y1 : $y2}]
-    set near [expr {$edge + $toward * 1.2}]
-    set far [expr {$edge + $toward * 3.2}]
+    set near [expr {$edge + $toward * 0.6}]
+    set far [expr {$edge + $toward * 2.2}]
     set middle [expr {($near + $far) / 2.0}]
     if {$toward > 0} {
         set xc [within $xc [expr {$x1 + 2.0}] [expr {$x2 - 2.0}] 1.5 $middle]
     }
     # the strap also covers the generator's own top plate bar at the centre
-    rect metal6 [expr {min($xc, $xcentre) - 1.5}] $far [expr {max($xc, $xcentre) + 1.5}] $yc
-    rect metal5 [expr {$xc - 1.5}] $near [expr {$xc + 1.5}] $far
-    centred via5 $xc $middle 0.5 0.5
-    pin $plate $xc $middle metal5 1.5
+    rect metal6 [expr {min($xc, $xcentre) - 0.9}] $far [expr {max($xc, $xcentre) + 0.9}] $yc
+    rect metal5 [expr {$xc - 0.9}] $near [expr {$xc + 0.9}] $far
+    centred via5 $xc $middle 0.45 0.45
+    pin $plate $xc $middle metal5 0.9
     set xb [expr {$side > 0 ? $x2 - 1.0 : $x1 + 1.0}]
     if {$w < 8.0} {
         # a small plate leaves no room beside the top plate's pad, so the
@@ -581,7 +581,8 @@ set sharedheight 11.5
 set loopwidth 142.0
 
 # In the nets, @ names the half, IN and OUT its input and output. - leaves the
-# slot empty. A resistor's finger column holds its number of segments.
+# slot empty. A resistor's finger column holds its number of segments. The
+# clamp's source is drawn as its drain, on the strap next to the channel.
 proc half {side devices} {
     global axis slots
     if {$side > 0} {
@@ -621,7 +622,7 @@ set devices {
     mos xmboost@    sg13_lv_nmos 64  0.2  8  {boost@ IN vss vss}
     mos xmcasc@     sg13_lv_nmos 24  0.13 4  {reg@ casc boost@ vss}
     mos xmcg@       sg13_lv_nmos 16  0.2  4  {drain@ reg@ IN vss}
-    mos xmclamp@    sg13_lv_nmos 3   0.13 1  {vdd reg@ drain@ vss}
+    mos xmclamp@    sg13_lv_nmos 3   0.13 1  {drain@ reg@ vdd vss}
     res xrota@      rhigh        0.5 31   4  {drain@ otagate@}
     mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}
     mos xmsource@   sg13_lv_pmos 60  0.3  12 {vdd psource OUT vdd}
@@ -656,8 +657,11 @@ dict for {name g} $geometry {
 # above the local channel
 # ------------------------------------------------------------------------------
 
+# The resistors of the upper row stand lower than its capacitors, whose pads
+# hang 2.2 um below them.
 set ybase [expr {$top + 1.5}]
 set yupper [expr {$ybase + $localheight}]
+set yresistors [expr {$ybase + 5.4}]
 
 # x of the main half's element, mirrored for the dummy (width for a cap)
 proc spot {name side x {width 0}} {
@@ -676,7 +680,7 @@ proc spot {name side x {width 0}} {
 # the follower, and the near gate resistor. The last three stand over one
 # n-well tied to the half's output.
 proc upper {side} {
-    global axis yupper places cancel shield
+    global axis yupper yresistors places cancel shield
     if {$side > 0} {
         set h main; set input in; set output outp
     } else {
@@ -685,9 +689,9 @@ proc upper {side} {
 
     lassign [extent xmsink${h}0] x1 - x2
     set x [spot sink $side [expr {$side > 0 ? $x1 : $x2}]]
-    set span [res xrsink$h rppd $x $yupper 2 7.9 [list $input sinkmid$h] $side 1]
+    set span [res xrsink$h rppd $x $yresistors 2 7.9 [list $input sinkmid$h] $side 1]
     set x [expr {$side > 0 ? [lindex $span 1] + 1.0 : [lindex $span 0] - 1.0}]
-    set span [res xrsinkhigh$h rhigh $x $yupper 1 0.75 [list sinkmid$h vss] $side 1]
+    set span [res xrsinkhigh$h rhigh $x $yresistors 1 0.75 [list sinkmid$h vss] $side 1]
 
     lassign [extent xmboost${h}0] x1 - x2
     set x [spot boost $side [expr {$side > 0 ? $x1 + 1.0 : $x2 - 1.0}]]
@@ -699,18 +703,18 @@ proc upper {side} {
         # junction replica and output filter resistor inwards of the sink
         set x [expr {[lindex $span 0] - 1.5 - 11.2}]
         lassign [cap xcjunction $x $yupper 9.95 9.95 {in_dummy vss} -1 -1] left
-        res xrfilter rppd [expr {$left - 1.5}] $yupper 1 15.3 {outdummy outn} -1 1
+        res xrfilter rppd [expr {$left - 1.5}] $yresistors 1 15.3 {outdummy outn} -1 1
     }
 
     lassign [extent xmcasc${h}0] x1 - x2
     set x [spot cascode $side [expr {$side > 0 ? max($x1, $clearance) : $x2}]]
-    set span [res xrboost$h rppd $x $yupper 2 12.3 [list vdd reg$h] $side 1]
+    set span [res xrboost$h rppd $x $yresistors 2 12.3 [list vdd reg$h] $side 1]
 
     # load with its drain end over the common-gate drain
     set x [expr {$side > 0 ? [lindex $span 1] + 3.5 : [lindex $span 0] - 3.5}]
     lassign [extent xmcg${h}0] - - x2
     set x [spot load $side [expr {$side > 0 ? max($x, $x2 - 2.3) : $x}]]
-    set span [res xrload$h rppd $x $yupper 1 11.65 [list vdd drain$h] $side 1]
+    set span [res xrload$h rppd $x $yresistors 1 11.65 [list vdd drain$h] $side 1]
     set inward [expr {$side > 0 ? [lindex $span 1] : [lindex $span 0]}]
 
     set x [spot couple $side [expr {$side > 0 ? $inward + 3.0 : 0}] 19.4]
@@ -718,14 +722,14 @@ proc upper {side} {
     set x [expr {$side > 0 ? $right + 3.0 : $left - 3.0}]
     # five segments, so that the follower gate end is at the foot, near the
     # local channel, and the tap end's stub starts at the far end
-    res xrgatenear$h rhigh $x $yupper 0.5 50 [list tap$h follow$h] $side 1 10.0
+    res xrgatenear$h rhigh $x $yresistors 0.5 50 [list tap$h follow$h] $side 1 10.0
 
     # The load and the near gate resistor stand over n-wells tied through a
     # tap on the side that faces the capacitor, and a shield under the
     # capacitor joins the taps and comes out to the output on the inner side. The shield takes the bottom plate's field off the substrate. A
     # well under the plate would do the same but load the output with its
     # junction, which is several times the shield's own capacitance.
-    set ytap [expr {$yupper + 1.5}]
+    set ytap [expr {$yresistors + 1.5}]
     foreach name [list xrload$h xrgatenear$h] toward [list $side [expr {-$side}]] {
         lassign [bounds $name] x1 y1 x2 y2
         if {$toward > 0} {
@@ -854,9 +858,8 @@ foreach p $pins {
 }
 set ceiling [channel $ybase [concat $quiet {in in_dummy}] $quiet $local]
 puts "local channel from [snap $ybase] to [snap $ceiling], upper row at [snap $yupper]"
-# the capacitors' pads hang 3.2 um below the upper row
-if {$ceiling > $yupper - 3.7} {
-    error "local channel reaches [snap $ceiling], the upper row starts at $yupper"
+if {$ceiling > $yresistors - 0.9} {
+    error "local channel reaches [snap $ceiling], the upper row starts at $yresistors"
 }
 set ceiling [channel $ychannel {} {} $shared]
 puts "shared channel from [snap $ychannel] to [snap $ceiling], device row from [snap $bottom]"
