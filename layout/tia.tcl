@@ -719,10 +719,11 @@ proc upper {side} {
 
     set x [spot couple $side [expr {$side > 0 ? $inward + 3.0 : 0}] 19.4]
     lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side] left right
-    set x [expr {$side > 0 ? $right + 3.0 : $left - 3.0}]
-    # five segments, so that the follower gate end is at the foot, near the
-    # local channel, and the tap end's stub starts at the far end
-    res xrgatenear$h rhigh $x $yresistors 0.5 50 [list tap$h follow$h] $side 1 10.0
+    # Five segments drawn from the far end back towards the capacitor, so
+    # that the follower gate end is at the foot of the segment nearest the
+    # follower, and the tap end's stub starts at the far end.
+    set x [expr {$side > 0 ? $right + 3.0 + 5 * 1.4 - 0.5 : $left - 3.0 - 5 * 1.4 + 0.5}]
+    res xrgatenear$h rhigh $x $yresistors 0.5 50 [list tap$h follow$h] [expr {-$side}] 1 10.0
 
     # The load and the near gate resistor stand over n-wells tied through a
     # tap on the side that faces the capacitor, and a shield under the
