@@ -396,14 +396,20 @@ proc within {x0 lo hi {half 0.2} {y -1e9}} {
 # top via beside the bottom plate. Both plates end in pins on fifth metal,
 # whose stubs run down to the channel from caps above it (toward -1) and up
 # from caps below the device rows (toward 1). The bottom plate's pin is on the
-# side given.
-proc cap {name x y w l nets toward {side 1} {rows 1}} {
+# side given, and the top plate's pad in the middle, or near the other edge
+# (outer 1).
+proc cap {name x y w l nets toward {side 1} {rows 1} {outer 0}} {
     lassign $nets plate bottom
     place $name cap_cmim 0 w $w l $l nx 1 ny $rows
     shift $name $x $y
     lassign [extent $name] x1 y1 x2 y2
     lassign [at $name C1] xc
     set xcentre $xc
+    # pad near the edge away from the bottom plate's pin, where outer asks
+    if {$outer} {
+        set xc [expr {$side > 0 ? $x1 + 2.0 : $x2 - 2.0}]
+        set xcentre $xc
+    }
     # the strap starts inside the nearest plate
     set yc [expr {$toward > 0 ? $y2 - 4.0 : $y1 + 4.0}]
     set edge [expr {$toward < 0 ? $y1 : $y2}]
@@ -411,7 +417,7 @@ proc cap {name x y w l nets toward {side 1} {rows 1}} {
     set far [expr {$edge + $toward * 2.2}]
     set middle [expr {($near + $far) / 2.0}]
     if {$toward > 0} {
-        set xc [within $xc [expr {$x1 + 2.0}] [expr {$x2 - 2.0}] 1.5 $middle]
+        set xc [within $xc [expr {$x1 + 2.0}] [expr {$x2 - 2.0}] 0.9 $middle]
     }
     # the strap also covers the generator's own top plate bar at the centre
     rect metal6 [expr {min($xc, $xcentre) - 0.9}] $far [expr {max($xc, $xcentre) + 0.9}] $yc
@@ -570,6 +576,7 @@ set quiet {drainmain draindummy followmain followdummy}
 
 # heights of the two channels and width of the loop row, from their first build
 set localheight 8.2
+set closegap -1.0
 
 # layer of the shield under each coupling capacitor
 set shield metal2
@@ -611,10 +618,14 @@ proc half {side devices} {
             set edge $x
         }
         if {$side > 0} {dict set slots $slot $edge}
-        set cursor [expr {[lindex $span 1] + 1.5}]
+        set cursor [expr {[lindex $span 1] + ($name in $::close ? $::closegap : 1.5)}]
     }
     return $cursor
 }
+
+# The common-gate device, the clamp and the OTA feed stand closer to the next
+# device, which shortens the drain.
+set close {xmcg@ xmclamp@ xrota@}
 
 set devices {
     res xrdegen@    rppd         4   7.6  1  {sinkmain vss}
@@ -718,7 +729,7 @@ proc upper {side} {
     set inward [expr {$side > 0 ? [lindex $span 1] : [lindex $span 0]}]
 
     set x [spot couple $side [expr {$side > 0 ? $inward + 3.0 : 0}] 19.4]
-    lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side] left right
+    lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side 1 1] left right
     # Five segments drawn from the far end back towards the capacitor, so
     # that the follower gate end is at the foot of the segment nearest the
     # follower, and the tap end's stub starts at the far end.
