@@ -623,9 +623,9 @@ proc half {side devices} {
     return $cursor
 }
 
-# The common-gate device, the clamp and the OTA feed stand closer to the next
-# device, which shortens the drain.
-set close {xmcg@ xmclamp@ xrota@}
+# The common-gate device, the clamp, the load and the OTA feed stand closer to
+# the next device, which shortens the drain.
+set close {xmcg@ xmclamp@ xrload@ xrota@ xrgatenear@}
 
 set devices {
     res xrdegen@    rppd         4   7.6  1  {sinkmain vss}
@@ -634,7 +634,9 @@ set devices {
     mos xmcasc@     sg13_lv_nmos 24  0.13 4  {reg@ casc boost@ vss}
     mos xmcg@       sg13_lv_nmos 16  0.2  4  {drain@ reg@ IN vss}
     mos xmclamp@    sg13_lv_nmos 3   0.13 1  {drain@ reg@ vdd vss}
+    res xrload@     rppd         1   11.65 1 {drain@ vdd}
     res xrota@      rhigh        0.5 31   4  {drain@ otagate@}
+    res xrgatenear@ rhigh        0.5 50   4  {tap@ follow@}
     mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}
     mos xmsource@   sg13_lv_pmos 60  0.3  12 {vdd psource OUT vdd}
 }
@@ -651,11 +653,15 @@ set devices [string map {
 } $devices]
 half -1 $devices
 
-# OTA feeds over n-wells that reach the followers' own wells
+# The load, the OTA feed and the near gate resistor of each half stand in one
+# n-well with the follower, tied to the output by the follower's ring. The
+# near gate resistor's follower gate end is next to the follower.
 foreach h {main dummy} {
-    lassign [bounds xrota$h] x1 y1 x2 y2
+    lassign [bounds xrload$h] lx1 ly1 lx2 ly2
+    lassign [bounds xrgatenear$h] gx1 gy1 gx2 gy2
     lassign [bounds xmfollow$h] fx1 fy1 fx2 fy2
-    nwell [expr {min($x1, $fx1) - 0.6}] [expr {$y1 - 0.6}] [expr {max($x2, $fx2) + 0.6}] [expr {min($y2 + 0.6, $fy2)}]
+    nwell [expr {min($lx1, $gx1, $fx1) - 0.6}] [expr {min($ly1, $gy1) - 0.6}] \
+          [expr {max($lx2, $gx2, $fx2) + 0.6}] $fy2
 }
 
 lassign [bounds xm] left bottom right top
@@ -721,44 +727,14 @@ proc upper {side} {
     set x [spot cascode $side [expr {$side > 0 ? max($x1, $clearance) : $x2}]]
     set span [res xrboost$h rppd $x $yresistors 2 12.3 [list vdd reg$h] $side 1]
 
-    # load with its drain end over the common-gate drain
-    set x [expr {$side > 0 ? [lindex $span 1] + 3.5 : [lindex $span 0] - 3.5}]
-    lassign [extent xmcg${h}0] - - x2
-    set x [spot load $side [expr {$side > 0 ? max($x, $x2 - 2.3) : $x}]]
-    set span [res xrload$h rppd $x $yresistors 1 11.65 [list vdd drain$h] $side 1]
-    set inward [expr {$side > 0 ? [lindex $span 1] : [lindex $span 0]}]
-
-    set x [spot couple $side [expr {$side > 0 ? $inward + 3.0 : 0}] 19.4]
-    lassign [cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side 1 1] left right
-    # Five segments drawn from the far end back towards the capacitor, so
-    # that the follower gate end is at the foot of the segment nearest the
-    # follower, and the tap end's stub starts at the far end.
-    set x [expr {$side > 0 ? $right + 3.0 + 5 * 1.4 - 0.5 : $left - 3.0 - 5 * 1.4 + 0.5}]
-    res xrgatenear$h rhigh $x $yresistors 0.5 50 [list tap$h follow$h] [expr {-$side}] 1 10.0
-
-    # The load and the near gate resistor stand over n-wells tied through a
-    # tap on the side that faces the capacitor, and a shield under the
-    # capacitor joins the taps and comes out to the output on the inner side. The shield takes the bottom plate's field off the substrate. A
-    # well under the plate would do the same but load the output with its
-    # junction, which is several times the shield's own capacitance.
-    set ytap [expr {$yresistors + 1.5}]
-    foreach name [list xrload$h xrgatenear$h] toward [list $side [expr {-$side}]] {
-        lassign [bounds $name] x1 y1 x2 y2
-        if {$toward > 0} {
-            nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.6}] [expr {$x2 + 1.9}] [expr {$y2 + 0.6}]
-            set xtap [expr {$x2 + 1.0}]
-        } else {
-            nwell [expr {$x1 - 1.9}] [expr {$y1 - 0.6}] [expr {$x2 + 0.3}] [expr {$y2 + 0.6}]
-            set xtap [expr {$x1 - 1.0}]
-        }
-        ntap $xtap $ytap
-        set xjoin [expr {$toward > 0 ? $left : $right}]
-        rect metal1 $xtap [expr {$ytap - 0.25}] $xjoin [expr {$ytap + 0.25}]
-        lassign [bounds xccouple$h] cx1 cy1 cx2 cy2
-        set xjoin [expr {$toward > 0 ? $cx1 - 0.5 : $cx2 + 0.5}]
-        centred metal1 $xjoin $ytap 0.25 0.25
-        climb $xjoin $ytap $shield
-    }
+    # The coupling capacitor ends over the follower's gate, with its top
+    # plate's pad on the outer side over the common-gate drain. A second metal
+    # shield tied to the output under it takes the bottom plate's field off
+    # the substrate. A well under the plate would do the same, but load the
+    # output with its junction, several times the shield's own capacitance.
+    lassign [at xmfollow${h}0 G] xgate
+    set x [spot couple $side [expr {$side > 0 ? $xgate + 1.2 - 19.4 : 0}] 19.4]
+    cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side 1 1
     lassign [bounds xccouple$h] cx1 cy1 cx2 cy2
     rect $shield [expr {$cx1 - 1.0}] [expr {$cy1 - 0.5}] [expr {$cx2 + 1.0}] [expr {$cy2 + 0.5}]
     set xshield [expr {$side > 0 ? $cx2 + 0.7 : $cx1 - 0.7}]
@@ -766,7 +742,6 @@ proc upper {side} {
     climb $xshield $yshield metal5 $shield
     pin $output $xshield $yshield metal5
 }
-set places {}
 upper 1
 upper -1
 
