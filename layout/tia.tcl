@@ -674,9 +674,10 @@ dict for {name g} $geometry {
 # above the local channel
 # ------------------------------------------------------------------------------
 
-# The resistors of the upper row stand lower than its capacitors, whose pads
-# hang 2.2 um below them.
-set ybase [expr {$top + 1.5}]
+# The local channel's first track runs just over the devices' tops, which
+# keeps the stubs of the drains short. The resistors of the upper row stand
+# lower than its capacitors, whose pads hang 2.2 um below them.
+set ybase [expr {$top - 0.8}]
 set yupper [expr {$ybase + $localheight}]
 set yresistors [expr {$ybase + 5.4}]
 
