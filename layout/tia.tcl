@@ -575,7 +575,7 @@ set quiet {drainmain draindummy followmain followdummy}
 # ------------------------------------------------------------------------------
 
 # heights of the two channels and width of the loop row, from their first build
-set localheight 8.2
+set localheight 6.9
 set closegap -1.0
 
 # layer of the shield under each coupling capacitor
@@ -846,7 +846,7 @@ foreach p $pins {
 }
 set ceiling [channel $ybase [concat $quiet {in in_dummy}] $quiet $local]
 puts "local channel from [snap $ybase] to [snap $ceiling], upper row at [snap $yupper]"
-if {$ceiling > $yresistors - 0.9} {
+if {$ceiling > min($yresistors - 0.9, $yupper - 2.5)} {
     error "local channel reaches [snap $ceiling], the upper row starts at $yresistors"
 }
 set ceiling [channel $ychannel {} {} $shared]
