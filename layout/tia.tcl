@@ -215,9 +215,19 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
                 }
             }
         }
-        wire metal2 $first $ydrain $dstub $ydrain
+        # A drain listed in joins runs on second metal to the drain stub of
+        # another device instead of a stub of its own.
+        set joined [dict exists $::joins $cell]
+        if {$joined} {
+            lassign [dict get $::stubsof [dict get $::joins $cell]] xj yj
+            wire metal2 $xj $ydrain $last $ydrain
+            wire metal2 $xj $ydrain $xj $yj
+        } else {
+            wire metal2 $first $ydrain $dstub $ydrain
+            via 2 $dstub $ydrain
+        }
+        dict set ::stubsof $cell [list $dstub $ydrain]
         wire metal2 $sstub $ysource $last $ysource
-        via 2 $dstub $ydrain
         via 2 $sstub $ysource
         # gate contacts at both ends, small on a single finger, for the area rule
         foreach yg [list $ygate [expr {2 * $ycentre - $ygate}]] {
@@ -233,6 +243,7 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         set stubs [list $dstub $ydrain $sstub $ysource $xgate $ygate $bstub $ybulk]
         if {$copy == 0} {
             foreach {xs ys} $stubs net [list $drain $source $gate $bulk] {
+                if {$joined && $net eq $drain} continue
                 if {$layer eq "metal5"} {
                     via 3 $xs $ys
                     via 4 $xs $ys
@@ -579,7 +590,7 @@ set localheight 6.9
 set closegap -1.0
 
 # layer of the shield under each coupling capacitor
-set shield metal2
+set shield metal1
 
 # layer of the shield under each coupling capacitor
 
@@ -640,6 +651,9 @@ set devices {
     mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}
     mos xmsource@   sg13_lv_pmos 60  0.3  12 {vdd psource OUT vdd}
 }
+# The clamp's drain joins the common-gate drain's stub on second metal.
+set joins {xmclampmain0 xmcgmain0 xmclampdummy0 xmcgdummy0}
+set stubsof {}
 set axis 0.0
 set slots {}
 set rising 0
