@@ -215,16 +215,18 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
                 }
             }
         }
-        # A drain listed in joins runs on second metal to the drain stub of
-        # another device instead of a stub of its own.
+        # A drain listed in joins has no stub of its own. Its strap runs on
+        # second metal to the stub point of the device named there, or just
+        # to its own stub point where none is named.
         set joined [dict exists $::joins $cell]
-        if {$joined} {
+        set dfirst [expr {$nf % 2 ? $first : $first + $pitch}]
+        if {$joined && [dict get $::joins $cell] ne ""} {
             lassign [dict get $::stubsof [dict get $::joins $cell]] xj yj
             wire metal2 $xj $ydrain $last $ydrain
             wire metal2 $xj $ydrain $xj $yj
         } else {
-            wire metal2 $first $ydrain $dstub $ydrain
-            via 2 $dstub $ydrain
+            wire metal2 $dfirst $ydrain $dstub $ydrain
+            if {!$joined} {via 2 $dstub $ydrain}
         }
         dict set ::stubsof $cell [list $dstub $ydrain]
         wire metal2 $sstub $ysource $last $ysource
@@ -590,7 +592,7 @@ set localheight 6.9
 set closegap -1.0
 
 # layer of the shield under each coupling capacitor
-set shield metal1
+set shield metal2
 
 # layer of the shield under each coupling capacitor
 
@@ -651,8 +653,9 @@ set devices {
     mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}
     mos xmsource@   sg13_lv_pmos 60  0.3  12 {vdd psource OUT vdd}
 }
-# The clamp's drain joins the common-gate drain's stub on second metal.
-set joins {xmclampmain0 xmcgmain0 xmclampdummy0 xmcgdummy0}
+# The common-gate device's drain has no stub, and the clamp's joins it on
+# second metal.
+set joins {xmcgmain0 {} xmcgdummy0 {} xmclampmain0 xmcgmain0 xmclampdummy0 xmcgdummy0}
 set stubsof {}
 set axis 0.0
 set slots {}
@@ -666,6 +669,22 @@ set devices [string map {
     "res xrdegen@" "- xrdegen@"
 } $devices]
 half -1 $devices
+
+# The drains of the common-gate device and the clamp reach the channel
+# through the load's upper end, to which their second metal strap runs on.
+foreach h {main dummy} {
+    lassign [dict get $stubsof xmcg${h}0] xcg
+    lassign [dict get $stubsof xmclamp${h}0] - yclamp
+    lassign [bounds xrload$h] lx1 - lx2
+    foreach p $pins {
+        lassign $p net x y
+        if {$net eq "drain$h" && $x > $lx1 && $x < $lx2} {
+            wire metal2 $xcg $yclamp $x $yclamp
+            wire metal2 $x $yclamp $x $y
+            break
+        }
+    }
+}
 
 # The load, the OTA feed and the near gate resistor of each half stand in one
 # n-well with the follower, tied to the output by the follower's ring. The
