@@ -129,7 +129,7 @@ proc extent {name} {
 # ------------------------------------------------------------------------------
 
 # whether fifth metal stubs at xs, moved by offset, keep 1 um from the pins of
-# the shared channel's nets placed so far (2.25 um from a capacitor's pad)
+# the shared channel's nets placed so far (1.65 um from a capacitor's pad)
 proc missed {xs offset} {
     foreach p $::pins {
         lassign $p net xp - layer half
@@ -294,10 +294,10 @@ proc ntap {x y} {
 # ------------------------------------------------------------------------------
 
 # A long resistor is drawn as a row of straight segments joined at alternate
-# ends on first metal. LVS adds the segments back into one resistor. Below the
-# channel a top head takes its stub in place and a bottom head jogs aside.
-# Above it (above 1) both heads drop to fifth metal, which runs down over the
-# segments.
+# ends on first metal. LVS adds the segments back into one resistor. In the
+# device row a top head takes its stub in place and a bottom head jogs aside.
+# Elsewhere (above 1) both heads climb to fifth metal, whose stubs run over
+# the segments to the channel.
 proc res {name model x y w l nets {side 1} {above 0} {segment 30.0}} {
     lassign $nets a b
     set count [expr {int(ceil(double($l) / $segment - 1e-6))}]
@@ -587,18 +587,15 @@ set quiet {drainmain draindummy followmain followdummy}
 # device row
 # ------------------------------------------------------------------------------
 
-# heights of the two channels and width of the loop row, from their first build
-set localheight 6.9
-set closegap -1.0
+# channel heights and loop row width from the first build, and the gap after
+# each device of the drain
+set localheight  6.9
+set sharedheight 11.5
+set loopwidth    142.0
+set closegap     -1.0
 
 # layer of the shield under each coupling capacitor
 set shield metal2
-
-# layer of the shield under each coupling capacitor
-
-# layer of the shield under each coupling capacitor
-set sharedheight 11.5
-set loopwidth 142.0
 
 # In the nets, @ names the half, IN and OUT its input and output. - leaves the
 # slot empty. A resistor's finger column holds its number of segments. The
@@ -636,8 +633,8 @@ proc half {side devices} {
     return $cursor
 }
 
-# The common-gate device, the clamp, the load and the OTA feed stand closer to
-# the next device, which shortens the drain.
+# The common-gate device, the clamp, the load, the OTA feed and the near gate
+# resistor stand closer to the next device, which shortens the drain.
 set close {xmcg@ xmclamp@ xrload@ xrota@ xrgatenear@}
 
 set devices {
@@ -725,11 +722,9 @@ proc spot {name side x {width 0}} {
 }
 
 # Per half, from the input inwards: sink resistors over the sink device, the
-# cancelling capacitors (main) or the junction replica (dummy) over the
-# booster, the booster resistor over the cascode, the load over the
-# common-gate drain, the coupling capacitor over the clamp, the OTA feed and
-# the follower, and the near gate resistor. The last three stand over one
-# n-well tied to the half's output.
+# cancelling capacitors (main) or the junction replica and output filter
+# resistor (dummy) over the booster, the booster resistor over the cascode and
+# the coupling capacitor over the drain's devices.
 proc upper {side} {
     global axis yupper yresistors places cancel shield
     if {$side > 0} {
@@ -815,8 +810,9 @@ set loopbottom [lindex [bounds xmota] 1]
 # ------------------------------------------------------------------------------
 
 # Loop capacitor under the main half, output filter under the dummy, the gate
-# resistors between them. Their pins rise on fifth metal past the loop row. The gate resistors take an even number of segments, so that both ends
-# are at the top.
+# resistors between them. Their pins rise on fifth metal past the loop row.
+# The gate resistors take an even number of segments, so that both ends are
+# at the top.
 set rising 1
 set ylow [expr {$loopbottom - 3.0}]
 set gatesegments 16
