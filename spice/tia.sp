@@ -7,21 +7,36 @@
 * leaves the drains at 0.62 to 0.75 V over the corners and no follower off that
 * level reaches the 0.75 to 0.9 V window at every corner.
 *
-* Noise, input-referred, 1 MHz to 1.75 GHz at 85 C. The estimate takes a
-* 1.1 GHz noise bandwidth for white sources and a 1.0 GHz second-order roll-off
-* for sources that rise with frequency. The check column sums the per-device
-* contributions of a .noise run of the noise bench at ss (230 nArms in all).
+* Budget at ss, schematic with device parasitics. Every change shares the
+* input node, the regulated gate and the drain, so each was chosen against the
+* budget below. The noise column is each group's share of the noise bench's
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (457 nArms on
+* the schematic, wiring not included).
 *
-*   group       estimate                                   nArms   check
-*   load        4kT/3.3k                                      81      77
-*   sink        4kT/2.5k and 15 uA at 2qI/(1+gm*Rs)^2        116     110
-*   booster     en 3.1 nV/rtHz into 450 fF, rising with f    200     157
-*   cg          4kT*gm*(w*Cin/(gm*(1+A)))^2                   41      66
-*   followers   4kT*(gm+gms)/gm^2 over 1.75 GHz, not budgeted 56      72
-*   dummy       filtered at 10 MHz, kT/C included             27      21
+*   node        load                                          fF
+*   in          junction 150, pad and ESD 200                 350
+*               booster 44, overlaps 40 and 39 x 2.2 Miller   170
+*               common-gate source 20, sink device 13          33
+*               neighbours' capacitors 11, runs 30             41
+*   regmain     common-gate gate 20, cascode drain 22           46
+*               clamp 2, booster load 2
+*   drainmain   common-gate drain 11, clamp 2, follower 8      21
+*               resistor plates about 3
 *
-* The sink cannot reach its 80 nArms share. Sinking 150 uA through 0.38 V costs
-* 4kT*I/V, about 90 nArms, even from a bare resistor.
+*   group       sources                                    nArms
+*   booster     booster, its load and cascode                308
+*   sink        resistors, loop device, degeneration         163
+*   cg          common-gate device                           152
+*   followers   both followers and their sources             119
+*   load        load resistor                                112
+*   ctle        CTLE at code 4                               188
+*
+* The booster group rises with the input capacitance at high frequency. Its
+* current is 1.5 times that of the first cut in a 1.5 times wider device,
+* which holds the input level and the common-gate headroom and took 18 nArms
+* off at equal bandwidth. Every change that widens the bandwidth adds about
+* 2 to 6 nArms for each 10 MHz at ss, so the bandwidth is held near 1.0 GHz
+* after extraction and not pushed further.
 
 .subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
@@ -51,9 +66,9 @@ xclevel       level     vss       cap_cmim  w=20u  l=20u
 * ------------------------------------------------------------------------------
 
 * load and common-gate device
-xrloadmain    vdd       drainmain outp      rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
+xrloadmain    vdd       drainmain vss       rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
 xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 168 (153) uA, gm 2.1 mS, narrow for drain C
-xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=3u   l=0.13u ng=1   $ off at the victim, see below
+xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ off at the victim, see below
 
 * An aggressor at 22 uA asks the common-gate device for 270 uA, more than the
 * load can pass above the input level. The clamp then feeds the drain from the
@@ -61,43 +76,43 @@ xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=3u   l=0.13u ng=
 * within 25 mV.
 
 * booster
-xrboostmain   vdd       regmain   vss       rppd  w=2u   l=12.3u b=0             $ 1.61 kOhm, 0.28 (0.21) V drop
-xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=24u  l=0.13u ng=4   $ keeps booster Cgd out of Miller
-xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8   $ 177 uA, gm 3.3 mS, A = 5.3, sets in at 0.38 V
+xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.21) V drop
+xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=36u  l=0.13u ng=6   $ keeps booster Cgd out of Miller, 2.7 mS at ss
+xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 267 (175) uA, gm 5.0 (3.2) mS, A = 5.3 (3.8), sets in at 0.38 V
 
 * crosstalk cancellation
-* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input
-* with its pole near 3 GHz. Each capacitor feeds that copy of this lane's input
-* into a neighbour's input, where it cancels the current that the 13.5 fF
-* between the bond wires couples in. The capacitors sit at this end, and the
-* run to the neighbour carries the neighbour's input, screened. An edge lane
-* ties its unused port to its own dummy input.
-xccancela     boostmain cancel_a  cap_cmim w=2.5u  l=2.5u                         $ 9.8 fF, 13.5 fF over the ss gain
-xccancelb     boostmain cancel_b  cap_cmim w=2.5u  l=2.5u
+* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input.
+* Each capacitor feeds that copy of this lane's input into a neighbour's input,
+* where it cancels the current that the 13.5 fF between the bond wires couples
+* in. The capacitors sit at this end, and the run to the neighbour carries the
+* neighbour's input, screened. An edge lane ties its unused port to its own
+* dummy input. The node lags the input by 26 degrees at 1 GHz, so a match at
+* low frequency (11 fF) leaves more closure at code 7 than it removes, and the
+* capacitor is sized for the least closure at ss.
+xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss of six sizes, 3.6 to 13.1 fF
+xccancelb     boostmain cancel_b  cap_cmim w=1.75u l=1.75u
 
 * sink, resistor for most of the bias, loop device for the photocurrent
-* Half of the sink resistor is rhigh, whose value rises as it cools. The input
-* level rises with the booster's threshold at the cold end, and the rhigh half
-* holds the common-gate current, and so the load drop, at 153 uA at ss and
-* 151 uA at ss_cold, where a plain rppd sink gave 174 uA.
-xrsinkmain    in        sinkmidmain vss     rppd  w=2u   l=7.9u  b=0             $ rppd half
-xrsinkhighmain sinkmidmain vss     vss       rhigh w=1u   l=0.75u b=0             $ rhigh half, 168 (153) uA with the loop device
-xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=40u  l=0.5u  ng=8   $ 5 uA plus the mean photocurrent, 255 uA max
+* Part of the sink conductance is rhigh, whose value rises as it cools. The
+* input level rises with the booster's threshold at the cold end, and the rhigh
+* share holds the common-gate current, and so the load drop, at 153 uA at ss
+* and 150 uA at ss_cold, where a plain rppd sink gave 174 uA. The two sit in
+* parallel, because KLU cannot apply a nodeset between two kit resistors.
+xrsinkmain    in        vss       vss       rppd  w=1u   l=24u   b=0             $ rppd share
+xrsinkhighmain in       vss       vss       rhigh w=1u   l=2.4u  b=0             $ rhigh share, 169 (153) uA in all with the loop device
+xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=20u  l=0.5u  ng=4   $ 5 uA plus the mean photocurrent, 255 uA max, narrow for input C
 xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
 
 * follower, AC coupled
 xccouplemain  drainmain followmain cap_cmim w=18.2u l=18.2u                      $ 0.5 pF, smaller plates on the drain, 1.2% divider loss
-xrgatemain    level     tapmain   vss       rhigh w=0.5u l=752u  b=0             $ 2.44 MOhm, 2.6 MOhm in all, 122 kHz corner
-xrgatenearmain tapmain  followmain outp     rhigh w=0.5u l=50u   b=0             $ 160 kOhm, screens the lumped cap above
+xrgatemain    level     tapmain   vss       rhigh w=0.5u l=767u  b=0             $ 2.49 MOhm, 2.6 MOhm in all, 122 kHz corner
+xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=35u   b=0             $ 114 kOhm, screens the lumped cap above
 xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
 xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
 
 * The kit's resistor model lumps half of its substrate capacitance at each end.
 * The gate resistor is split, so only the short segment's share loads the
-* follower gate, as on silicon where the long segment is distributed. The load,
-* the gate resistor's short segment and the OTA feed sit over an n-well tied to
-* the follower's output, so their plate capacitance to the drain and follower
-* gate moves with them (gain 0.88) and loads those nodes about eight times less.
+* follower gate, as on silicon where the long segment is distributed.
 
 * ------------------------------------------------------------------------------
 * dummy half
@@ -105,23 +120,23 @@ xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 
 xcjunction    in_dummy  vss       cap_cmim  w=9.95u l=9.95u                      $ 150 fF detector junction replica
 
-xrloaddummy   vdd       draindummy outdummy rppd  w=1u   l=11.65u b=0
+xrloaddummy   vdd       draindummy vss      rppd  w=1u   l=11.65u b=0
 xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=4
-xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=3u   l=0.13u ng=1
+xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
-xrboostdummy  vdd       regdummy  vss       rppd  w=2u   l=12.3u b=0
-xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=24u  l=0.13u ng=4
-xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=64u  l=0.2u  ng=8
+xrboostdummy  vdd       regdummy  vss       rppd  w=3u   l=12.3u b=0
+xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=36u  l=0.13u ng=6
+xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror
 * set the common-gate current that the loop copies into the main half.
-xrsinkdummy   in_dummy  sinkmiddummy vss    rppd  w=2u   l=7.9u  b=0
-xrsinkhighdummy sinkmiddummy vss    vss       rhigh w=1u   l=0.75u b=0
+xrsinkdummy   in_dummy  vss       vss       rppd  w=1u   l=24u   b=0
+xrsinkhighdummy in_dummy vss      vss       rhigh w=1u   l=2.4u  b=0
 xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
 
 xccoupledummy draindummy followdummy cap_cmim w=18.2u l=18.2u
-xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=752u  b=0
-xrgateneardummy tapdummy followdummy outdummy rhigh w=0.5u l=50u  b=0
+xrgatedummy   level     tapdummy  vss       rhigh w=0.5u l=767u  b=0
+xrgateneardummy tapdummy followdummy vss    rhigh w=0.5u l=35u   b=0
 xmfollowdummy outdummy  followdummy vss     outdummy sg13_lv_pmos w=20u l=0.13u ng=4
 xmsourcedummy vdd       psource   outdummy  vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12
 
@@ -138,16 +153,16 @@ xcfilter      outn      vss       cap_cmim  w=51.6u l=51.6u                     
 * crosses over at 10 to 70 kHz over the corners and photocurrents. The OTA
 * gates are fed through 100 kOhm to keep their capacitance off the drains.
 xmotatail     otatail   ibias     vss       vss  sg13_lv_nmos w=0.4u l=1u    ng=1   $ 1 uA
-xrotamain     drainmain otagatemain outp    rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
-xrotadummy    draindummy otagatedummy outdummy rhigh w=0.5u l=31u b=0
+xrotamain     drainmain otagatemain vss     rhigh w=0.5u l=31u   b=0             $ 100 kOhm, corner near 0.5 GHz with the gate
+xrotadummy    draindummy otagatedummy vss      rhigh w=0.5u l=31u b=0
 xmotamain     otamain   otagatemain otatail vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ weak inversion, 15 uS
 xmotadummy    otadummy  otagatedummy otatail vss sg13_lv_nmos w=2u   l=1u    ng=1
 xmotaloadmain otamain   otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20 $ 20 units, each copy takes one
 xmotaloaddummy otadummy otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
 xmotaup       sinkgate  otamain   vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
 xmotacopy     otacopy   otadummy  vdd       vdd  sg13_lv_pmos w=1u   l=2u    ng=1 m=20
-xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=0.3u l=2u    ng=1 m=20 $ narrow for a higher vgs, 65 mV over vdsat at ss
-xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=0.3u l=2u    ng=1 m=1  $ 1/20 copy, 25 nA
+xmotadiode    otacopy   otacopy   vss       vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=20 $ short for a high threshold, 65 mV over vdsat at ff_hot_low
+xmotadown     sinkgate  otacopy   vss       vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1  $ 1/20 copy, 25 nA
 xcloop        sinkgate  vss       cap_cmim  w=58u  l=58u                         $ 5 pF
 
 .ends tia
