@@ -7,7 +7,7 @@ random seed 1
 drc off
 
 # side of each cancelling capacitor, which may still move by about 10%
-set cancel 2.5
+set cancel 1.75
 set out build/layout
 file mkdir $out
 cellname rename (UNNAMED) tia
@@ -141,6 +141,13 @@ proc missed {xs offset} {
     return 1
 }
 
+# p-tap on first metal
+proc ptap {x y} {
+    centred psd $x $y 0.4 0.4
+    centred psc $x $y 0.15 0.15
+    centred metal1 $x $y 0.25 0.25
+}
+
 # Fingers are strapped on second metal. Wide fingers take both straps inside
 # the device. Narrow ones jog to a strap above the guard ring (drain) or below
 # it (source). nets: drain gate source bulk. side 1 puts the drain stub right.
@@ -150,16 +157,17 @@ proc missed {xs offset} {
 proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
     lassign $nets drain gate source bulk
     set finger [expr {$w / $nf}]
+    set tiny [expr {$finger < 0.3}]
     set ceiling $y
     set upper {}
     for {set copy 0} {$copy < $copies} {incr copy} {
         set cell $name$copy
-        place $cell $model [expr {$side < 0}] w $finger l $l nf $nf guard 1 conn_gates 1 \
-            viasrc 0 viadrn 0 viagate 0
+        place $cell $model [expr {$side < 0}] w $finger l $l nf $nf guard [expr {!$tiny}] \
+            conn_gates 1 viasrc 0 viadrn 0 viagate 0 botc [expr {!$tiny}]
         lassign [extent $cell] x1 y1 x2 y2
         shift $cell $x [expr {$ceiling - ($y2 - $y1)}]
         lassign [extent $cell] x1 y1 x2 y2
-        set ceiling [expr {$y1 - 1.6}]
+        set ceiling [expr {$y1 - ($tiny ? 2.6 : 1.6)}]
 
         # Columns alternate from the drain, or from the source where the
         # finger count is even, so that the drains are inner columns as the
@@ -168,9 +176,14 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         lassign [at $cell [expr {$nf == 1 ? "S" : "S1"}]] second
         set pitch [expr {$second - $first}]
         set last [expr {$first + $nf * $pitch}]
-        lassign [at $cell B] - ybulk
-        set ring [expr {$ycentre - $ybulk}]
         lassign [at $cell G] xgate ygate
+        if {$tiny} {
+            set ybulk $ycentre
+            set xgate [expr {$first + $pitch}]
+        } else {
+            lassign [at $cell B] - ybulk
+        }
+        set ring [expr {$ycentre - $ybulk}]
 
         set dstub [expr {$last + $side * 1.3}]
         set sstub [expr {$first - $side * 1.3}]
@@ -194,7 +207,28 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
             }
         }
 
-        if {$finger >= 1.2} {
+        # A finger under 0.3 um leaves no room for a via between its contacts
+        # and a gate bar on either side, or inside a guard ring. Such a device
+        # is drawn bare, with its gate bar at the top only. Each column takes
+        # its via below its contact and the gate its own above the first
+        # source column, away from the drain straps that rise past it. A
+        # substrate tap under the source strap's end ties the body, so such a
+        # device must have its source on vss.
+        if {$tiny} {
+            set ydrain [expr {$ygate + 0.9}]
+            set ysource [expr {$ycentre - 0.9}]
+            set ycut [expr {$ycentre - 0.14}]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set xc [expr {$first + $i * $pitch}]
+                rect metal1 [expr {$xc - 0.13}] [expr {$ycentre - 0.3}] [expr {$xc + 0.13}] $ycentre
+                centred via1 $xc $ycut 0.105 0.145
+                if {($i + $nf) % 2} {
+                    wire metal2 $xc $ycut $xc $ydrain
+                } else {
+                    wire metal2 $xc $ycut $xc $ysource
+                }
+            }
+        } elseif {$finger >= 1.2} {
             set ydrain [expr {$ycentre + $finger / 2.0 - 0.4}]
             set ysource [expr {$ycentre - $finger / 2.0 + 0.4}]
             for {set i 0} {$i <= $nf} {incr i} {
@@ -231,21 +265,37 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         dict set ::stubsof $cell [list $dstub $ydrain]
         wire metal2 $sstub $ysource $last $ysource
         via 2 $sstub $ysource
-        # gate contacts at both ends, small on a single finger, for the area rule
-        foreach yg [list $ygate [expr {2 * $ycentre - $ygate}]] {
-            centred metal1 $xgate $yg 0.3 0.105
+        if {$tiny} {
+            ptap $sstub $ysource
+            via1 $sstub $ysource
         }
-        via1 $xgate $ygate
+        # gate contacts at both ends, small on a single finger, for the area rule
+        if {$tiny} {
+            centred metal1 $xgate $ygate 0.15 0.105
+            centred via1 $xgate $ygate 0.145 0.105
+            rect metal2 [expr {$xgate - 0.145}] [expr {$ygate - 0.105}] \
+                [expr {$xgate + 0.145}] [expr {$ygate + 0.4}]
+            set ygate [expr {$ygate + 0.2}]
+        } else {
+            foreach yg [list $ygate [expr {2 * $ycentre - $ygate}]] {
+                centred metal1 $xgate $yg 0.3 0.105
+            }
+            via1 $xgate $ygate
+        }
         via 2 $xgate $ygate
-        via1 $bstub $ybulk
-        via 2 $bstub $ybulk
+        if {!$tiny} {
+            via1 $bstub $ybulk
+            via 2 $bstub $ybulk
+        }
 
         # The top copy holds the pins, and each copy below joins the one
         # above it on third metal, at the same places.
-        set stubs [list $dstub $ydrain $sstub $ysource $xgate $ygate $bstub $ybulk]
+        set stubs [list $dstub $ydrain $sstub $ysource $xgate $ygate]
+        if {!$tiny} {lappend stubs $bstub $ybulk}
         if {$copy == 0} {
             foreach {xs ys} $stubs net [list $drain $source $gate $bulk] {
                 if {$joined && $net eq $drain} continue
+                if {$tiny && $net eq $bulk} continue
                 if {$layer eq "metal5"} {
                     via 3 $xs $ys
                     via 4 $xs $ys
@@ -263,15 +313,8 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
 }
 
 # ------------------------------------------------------------------------------
-# wells tied to the follower outputs
+# via stack
 # ------------------------------------------------------------------------------
-
-# The load, the near gate resistor and the OTA feed of each half sit over an
-# n-well tied to that half's follower output, which carries the drain's signal
-# at a gain of 0.88, and take their body terminal from it.
-proc nwell {x1 y1 x2 y2} {
-    rect nwell [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
-}
 
 # via stack at a point from one metal up to another
 proc climb {x y upper {lower metal1}} {
@@ -280,13 +323,6 @@ proc climb {x y upper {lower metal1}} {
     for {set level $from} {$level < $to} {incr level} {
         if {$level == 1} {via1 $x $y} else {via $level $x $y}
     }
-}
-
-# n-tap on first metal
-proc ntap {x y} {
-    centred nsd $x $y 0.4 0.4
-    centred nsc $x $y 0.15 0.15
-    centred metal1 $x $y 0.25 0.25
 }
 
 # ------------------------------------------------------------------------------
@@ -413,7 +449,9 @@ proc within {x0 lo hi {half 0.2} {y -1e9}} {
 # (outer 1).
 proc cap {name x y w l nets toward {side 1} {rows 1} {outer 0}} {
     lassign $nets plate bottom
-    place $name cap_cmim 0 w $w l $l nx 1 ny $rows
+    # The generator stops at 2 um, so the kit's own minimum (MIM.a) is passed
+    # down for the cancelling capacitors.
+    place $name cap_cmim 0 w $w l $l nx 1 ny $rows wmin 1.14 lmin 1.14
     shift $name $x $y
     lassign [extent $name] x1 y1 x2 y2
     lassign [at $name C1] xc
@@ -639,14 +677,14 @@ set close {xmcg@ xmclamp@ xrload@ xrota@ xrgatenear@}
 
 set devices {
     res xrdegen@    rppd         4   7.6  1  {sinkmain vss}
-    mos xmsink@     sg13_lv_nmos 40  0.5  8  {IN sinkgate sinkmain vss}
-    mos xmboost@    sg13_lv_nmos 64  0.2  8  {boost@ IN vss vss}
-    mos xmcasc@     sg13_lv_nmos 24  0.13 4  {reg@ casc boost@ vss}
+    mos xmsink@     sg13_lv_nmos 20  0.5  4  {IN sinkgate sinkmain vss}
+    mos xmboost@    sg13_lv_nmos 96  0.2  12 {boost@ IN vss vss}
+    mos xmcasc@     sg13_lv_nmos 36  0.13 6  {reg@ casc boost@ vss}
     mos xmcg@       sg13_lv_nmos 16  0.2  4  {drain@ reg@ IN vss}
-    mos xmclamp@    sg13_lv_nmos 3   0.13 1  {drain@ reg@ vdd vss}
+    mos xmclamp@    sg13_lv_nmos 2   0.13 1  {drain@ reg@ vdd vss}
     res xrload@     rppd         1   11.65 1 {drain@ vdd}
     res xrota@      rhigh        0.5 31   4  {drain@ otagate@}
-    res xrgatenear@ rhigh        0.5 50   4  {tap@ follow@}
+    res xrgatenear@ rhigh        0.5 35   4  {tap@ follow@}
     mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}
     mos xmsource@   sg13_lv_pmos 60  0.3  12 {vdd psource OUT vdd}
 }
@@ -661,7 +699,7 @@ set mainend [half 1 $devices]
 set axis [expr {$mainend + 1.5}]
 
 set devices [string map {
-    "xmsink@     sg13_lv_nmos 40  0.5  8  {IN sinkgate sinkmain vss}"
+    "xmsink@     sg13_lv_nmos 20  0.5  4  {IN sinkgate sinkmain vss}"
     "xmsink@     sg13_lv_nmos 2   1    1  {IN ibias vss vss}"
     "res xrdegen@" "- xrdegen@"
 } $devices]
@@ -681,17 +719,6 @@ foreach h {main dummy} {
             break
         }
     }
-}
-
-# The load, the OTA feed and the near gate resistor of each half stand in one
-# n-well with the follower, tied to the output by the follower's ring. The
-# near gate resistor's follower gate end is next to the follower.
-foreach h {main dummy} {
-    lassign [bounds xrload$h] lx1 ly1 lx2 ly2
-    lassign [bounds xrgatenear$h] gx1 gy1 gx2 gy2
-    lassign [bounds xmfollow$h] fx1 fy1 fx2 fy2
-    nwell [expr {min($lx1, $gx1, $fx1) - 0.6}] [expr {min($ly1, $gy1) - 0.6}] \
-          [expr {max($lx2, $gx2, $fx2) + 0.6}] $fy2
 }
 
 lassign [bounds xm] left bottom right top
@@ -735,9 +762,9 @@ proc upper {side} {
 
     lassign [extent xmsink${h}0] x1 - x2
     set x [spot sink $side [expr {$side > 0 ? $x1 : $x2}]]
-    set span [res xrsink$h rppd $x $yresistors 2 7.9 [list $input sinkmid$h] $side 1]
+    set span [res xrsink$h rppd $x $yresistors 1 24 [list vss $input] $side 1]
     set x [expr {$side > 0 ? [lindex $span 1] + 1.0 : [lindex $span 0] - 1.0}]
-    set span [res xrsinkhigh$h rhigh $x $yresistors 1 0.75 [list sinkmid$h vss] $side 1]
+    set span [res xrsinkhigh$h rhigh $x $yresistors 1 2.4 [list vss $input] $side 1]
 
     lassign [extent xmboost${h}0] x1 - x2
     set x [spot boost $side [expr {$side > 0 ? $x1 + 1.0 : $x2 - 1.0}]]
@@ -754,7 +781,7 @@ proc upper {side} {
 
     lassign [extent xmcasc${h}0] x1 - x2
     set x [spot cascode $side [expr {$side > 0 ? max($x1, $clearance) : $x2}]]
-    set span [res xrboost$h rppd $x $yresistors 2 12.3 [list vdd reg$h] $side 1]
+    set span [res xrboost$h rppd $x $yresistors 3 12.3 [list vdd reg$h] $side 1]
 
     # The coupling capacitor ends over the follower's gate, with its top
     # plate's pad on the outer side over the common-gate drain. A second metal
@@ -790,11 +817,11 @@ set loop {
     mos xmotamain       sg13_lv_nmos 2   1   1 {otamain otagatemain otatail vss}    1
     mos xmotadummy      sg13_lv_nmos 2   1   1 {otadummy otagatedummy otatail vss}  1
     mos xmotaup         sg13_lv_pmos 1   2   1 {sinkgate otamain vdd vdd}           1
-    mos xmotadown       sg13_lv_nmos 0.3 2   1 {sinkgate otacopy vss vss}           1
+    mos xmotadown       sg13_lv_nmos 0.15 0.13 1 {sinkgate otacopy vss vss}         1
     mos xmotaloadmain   sg13_lv_pmos 5   2   5 {otamain otamain vdd vdd}            4
     mos xmotaloaddummy  sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}          4
     mos xmotacopy       sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}           4
-    mos xmotadiode      sg13_lv_nmos 1.5 2   5 {otacopy otacopy vss vss}            4
+    mos xmotadiode      sg13_lv_nmos 0.75 0.13 5 {otacopy otacopy vss vss}         4
 }
 set cursor [expr {$axis - $loopwidth / 2.0}]
 foreach {kind name model w l nf nets copies} $loop {
@@ -816,11 +843,11 @@ set loopbottom [lindex [bounds xmota] 1]
 set rising 1
 set ylow [expr {$loopbottom - 3.0}]
 set gatesegments 16
-set gatelength [expr {752.0 / $gatesegments}]
+set gatelength [expr {767.0 / $gatesegments}]
 set yres [expr {$ylow - $gatelength - 1.0}]
-set span [res xrgatemain rhigh [expr {$axis - 0.75}] $yres 0.5 752 {level tapmain} -1 1 $gatelength]
+set span [res xrgatemain rhigh [expr {$axis - 0.75}] $yres 0.5 767 {level tapmain} -1 1 $gatelength]
 set gateleft [lindex $span 0]
-set span [res xrgatedummy rhigh [expr {$axis + 0.75}] $yres 0.5 752 {level tapdummy} 1 1 $gatelength]
+set span [res xrgatedummy rhigh [expr {$axis + 0.75}] $yres 0.5 767 {level tapdummy} 1 1 $gatelength]
 set x [expr {[lindex $span 1] + 1.5}]
 
 # bias dividers beside the dummy's gate resistor, with even segment counts
