@@ -788,11 +788,13 @@ proc upper {side} {
     # shield tied to the output under it takes the bottom plate's field off
     # the substrate. A well under the plate would do the same, but load the
     # output with its junction, several times the shield's own capacitance.
+    # The shield reaches 3 um past the plate, which takes some of the plates'
+    # fringe too; a wider one loads the output by as much as it saves.
     lassign [at xmfollow${h}0 G] xgate
     set x [spot couple $side [expr {$side > 0 ? $xgate + 1.2 - 19.4 : 0}] 19.4]
     cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side 1 1
     lassign [bounds xccouple$h] cx1 cy1 cx2 cy2
-    rect $shield [expr {$cx1 - 1.0}] [expr {$cy1 - 0.5}] [expr {$cx2 + 1.0}] [expr {$cy2 + 0.5}]
+    rect $shield [expr {$cx1 - 3.0}] [expr {$cy1 - 2.5}] [expr {$cx2 + 3.0}] [expr {$cy2 + 3.0}]
     set xshield [expr {$side > 0 ? $cx2 + 0.7 : $cx1 - 0.7}]
     set yshield [expr {$cy1 - 0.2}]
     climb $xshield $yshield metal5 $shield
