@@ -627,7 +627,7 @@ set quiet {drainmain draindummy followmain followdummy}
 
 # channel heights and loop row width from the first build, and the gap after
 # each device of the drain
-set localheight  6.9
+set localheight  6.2
 set sharedheight 11.5
 set loopwidth    142.0
 set closegap     -1.0
