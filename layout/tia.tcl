@@ -788,8 +788,8 @@ proc upper {side} {
     # shield tied to the output under it takes the bottom plate's field off
     # the substrate. A well under the plate would do the same, but load the
     # output with its junction, several times the shield's own capacitance.
-    # The shield reaches 3 um past the plate, which takes some of the plates'
-    # fringe too; a wider one loads the output by as much as it saves.
+    # The shield reaches 3 um past the plate and takes part of the plates'
+    # fringe too. A wider one loads the output by as much as it saves.
     lassign [at xmfollow${h}0 G] xgate
     set x [spot couple $side [expr {$side > 0 ? $xgate + 1.2 - 19.4 : 0}] 19.4]
     cap xccouple$h $x $yupper 18.2 18.2 [list drain$h follow$h] -1 $side 1 1
