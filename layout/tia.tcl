@@ -264,11 +264,11 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         }
         dict set ::stubsof $cell [list $dstub $ydrain]
         wire metal2 $sstub $ysource $last $ysource
-        via 2 $sstub $ysource
         if {$tiny} {
             ptap $sstub $ysource
             via1 $sstub $ysource
         }
+        via 2 $sstub $ysource
         # gate contacts at both ends, small on a single finger, for the area rule
         if {$tiny} {
             centred metal1 $xgate $ygate 0.15 0.105
@@ -295,7 +295,7 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         if {$copy == 0} {
             foreach {xs ys} $stubs net [list $drain $source $gate $bulk] {
                 if {$joined && $net eq $drain} continue
-                if {$tiny && $net eq $bulk} continue
+                if {$xs eq ""} continue
                 if {$layer eq "metal5"} {
                     via 3 $xs $ys
                     via 4 $xs $ys
