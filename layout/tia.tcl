@@ -269,7 +269,9 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
             via1 $sstub $ysource
         }
         via 2 $sstub $ysource
-        # gate contacts at both ends, small on a single finger, for the area rule
+
+        # gate contact, on a bare device with its pin raised clear of the
+        # source column's via, elsewhere at both ends for the area rule
         if {$tiny} {
             centred metal1 $xgate $ygate 0.15 0.105
             centred via1 $xgate $ygate 0.145 0.105
