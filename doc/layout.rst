@@ -28,7 +28,7 @@ the table below, from top to bottom.
    upper            coupling capacitors over the drain's devices, each over a
                     second metal shield, the cancelling capacitors (main half),
                     the junction replica and output filter resistor (dummy
-                    half), sink and booster resistors
+                    half), the two sink resistors and the booster resistor
    local channel    one fourth metal track for each net of the halves, the
                     first row level with the top of the device row
    device row       degeneration resistor (main half only), sink, booster,
@@ -39,7 +39,7 @@ the table below, from top to bottom.
                     ``outn``
    loop row         bias devices and the sink loop's OTA and mirrors
    bottom           loop capacitor (5 pF) under the main half, output filter
-                    capacitor (4 pF) under the dummy, the two 752 um gate
+                    capacitor (4 pF) under the dummy, the two 767 um gate
                     resistors and the bias dividers between them, with the
                     three bias filter capacitors over the resistors' lower ends
    ================ ==========================================================
@@ -51,19 +51,21 @@ end, the coupling capacitor's top plate pad and the OTA feed. The common-gate de
 and the clamp join the load on a second metal strap, so no stub of the regulated gate
 crosses the drain track. Each coupling capacitor ends over its follower's gate, with
 its top plate pad on the outer side over the common-gate drain and its bottom plate
-pin on the inner side. The drain tracks are 3.6 um long and the follower gate tracks
-4.5 um.
+pin on the inner side. The upper row stands as low above the local channel as those
+pads allow. The drain tracks are 3.6 um long and the follower gate tracks 4.5 um.
 
-The load, the OTA feed and the near gate resistor of each half stand in one n-well
-with the follower, tied to the half's output (``outp`` or ``outdummy``) by the
-follower's guard ring, so that all three resistors take their body terminal from the
-output as the schematic has it. The coupling capacitor's bottom plate carries the
+Every resistor lies on the substrate and takes vss as its body terminal. The only
+n-well on a signal net is the follower's own, which the generator draws around the
+device and its guard ring and which is tied to the half's output (``outp`` or
+``outdummy``) through that ring. The coupling capacitor's bottom plate carries the
 follower gate. A second metal shield under it, tied to the output, takes the plate's
-field off the substrate. A well under the plate would do the same in the extraction,
-but load the output with its junction capacitance, which the extraction leaves out.
+field off the substrate and reaches 3 um past the capacitor at the sides and top and
+2.5 um at the bottom. A well under the plate would do the same in the extraction, but
+load the output with its junction capacitance, which the extraction leaves out.
 
 The ports are labelled on their fourth metal tracks in the top cell, as the table
-below lists. The substrate has one tie, vss, through the NMOS guard rings.
+below lists. The substrate has one tie, vss, through the NMOS guard rings and the
+taps of the two bare devices of section 2.
 
 .. table:: Ports
 
@@ -87,8 +89,13 @@ below lists. The substrate has one tie, vss, through the NMOS guard rings.
 Every device of the schematic is drawn with its own size. The clamp has one finger,
 so its source (``drainmain`` or ``draindummy``) is drawn on the generator's drain
 side, next to the local channel, and LVS exchanges the two as usual. The side of the
-cancelling capacitors is a variable at the top of the script, because their value may
-still move by about 10%.
+cancelling capacitors (1.75 um) is a variable at the top of the script. Magic's
+generator stops at 2 um, so the kit's own minimum side of 1.14 um is passed to it.
+
+The OTA mirror diode and its copy have 0.15 um fingers, too narrow for a via beside
+a gate bar or inside a guard ring. They are drawn without a ring and with the gate bar
+at the top only. Each diffusion column takes its via below its contact, and a
+substrate tap under the end of the source strap ties the body to vss, as the source.
 
 Transistors with an even number of fingers have their drains on the inner diffusion
 columns and their sources on the outer ones, as the kit's model assumes for the
@@ -103,9 +110,9 @@ table below lists.
    transistors with ``ng``                 one generator device with ``ng`` fingers, strapped
                                            on second metal
    20-unit mirrors (``m=20``)              a stack of four five-finger copies
-   ``xrgate*`` (752 um)                    16 segments of 47 um in series, joined on first
-                                           metal, so that both ends are at the top
-   ``xrgatenear*`` (50 um)                 4 segments of 12.5 um
+   ``xrgate*`` (767 um)                    16 segments of 47.94 um in series, joined on
+                                           first metal, so that both ends are at the top
+   ``xrgatenear*`` (35 um)                 4 segments of 8.75 um
    ``xrota*`` (31 um)                      4 segments of 7.75 um
    bias dividers and ``xrpfilter``         2 or 4 segments each
    ``xcloop`` (58 um)                      four MIMs of 29 um in two columns of two, each
@@ -114,17 +121,15 @@ table below lists.
    ======================================= ====================================================
 
 LVS does not compare the body terminal of a resistor, so it was read from the
-extracted netlist of the run named in section 4. All nine segments of ``xrloadmain``,
-``xrotamain`` and ``xrgatenearmain`` have ``outp`` as their body terminal, the nine of
-the dummy half's three have ``outdummy``, and the other 52 resistor segments have
-``vss``.
+extracted netlist of the run named in section 4. All 70 resistor segments have
+``vss`` as their body terminal, as the schematic has it.
 
 3 Symmetry and wiring capacitance
 =================================
 
 The extracted wiring capacitance of the fast nets of both halves is given in the
 table below. The figures are from the extracted layout, in the netlist of the run of
-``signoff run signoff/tia.toml`` on commit 4a5dda4 of this layout, which Magic
+``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout, which Magic
 extracts with capacitance only. Each total is the sum of the node's capacitance to vss
 and its coupling to other nets. The schematic carries no wire estimate for any of
 these nets, so the whole of each figure is added by the layout.
@@ -134,32 +139,35 @@ these nets, so the whole of each figure is added by the layout.
    ============== ====== ====== ==============================================
    node           total  to vss largest coupling
    ============== ====== ====== ==============================================
-   in             18.94  9.12   sinkmain 2.45, boostmain 2.15, drainmain 1.87
-   in_dummy       18.29  12.42  draindummy 1.87, boostdummy 1.72
-   drainmain      9.67   4.20   in 1.87, followmain 1.55, regmain 0.66
-   draindummy     9.78   4.10   in_dummy 1.87, followdummy 1.54, outdummy 0.86
-   regmain        10.15  3.89   boostmain 3.64, in 0.98, drainmain 0.66
-   regdummy       11.05  3.55   boostdummy 3.63, outdummy 1.22, in_dummy 0.98
-   followmain     12.73  2.82   outp 8.26, drainmain 1.55
-   followdummy    12.80  2.74   outdummy 8.41, draindummy 1.54
-   boostmain      19.04  10.93  regmain 3.64, in 2.15, cancel_b 0.81
-   boostdummy     16.21  9.70   regdummy 3.63, in_dummy 1.72
+   in             20.20  11.78  boostmain 3.01, drainmain 1.87, sinkmain 1.23
+   in_dummy       21.34  15.17  boostdummy 2.33, draindummy 1.87, regdummy 1.13
+   drainmain      9.70   3.80   in 1.87, followmain 1.55, outp 1.18
+   draindummy     9.82   3.72   in_dummy 1.87, followdummy 1.55, outdummy 1.38
+   regmain        12.52  4.07   boostmain 5.45, in 1.14, casc 0.73
+   regdummy       13.52  3.69   boostdummy 5.44, outdummy 1.37, in_dummy 1.13
+   followmain     13.07  2.54   outp 8.87, drainmain 1.55
+   followdummy    13.15  2.48   outdummy 9.02, draindummy 1.55
+   boostmain      25.62  14.66  regmain 5.45, in 3.01, casc 0.93, cancel_b 0.78
+   boostdummy     22.54  13.43  regdummy 5.44, in_dummy 2.33, casc 0.93
    ============== ====== ====== ==============================================
 
-The two inputs differ by 0.65 fF, under 0.2% of the 350 fF of pad, ESD and junction
-at each. The main input couples 4 fF to the sink loop's nets, which the dummy does
-not have, and the dummy has 3.3 fF more to vss. The drains of the two halves agree
-within 0.11 fF and the follower gates within 0.07 fF. The regulated gates differ by
-0.9 fF, because the dummy's couples 1.22 fF to its output. The main booster node
-also carries the cancelling capacitors, 2.8 fF more than the dummy's. Most of each
-follower gate's capacitance is the coupling capacitor's bottom plate to the shield,
-which moves with the output.
+The two inputs differ by 1.14 fF, about 0.3% of the 350 fF of pad, ESD and junction
+at each. The main input couples 1.23 fF to the sink loop's degeneration node, which
+the dummy does not have, and the dummy has 3.4 fF more to vss. The drains of the two
+halves agree within 0.12 fF and the follower gates within 0.08 fF. The regulated gates
+differ by 1.0 fF, because the dummy's couples 1.37 fF to its output. The main booster
+node also carries the cancelling capacitors, 3.1 fF more than the dummy's. Most of
+each follower gate's capacitance is the coupling capacitor's bottom plate to the
+shield, which moves with the output. Of the 3.8 fF from each drain to vss, about
+2.2 fF is Magic's fringe of the coupling capacitor's top plate, which the shield takes
+only in part, and of the 2.5 fF from each follower gate to vss, about 1.7 fF is the
+bottom plate's.
 
 4 Area and checks
 =================
 
-The cell measures 218.4 um by 135.1 um, and ``tia.area_um2`` is 29,506 um². The run
-of ``signoff run signoff/tia.toml`` on commit 4a5dda4 of this layout gave the results
+The cell measures 218.8 um by 137.9 um, and ``tia.area_um2`` is 30,172 um². The run
+of ``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout gave the results
 in the table below.
 
 .. table:: Checks of the drawn TIA
@@ -169,10 +177,16 @@ in the table below.
    ========== =======================================================================
    drc        no violation in the kit's KLayout deck (antenna and density rules not run)
    lvs        the extracted layout matches ``spice/tia.sp`` uniquely, 64 devices and
-              32 nets
-   pex        netlist written, 929.7 fF of wiring capacitance in all
-   faults     the planted layout fault (the bulk pads' first vias left out) fails lvs
+              30 nets
+   pex        netlist written, 925.8 fF of wiring capacitance in all
+   faults     the planted layout fault (the first via of every guard ring's bulk pad
+              left out) fails lvs
    ========== =======================================================================
+
+Each follower's n-well, the generator's own around the device and its guard ring,
+measures 3.98 um by 7.10 um, 28.26 um² with a perimeter of 22.16 um, in each half.
+Its junction capacitance to the substrate sits at the output and is in neither the
+schematic nor Magic's extraction. No extraction of this layout includes it.
 
 5 Bandwidth
 ===========
@@ -184,26 +198,27 @@ at ``in``. The TIA drives the CTLE at code 4, loaded by about one LA stage. The 
 is at least 1.0 GHz at every corner.
 
 The table below gives the schematic (``signoff sim signoff/tia.toml tia --schematic``
-at each corner) and the extracted layout, from the run of ``signoff run
-signoff/tia.toml`` on commit 4a5dda4 of this layout.
+at each corner, on commit 3a7ef40) and the extracted layout, from the run of
+``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout.
 
 .. table:: TIA bandwidth and transimpedance
 
    ======= ================== ================== ==================== ====================
    corner  schematic (GHz)    extracted (GHz)    schematic (kOhm)     extracted (kOhm)
    ======= ================== ================== ==================== ====================
-   tt      1.481              1.297              2.490                2.489
-   ss      1.136              1.001              2.629                2.624
-   ff      1.831              1.592              2.267                2.272
+   tt      1.443              1.242              2.449                2.447
+   ss      1.107              0.963              2.591                2.584
+   ff      1.773              1.505              2.225                2.232
    ======= ================== ================== ==================== ====================
 
-The row is met at every corner on the extracted layout, at ss with 1.3 MHz to spare.
+The row is met at tt and ff on the extracted layout and missed at ss by 37 MHz. The
+wiring takes 13% off the schematic's bandwidth at ss, most of it at the drain and
+follower gate. The layout attempts at the row are recorded as TIA bandwidth, attempts
+5 to 7.
 
-The n-well of each half's load, OTA feed, near gate resistor and follower measures
-310.5 um² with a perimeter of 72.4 um. Its junction capacitance to the substrate sits
-at the output and is in neither the schematic nor Magic's extraction. A rerun of the ss deck of that run
-with 10 fF more at each of ``outp`` and ``outdummy`` gave 0.989 GHz, and with 25 fF
-0.972 GHz, so the margin at ss does not cover the well.
+The followers' n-well junction is not in these figures. A rerun of the ss deck of that
+run with 10 fF more at each of ``outp`` and ``outdummy`` gave 0.950 GHz, and with
+25 fF 0.931 GHz.
 
 .. figure:: tia_layout.png
 
@@ -217,6 +232,6 @@ Every bench of the lane's configuration simulates the drawn TIA, as ``extracted`
 ``signoff/rufrx.toml`` names it. ``make extracted`` takes Magic's netlist from
 ``signoff extract`` and drops the capacitors under 0.05 fF with
 ``python3 -m rufrx.parasitics``, which writes ``build/layout/tia_lane.spice``. On this
-layout that drops 385 capacitors of 788, 6.1 fF of 929.7 fF. The TIA's own
+layout that drops 396 capacitors of 782, 6.0 fF of 925.8 fF. The TIA's own
 configuration simulates Magic's netlist whole, and the devices keep their extracted
 fingers.
