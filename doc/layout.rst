@@ -12,67 +12,90 @@ step adds both over each resistor's pSD before the GDS is used. Every device of 
 schematic is placed with the schematic's size, and the wiring is drawn as explicit
 rectangles.
 
-The cell is built in three rows around a routing channel. Each net has one fourth
-metal track in the channel, running between its outermost connections. Devices below
-the channel reach their tracks on third metal, and devices above and below the rows
-reach them on fifth metal. The drains and follower gates are quiet nets. Their tracks
-take the row next to the device row, and the rows on either side of them are left
-empty over their length, so that no other track runs alongside. The rows are listed
-in the table below, from top to bottom.
+The two halves are mirror images about a vertical axis, the main half on the left and
+the dummy on the right. Each half runs from its input at the outer edge to its output
+stage at the axis, and its fast nets (input, drain, regulated gate, follower gate and
+booster cascode source) stay within its own devices and a local channel right above
+them. The bias and loop nets run in a second channel under the device row, so the
+fast nets never share a channel with them. The cell is built in the rows listed in
+the table below, from top to bottom.
 
 .. table:: Rows of the TIA cell
 
    ================ ==========================================================
    row              contents
    ================ ==========================================================
-   upper            coupling capacitors over their drains and followers, gate
-                    resistors (725 um and 77 um rhigh), load, booster and sink
-                    resistors, the output filter resistor, bias dividers and the
-                    junction replica
-   channel          one fourth metal track a net, 13 rows at 0.8 um pitch
-   device           transistors in guard rings, the degeneration resistor and
-                    the OTA gate resistors
-   lower            loop capacitor (5 pF), output filter capacitor (4 pF) and the
-                    three bias filter capacitors
+   upper            coupling capacitors over the drain's devices, each over a
+                    second metal shield, the cancelling capacitors (main half),
+                    the junction replica and output filter resistor (dummy
+                    half), the two sink resistors and the booster resistor
+   local channel    one fourth metal track for each net of the halves, the
+                    first row level with the top of the device row
+   device row       degeneration resistor (main half only), sink, booster,
+                    cascode, common-gate device, clamp, load, OTA feed, near
+                    gate resistor, follower and follower source, from the
+                    outer edge to the axis
+   shared channel   bias and loop nets, supplies, the gate resistors' taps and
+                    ``outn``
+   loop row         bias devices and the sink loop's OTA and mirrors
+   bottom           loop capacitor (5 pF) under the main half, output filter
+                    capacitor (4 pF) under the dummy, the two 767 um gate
+                    resistors and the bias dividers between them, with the
+                    three bias filter capacitors over the resistors' lower ends
    ================ ==========================================================
 
-The main half runs from its input at the left edge inwards. The bias block and the
-sink loop's mirrors sit in the middle, and the dummy half is the mirror image of the
-main half on the right. Each load resistor stands over its common-gate device, with
-its drain end above the device's drain connection, and the coupling capacitor follows
-next to it, over the clamp, the OTA gate resistor and the follower. The follower gate
-resistors sit in the upper row, inwards of the coupling capacitors and away from both
-inputs. The drain tracks are 12.9 um long and the follower gate tracks 8.1 um.
+The drains and follower gates are quiet nets. Their tracks take the two rows of the
+local channel next to the device tops, and the row beside them is left empty over
+their length. The drain of each half reaches the channel only at the load's upper
+end, the coupling capacitor's top plate pad and the OTA feed. The common-gate device
+and the clamp join the load on a second metal strap, so no stub of the regulated gate
+crosses the drain track. Each coupling capacitor ends over its follower's gate, with
+its top plate pad on the outer side over the common-gate drain and its bottom plate
+pin on the inner side. The upper row stands as low above the local channel as those
+pads allow. The drain tracks are 3.6 um long and the follower gate tracks 4.5 um.
+
+Every resistor lies on the substrate and takes vss as its body terminal. The only
+n-well on a signal net is the follower's own, which the generator draws around the
+device and its guard ring and which is tied to the half's output (``outp`` or
+``outdummy``) through that ring. The coupling capacitor's bottom plate carries the
+follower gate. A second metal shield under it, tied to the output, takes the plate's
+field off the substrate and reaches 3 um past the capacitor at the sides and top and
+2.5 um at the bottom. A well under the plate would do the same in the extraction, but
+load the output with its junction capacitance, which the extraction leaves out.
 
 The ports are labelled on their fourth metal tracks in the top cell, as the table
-below lists. The substrate has one tie, vss, through the NMOS guard rings.
+below lists. The substrate has one tie, vss, through the NMOS guard rings and the
+taps of the two bare devices of section 2.
 
 .. table:: Ports
 
-   ========== ======== ===============================
+   ========== ======== =================================================
    port       metal    place
-   ========== ======== ===============================
-   in         Metal4   left end of its track
-   in_dummy   Metal4   right end of its track
-   outp       Metal4   left end of its track
-   outn       Metal4   right end of its track
-   vdd        Metal4   left end of its track
-   vss        Metal4   left end of its track
-   ibias      Metal4   right end of its track
-   ========== ======== ===============================
+   ========== ======== =================================================
+   in         Metal4   left end of its track in the local channel
+   in_dummy   Metal4   right end of its track in the local channel
+   cancel_a   Metal4   left end of its track in the local channel
+   cancel_b   Metal4   right end of its track in the local channel
+   outp       Metal4   left end of its track in the local channel
+   outn       Metal4   right end of its track in the shared channel
+   vdd        Metal4   left end of its track in the shared channel
+   vss        Metal4   left end of its track in the shared channel
+   ibias      Metal4   right end of its track in the shared channel
+   ========== ======== =================================================
 
 2 Devices
 =========
 
-Every device of the schematic is drawn with its own size. Two changes to the
-schematic came with the layout. The coupling capacitors were halved to 0.5 pF, which
-halves their plate capacitance on the drains and costs 1.2% of transimpedance at ss
-(schematic) in the divider with the follower gate. With the 2.6 MOhm gate resistor the high-pass
-corner is 122 kHz, and a run of seven equal bits droops by 0.2%. The OTA gates of
-the sink loop are fed from the drains through 100 kOhm rhigh resistors, because the
-loop crosses over below 100 kHz and the gates would otherwise load the drains. The
-estimated wire loads at ``in``, ``in_dummy`` and both drains are not in the schematic,
-because extraction gives them.
+Every device of the schematic is drawn with its own size. The clamp has one finger,
+so its source (``drainmain`` or ``draindummy``) is drawn on the generator's drain
+side, next to the local channel, and LVS exchanges the two as usual. The side of the
+cancelling capacitors (1.75 um) is a variable at the top of the script. Magic's
+generator stops at 2 um, so the kit's own minimum side of 1.14 um is passed to it.
+
+The OTA mirror diode and its copy have 0.15 um fingers, too narrow for a via beside
+a gate bar or inside a guard ring. They are drawn without a ring and with the gate bar
+at the top only. Each diffusion column takes its via below its contact, and a
+substrate tap under the end of the source strap ties the body to vss, as the source.
 
 Transistors with an even number of fingers have their drains on the inner diffusion
 columns and their sources on the outer ones, as the kit's model assumes for the
@@ -86,51 +109,66 @@ table below lists.
    ======================================= ====================================================
    transistors with ``ng``                 one generator device with ``ng`` fingers, strapped
                                            on second metal
-   20-unit mirrors (``m=20``)              two stacks of two five-finger copies
-   rhigh over 30 um                        straight segments of nearly equal length in series,
-                                           joined on first metal (four of 7.75 um for the
-                                           OTA gate resistors in the device row)
-   ``xcloop`` (58 um) and ``xcfilter``     four MIMs of 29 um and 25.8 um in parallel, the
-   (51.6 um)                               generator's largest side being 30 um
+   20-unit mirrors (``m=20``)              a stack of four five-finger copies
+   ``xrgate*`` (767 um)                    16 segments of 47.94 um in series, joined on
+                                           first metal, so that both ends are at the top
+   ``xrgatenear*`` (35 um)                 4 segments of 8.75 um
+   ``xrota*`` (31 um)                      4 segments of 7.75 um
+   bias dividers and ``xrpfilter``         2 or 4 segments each
+   ``xcloop`` (58 um)                      four MIMs of 29 um in two columns of two, each
+                                           column joined by the generator
+   ``xcfilter`` (51.6 um)                  four MIMs of 25.8 um, drawn the same way
    ======================================= ====================================================
+
+LVS does not compare the body terminal of a resistor, so it was read from the
+extracted netlist of the run named in section 4. All 70 resistor segments have
+``vss`` as their body terminal, as the schematic has it.
 
 3 Symmetry and wiring capacitance
 =================================
 
-The extracted wiring capacitance of the nodes that set the bandwidth and of both
-inputs is given in the table below. The figures come from the netlist of the run of
-``signoff run signoff/tia.toml`` on this layout, which Magic extracts with capacitance
-only. Each figure is the sum of the node's capacitance to vss and its coupling to other
-nets.
+The extracted wiring capacitance of the fast nets of both halves is given in the
+table below. The figures are from the extracted layout, in the netlist of the run of
+``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout, which Magic
+extracts with capacitance only. Each total is the sum of the node's capacitance to vss
+and its coupling to other nets. The schematic carries no wire estimate for any of
+these nets, so the whole of each figure is added by the layout.
 
 .. table:: Extracted wiring capacitance (fF)
 
-   ============== ====== ====== =========================================
-   node           total  to vss  largest coupling
-   ============== ====== ====== =========================================
-   in             23.0   12.0   sinkmain 4.0, sinkgate 2.5
-   in_dummy       21.9   16.2   draindummy 1.9, boostdummy 1.8
-   drainmain      14.1   7.4    in 1.9, followmain 1.6
-   draindummy     14.2   7.6    in_dummy 1.9, followdummy 1.6
-   followmain     12.2   5.9    outp 2.7, drainmain 1.6
-   followdummy    12.3   6.0    outdummy 2.8, draindummy 1.6
-   ============== ====== ====== =========================================
+   ============== ====== ====== ==============================================
+   node           total  to vss largest coupling
+   ============== ====== ====== ==============================================
+   in             20.20  11.78  boostmain 3.01, drainmain 1.87, sinkmain 1.23
+   in_dummy       21.34  15.17  boostdummy 2.33, draindummy 1.87, regdummy 1.13
+   drainmain      9.70   3.80   in 1.87, followmain 1.55, outp 1.18
+   draindummy     9.82   3.72   in_dummy 1.87, followdummy 1.55, outdummy 1.38
+   regmain        12.52  4.07   boostmain 5.45, in 1.14, casc 0.73
+   regdummy       13.52  3.69   boostdummy 5.44, outdummy 1.37, in_dummy 1.13
+   followmain     13.07  2.54   outp 8.87, drainmain 1.55
+   followdummy    13.15  2.48   outdummy 9.02, draindummy 1.55
+   boostmain      25.62  14.66  regmain 5.45, in 3.01, casc 0.93, cancel_b 0.78
+   boostdummy     22.54  13.43  regdummy 5.44, in_dummy 2.33, casc 0.93
+   ============== ====== ====== ==============================================
 
-The two inputs differ by 1.1 fF, under 1% of the 350 fF of pad, ESD and junction at
-each. The main input couples 6.5 fF to the nets of the sink loop, which the dummy does
-not have, and the dummy has 4 fF more to vss. The drains and follower gates of both
-halves agree within 0.1 fF. The drain and the follower gate of a half carry 23.1 fF
-between them, not counting the 1.6 fF across the coupling capacitor. An extraction of
-the same layout with the main half's two tracks left out splits this into 8.5 fF on
-the coupling capacitor's plates, 6.8 fF in the metal of the common-gate device (2.7),
-the clamp (1.6) and the follower (2.5), and 7.8 fF in the tracks, stubs and resistor
-ends. The schematic had assumed 5 fF at each input and drain.
+The two inputs differ by 1.14 fF, about 0.3% of the 350 fF of pad, ESD and junction
+at each. The main input couples 1.23 fF to the sink loop's degeneration node, which
+the dummy does not have, and the dummy has 3.4 fF more to vss. The drains of the two
+halves agree within 0.12 fF and the follower gates within 0.08 fF. The regulated gates
+differ by 1.0 fF, because the dummy's couples 1.37 fF to its output. The main booster
+node also carries the cancelling capacitors, 3.1 fF more than the dummy's. Most of
+each follower gate's capacitance is the coupling capacitor's bottom plate to the
+shield, which moves with the output. Of the 3.8 fF from each drain to vss, about
+2.2 fF is Magic's fringe of the coupling capacitor's top plate, which the shield takes
+only in part, and of the 2.5 fF from each follower gate to vss, about 1.7 fF is the
+bottom plate's.
 
 4 Area and checks
 =================
 
-The cell measures 385.9 um by 93.7 um, and ``tia.area_um2`` is 36,234 um². The run
-of ``signoff run signoff/tia.toml`` on this layout gave the results in the table below.
+The cell measures 218.8 um by 137.9 um, and ``tia.area_um2`` is 30,172 um². The run
+of ``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout gave the results
+in the table below.
 
 .. table:: Checks of the drawn TIA
 
@@ -138,10 +176,17 @@ of ``signoff run signoff/tia.toml`` on this layout gave the results in the table
    check      result
    ========== =======================================================================
    drc        no violation in the kit's KLayout deck (antenna and density rules not run)
-   lvs        the extracted layout matches ``spice/tia.sp``, with 28 nets
-   pex        netlist written, 1108 fF of wiring capacitance in all
-   faults     the planted layout fault (the bulk pads' first vias left out) fails lvs
+   lvs        the extracted layout matches ``spice/tia.sp`` uniquely, 64 devices and
+              30 nets
+   pex        netlist written, 925.8 fF of wiring capacitance in all
+   faults     the planted layout fault (the first via of every guard ring's bulk pad
+              left out) fails lvs
    ========== =======================================================================
+
+Each follower's n-well, the generator's own around the device and its guard ring,
+measures 3.98 um by 7.10 um, 28.26 um² with a perimeter of 22.16 um, in each half.
+Its junction capacitance to the substrate sits at the output and is in neither the
+schematic nor Magic's extraction. No extraction of this layout includes it.
 
 5 Bandwidth
 ===========
@@ -152,39 +197,28 @@ pad that carries the 150 fF junction, behind the rxpad, so 350 fF and the wiring
 at ``in``. The TIA drives the CTLE at code 4, loaded by about one LA stage. The limit
 is at least 1.0 GHz at every corner.
 
-The table below gives the schematic (``signoff sim signoff/tia.toml tia --schematic``,
-without the estimated wire loads) and the extracted netlist of the run of
-``signoff run signoff/tia.toml`` on this layout.
+The table below gives the schematic (``signoff sim signoff/tia.toml tia --schematic``
+at each corner, on commit 3a7ef40) and the extracted layout, from the run of
+``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout.
 
 .. table:: TIA bandwidth and transimpedance
 
    ======= ================== ================== ==================== ====================
    corner  schematic (GHz)    extracted (GHz)    schematic (kOhm)     extracted (kOhm)
    ======= ================== ================== ==================== ====================
-   tt      1.38               1.12               2.46                 2.41
-   ss      1.08               0.89               2.60                 2.55
-   ff      1.68               1.34               2.24                 2.20
+   tt      1.443              1.242              2.449                2.447
+   ss      1.107              0.963              2.591                2.584
+   ff      1.773              1.505              2.225                2.232
    ======= ================== ================== ==================== ====================
 
-The row is met at tt and ff and missed at ss. The extracted bandwidth at ss rose in
-steps, each from a sign-off run of the layout at that stage, as the table below lists.
+The row is met at tt and ff on the extracted layout and missed at ss by 37 MHz. The
+wiring takes 13% off the schematic's bandwidth at ss, most of it at the drain and
+follower gate. The layout attempts at the row are recorded as TIA bandwidth, attempts
+5 to 7.
 
-.. table:: Extracted bandwidth at ss by step
-
-   ================================================================ ==========
-   step                                                             ss (GHz)
-   ================================================================ ==========
-   first drawn layout, 1 pF coupling, OTA gates on the drains        0.74
-   OTA gate resistors, inner drains                                  0.82
-   coupling capacitors halved to 0.5 pF                              0.86
-   rows beside the quiet tracks left empty                           0.88
-   load resistors over the common-gate devices                       0.89
-   ================================================================ ==========
-
-Every further femtofarad at a drain or follower gate costs about 1.3% of bandwidth
-at ss, so the 0.11 GHz still missing there is about 9 fF. That is more than the
-tracks and stubs hold, and the rest sits in the coupling capacitor's plates and in
-the devices.
+The followers' n-well junction is not in these figures. A rerun of the ss deck of that
+run with 10 fF more at each of ``outp`` and ``outdummy`` gave 0.950 GHz, and with
+25 fF 0.931 GHz.
 
 .. figure:: tia_layout.png
 
@@ -198,10 +232,6 @@ Every bench of the lane's configuration simulates the drawn TIA, as ``extracted`
 ``signoff/rufrx.toml`` names it. ``make extracted`` takes Magic's netlist from
 ``signoff extract`` and drops the capacitors under 0.05 fF with
 ``python3 -m rufrx.parasitics``, which writes ``build/layout/tia_lane.spice``. On this
-layout that drops 403 capacitors of 814, 5.9 fF of 1108 fF. They are couplings
-between tracks and resistor segments, and with them the ss lane deck ran 3.6 times
-slower than on the schematic. Without them it runs 1.5 times slower, and the
-bandwidth of the TIA bench moved from 0.883 to 0.885 GHz at tt (first layout). The
-TIA's own configuration simulates Magic's netlist whole. The devices keep their
-extracted fingers, because merging them into multi-finger devices moved the
-bandwidth by 5%.
+layout that drops 396 capacitors of 782, 6.0 fF of 925.8 fF. The TIA's own
+configuration simulates Magic's netlist whole, and the devices keep their extracted
+fingers.
