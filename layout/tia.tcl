@@ -684,7 +684,7 @@ set devices {
     mos xmcasc@     sg13_lv_nmos 36  0.13 6  {reg@ casc boost@ vss}
     mos xmcg@       sg13_lv_nmos 16  0.2  4  {drain@ reg@ IN vss}
     mos xmclamp@    sg13_lv_nmos 2   0.13 1  {drain@ reg@ vdd vss}
-    res xrload@     rppd         1   11.65 1 {drain@ vdd}
+    res xrload@     rppd         1   11.2  1 {drain@ vdd}
     res xrota@      rhigh        0.5 31   4  {drain@ otagate@}
     res xrgatenear@ rhigh        0.5 35   4  {tap@ follow@}
     mos xmfollow@   sg13_lv_pmos 20  0.13 4  {OUT follow@ vss OUT}

@@ -10,8 +10,8 @@
 * Budget at ss, schematic with device parasitics. Every change shares the
 * input node, the regulated gate and the drain, so each was chosen against the
 * budget below. The noise column is each group's share of the noise bench's
-* input-referred figure at CTLE code 4, integrated to 1.75 GHz (457 nArms on
-* the schematic, wiring not included).
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (474 nArms on
+* the schematic, wiring not included, and 443 nArms extracted).
 *
 *   node        load                                          fF
 *   in          junction 150, pad and ESD 200                 350
@@ -24,19 +24,20 @@
 *               resistor plates about 3
 *
 *   group       sources                                    nArms
-*   booster     booster, its load and cascode                308
-*   sink        resistors, loop device, degeneration         163
-*   cg          common-gate device                           152
-*   followers   both followers and their sources             119
-*   load        load resistor                                112
-*   ctle        CTLE at code 4                               188
+*   booster     booster, its load and cascode                321
+*   sink        resistors, loop device, degeneration         168
+*   cg          common-gate device                           157
+*   followers   both followers and their sources             123
+*   load        load resistor                                117
+*   ctle        CTLE at code 4                               194
 *
 * The booster group rises with the input capacitance at high frequency. Its
 * current is 1.5 times that of the first cut in a 1.5 times wider device,
 * which holds the input level and the common-gate headroom and took 18 nArms
 * off at equal bandwidth. Every change that widens the bandwidth adds about
 * 2 to 6 nArms for each 10 MHz at ss, so the bandwidth is held near 1.0 GHz
-* after extraction and not pushed further.
+* after extraction and not pushed further. The last 4% came from a load 4%
+* lower, which leaves 2.50 kOhm at ss after extraction.
 
 .subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
@@ -66,7 +67,7 @@ xclevel       level     vss       cap_cmim  w=20u  l=20u
 * ------------------------------------------------------------------------------
 
 * load and common-gate device
-xrloadmain    vdd       drainmain vss       rppd  w=1u   l=11.65u b=0            $ 2.98 kOhm for 2.5 kOhm after the follower, narrow for less plate C
+xrloadmain    vdd       drainmain vss       rppd  w=1u   l=11.2u  b=0            $ 2.87 kOhm, 2.36 (2.50) kOhm after the follower, narrow for less plate C
 xmcgmain      drainmain regmain   in        vss  sg13_lv_nmos w=16u  l=0.2u  ng=4   $ 168 (153) uA, gm 2.1 mS, narrow for drain C
 xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ off at the victim, see below
 
@@ -120,7 +121,7 @@ xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 
 xcjunction    in_dummy  vss       cap_cmim  w=9.95u l=9.95u                      $ 150 fF detector junction replica
 
-xrloaddummy   vdd       draindummy vss      rppd  w=1u   l=11.65u b=0
+xrloaddummy   vdd       draindummy vss      rppd  w=1u   l=11.2u  b=0
 xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=4
 xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
