@@ -129,8 +129,8 @@ extracted netlist of the run named in section 4. All 70 resistor segments have
 
 The extracted wiring capacitance of the fast nets of both halves is given in the
 table below. The figures are from the extracted layout, in the netlist of the run of
-``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout, which Magic
-extracts with capacitance only. Each total is the sum of the node's capacitance to vss
+``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout (load resistors
+0.45 um longer than now), which Magic extracts with capacitance only. Each total is the sum of the node's capacitance to vss
 and its coupling to other nets. The schematic carries no wire estimate for any of
 these nets, so the whole of each figure is added by the layout.
 
@@ -198,27 +198,31 @@ at ``in``. The TIA drives the CTLE at code 4, loaded by about one LA stage. The 
 is at least 1.0 GHz at every corner.
 
 The table below gives the schematic (``signoff sim signoff/tia.toml tia --schematic``
-at each corner, on commit 3a7ef40) and the extracted layout, from the run of
-``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout.
+at each corner, on commit 4a6ea1e) and the extracted layout, from the run of
+``signoff run signoff/tia.toml`` on the same circuit and layout (a work tree of
+4a6ea1e, 2026-12-22).
 
 .. table:: TIA bandwidth and transimpedance
 
    ======= ================== ================== ==================== ====================
    corner  schematic (GHz)    extracted (GHz)    schematic (kOhm)     extracted (kOhm)
    ======= ================== ================== ==================== ====================
-   tt      1.443              1.242              2.449                2.447
-   ss      1.107              0.963              2.591                2.584
-   ff      1.773              1.505              2.225                2.232
+   tt      1.490              1.284              2.363                2.361
+   ss      1.153              1.004              2.507                2.500
+   ff      1.826              1.555              2.145                2.152
    ======= ================== ================== ==================== ====================
 
-The row is met at tt and ff on the extracted layout and missed at ss by 37 MHz. The
-wiring takes 13% off the schematic's bandwidth at ss, most of it at the drain and
-follower gate. The layout attempts at the row are recorded as TIA bandwidth, attempts
-5 to 7.
+The row is met at every corner on the extracted layout, by 4 MHz at ss. The wiring
+takes 13% off the schematic's bandwidth at ss, most of it at the drain and follower
+gate. The layout of commit 3a7ef40, with a load 4% higher, gave 0.963 GHz at ss; the
+attempts at the row are recorded as TIA bandwidth, attempts 5 to 8.
 
-The followers' n-well junction is not in these figures. A rerun of the ss deck of that
-run with 10 fF more at each of ``outp`` and ``outdummy`` gave 0.950 GHz, and with
-25 fF 0.931 GHz.
+The followers' n-well junction is not in these figures. A rerun of the ss deck of the
+run on 3a7ef40 with 10 fF more at each of ``outp`` and ``outdummy`` lowered its
+bandwidth from 0.963 to 0.950 GHz, and with 25 fF to 0.931 GHz. The kit's model of the
+n-well junction to the substrate (70 aF/um² and 471 aF/um at zero bias) gives about
+9 fF for each follower's well at the output's level. That would take an estimated
+1.2% off, which puts the ss figure just under the row.
 
 .. figure:: tia_layout.png
 
