@@ -402,6 +402,27 @@ would change the aggressor rows and was not tried on the lane. The row stays pen
 at 0.89 GHz. The lane's own rows are judged on this extraction, where the CTLE makes
 up the difference.
 
+The TIA's second cut changed the circuit at the drain node first: a narrower load,
+a clamp of half the width and a shorter gate-resistor segment, with a booster at 1.5
+times its current to pay for the noise (section 23). The schematic with the
+neighbours' loads then gave 1.107 GHz at ss, and the compact redraw 0.963 GHz. The
+attempts that followed are in the table below, each from the TIA's configuration at
+ss on the extraction of the redrawn layout.
+
+.. table:: Extracted TIA bandwidth at ss, second cut
+
+   ======= ================================================================ ============
+   attempt change                                                           ss (GHz)
+   ======= ================================================================ ============
+   5       output shield under the coupling capacitor widened               0.962
+   6       coupling capacitor's bottom plate enlarged, taken back           0.950
+   7       upper row 0.7 um lower, shorter stubs on the fast nets           0.963
+   8       load 4% lower (2.50 kOhm at ss)                                  1.004
+   ======= ================================================================ ============
+
+Attempt 5 was run on the layout at 0.959 GHz. The row is met at every corner after
+attempt 8, with 443 nArms of noise at ss against 450.
+
 15 Simulation time of the extracted TIA
 =======================================
 
