@@ -491,6 +491,16 @@ that takes the photocurrent's excess above the mean, driven by a slow detector o
 TIA's output, with a wider sink loop for the mean (rufrx overload at 1.6 mApp,
 section 5). The row gates nothing and stays listed.
 
+Three designs were then run on the schematic TIA of an unlanded branch of the second
+cut, with a check that fails the bench when the sink loop's current drifts by more
+than 2% over the run (doc/attempts/overload_1.rst to overload_3.rst). A wider loop
+device alone left 3 errors and drifted 4.6%. A clamp symmetric about the input's
+level, a shunt to a replica of the input level with a fast detector, gave 0 errors
+with a drift of 0.22%, and with the loop device's degeneration switched out at
+overload in place of a wider device, 0 errors and -1.11%. That last design costs 0.4
+to 0.8% of the TIA's noise, its threshold lies above 400 uApp at ss and near 300 uApp
+at ff, and it is not drawn, so the lane as built keeps the first cut's overload path.
+
 19 Offset search by operating points
 ====================================
 

@@ -139,5 +139,36 @@ Neither part alone would carry it, by the figures above; neither was simulated.
   bandwidth at ss is already below the TIA's own row (rufrx design failures, section
   14), so the clamp's device must stay small and off at the normal photocurrent.
 
-The review of the plan expected this (finding R9 of the rufrx design review), and the
-row stays a listed miss until a clamp is designed.
+The review of the plan expected this (finding R9 of the rufrx design review). Both
+parts were later designed and run on the schematic of an unlanded branch, as section
+6 gives.
+
+6 Designs run on the schematic
+==============================
+
+Three designs of the overload path were run with this bench at ss on the schematic
+TIA of an unlanded branch of the TIA's second cut, each with a check that failed the
+bench when the sink loop's mean current over the last PRBS7 period differed from its
+value at the operating point by more than 2%. The table below gives their figures.
+
+.. table:: Overload designs at ss, schematic TIA, unlanded branch
+
+   ======================================================= ========== ======== ==============
+   design                                                  bit errors drift    input (V)
+   ======================================================= ========== ======== ==============
+   wider loop device (48 um) on the input                  3 of 136   +4.6%    0.21 to 0.65
+   and a symmetric input clamp, 32 um shunt                0 of 136   +0.22%   0.21 to 0.56
+   degeneration switched out at overload, 16 um shunt      0 of 136   -1.11%   0.20 to 0.59
+   ======================================================= ========== ======== ==============
+
+The clamp ties the input through the shunt to a low-impedance copy of the input's own
+level, made by a replica of the booster at 1/16 of its width driving a follower whose
+current flows only at overload, so that over PRBS7 it carries about none of the mean
+(41 uA of a 0.99 mA mean in the last design). A PMOS detector on the regulated gate
+charges the shunt's gate within about a bit. The last design moves the TIA's figures
+at the normal drive by under 1.2% and its noise by 0.4 to 0.8%, and the shunt stays
+off there. Its threshold lies above 400 uApp at ss and near 300 uApp at ff, outside
+the plan's 200 to 300 uApp, because the detector is referred to the supply. It is not
+in the lane as built, whose noise at ss keeps 7 nArms of margin after the TIA's
+second cut (rufrx design failures, section 18), so the lane's figures in section 3
+stand and the row stays a listed miss.
