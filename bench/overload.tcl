@@ -74,11 +74,20 @@ foreach net {drainmain regmain sinkgate sinkmain} { lappend probes v(xlane.xafe.
 
 # Bench copies of the TIA's load, sink and degeneration resistors, each across
 # 1 V, give their conductance at the corner, so that the analysis can turn the
-# node voltages into currents.
+# node voltages into currents. The sink is an rppd and an rhigh in parallel.
 set replicas "$lane_options\n\n* resistor replicas at 1 V, bench only\n"
-foreach {name length width} {load 23.3u 2u sink 17.2u 2u degeneration 7.6u 4u} {
+foreach {name parts} {
+    load         {{rppd 1u 11.2u}}
+    sink         {{rppd 1u 24u} {rhigh 1u 2.4u}}
+    degeneration {{rppd 4u 7.6u}}
+} {
     append replicas "vreplica_$name replica_$name 0 1\n"
-    append replicas "xreplica_$name replica_$name 0 0 rppd w=$width l=$length b=0\n"
+    set index 0
+    foreach part $parts {
+        lassign $part model width length
+        append replicas "xreplica_${name}$index replica_$name 0 0 $model w=$width l=$length b=0\n"
+        incr index
+    }
     lappend probes i(vreplica_$name)
 }
 

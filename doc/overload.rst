@@ -33,10 +33,11 @@ as in the lane bench. The count of bit errors is the fewest errors at any latenc
 so the count can be zero only when the lane delivers every compared bit. Without a
 single captured word every settled bit counts as an error.
 
-Three rppd replicas of the TIA's load (2 um by 23.3 um), sink (2 um by 17.2 um) and
-sink degeneration resistor (4 um by 7.6 um) sit in the testbench, each across 1 V, and
-give their resistance at the corner. The analysis turns the node voltages of the main
-TIA half into the currents of the table below with them.
+Replicas of the TIA's load (rppd, 1 um by 11.2 um), sink (rppd 1 um by 24 um and
+rhigh 1 um by 2.4 um in parallel) and sink degeneration resistor (rppd, 4 um by
+7.6 um) sit in the testbench, each across 1 V, and give their conductance at the
+corner. The analysis turns the node voltages of the main TIA half into the currents
+of the table below with them.
 
 .. table:: Figures of the overload bench
 
