@@ -76,15 +76,15 @@ foreach net {drainmain regmain sinkgate sinkmain} { lappend probes v(xlane.xafe.
 # 1 V, give their conductance at the corner, so that the analysis can turn the
 # node voltages into currents. The sink is an rppd and an rhigh in parallel.
 set replicas "$lane_options\n\n* resistor replicas at 1 V, bench only\n"
-foreach {name parts} {
+foreach {name pieces} {
     load         {{rppd 1u 11.2u}}
     sink         {{rppd 1u 24u} {rhigh 1u 2.4u}}
     degeneration {{rppd 4u 7.6u}}
 } {
     append replicas "vreplica_$name replica_$name 0 1\n"
     set index 0
-    foreach part $parts {
-        lassign $part model width length
+    foreach piece $pieces {
+        lassign $piece model width length
         append replicas "xreplica_${name}$index replica_$name 0 0 $model w=$width l=$length b=0\n"
         incr index
     }
