@@ -429,3 +429,67 @@ there. The lanes carry no mismatch and kept trim code 256, so the narrower trim 
 is not exercised by these runs, and the offset bench, which would use it, was not run
 at the crossings.
 
+6 After the TIA's second cut
+============================
+
+The crossings were run again after the TIA's second cut (crosstalk cancellation,
+bandwidth at the drain node, a booster at 1.5 times its current and a sink whose
+current holds at the cold end), with ``make crossed LANES="ss_cold ss_bcs"`` on the
+work tree of 4a6ea1e on 2026-12-22 (block benches and lanes on the schematic). The
+lane decks started their operating point with gmin stepping, as they do since that
+tree. The table below gives every check of that run that missed, with the TIA's own
+figures and the lanes.
+
+.. table:: Crossed corners after the TIA's second cut (schematic)
+
+   ========== ============== =========================== ======== ============= =====================
+   corner     bench          figure                      value    limit         row or budget
+   ========== ============== =========================== ======== ============= =====================
+   ss_cold    tia_tb         ``cg_margin_v``             0.0871   at least 0.05 budget
+   ss_cold    tia_tb         ``bw_ghz``                  1.23     at least 1.0  budget
+   ss_cold    tia_tb         ``boost_load_v``            0.1105   at least 0.2  budget, missed
+   ss_cold    oppoint        ``least_headroom_mv``       51.6     at least 50   least_headroom
+   ss_cold    noise          ``input_noise_na``          445.6    at most 450   input_noise
+   ss_cold    lane           ``bit_errors``              0        at most 0     prbs_errors
+   ss_cold    lane           ``eye_height_mv``           579.6    at least 150  eye_height
+   ss_cold    lane           ``eye_width_ui``            0.734    at least 0.6  eye_width
+   ss_cold    lane           ``model_error_pct``         1.96     at most 20    model_agreement
+   ff_hot_low tia_tb         ``outp_v``                  0.7322   at least 0.75 budget, missed
+   ff_hot_low ctle_ac        ``boost_db_code7``          10.82    at least 11   budget, missed
+   ff_hot_low la_tb          ``trim_range_pos_mv``       62.15    at least 64   budget, missed
+   ff_hot_low slicer_offset  ``offset_sigma_mv``         3.644    at most 3     budget, missed
+   ff_hot_low oppoint        ``least_headroom_mv``       -31.1    at least 50   least_headroom, missed
+   ff_hot_low noise          ``input_noise_na``          453.8    at most 450   input_noise, missed
+   ss_bcs     tia_tb         ``cg_margin_v``             -0.0325  at least 0.05 budget, missed
+   ss_bcs     tia_tb         ``boost_load_v``            0.1668   at least 0.2  budget, missed
+   ss_bcs     ctle_ac        ``boost_db_code7``          10.56    at least 11   budget, missed
+   ss_bcs     la_tb          ``trim_range_pos_mv``       63.56    at least 64   budget, missed
+   ss_bcs     oppoint        ``least_headroom_mv``       -32.6    at least 50   least_headroom, missed
+   ss_bcs     noise          ``input_noise_na``          447.1    at most 450   input_noise
+   ss_bcs     lane           ``bit_errors``              0        at most 0     prbs_errors
+   ss_bcs     lane           ``eye_width_ui``            0.781    at least 0.6  eye_width
+   ff_wcs     tia_tb         ``icg_min_ua``              33.63    at least 50   budget, missed
+   ff_wcs     oppoint        ``least_headroom_mv``       47.6     at least 50   least_headroom, missed
+   ========== ============== =========================== ======== ============= =====================
+
+Every lane row is met at ss_cold and ss_bcs. At ss_cold the trained lane chose code 5
+and gave 0 errors in 136 bits and an eye of 580 mVppd and 0.734 UI, against 0.562 UI
+before, because the common-gate device keeps 87 mV of margin. The sink's rhigh share
+holds its current at 151 uA there, where an rppd sink of the same current at ss gave
+175 uA and 3 mV of margin.
+
+The same share costs margin where the passives move apart from the devices. The
+rhigh sheet moves by a factor of 1.67 between its wcs and bcs sections, against 1.22
+for the rppd load, so at ss_bcs the common-gate current rises to 223 uA and the device
+is 33 mV out of saturation, and at ff_wcs it falls to 132 uA, which leaves 34 uA at an
+aggressor's 222 uA peak against the 50 uA budget. The lane at ss_bcs still meets every
+row. An rppd sink keeps 60 mV at ss_bcs and 57 uA at ff_wcs but only 3 mV at ss_cold,
+so no sink of one or two of the kit's resistors serves all four crossings; a sink
+current that follows the load's rppd and the booster's threshold is left to the bias
+that tracks the passives. The LA's loop amplifiers set the least headroom at
+ff_hot_low and ff_wcs, as before.
+
+The noise at the crossings is the schematic's, without the TIA's wiring, which took
+31 nArms off at ss (474 on the schematic, 443 extracted). The 453.8 nArms at
+ff_hot_low was not run on the extraction.
+
