@@ -234,60 +234,47 @@ Each row measures what the definitions below say.
 3.1 Rows not met
 ----------------
 
-Two binding rows miss their limit in this run, and both are listed as pending.
+Every binding row is met in the CI run of d51fed2, after the TIA's second cut. The
+crosstalk closure is 9.05, 7.85 and 7.81% at tt, ss and ff on the extracted TIA
+(rufrx crosstalk bench, section 4), and the TIA's own bandwidth 1.284, 1.004 and
+1.555 GHz, so its configuration ends SIGNOFF PASS. The noise at ss keeps 7 nArms
+(443.0 against 450).
 
-* ``xtalk_closure`` misses at ss with 29.7%. The coupling is capacitive, through the
-  13.5 fF between adjacent bond wires, and it grows with the swing of the aggressors'
-  TIA inputs. The pending list records the best of three attempts on the schematic
-  TIA, 25.5%, and the extracted TIA of this run gives 29.7% (rufrx design failures,
-  section 12).
-* ``bandwidth`` of the TIA's own configuration misses at ss with 0.89 GHz after four
-  recorded layout attempts. The follower gate and the coupling capacitor's plates load
-  the common-gate drain (rufrx design failures, section 14). The lane's rows are
-  judged on this extraction, where the CTLE makes up the difference.
-
-The stretch row ``margin_1e12`` is printed and gates nothing. At ss the model
-estimates -6.1 mV with the noise that it assumes from the noise bench (1.26 mV rms at
-the CTLE output) and 1 ps rms of clock jitter. It is an estimate, not a measured rate.
+The stretch row ``margin_1e12`` is met: at ss the model estimates 58.5 mV with the
+noise that it assumes from the noise bench and 1 ps rms of clock jitter. It is an
+estimate, not a measured rate.
 
 The stretch row ``overload`` is printed and gates nothing. The lane at 1.6 mApp makes
-29 bit errors of 135 at ss, because the swing of 0.8 mA either way of the mean turns
+40 bit errors of 135 at ss, because the swing of 0.8 mA either way of the mean turns
 the TIA's common-gate device off on ones and drives the input to the pad's ESD diode
-(rufrx overload at 1.6 mApp). An input clamp with a wider sink loop would be needed,
-and is not designed.
+(rufrx overload at 1.6 mApp). Designs of an input clamp and a wider sink loop met the
+row on the schematic of an unlanded branch and are not in the lane (section 6 of that
+document).
 
-The five rows of the logic's stock OpenROAD flow are met, with the worst hold slack
-0.067 ns at the fast corner (rufrx logic, section 7). The pending list also holds the
-crossed corners, which are run outside sign-off (rufrx crossed corners).
+One planted fault is not caught. The CTLE's degeneration resistor drawn a decade
+long halves the model's long-run eye at ss, to 153.6 mVppd, but no longer takes it
+under the row's 150 mVppd, because the TIA's second cut widened the eye. It stands in
+the pending list. The five rows of the logic's stock OpenROAD flow are met, with the
+worst hold slack 0.069 ns at the fast corner (rufrx logic, section 7). The pending list
+also holds the crossed corners, which are run outside sign-off (rufrx crossed
+corners).
 
 3.2 Release verdict
 -------------------
 
-The release run of 67a9cbc ended as below. Only a last line of SIGNOFF PASS is signed
-off, so the lane is not released. Since that run the TIA's bandwidth row no longer
-carries its four attempts as out of reach, because all four changed the layout while
-the circuit alone reaches only 1.04 GHz at ss, so a release would now refuse that row
-as well.
-
-* The TIA's configuration ended SIGNOFF OPEN. Its bandwidth row is unmet at ss and
-  carries four recorded attempts as out of reach, which a release accepts. Its lock
-  comparison, extraction, LVS, DRC and planted layout fault passed.
-* The lane's configuration ended SIGNOFF FAIL, on the specification check alone. Of
-  its 30 rows, 29 passed (the two stretch rows are printed and gate nothing) and
-  ``xtalk_closure`` failed at ss. The row is locked, so it cannot carry its three
-  recorded attempts as out of reach, and a release refuses a pending row without
-  them. The lock comparison and the three planted faults passed.
-
-What stands between the lane and a release is thus the crosstalk closure at ss, 29.7%
-against 25%. The TIA's bandwidth at ss, 0.89 GHz against 1.0 GHz, stands as a recorded
-miss that a release accepts.
+Only a last line of SIGNOFF PASS is signed off, so the lane is not released. In the
+CI run of d51fed2 the TIA's configuration ended SIGNOFF PASS. The lane's configuration
+ended SIGNOFF FAIL on one item, the planted CTLE fault that the model's eye row no
+longer catches; with that item in the pending list, it ends SIGNOFF OPEN. That fault
+and the crossed corners are what stand between the lane and a release.
 
 4 Energy
 ========
 
-The lane bench gives 4.642 pJ/bit at tt over its 188 bits (4.645 over 320 bits in the
-release run of 67a9cbc), counting every lane supply
-and the energy into the clock pins, and not the logic. The split below was measured by
+The lane bench gives 4.725 pJ/bit at tt over its 188 bits in the CI run of d51fed2,
+after the TIA's second cut, whose booster runs at 1.5 times its current (4.642 in the
+CI run of 90961be before it), counting every lane supply and the energy into the clock
+pins, and not the logic. The split below, from before the second cut, was measured by
 ``make energy`` in one 40-bit transient at tt, extracted TIA and schematic blocks, on
 the lane bench's own deck at the codes trained at tt (CTLE code 5, trim code 257, clock
 phase 0.6654 ns). The lane's parents are copied at run time so that each leaf instance

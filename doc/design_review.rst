@@ -252,12 +252,93 @@ kept with the changes that answer them.
        (doc/signoff_time.rst, section 3).
      - CPU table printed by ``make check``; CI run of 90961be, 2268 s (37.8 minutes) and 3.26 CPU hours, both budgets met and the 4-hour aim too, the 30-minute aim not (rufrx sign-off time, section 5)
 
+The findings of that reading on the TIA are answered by the TIA's second cut, as the
+table below keeps.
+
+.. list-table:: Findings of the review of the release on the TIA
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The crosstalk closure at ss is 29.7% against 25%. The bench's own split gives
+       1.5% without the capacitance between bond wires and 32.4% without their mutual
+       inductance, so the capacitive path carries nearly all of it, and it follows the
+       aggressor's TIA input (24 mV at ss). The three recorded attempts only resized
+       the common-gate device and the booster.
+     - serious
+     - Each lane cancels the coupled current in its neighbours with 4.9 fF from its
+       booster's cascode source, sized for the least closure because that node lags
+       (rufrx crosstalk bench, section 6; rufrx design failures, section 22).
+     - crosstalk bench at every corner, codes 4 and 7; CI run of d51fed2, 9.05, 7.85 and 7.81% at tt, ss and ff on the extracted TIA
+   * - X2
+     - The drawn TIA reaches 0.89 GHz at ss against its own 1.0 GHz row, and 1.04 GHz
+       with no wiring on the drain and follower nets, so the circuit has no margin.
+       The layout is one row under buses that span 386 um (1108 fF of wiring).
+     - serious
+     - At the drain node a narrower load, a clamp of half the width, a shorter
+       gate-resistor segment and a load 4% lower (1.153 GHz at ss on the schematic
+       with the neighbours' loads); a compact redraw with the fast nets local (rufrx
+       TIA layout). The noise that the wider band costs is paid by a booster at 1.5
+       times its current (rufrx design failures, sections 14 and 23).
+     - TIA configuration's bandwidth row at every corner on the extraction; CI run of d51fed2, 1.284, 1.004 and 1.555 GHz at tt, ss and ff, SIGNOFF PASS for the TIA
+
 5 Review of the second cut
 ==========================
 
 Section 10 of the plan, written after the release run, was read against the lane as
-built, without simulation. The finding below is the one that concerns the cost of
-sign-off.
+built, without simulation. The findings on the TIA are kept in the first table below
+and the one on the cost of sign-off in the second.
+
+.. list-table:: Findings of the review of the second cut on the TIA
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Cancelling from the neighbour's regulated gate fails at ss: its gain is about
+       3.5 there against 5 at tt and 7.5 at ff, and its pole sits near 1 GHz, which
+       leaves 50 to 80% of the coupling above 600 MHz.
+     - serious
+     - Cancellation from the booster's cascode source, whose gain is a ratio of two
+       devices on one current (-1.23, -1.45 and -1.64 at ss, tt and ff). Its pole
+       proved to be near 2.5 GHz, not 8 GHz, so the capacitor gives up half of the
+       low-frequency match for the least closure at code 7. Each capacitor sits at the
+       lane that drives it, the run carries the neighbour's input, and an edge lane ties
+       its outer port to its own dummy input.
+     - crosstalk bench at every corner, codes 4 and 7; CI run of d51fed2, 9.05, 7.85 and 7.81% at tt, ss and ff on the extracted TIA
+   * - V2
+     - The TIA's changes compete for one input node and one booster, and noise at ss
+       reaches about 447 nArms against 450 by hand.
+     - serious
+     - The input node, regulated gate and drain are budgeted in fF and nArms in the
+       TIA's header. The changes first took the schematic to 510 nArms at ss; a booster
+       at 1.5 times its current in a 1.5 times wider device, a narrower sink device and
+       runs of 15 fF brought it back, and the final circuit gives 474 nArms on the
+       schematic without wiring and 443 nArms extracted at ss.
+     - noise bench at every corner; CI run of d51fed2, 420, 443 and 380 nArms at tt, ss and ff on the extracted TIA
+   * - V4
+     - A one-sided overload clamp carries 0.35 to 0.4 mA of mean current under PRBS7
+       and moves the sink loop's equilibrium, which 36 settling bits cannot follow.
+       The aggressor lanes carry the same TIA and must not trip it.
+     - serious
+     - Not yet in the lane. A clamp symmetric about the input's level (a shunt to a
+       replica of that level, with a fast detector), a switch across the sink loop's
+       degeneration for the mean and a drift check of the loop in the overload bench
+       were run on the schematic of an unlanded branch: 0 errors at ss with a drift of
+       -1.1%. The detector is referred to the supply, so the threshold lies above 400
+       uApp at ss and near 300 uApp at ff, and the shunt costs 0.4 to 0.8% of noise
+       (rufrx overload at 1.6 mApp, section 6).
+     - overload bench (stretch) at ss on the lane as built, 40 bit errors of 135 in the CI run of d51fed2; attempt
+       records overload 1 to 3
 
 .. list-table:: Finding of the review of the second cut on sign-off cost
    :header-rows: 1

@@ -147,58 +147,47 @@ The settings below were tried at ss and not kept.
 4 Results
 =========
 
-The figures below come from runs of ``signoff sim signoff/rufrx.toml xtalk --corner C``
-at each corner on the work tree of 2026-12-21, with the extracted TIA and the
-settings of section 3. The row above the last gives the closure over the bits that
-the bench compared before (36 to 156), read from the same runs, and the last row the
-closure of the sign-off run of 67a9cbc, which used those bits, the sparse solver and
-a 5 ps step.
+The figures below come from the CI run of d51fed2, with the extracted TIA of its
+second cut, the lanes wired as the array (section 6) and the settings of section 3.
+The last two rows give the closure of the CI run of 5dfd584, before the
+cancellation, and the aggressors' excursion in that run.
 
 .. table:: Eye heights at the CTLE output and closure (extracted TIA)
 
    ================================ ======= ======= =======
    figure                           tt      ss      ff
    ================================ ======= ======= =======
-   code 4, held (mVppd)             40.63   34.67   37.87
-   code 4, running (mVppd)          30.74   24.38   30.70
-   code 4, closure (%)              24.33   29.68   18.94
-   code 7, held (mVppd)             53.47   48.26   50.01
-   code 7, running (mVppd)          41.87   34.85   43.43
-   code 7, closure (%)              21.70   27.78   13.16
-   ``closure_pct`` (%)              24.33   29.68   18.94
-   aggressor A input (mV)           14.47   24.10   8.35
-   aggressor B input (mV)           14.37   23.93   8.28
-   closure, bits 36 to 156 (%)      21.70   29.68   15.75
-   67a9cbc, bits 36 to 156 (%)      21.69   29.66   15.73
+   code 4, held (mVppd)             45.30   39.15   41.52
+   code 4, running (mVppd)          41.20   36.08   38.27
+   code 4, closure (%)              9.05    7.85    7.81
+   code 7, held (mVppd)             52.48   50.53   48.80
+   code 7, running (mVppd)          48.13   47.30   47.62
+   code 7, closure (%)              8.29    6.38    2.43
+   ``closure_pct`` (%)              9.05    7.85    7.81
+   aggressor A input (mV)           14.85   27.73   8.17
+   closure before cancelling (%)    24.33   29.68   18.94
+   aggressor A input before (mV)    14.47   24.10   8.35
    ================================ ======= ======= =======
 
-Over the same bits the settings reproduce the sign-off run of 67a9cbc to within
-0.02% at every corner. The whole PRBS7 period raises the closure at code 4 to 24.33% at tt and
-18.94% at ff. At both corners it is set by bit 161, a lone one after three zeros, which
-meets an aggressor pattern that no bit from 36 to 156 meets. At tt that bit's sample
-at the best phase is 15.8 mV with the aggressors running against 17.2 mV for the
-worst one of the shorter window, while the held eye is the same in both windows. The
-aggressors' PRBS9 and PRBS15 do not repeat within the run, so the closure is that of
-the aggressor patterns that the 127 compared bits meet. The two code 4 decks of the tt
-run, rerun by hand with the earlier settings (sparse solver, 5 ps, abstol 1 pA), give
-24.30% over the same 127 bits and 20.63% over bits 36 to 156, so the rise comes from
-the bits and not from the settings. At ss the extra bits move nothing and the row
-misses the limit at both codes.
-
-The closure follows the excursion of the aggressors' TIA inputs, which is largest at
-ss (24 mV against 14 mV at tt). The coupling is capacitive. Two further pairs of runs
-at ss and code 7 were made on copies of the bond-wire model, outside the bench, with
-the schematic TIA, a 5 ps step and the shorter window. Without the capacitance between
-adjacent wires the closure fell to 1.5%, and without the mutual inductance it was
-32.4%.
+The row is met at every corner with at least 16 points to spare. The aggressors'
+inputs swing a little more than before at ss (27.7 mV against 24.1 mV), and the
+closure follows what the cancellation leaves of it (section 6). Before the
+cancellation, two pairs of runs at ss and code 7 on copies of the bond-wire model,
+with the schematic TIA, a 5 ps step and bits 36 to 156, gave 1.5% without the
+capacitance between adjacent wires and 32.4% without the mutual inductance, so the
+capacitive path carried nearly all of the coupling. The whole PRBS7 period raised the
+closure at code 4 to 24.33% at tt and 18.94% at ff in that run, set by bit 161, a
+lone one after three zeros that meets an aggressor pattern no earlier bit meets.
 
 5 Cost
 ======
 
 The bench runs its four runs two at a time, one thread each. The table below gives
-the CPU time of the four runs of each corner (``cpu_s``) in the runs of section 4,
-with that of the sign-off run of 67a9cbc. Both were measured while other simulations
-shared the machine, and the load was heavier in the runs of section 4. At ss the
+the CPU time of the four runs of each corner (``cpu_s``) in work-tree runs of
+2026-12-21, before the cancellation, with that of the sign-off run of 67a9cbc. Both
+were measured while other simulations shared the machine, and the load was heavier in
+the work-tree runs. In the CI run of d51fed2, with the cancellation, the four runs took
+701, 671 and 697 CPU s at tt, ss and ff. At ss the
 earlier settings took 2267 CPU s under that load, against 1532 s in the sign-off run
 of 67a9cbc and 816 s with the settings of section 3. The Newton iterations of a
 corner fell from 148228 to 63273, and KLU takes 0.8 of the sparse solver's CPU time

@@ -57,8 +57,29 @@ orange. The lane's datasheet is doc/datasheet.rst.
 
 ## 3 Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean clone of
-90961be (every bench at every corner). The circuits are those of the release run of
+The TIA's second cut (crosstalk cancellation between lanes, bandwidth at the drain
+node, a compact redraw) changed the lane's front end after the tables of this section
+were made. Its CI run on a clean clone of d51fed2 gave the figures below, extracted TIA
+unless marked model; the full table of rows is in doc/datasheet_rows.rst, generated
+from that run.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bit errors, of bits compared | 0 of 144 | 0 of 136 | 0 of 144 | 0, at least 127 |
+| inner eye height at the slicer inputs (mVppd) | 477 | 355 | 626 | at least 150 |
+| eye width at the slicer inputs (UI) | 0.844 | 0.672 | 0.859 | at least 0.6 |
+| crosstalk closure at the CTLE output (%) | 9.05 | 7.85 | 7.81 | at most 25 |
+| input-referred noise, code 4 (nArms) | 420 | 443 | 380 | at most 450 |
+| TIA bandwidth (GHz) | 1.284 | 1.004 | 1.555 | at least 1.0 (project) |
+| energy (pJ/bit) | 4.73 |  |  | at most 16 at tt |
+| long-run eye height, 32768 bits (mVppd, model) | 455 | 311 | 621 | at least 150 |
+| margin at 1e-12, 1 ps rms jitter (mV, model) | 143 | 59 | 207 | at least 0 (stretch) |
+| least saturation margin (mV) | 91 | 53 | 74 | at least 50 (project) |
+| overload, bit errors at 1.6 mApp | | 40 of 135 | | 0 (stretch) |
+
+The figures below, and the rest of this section, come from the sign-off run that
+`.ci/run` made on a clean clone of 90961be (every bench at every corner), with the
+TIA's first cut. The circuits are those of the release run of
 67a9cbc and the CI run of 3c37e90. What changed is how long and how finely the benches
 simulate (doc/signoff_time.rst), and the figures that moved are named there. Every
 block is simulated from its schematic except the TIA, which is drawn (section 5) and
@@ -158,25 +179,19 @@ of the mean turns the TIA's common-gate device off on ones and drives the input 
 pad's ESD diode at 1.82 V. An input clamp with a wider sink loop would be needed, and
 is not designed. The row gates nothing.
 
-Not every row is met. `signoff/pending` lists each open item with its reason. The
-crosstalk row misses at ss (29.7 % in this run, 25.5 % at best over three recorded
-attempts), and the TIA's own bandwidth row misses at ss after four recorded layout attempts
-(0.89 GHz). Those attempts changed only the layout while the circuit alone reaches
-1.04 GHz, so the row no longer carries them as out of reach and stands in the pending
-list until the TIA's circuit is changed. The crossed corners miss the eye width at ss_cold and the headroom row at
-all four crossings (doc/crossed.rst). The stretch rows overload and margin_1e12 are
-printed and missed at ss. The lane's datasheet, with every row, its source and run,
-the energy split by block and the plots, is doc/datasheet.rst.
+Not every item is met. `signoff/pending` lists each open item with its reason. After
+the TIA's second cut every binding row is met (CI run of d51fed2), and one planted
+circuit fault is no longer caught: the CTLE's degeneration drawn a decade long halves
+the model's eye at ss but leaves it at 153.6 mVppd, above the row. The crossed corners
+miss the headroom row at ss_bcs, ff_hot_low and ff_wcs, and the noise at ff_hot_low on
+the schematic (doc/crossed.rst). The stretch row overload is printed and missed at ss.
+The lane's datasheet, with every row, its source and run, the energy split by block and
+the plots, is doc/datasheet.rst.
 
-Only a last line of `SIGNOFF PASS` is signed off, and the lane is not released. The
-release run (`signoff run --release`) of 67a9cbc ended `SIGNOFF OPEN` for the TIA,
-whose bandwidth row then carried its four recorded attempts as out of reach, and
-`SIGNOFF FAIL` for the lane, on one item: the crosstalk row at ss. That row is locked,
-so it cannot carry its attempts as out of reach, and it is what stands between the
-lane and a release, together with the TIA's bandwidth row now that it is pending. In
-`.ci/run`, where pending rows are allowed, the TIA ends
-`SIGNOFF OPEN` and so does the lane, whose only failed item, the crosstalk row, stands
-in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off, and the lane is not released. In
+the CI run of d51fed2 the TIA ended `SIGNOFF PASS` and the lane `SIGNOFF FAIL` on the
+uncaught fault alone, which now stands in `signoff/pending`, so `.ci/run` ends
+`SIGNOFF OPEN` for the lane.
 
 ## 4 Operating point
 
@@ -199,18 +214,19 @@ schematic's names.
 
 The TIA with its dummy half is drawn in Magic from the kit's device generators by one
 script, `layout/tia.tcl` (`make layout`), and signed off alone in `signoff/tia.toml`
-(doc/layout.rst). The halves mirror each other about the bias and the sink loop, and
-the follower gate resistors sit away from both inputs. The cell is 385.9 um by 93.7 um
-(36,234 um²). In the same sign-off run:
+(doc/layout.rst). The halves mirror each other about a vertical axis, each from its
+input at the outer edge to its follower at the axis, with the fast nets local and the
+large capacitors and long gate resistors at the bottom edge. The cell covers
+30,073 um² (`tia.area_um2`). In the CI run of d51fed2:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth with pad, ESD and junction (GHz, extracted) | 1.11 | 0.89 | 1.33 | at least 1.0 (project) |
+| bandwidth with pad, ESD and junction (GHz, extracted) | 1.284 | 1.004 | 1.555 | at least 1.0 (project) |
 
 The configuration also checks DRC in the kit's KLayout deck (no violation), LVS against
 `spice/tia.sp` (a match), and a planted layout fault, the bulk pads' first vias left
-out, which LVS catches. The bandwidth row misses at ss after four recorded attempts
-(doc/failures.rst), and the CTLE makes up the difference in the lane. The lane's
+out, which LVS catches. The bandwidth row is met at every corner after eight recorded
+attempts (doc/failures.rst, section 14), and the configuration ends `SIGNOFF PASS`. The lane's
 benches simulate Magic's extraction without its capacitors under 0.05 fF
 (`make extracted`), which otherwise triple the lane's transient time.
 
