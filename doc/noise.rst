@@ -92,3 +92,31 @@ the plan asks (rufrx design failures, section 3).
 The bench costs 15 to 25 CPU seconds a corner, depending on the load of the host,
 for an operating point, one AC point and three noise sweeps of 1750 points. The sweep that keeps every device term takes
 about 250 MB of memory.
+
+6 TIA's second cut
+==================
+
+The TIA's second cut widened its bandwidth at the drain node and put the neighbours'
+cancelling capacitors and two runs between lanes (4.9 fF and 15 fF each) on its input.
+Both raise the noise, because 59% of the output noise power lies between 1 and
+1.75 GHz, where code 4 boosts, and the booster's noise there rises with the input
+capacitance. The booster now runs at 1.5 times its current in a device 1.5 times
+wider, which holds the input level and took about 18 nArms off at equal bandwidth
+(rufrx design failures, section 23). The table below gives the bench on the extracted
+TIA in the CI run of d51fed2.
+
+.. table:: Noise at CTLE code 4 after the TIA's second cut (extracted TIA)
+
+   ====== ================ ============== =========
+   corner transimpedance   input-referred TIA alone
+          (kOhm)           (nArms)        (nArms)
+   ====== ================ ============== =========
+   tt     2.67             420            246
+   ss     2.76             443            249
+   ff     2.48             380            234
+   ====== ================ ============== =========
+
+On the schematic, without the TIA's wiring, the bench gives 474 nArms at ss. The
+share of each group at ss on the schematic is in the TIA's header. The row keeps 7
+nArms at ss.
+
