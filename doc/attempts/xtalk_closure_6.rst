@@ -12,8 +12,9 @@ narrower sink device and clamp, a load 4% lower and the compact redraw.
 
 Result: 9.05% at tt, 7.85% at ss and 7.81% at ff, each the worse of codes 4 and 7, extracted layout.
 
-On the schematic the same circuit gave 11.65%, 13.07% and 8.34%. The extraction's
-wiring lowers the bandwidth, and with it the part of the coupling that the lag of the
-cascode source leaves above 1 GHz.
+On the schematic, an earlier step of the same cut (resistor bodies on an n-well tied
+to the output, a load 4% higher) gave 11.65%, 13.07% and 8.34%. The extracted TIA has
+less bandwidth, and with it less of the coupling that the lag of the cascode source
+leaves above 1 GHz.
 
 The attempts are summarised in rufrx design failures, section 22.
