@@ -493,7 +493,7 @@ section 5). The row gates nothing and stays listed.
 
 Three designs were then run on the schematic TIA of an unlanded branch of the second
 cut, with a check that fails the bench when the sink loop's current drifts by more
-than 2% over the run (doc/attempts/overload_1.rst to overload_3.rst). A wider loop
+than 2% over the run (Overload, attempts 1 to 3). A wider loop
 device alone left 3 errors and drifted 4.6%. A clamp symmetric about the input's
 level, a shunt to a replica of the input level with a fast detector, gave 0 errors
 with a drift of 0.22%, and with the loop device's degeneration switched out at
@@ -543,12 +543,12 @@ one, at the last level (rufrx sign-off time, section 3).
 The first cancelling capacitors were sized to match the 13.5 fF between bond wires
 through the booster's cascode source, whose gain is -1.2 at ss at low frequency
 (9.8 fF). The closure at code 4 fell from 29.7% to 10.5%, but code 7 rose to 36.6% on
-the schematic at ss (doc/attempts/xtalk_closure_4.rst). The cascode source carries
+the schematic at ss (Crosstalk closure, attempt 4). The cascode source carries
 the booster's drain overlap with a Miller gain of 2.2, so its pole sits near 2.5 GHz
 and not near 8 GHz as the plan had estimated, and the cancelling current lags by 26
 degrees at 1 GHz. Above 2 GHz the residual exceeded the uncancelled coupling. The
 capacitor was swept for the least closure, which came at 4.9 fF (11.9% at code 7 and
-8.6% at code 4, doc/attempts/xtalk_closure_5.rst). A faster cancelling node needs a
+8.6% at code 4, Crosstalk closure, attempt 5). A faster cancelling node needs a
 transconductance of the booster's size on a smaller node, which would double the
 input capacitance.
 
