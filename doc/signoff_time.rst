@@ -258,3 +258,16 @@ minutes on one thread, so they are not in the CI run's table. The figures of eve
 moves named in section 3, except the offset row, whose samples are new draws: its worst
 residual is 7.77, 6.12 and 5.97 mV at tt, ss and ff (sample 17 at every corner) against
 6.49, 5.40 and 5.97 mV, with a mean of 2.81, 2.15 and 3.08 mV.
+
+6 After the TIA's second cut
+============================
+
+The TIA's second cut added the cancelling capacitors and the lanes' wiring to every
+lane deck, and wider booster devices to every TIA. ``.ci/run`` ran on clean clones of d51fed2
+and ab723ba with an empty HOME on the 8 cores of this machine, with nothing else
+running. The first took 2098 s and 11047 CPU s (3.07 hours), the second 2184 s and
+11744 CPU s (3.26 hours), with the same figures in every row. The benches that moved
+most against the CI run of 90961be were noise (312 to 533 CPU s, its sweeps on the
+larger TIA) and flow (1365 to 557, on one thread since that run). Both runs are within
+the 40 minutes and 5 CPU hours budgeted, and neither reaches the 30 minutes aimed at.
+
