@@ -166,9 +166,11 @@ bottom plate's.
 4 Area and checks
 =================
 
-The cell measures 218.8 um by 137.9 um, and ``tia.area_um2`` is 30,172 um². The run
-of ``signoff run signoff/tia.toml`` on commit 3a7ef40 of this layout gave the results
-in the table below.
+The cell measures 218.8 um by 137.9 um at commit 3a7ef40, whose ``tia.area_um2`` is
+30,172 um², and 30,073 um² with the shorter loads of the layout as built (CI runs of
+d51fed2 and ab723ba, 925.0 fF of wiring). The run of ``signoff run signoff/tia.toml``
+on commit 3a7ef40 gave the results in the table below, and both CI runs passed the
+same checks on the layout as built (SIGNOFF PASS for the TIA).
 
 .. table:: Checks of the drawn TIA
 
