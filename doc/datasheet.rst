@@ -59,10 +59,11 @@ The ports of the transistor lane (subcircuit ``lane``) are listed below.
    ``pd_in``        in     photocurrent from the detector anode through its bond wire
    ``pd_dummy``     in     dummy input pad, not bonded in the testbenches, behind
                            which the TIA holds a 150 fF replica of the junction
-   ``cancel_a``,    out    4.9 fF each from the booster's cascode source, -1.2 to
-   ``cancel_b``            -1.6 times this lane's input, to the inputs of the
-                           neighbouring lanes through screened runs; an edge lane
-                           ties the unused one to its own ``pd_dummy``
+   ``cancel_a``     out    4.9 fF from the booster's cascode source, -1.2 to -1.6
+                           times this lane's input, to one neighbouring lane's
+                           input through a screened run
+   ``cancel_b``     out    the same to the other neighbour; an edge lane ties the
+                           unused port to its own ``pd_dummy``
    ``clk0..clk3``   in     625 MHz clocks at 0, 90, 180 and 270 degrees, slicer and
                            demux ``k`` on ``clkk``
    ``rst_n``        in     reset, active low, asynchronous at the port
