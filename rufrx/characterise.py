@@ -293,36 +293,16 @@ def read_operating_point(path):
 def held_nodes(path):
     """Nodes that a top-level voltage source (V, E, H or a B source of
     voltage) holds to ground in a deck and the files it includes."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CharacterisationError(f"cannot read {path}: {error}") from None
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     held = set()
     depth = 0
-    control = False
-    for line in lines:
+    for line in _deck_lines(path):
         words = line.split()
-        if not words:
-            continue
-        if words[0] in (".control", ".endc"):
-            control = words[0] == ".control"
-        elif control:
-            continue
-        elif words[0] == ".subckt":
+        if words[0] == ".subckt":
             depth += 1
-        elif words[0] == ".ends":
+        elif words[0].startswith(".ends"):
             depth -= 1
         elif depth:
             continue
-        elif words[0] == ".include":
-            held |= held_nodes(path.parent / words[1].strip("'\""))
         elif len(words) > 2 and (words[0][0] in "veh" or (words[0][0] == "b" and re.search(r"\bv\s*=", line))):
             if words[2] == "0":
                 held.add(words[1])
