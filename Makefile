@@ -144,10 +144,12 @@ energy:
 	    -phase $(ENERGY_PHASE_NS) -dir $(ENERGY_DIR)
 
 # block benches at the four crossed corners and the trained lane where LANES says,
-# outside CI; a lane costs about 40 CPU minutes
+# outside CI, with the extracted TIA in the lane, noise and operating-point runs as
+# at the locked corners; a lane costs about 40 CPU minutes
 LANES ?= ss_bcs
-crossed: setup
-	tclsh bench/crossed.tcl -corners "ss_cold ff_hot_low ss_bcs ff_wcs" -lane "$(LANES)" -jobs 3 -dir build/crossed
+crossed: setup extracted
+	tclsh bench/crossed.tcl -corners "ss_cold ff_hot_low ss_bcs ff_wcs" -lane "$(LANES)" -jobs 3 -dir build/crossed \
+	    -tia build/layout/tia_lane.spice
 
 # TIA layout drawn by Magic from the kit's generators, with the resistor markers
 # that Magic leaves out. Magic exits 0 after a script error, so the GDS is

@@ -9,10 +9,10 @@ set root $spice::root
 set leaves {rxpad tia ctle la_stage trimdac slicer bias}
 set figures {transimpedance_kohm output_noise_uv input_noise_na tia_noise_na}
 
-set options [dict create -corner tt -dir {}]
+set options [dict create -corner tt -dir {} -tia {}]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {
-        puts stderr "usage: tclsh bench/noise.tcl ?-corner C? ?-dir FOLDER?"
+        puts stderr "usage: tclsh bench/noise.tcl ?-corner C? ?-dir FOLDER? ?-tia FILE?"
         exit 2
     }
     dict set options $key $value
@@ -22,8 +22,13 @@ foreach {key value} $argv {
 # header, cells and run folder
 # ------------------------------------------------------------------------------
 
-# Cells come from signoff's netlist when it runs the bench, else from spice/.
+# Cells come from signoff's netlist when it runs the bench, else from spice/,
+# with the TIA from an extraction where -tia names one.
 if {[info exists env(SIGNOFF_NETLIST)]} {
+    if {[dict get $options -tia] ne {}} {
+        puts stderr "noise.tcl: -tia is for design runs, not for signoff"
+        exit 2
+    }
     set dir $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
@@ -35,9 +40,16 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
     set header [file join $dir header.spice]
     spice::write $header [spice::header $corner]
     set netlist [file join $dir cells.spice]
+    set tia [dict get $options -tia]
+    if {$tia ne {} && ![file exists $tia]} {
+        puts stderr "noise.tcl: no extracted TIA at $tia (make extracted)"
+        exit 2
+    }
     set text "* cells of the noise bench\n"
     foreach leaf $leaves {
-        append text [read [set in [open [file join $root spice $leaf.sp]]]][close $in]
+        set path [file join $root spice $leaf.sp]
+        if {$leaf eq "tia" && $tia ne {}} { set path $tia }
+        append text [read [set in [open $path]]][close $in]
     }
     spice::write $netlist $text
 }

@@ -136,3 +136,39 @@ def test_unknown_bench_is_refused(tmp_path):
                              "-run", "no", "-dir", str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 2
     assert "unknown bench" in result.stderr
+
+
+def test_extracted_tia_reaches_the_lane_benches_only():
+    out = tcl("set crossed::tia /x/tia_lane.spice\n"
+              "puts [crossed::command oppoint ss_bcs /r]\n"
+              "puts [crossed::command ctle_ac ss_bcs /r]\n"
+              "set crossed::tia {}\n"
+              "puts [crossed::command lane ss_bcs /r]")
+    oppoint, ctle, lane = out.splitlines()
+    assert oppoint == "tclsh bench/oppoint.tcl -corner ss_bcs -dir /r -tia /x/tia_lane.spice"
+    assert ctle == "tclsh bench/sim.tcl bench/ctle_ac.sp ss_bcs /r"
+    assert lane == "tclsh bench/lane.tcl -corner ss_bcs -dir /r"
+
+
+def test_missing_extracted_tia_is_refused(tmp_path):
+    result = subprocess.run(["tclsh", str(ROOT / "bench" / "crossed.tcl"), "-run", "no",
+                             "-dir", str(tmp_path), "-tia", str(tmp_path / "absent.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no extracted TIA" in result.stderr
+
+
+def test_noise_bench_refuses_a_missing_extracted_tia(tmp_path):
+    result = subprocess.run(["tclsh", str(ROOT / "bench" / "noise.tcl"), "-corner", "tt",
+                             "-dir", str(tmp_path), "-tia", str(tmp_path / "absent.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no extracted TIA" in result.stderr
+
+
+def test_lane_benches_refuse_a_missing_extracted_tia(tmp_path):
+    result = subprocess.run(["tclsh", str(ROOT / "bench" / "oppoint.tcl"), "-corner", "tt",
+                             "-dir", str(tmp_path), "-tia", str(tmp_path / "absent.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no extracted TIA" in result.stderr

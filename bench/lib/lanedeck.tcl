@@ -4,8 +4,8 @@
 #
 # Under signoff a bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 # $SIGNOFF_DIR. By hand it takes ?-corner C? ?-standin all|BLOCKS? ?-dir FOLDER?
-# and builds the netlist from spice/, or from bench/standin/ for the blocks
-# named. The lane bench takes its CTLE and trim codes from the logic run on
+# ?-tia FILE? and builds the netlist from spice/, or from bench/standin/ for the
+# blocks named, with the TIA from FILE (an extraction) where -tia names one. The lane bench takes its CTLE and trim codes from the logic run on
 # the model's table; the codes below serve the front-end sweeps and design
 # runs, where -boost and -trim set them.
 
@@ -35,11 +35,11 @@ set digital_standins {demux clkdiv rstsync}
 # the failed direct attempt also reported a singular matrix.
 set lane_options   ".options klu noopiter"
 
-set options [dict create -corner tt -standin {} -dir {} -boost {} -trim {} -stop {}]
+set options [dict create -corner tt -standin {} -dir {} -boost {} -trim {} -stop {} -tia {}]
 set bench [file rootname [file tail $::argv0]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
-        puts stderr "usage: tclsh bench/$bench.tcl ?-corner C? ?-standin BLOCKS? ?-dir FOLDER? ?-boost N? ?-trim N? ?-stop frontend?"
+        puts stderr "usage: tclsh bench/$bench.tcl ?-corner C? ?-standin BLOCKS? ?-dir FOLDER? ?-boost N? ?-trim N? ?-stop frontend? ?-tia FILE?"
         exit 2
     }
     dict set options $key $value
@@ -52,7 +52,8 @@ if {$standins eq "all"} { set standins $leaves }
 # ------------------------------------------------------------------------------
 
 if {[info exists env(SIGNOFF_NETLIST)]} {
-    if {$standins ne {} || [dict get $options -boost] ne {} || [dict get $options -trim] ne {}} {
+    if {$standins ne {} || [dict get $options -boost] ne {} || [dict get $options -trim] ne {}
+            || [dict get $options -tia] ne {}} {
         puts stderr "$bench.tcl: stand-ins and other codes are for design runs, not for signoff"
         exit 2
     }
@@ -69,10 +70,20 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
     set header [file join $dir header.spice]
     spice::write $header [spice::header $corner]
     set netlist [file join $dir cells.spice]
+    set tia [dict get $options -tia]
+    if {$tia ne {}} {
+        set tia [file normalize $tia]
+        if {![file exists $tia]} {
+            puts stderr "$bench.tcl: no extracted TIA at $tia (make extracted)"
+            exit 2
+        }
+    }
     set text "* cells of the lane\n"
     foreach leaf $leaves {
         if {$leaf in $standins} {
             set path [file join $root bench standin $leaf.sp]
+        } elseif {$leaf eq "tia" && $tia ne {}} {
+            set path $tia
         } else {
             set path [file join $root spice $leaf.sp]
         }
