@@ -43,7 +43,7 @@ xcref       vref  vss   cap_cmim w=12u l=12u                       $ 0.22 pF, 9 
 
 * 10 uA PMOS-input OTA, inputs at 0.29 to 0.32 V
 xmotatail   otail pbias vdd   vdd sg13_lv_pmos w=40u l=4u ng=4 m=1  $ one unit, 10 uA
-xmotasense  omir  vtrack otail vdd sg13_lv_pmos w=10u l=1u ng=2     $ weak inversion, vsg near the threshold
+xmotasense  omir  vsense otail vdd sg13_lv_pmos w=10u l=1u ng=2     $ weak inversion, vsg near the threshold
 xmotaref    ptrack vref otail vdd sg13_lv_pmos w=10u l=1u ng=2
 xmotamir    omir  omir  vss   vss sg13_lv_nmos w=2u  l=8u ng=1      $ long, the output sits 0.1 to 0.3 V above the diode
 xmotaout    ptrack omir vss   vss sg13_lv_nmos w=2u  l=8u ng=1
@@ -52,6 +52,9 @@ xmotaout    ptrack omir vss   vss sg13_lv_nmos w=2u  l=8u ng=1
 * the dominant pole, and the capacitor holds vsg against supply ripple.
 xmpass      vtrack ptrack vdd vdd sg13_lv_pmos w=8u  l=4u ng=1 m=2  $ 10 uA a unit at W/L 2, gate 0.36 to 0.60 V in the OTA's range
 xrtrack     vtrack vss   vss rppd w=1u l=48.8u b=0                   $ 14 kOhm at ss
+
+* The loop-gain bench injects in series here. It is a short in the lane.
+vloop       vsense vtrack dc 0
 xcpass      vdd   ptrack cap_cmim w=16u l=16u                      $ 0.39 pF
 
 xmctle      ib_ctle ptrack vdd vdd sg13_lv_pmos w=8u  l=4u ng=1 m=5  $ 50 uA at ss
