@@ -155,7 +155,7 @@ print supply_ua v_iref v_pbias v_ptrack
 
 * tracking law from the rppd's own voltage and current, r_ss being
 * r_track_kohm as this deck measures it at ss
-let r_ss = 14012
+let r_ss = 14212
 let r_track_kohm = abs(@n.xbias.xrtrack.nr1[v] / @n.xbias.xrtrack.nr1[ibody]) / 1e3
 let law_ua = 50 * (v(vdd) / 1.14) * r_ss / (r_track_kohm * 1e3)
 let law_error_ctle_pct = (ib_ctle_ua / law_ua - 1) * 100
