@@ -276,6 +276,69 @@ let unity_hz         = unity_track
 let phase_margin_deg = 180 + crossing_track
 print loop_gain_db unity_hz phase_margin_deg
 
+* mismatch of the CTLE output from threshold and mobility sensitivities,
+* with the kit's mismatch parameters (V um and um) over each device's area
+op
+set baseplot = $curplot
+let base = i(vctle)
+let threshold_nmos = 3.9e-3
+let threshold_pmos = 2.2e-3
+let mobility_nmos  = 5e-3
+let mobility_pmos  = 3.3e-3
+let variance = 0
+* gate areas in um2, W L m
+let area_xmdiode     = 160
+let area_xmotatail   = 160
+let area_xmotasense  = 10
+let area_xmotaref    = 10
+let area_xmpass      = 64
+let area_xmctle      = 160
+let area_xmreference = 200
+let area_xmmirror    = 40
+let area_xmcasref    = 200
+let area_xmcascode   = 40
+let area_xmotamir    = 48
+let area_xmotaout    = 48
+foreach dev xmdiode xmotatail xmotasense xmotaref xmpass xmctle
+  alter @n.xbias.{$dev}.nsg13_lv_pmos[delvto] = 1m
+  op
+  let shifted = i(vctle)
+  set shifted = "$&shifted"
+  setplot $baseplot
+  let shift_threshold = ($shifted / base - 1) / 1m
+  alter @n.xbias.{$dev}.nsg13_lv_pmos[delvto] = 0
+  alter @n.xbias.{$dev}.nsg13_lv_pmos[factuo] = 1.001
+  op
+  let shifted = i(vctle)
+  set shifted = "$&shifted"
+  setplot $baseplot
+  let shift_mobility = ($shifted / base - 1) / 1m
+  alter @n.xbias.{$dev}.nsg13_lv_pmos[factuo] = 1
+  let variance = variance + (shift_threshold * threshold_pmos)^2 / area_$dev
+  let variance = variance + (shift_mobility * mobility_pmos)^2 / area_$dev
+end
+foreach dev xmreference xmmirror xmcasref xmcascode xmotamir xmotaout
+  alter @n.xbias.{$dev}.nsg13_lv_nmos[delvto] = 1m
+  op
+  let shifted = i(vctle)
+  set shifted = "$&shifted"
+  setplot $baseplot
+  let shift_threshold = ($shifted / base - 1) / 1m
+  alter @n.xbias.{$dev}.nsg13_lv_nmos[delvto] = 0
+  alter @n.xbias.{$dev}.nsg13_lv_nmos[factuo] = 1.001
+  op
+  let shifted = i(vctle)
+  set shifted = "$&shifted"
+  setplot $baseplot
+  let shift_mobility = ($shifted / base - 1) / 1m
+  alter @n.xbias.{$dev}.nsg13_lv_nmos[factuo] = 1
+  let variance = variance + (shift_threshold * threshold_nmos)^2 / area_$dev
+  let variance = variance + (shift_mobility * mobility_nmos)^2 / area_$dev
+end
+let ctle_sigma_pct   = sqrt(variance) * 100
+let ctle_3sigma_pct  = 3 * ctle_sigma_pct
+print ctle_sigma_pct ctle_3sigma_pct
+
 rusage all
 .endc
 
