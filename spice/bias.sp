@@ -48,13 +48,14 @@ xmotaref    ptrack vref otail vdd sg13_lv_pmos w=10u l=1u ng=2
 xmotamir    omir  omir  vss   vss sg13_lv_nmos w=6u  l=8u ng=1      $ long for gain, W/L 0.75 keeps ptrack 0.11 V in saturation at ss_bcs
 xmotaout    ptrack omir vss   vss sg13_lv_nmos w=6u  l=8u ng=1
 
+* The loop-gain bench injects in series here. It is a short in the lane.
+vloop       vsense vtrack dc 0
+
 * The OTA output is the gate line of every tracking copy. Its gate load sets
 * the dominant pole, and the capacitor holds vsg against supply ripple.
 xmpass      vtrack ptrack vdd vdd sg13_lv_pmos w=8u  l=4u ng=1 m=2  $ 10 uA a unit at W/L 2, gate 0.36 to 0.60 V in the OTA's range
 xrtrack     vtrack vss   vss rppd w=1u l=49.5u b=0                   $ 14.2 kOhm at ss
 
-* The loop-gain bench injects in series here. It is a short in the lane.
-vloop       vsense vtrack dc 0
 xcpass      vdd   ptrack cap_cmim w=16u l=16u                      $ 0.39 pF
 
 xmctle      ib_ctle ptrack vdd vdd sg13_lv_pmos w=8u  l=4u ng=1 m=5  $ 50 uA at ss
