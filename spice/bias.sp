@@ -55,7 +55,6 @@ vloop       vsense vtrack dc 0
 * the dominant pole, and the capacitor holds vsg against supply ripple.
 xmpass      vtrack ptrack vdd vdd sg13_lv_pmos w=8u  l=4u ng=1 m=2  $ 10 uA a unit at W/L 2, gate 0.36 to 0.60 V in the OTA's range
 xrtrack     vtrack vss   vss rppd w=1u l=49.5u b=0                   $ 14.2 kOhm at ss
-
 xcpass      vdd   ptrack cap_cmim w=16u l=16u                      $ 0.39 pF
 
 xmctle      ib_ctle ptrack vdd vdd sg13_lv_pmos w=8u  l=4u ng=1 m=5  $ 50 uA at ss
