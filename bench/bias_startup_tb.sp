@@ -162,11 +162,15 @@ let startup_failures = 0
 foreach output tia ctle la1 la2 la3 trim slow_tia slow_ctle slow_la1 slow_la2 slow_la3 slow_trim
   let startup_failures = startup_failures + failed_$output
 end
+* A known output read wrongly counts as a failure too, so that a broken
+* measurement cannot pass the row.
 if failed_good ne 0 or failed_low ne 1
   echo error: known outputs read failed $&failed_good and $&failed_low against 0 and 1
+  let startup_failures = startup_failures + 1
 end
 if abs(startup_ns_good / 2995.7 - 1) gt 0.01
   echo error: known output reads $&startup_ns_good ns against 2995.7
+  let startup_failures = startup_failures + 1
 end
 print startup_failures
 

@@ -27,6 +27,7 @@ namespace eval crossed {
         slicer_offset {tclsh bench/sim.tcl bench/slicer_offset.sp %c %d}
         startup_tb    {tclsh bench/sim.tcl bench/startup_tb.sp %c %d}
         bias_tb       {tclsh bench/sim.tcl bench/bias_tb.sp %c %d}
+        bias_startup  {tclsh bench/sim.tcl bench/bias_startup_tb.sp %c %d}
         oppoint       {tclsh bench/oppoint.tcl -corner %c -dir %d%t}
         noise         {tclsh bench/noise.tcl -corner %c -dir %d%t}
         lane          {tclsh bench/lane.tcl -corner %c -dir %d%t}
@@ -67,7 +68,12 @@ namespace eval crossed {
         startup_tb    setup_window_ns            info {}    {}
         startup_tb    hold_window_ns             info {}    {}
         bias_tb       ib_tia_ua                  info {}    {budget 50 uA}
+        bias_tb       ib_ctle_ua                 info {}    {50 uA x (vdd / 1.14) x R_ss / R}
+        bias_tb       law_error_ctle_pct         info {}    {}
         bias_tb       worst_error_pct            info {}    {}
+        bias_tb       least_margin_v             min  0.05  {budget, as least_headroom}
+        bias_tb       phase_margin_deg           min  60    {budget}
+        bias_startup  startup_failures           max  0     {row bias_startup}
         oppoint       least_headroom_mv          min  50    {row least_headroom}
         noise         input_noise_na             max  450   {row input_noise}
         noise         transimpedance_kohm        info {}    {}
