@@ -40,25 +40,68 @@ when ``as`` and ``ad`` are left at 0, unless a file gives them.
 ======
 
 The ``bias`` block takes ``iref`` (50 uA flowing into the pin from the chip's
-reference) and sources 50 uA into the ``ibias`` pin of each analog block. The receiving
-block sinks it in an NMOS diode of its own and mirrors it as needed. The ``iref`` pin
-sits at 0.60 to 0.67 V, so the reference must leave itself about 0.47 V at 1.14 V.
+reference) and sources one current into the ``ibias`` pin of each analog block. The
+receiving block sinks it in an NMOS diode of its own and mirrors it as needed. The
+``iref`` pin sits at 0.60 to 0.67 V, so the reference must leave itself about 0.47 V at
+1.14 V.
+
+Two kinds of output are given. The TIA's currents set its follower levels, its sink
+loop's base current and its loop amplifier, none of which scales with a resistor, so
+``ib_tia`` is a copy of ``iref``. The CTLE and the LA stages hold their output common
+mode at a fixed fraction of ``vdd`` across ``rppd`` loads, so their load currents go
+as vdd / R. Their pins get a current of the same law from a tracking reference, an OTA
+that forces vdd / 4 across an ``rppd`` through a PMOS pass device, so that each block's
+common-mode loop carries only mismatch, the CTLE's gm Rdeg holds over the passives and
+the trim DAC's unit current follows the first LA stage. The law is
+
+   I = 50 uA x (vdd / 1.14 V) x R\ :sub:`ss` / R
+
+with R the tracking resistor at the corner and R\ :sub:`ss` its value at ss, so every
+pin carries the 50 uA of the first cut at ss, where the locked rows are tightest. A
+constant-gm reference was not used, because in weak inversion its current follows
+T / R, a third higher at ss_bcs and ff_hot_low than the law above.
 
 .. table:: Bias outputs
 
    ============ =============== ==========================
    pin          receiving block current into the block
    ============ =============== ==========================
-   ``ib_tia``   tia             50 uA
-   ``ib_ctle``  ctle            50 uA
-   ``ib_la1``   la stage 1      50 uA
-   ``ib_la2``   la stage 2      50 uA
-   ``ib_la3``   la stage 3      50 uA
-   ``ib_trim``  trimdac         50 uA
+   ``ib_tia``   tia             50 uA, copy of ``iref``
+   ``ib_ctle``  ctle            tracking, 50 uA at ss
+   ``ib_la1``   la stage 1      tracking, 50 uA at ss
+   ``ib_la2``   la stage 2      tracking, 50 uA at ss
+   ``ib_la3``   la stage 3      tracking, 50 uA at ss
+   ``ib_trim``  trimdac         tracking, 50 uA at ss
    ============ =============== ==========================
 
-Each output holds its current within 5% for a pin voltage of 0.3 to 0.8 V at every
-corner.
+The table below gives the outputs into each receiving block's own bias device, from
+``bench/bias_tb.sp`` on the schematic (``tclsh bench/sim.tcl bench/bias_tb.sp CORNER``
+at e8f8628). The compliance error is the worst deviation of any output from its target
+while its pin is swept from 0.3 to 0.8 V, and the loop figures are those of the
+tracking OTA's loop, broken by a series injection at its sense input.
+
+.. table:: Bias outputs at each corner (schematic)
+
+   ===================== ====== ====== ====== ======= ========== ====== ======
+   figure                tt     ss     ff     ss_cold ff_hot_low ss_bcs ff_wcs
+   ===================== ====== ====== ====== ======= ========== ====== ======
+   ``ib_tia`` (uA)       50.5   50.3   50.8   50.2    50.7       50.3   50.8
+   tracking output (uA)  59.1   50.0   70.0   50.9    61.9       60.9   57.5
+   law (uA)              58.5   50.0   68.7   50.9    61.1       61.1   56.3
+   error from law (%)    0.95   0.07   1.92   -0.07   1.33       -0.23  2.23
+   compliance error (%)  1.1    2.6    2.0    1.7     2.4        3.9    2.3
+   least margin (mV)     163    104    113    87      65         104    77
+   loop gain (dB)        36.2   35.8   35.1   37.9    33.1       34.9   34.9
+   unity gain (MHz)      2.1    1.8    2.4    2.6     1.6        1.6    2.6
+   phase margin (deg)    82     83     82     81      84         84     81
+   supply (uA)           442    392    502    396     458        453    433
+   ===================== ====== ====== ====== ======= ========== ====== ======
+
+Every output starts from a supply ramp of 1 us or 100 us at every corner and crossing
+(``bench/bias_startup_tb.sp``, the row ``bias_startup``), with ``iref`` following the
+supply. An output has started when it reaches 95% of its final value within 20 us of
+the end of the ramp and settles within 10% of its target, because a loop that latches
+settles without ever reaching its target.
 
 3 Signal interfaces
 ===================
