@@ -40,8 +40,8 @@ cwqb  qb 0 5f
 * a pair difference gives that pair's share of the offset.
 
 .control
-set devices  = ( xsinp xslatnp xslatpp xsprelp xspremp xsnandp1 xsnandn2 )
-set nchannel = ( 1     1       0       0       0       0        1        )
+set devices  = ( xsinp xslatnp xslatpp xsprelp xspremp xsnandp1 xsnandn2 xsinvpp xsinvpn )
+set nchannel = ( 1     1       0       0       0       0        1        0       1       )
 
 * one sigma per device from the kit's low-voltage MOS mismatch parameters:
 * threshold in V um, mobility factor in um, length in m
@@ -81,7 +81,7 @@ let gain = (latref - $latbase) / 1m
 set gain = "$&gain"
 
 set variance = 0
-foreach index 1 2 3 4 5 6 7
+foreach index 1 2 3 4 5 6 7 8 9
   set device = $devices[$index]
   set kind = pmos
   set avt = $avt_pmos

@@ -1,5 +1,5 @@
 * ==============================================================================
-* slicer.sp  StrongARM slicer with NAND SR latch
+* slicer.sp  StrongARM slicer with SR latch
 * ==============================================================================
 
 .subckt slicer inp inn clk q qb vdd vss
@@ -21,8 +21,10 @@ xsbufp2  clki clkb vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=4
 * StrongARM latch
 * ------------------------------------------------------------------------------
 
-* 1.7 mA peak, then triode with 0.1 V across it once clki is high
-xstail   tail clki vss  vss sg13_lv_nmos w=8u   l=0.13u ng=4
+* Kept narrow so the tail node stays up while the pair integrates. The
+* pair's overdrive sets how much the latch's mismatch is divided by, and at
+* ff_hot_low the 8u tail let it reach 0.5 V. Triode once clki is high.
+xstail   tail clki vss  vss sg13_lv_nmos w=5u   l=0.13u ng=2
 
 * WL 7.5 um2, 2.0 mV sigma of the pair VT difference at 3.9 mV um a device
 xsinp    midp inp  tail vss sg13_lv_nmos w=30u  l=0.25u ng=12
@@ -51,23 +53,38 @@ xspremp  midp clki vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=2
 xspremn  midn clki vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
-* NAND SR latch
+* SR latch
 * ------------------------------------------------------------------------------
 
+* A NAND latch lets q fall only once the winning latch node has climbed back
+* from its common-mode dip, about 120 ps after a rising q (ss). Each output
+* therefore gets a pull-down from an inverter of the other latch node, and
+* the keepers are gated off while either driver acts.
+
+* Skewed low so the dip of both latch nodes (0.46 V at ss) never trips them
+xsinvpp  setd latp vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsinvpn  setd latp vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xsinvnp  rstd latn vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsinvnn  rstd latn vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* drivers, the pull-down wins over the half-on pull-up of the winning side
+xsnandp1 q      latp vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xsdrvn1  q      rstd vss  vss sg13_lv_nmos w=4u   l=0.13u ng=2
+xsnandp3 qb     latn vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xsdrvn3  qb     setd vss  vss sg13_lv_nmos w=4u   l=0.13u ng=2
+
+* keepers
 * The latch node drives the bottom NMOS, whose channel is formed in either
 * state of q, so its load does not depend on the last decision. That device
 * is kept small because its gate length sigma unbalances the latch load.
-* Note that q falls only once the winning latch node has climbed back from the
-* trip point, about 120 ps after a rising q would have switched (ss).
-* 13 fF on q and qb
-xsnandp1 q    latp vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xsnandp2 q    qb   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xsnandn1 q    qb   setm vss sg13_lv_nmos w=3u   l=0.13u ng=2
-xsnandn2 setm latp vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsnandp2 q      qb   keepq  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xskeepp1 keepq  rstd vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsnandn1 q      qb   setm   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsnandn2 setm   latp vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-xsnandp3 qb   latn vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xsnandp4 qb   q    vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xsnandn3 qb   q    rstm vss sg13_lv_nmos w=3u   l=0.13u ng=2
-xsnandn4 rstm latn vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsnandp4 qb     q    keepqb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xskeepp3 keepqb setd vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsnandn3 qb     q    rstm   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsnandn4 rstm   latn vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 .ends slicer
