@@ -4,11 +4,19 @@ LA stage input capacitance and slicer load
 * ==============================================================================
 
 .include spice/la_stage.sp
+.include spice/bias.sp
 .include spice/slicer.sp
 
 vdd       vdd       0         {vdd}
 vhigh     high      0         {vdd}
 vcm       cm        0         0.9
+
+* Each stage takes its pin of the bias block, 50 uA at ss, as in la.
+iref      high      iref      50u
+xbias     iref ib_tia ib_ctle ib_la1 ib_la2 ib_la3 ib_trim high 0 bias
+xmloadtia  ib_tia   ib_tia    0  0 sg13_lv_nmos w=2u l=1u
+xmloadctle ib_ctle  ib_ctle   0  0 sg13_lv_nmos w=2u l=1u
+xmloadtrim ib_trim  ib_trim   0  0 sg13_lv_nmos w=2u l=1u
 
 * ------------------------------------------------------------------------------
 * unit stage input, loaded by a unit stage
@@ -16,10 +24,8 @@ vcm       cm        0         0.9
 
 vstagep   stagep    cm        dc 0 ac 0.5
 vstagen   stagen    cm        dc 0 ac -0.5
-ibstage1  vdd       ibstage1  50u
-ibstage2  vdd       ibstage2  50u
-xstage1   stagep stagen mid1p mid1n vdd 0 ibstage1 la_stage
-xstage2   mid1p  mid1n  mid2p mid2n vdd 0 ibstage2 la_stage
+xstage1   stagep stagen mid1p mid1n vdd 0 ib_la1 la_stage
+xstage2   mid1p  mid1n  mid2p mid2n vdd 0 ib_la2 la_stage
 
 * ------------------------------------------------------------------------------
 * last stage input, loaded by four slicers
@@ -29,8 +35,7 @@ xstage2   mid1p  mid1n  mid2p mid2n vdd 0 ibstage2 la_stage
 * evaluate, as between clock edges, and 10 mV at the input settles them.
 vlastp    lastp     cm        dc 0.005  ac 0.5
 vlastn    lastn     cm        dc -0.005 ac -0.5
-iblast    vdd       iblast    50u
-xlast     lastp lastn lastoutp lastoutn vdd 0 iblast la_stage scale=3 neutral=1.9
+xlast     lastp lastn lastoutp lastoutn vdd 0 ib_la3 la_stage scale=3 neutral=1.6
 xlastslicer0 lastoutp lastoutn high q0 qb0 vdd 0 slicer
 xlastslicer1 lastoutp lastoutn high q1 qb1 vdd 0 slicer
 xlastslicer2 lastoutp lastoutn 0    q2 qb2 vdd 0 slicer

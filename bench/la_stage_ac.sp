@@ -65,7 +65,7 @@ xstage2   in2p      in2n      out2p     out2n     vdd 0 ib_la2 la_stage
 vsense3p  out2p     in3p      0
 vsense3n  out2n     in3n      0
 xstage3   in3p      in3n      outp      outn      vdd 0 ib_la3 la_stage
-+         scale=3 neutral=1.9
++         scale=3 neutral=1.6
 
 xtrim     trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8
 +         out1p     out1n     vdd 0 ib_trim trimdac

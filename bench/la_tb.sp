@@ -256,7 +256,7 @@ foreach code 0 255 256 257 511
     alter vtrim$bit dc = $&level
     let rest = floor(rest / 2)
   end
-  dc vdiff -0.08 0.08 0.0005
+  dc vdiff -0.12 0.12 0.0005
   let vnull = v(outp) - v(outn)
   let cmnode = (v(xla.out1p) + v(xla.out1n)) / 2
   meas dc null{$code} when vnull=0 cross=1

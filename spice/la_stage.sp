@@ -11,11 +11,12 @@
 * bias
 * ------------------------------------------------------------------------------
 
-* 50 uA at gm/Id 13, pin at 0.36 to 0.41 V over corners
-xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u  l=0.5u  ng=2
+* 50 uA at ss, pin at 0.25 to 0.39 V over corners. The width keeps the vdsat
+* of the tail devices low, because the tail sits at 0.20 V at ss_cold.
+xmbias      ibias ibias vss    vss sg13_lv_nmos w=30u  l=0.5u  ng=6
 
-* 4 x 50 uA a unit, the part of the tail outside the loop
-xmtail      tail  ibias vss    vss sg13_lv_nmos w=40u  l=0.5u  ng=8  m={scale}
+* 4 x the pin a unit, the part of the tail outside the loop
+xmtail      tail  ibias vss    vss sg13_lv_nmos w=120u l=0.5u  ng=24 m={scale}
 
 * ------------------------------------------------------------------------------
 * pair and loads
@@ -46,32 +47,37 @@ cwoutn      outn  vss   {5f*scale}
 * The loads spread by 10 % over the corners while the output common mode must
 * stay within 0.85 to 1.0 V, so the tail current is trimmed by a loop that holds
 * the output common mode near 0.76 vdd. Sense and reference are both divided to
-* 0.58 to 0.64 V. That keeps the amplifier's tail 60 mV above the vdsat of its
-* mirror at ss, and its output still has room for the 0.51 to 0.57 V that the
-* trim device needs.
+* 0.255 vdd. The amplifier has PMOS inputs, so that its output, the gate of the
+* loop device, can sit as low as that device needs when fast and hot (0.34 V)
+* and no input device leaves saturation. An NMOS-input amplifier there had its
+* output below its own tail.
 
-* 40 kOhm a side into 40 kOhm, 2 % of unit gain lost to the load
-xrsensep    outp  cm    vss    rhigh w=0.5u l=13.4u b=0
-xrsensen    outn  cm    vss    rhigh w=0.5u l=13.4u b=0
-xrsensebot  cm    vss   vss    rhigh w=0.5u l=13.4u b=0
+* 60 kOhm a side into 15 kOhm, 1.4 % of unit gain lost to the load, 19 uA
+xrsensep    outp  cm    vss    rhigh w=0.5u l=20.1u b=0
+xrsensen    outn  cm    vss    rhigh w=0.5u l=20.1u b=0
+xrsensebot  cm    vss   vss    rhigh w=0.5u l=5.0u  b=0
 
-* 0.51 vdd, which is 0.76 vdd after the same division, 8 uA
-xrreftop    vdd   ref   vss    rhigh w=0.5u l=24.8u b=0
-xrrefbot    ref   vss   vss    rhigh w=0.5u l=25.7u b=0
+* 0.255 vdd, 7.6 uA
+xrreftop    vdd   ref   vss    rhigh w=0.5u l=37.65u b=0
+xrrefbot    ref   vss   vss    rhigh w=0.5u l=12.85u b=0
 
-* 20 uA tail, inputs in weak inversion at L 1u
-xmotatail   otail ibias vss    vss sg13_lv_nmos w=4u   l=0.5u  ng=1
-xmotasense  omir  cm    otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
-xmotaref    ctrl  ref   otail  vss sg13_lv_nmos w=8u   l=1u    ng=2
-xmotamir    omir  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
-xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=2u   l=0.5u  ng=1
+* 10 uA PMOS diode and 20 uA tail, wide for a low vdsat under the 0.85 V tail
+xmpsink     pbias ibias vss    vss sg13_lv_nmos w=6u   l=0.5u  ng=1
+xmpdiode    pbias pbias vdd    vdd sg13_lv_pmos w=24u  l=1u    ng=4
+xmotatail   otail pbias vdd    vdd sg13_lv_pmos w=48u  l=1u    ng=8
 
-* 0.21 to 0.59 mA a unit over corners and stages. Minimum length raises the
-* threshold, so the gate sits 0.05 to 0.08 V higher than at 0.5 um while vdsat
-* falls. 50 mV of saturation margin is kept down to a 0.22 V tail.
-xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=40u  l=0.13u ng=10 m={scale}
+* The input gates load the sense divider, and wider inputs put a pole of the
+* divider near the loop's unity gain.
+xmotasense  omir  cm    otail  vdd sg13_lv_pmos w=16u  l=1u    ng=4
+xmotaref    ctrl  ref   otail  vdd sg13_lv_pmos w=16u  l=1u    ng=4
+xmotamir    omir  omir  vss    vss sg13_lv_nmos w=2u   l=1u    ng=1
+xmotaout    ctrl  omir  vss    vss sg13_lv_nmos w=2u   l=1u    ng=1
 
-* 0.4 pF, loop unity gain 38 to 92 MHz, phase margin 68 degrees or more
+* 0.20 to 0.49 mA a unit over corners and stages, gate at 0.34 to 0.57 V.
+* The width holds vdsat at the 0.21 V tail of stages 2 and 3 at ss_bcs.
+xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=100u l=0.13u ng=25 m={scale}
+
+* 0.4 pF, loop unity gain 22 to 51 MHz, phase margin 55 degrees or more
 xccomp      ctrl  vss   cap_cmim w=16.3u l=16.3u
 
 .ends la_stage
