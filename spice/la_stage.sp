@@ -73,7 +73,7 @@ xmotaref    ctrl  ref   otail  vdd sg13_lv_pmos w=16u  l=1u    ng=4
 xmotamir    omir  omir  vss    vss sg13_lv_nmos w=2u   l=1u    ng=1
 xmotaout    ctrl  omir  vss    vss sg13_lv_nmos w=2u   l=1u    ng=1
 
-* 0.20 to 0.49 mA a unit over corners and stages, gate at 0.34 to 0.57 V.
+* 0.20 to 0.47 mA a unit over corners and stages, gate at 0.34 to 0.57 V.
 * The width holds vdsat at the 0.21 V tail of stages 2 and 3 at ss_bcs.
 xmcm        tail  ctrl  vss    vss sg13_lv_nmos w=100u l=0.13u ng=25 m={scale}
 
