@@ -204,15 +204,14 @@ xla7          outp7     outn7     lap7      lan7      vdd       0         ibl7  
 clap7         lap7      0         30f
 clan7         lan7      0         30f
 
-
 * ------------------------------------------------------------------------------
 * check network
 * ------------------------------------------------------------------------------
 
 * Index 8 is a passive network with known answers, measured by the same lines
 * as the codes. From the code 0 TIA it gives 2.041 dB of boost at 1.25 GHz,
-* 5.894 dB at the top of the sweep, and a differential input of -0.5 mS and
-* 100 fF. A negative resistor gives the negative conductance.
+* 5.894 dB at 12.5 GHz, and a differential input of -0.5 mS and 100 fF. A
+* negative resistor gives the negative conductance.
 e8p           tp8       0         tp0       0         1
 e8n           tn8       0         tn0       0         1
 vsensep8      tp8       inp8      0
@@ -246,14 +245,16 @@ let supply = i(vsupply) * 1000
 let pincurrent = i(vpin0) * 1e6
 set opplot = $curplot
 
-* Four decades from 1.25 MHz put 1.25 GHz on the 121st point. Each analysis
-* solves the operating point again, which costs most of the run, so the
-* boost, peaking and admittance all come from this one sweep.
-ac dec 40 1.25meg 12.5g
+* Five decades from 1.25 MHz put 1.25 GHz on the 121st point and 12.5 GHz on
+* the 161st. Each analysis solves the operating point again, which costs most
+* of the run, so every figure comes from this one sweep. The peak is sought up
+* to 12.5 GHz, and the bandwidth of code 0 over the whole sweep.
+ac dec 40 1.25meg 125g
 let reference = v(tp0) - v(tn0)
 let at = 120
-if abs(real(frequency[at]) / 1.25e9 - 1) gt 1e-6
-  echo "error: the sweep misses 1.25 GHz"
+let top = 160
+if abs(real(frequency[at]) / 1.25e9 - 1) gt 1e-6 or abs(real(frequency[top]) / 12.5e9 - 1) gt 1e-6
+  echo "error: the sweep misses 1.25 GHz or 12.5 GHz"
   let at = -1
 end
 
@@ -270,7 +271,8 @@ foreach k 0 1 2 3 4 5 6 7 8
   let low[$k] = gain[0]
   let boost[$k] = gain[at] - gain[0]
   let pinboost[$k] = pingain[at] - pingain[0]
-  let best = vecmax((gain ge vecmax(gain)) * vector(length(gain)))
+  let band = gain[0,top]
+  let best = vecmax((band ge vecmax(band)) * vector(length(band)))
   let peaking[$k] = gain[best] - gain[0]
   let peakfreq[$k] = real(frequency[best]) / 1e9
 end
@@ -350,9 +352,11 @@ if checked eq 1
     echo "peaking_ghz_code$k = $&place"
   end
 
+  * code 7 at its own pins, without what it does to the follower
+  let value = pinboost[7]
+  echo "pin_boost_db_code7 = $&value"
+
   foreach k 0 7
-    let value = pinboost[$k]
-    echo "pin_boost_db_code$k = $&value"
     let value = conductance[$k]
     echo "input_g_ms_code$k = $&value"
     let value = capacitance[$k]

@@ -136,9 +136,9 @@ xst7p2      t7m1  nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 * switch does the work of two switches to vss at a quarter of their width.
 * The boost saturates with capacitance, so a binary bank cannot put code 4
 * near the middle of the span in dB and keep code 7 high. The bank is
-* thermometer coded instead, and each branch adds the capacitance for 1.4 to
-* 2.3 dB more at ss. Switch widths keep every branch corner (Ron with its MIMs)
-* near 10 GHz.
+* thermometer coded instead, and each branch adds the capacitance for 1.2 to
+* 2.6 dB more at ss, measured behind the TIA. Switch widths keep every branch
+* corner (Ron with its MIMs) near 10 GHz but the last.
 
 * 56 fF across the sources, Ron 280 Ohm
 xc1p        sp    a1    cap_cmim w=8.6u  l=8.6u
@@ -183,10 +183,13 @@ xs6         a6    t6    b6     vss sg13_lv_nmos w=10.7u l=0.13u ng=2
 xrbias6a    a6    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias6b    b6    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 631 fF, 1271 fF in all, Ron 25 Ohm
-xc7p        sp    a7    cap_cmim w=29u   l=29u
-xc7n        sn    b7    cap_cmim w=29u   l=29u
-xs7         a7    t7    b7     vss sg13_lv_nmos w=25.4u l=0.13u ng=4
+* 1260 fF, 1900 fF in all, Ron 40 Ohm. Behind the TIA follower the bank loses
+* about 0.5 dB at code 7, which this branch makes up at ss_bcs and ff_hot_low.
+* Its off switch is the largest junction on the sources at code 0, so the
+* switch is kept narrow and the corner with the MIMs falls to 3 GHz.
+xc7p        sp    a7    cap_cmim w=41u   l=41u
+xc7n        sn    b7    cap_cmim w=41u   l=41u
+xs7         a7    t7    b7     vss sg13_lv_nmos w=16u   l=0.13u ng=3
 xrbias7a    a7    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias7b    b7    vss   vss    rhigh w=0.5u l=18u b=0
 
