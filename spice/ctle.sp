@@ -29,11 +29,12 @@ xmbleedsink pbias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 xmpairp     dn    inp   sp     vss sg13_lv_nmos w=160u  l=0.13u ng=32
 xmpairn     dp    inn   sn     vss sg13_lv_nmos w=160u  l=0.13u ng=32
 
-* Gates at vdd. L = 0.2 um lowers the threshold and lifts the drains of the
-* pair, which keeps 80 mV of margin at ss with the inputs at 0.9 V. The
-* cascodes also keep the Miller load of the pair off the TIA.
-xmcasp      outn  vdd   dn     vss sg13_lv_nmos w=50u   l=0.2u  ng=10
-xmcasn      outp  vdd   dp     vss sg13_lv_nmos w=50u   l=0.2u  ng=10
+* Gates at vdd, so a cascode keeps out - vdd + vth of margin at any current.
+* At 0.18 um its threshold is higher than at 0.2 um, which holds 57 mV at
+* ff_hot_low where 0.2 um left 32 mV, and the pair still keeps 127 mV at ss.
+* The cascodes also keep the Miller load of the pair off the TIA.
+xmcasp      outn  vdd   dn     vss sg13_lv_nmos w=50u   l=0.18u ng=10
+xmcasn      outp  vdd   dp     vss sg13_lv_nmos w=50u   l=0.18u ng=10
 
 * Half of the pair current is fed in at the cascode sources, so the loads
 * carry the other half and can be twice as large for the same drop. Behind
@@ -44,7 +45,7 @@ xmbleedp    dn    pbias vdd    vdd sg13_lv_pmos w=64u   l=0.5u ng=20
 xmbleedn    dp    pbias vdd    vdd sg13_lv_pmos w=64u   l=0.5u ng=20
 xmbleeddiode pbias pbias vdd   vdd sg13_lv_pmos w=3.2u  l=0.5u ng=1
 
-* 480 Ohm, 0.28 V at 0.57 mA puts the outputs at 0.77 vdd
+* 480 Ohm, 0.24 V at 0.51 mA puts the outputs at 0.79 vdd at ss
 xrloadp     vdd   outp  vss    rppd w=2.4u l=4.2u b=0
 xrloadn     vdd   outn  vss    rppd w=2.4u l=4.2u b=0
 
@@ -199,18 +200,18 @@ xrbias7b    b7    vss   vss    rhigh w=0.5u l=18u b=0
 
 * The load resistors spread by 11 % over the corners, while the window for
 * the output common mode is 0.85 to 1.0 V. The output common mode is sensed
-* and held at 0.77 vdd by trimming part of the tail current.
+* and held at 0.79 vdd by trimming part of the tail current.
 
 * 47 kOhm each, 1 % of the load
 xrsensep    outp  cm    vss    rhigh w=0.5u l=14.5u b=0
 xrsensen    outn  cm    vss    rhigh w=0.5u l=14.5u b=0
 
-* 10 : 3 parallel units of one size give 10/13 vdd from a ratio, 17 uA
-xrreftop    vdd   ref   vss    rhigh w=0.5u l=50u b=0 m=10
+* 11 : 3 parallel units of one size give 11/14 vdd from a ratio, 20 uA
+xrreftop    vdd   ref   vss    rhigh w=0.5u l=50u b=0 m=11
 xrrefbot    ref   vss   vss    rhigh w=0.5u l=50u b=0 m=3
 
 * 25 uA OTA. Its loads are wide for a low vsg, because the inputs sit at
-* 0.77 vdd and their drains must stay 0.2 V above the tail node at ss.
+* 0.79 vdd and their drains must stay 0.2 V above the tail node at ss.
 xmotatail   otail ibias vss    vss sg13_lv_nmos w=5u    l=0.5u ng=1
 xmotaref    omir  ref   otail  vss sg13_lv_nmos w=8u    l=0.5u ng=2
 xmotasense  ctrl  cm    otail  vss sg13_lv_nmos w=8u    l=0.5u ng=2
