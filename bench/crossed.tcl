@@ -23,6 +23,7 @@ namespace eval crossed {
         tia_tb        {tclsh bench/sim.tcl bench/tia_tb.sp %c %d}
         ctle_ac       {tclsh bench/sim.tcl bench/ctle_ac.sp %c %d}
         la_tb         {tclsh bench/sim.tcl bench/la_tb.sp %c %d}
+        la_stage_ac   {tclsh bench/sim.tcl bench/la_stage_ac.sp %c %d}
         slicer_tb     {tclsh bench/sim.tcl bench/slicer_tb.sp %c %d}
         slicer_offset {tclsh bench/sim.tcl bench/slicer_offset.sp %c %d}
         startup_tb    {tclsh bench/sim.tcl bench/startup_tb.sp %c %d}
@@ -51,6 +52,9 @@ namespace eval crossed {
         ctle_ac       boost_db_code7             min  11    {budget}
         ctle_ac       boost_reversals            max  0     {budget}
         ctle_ac       dc_gain_db_code0           info {}    {}
+        ctle_ac       peaking_db_code7           info {}    {}
+        ctle_ac       input_g_ms_code7           info {}    {}
+        ctle_ac       input_c_ff_code7           info {}    {}
         ctle_ac       output_cm_v                info {}    {}
         la_tb         la_gain_db                 info {}    {}
         la_tb         la_bw_ghz                  info {}    {}
@@ -61,6 +65,11 @@ namespace eval crossed {
         la_tb         trim_range_neg_mv          max  -64   {budget}
         la_tb         pair1_vsat                 min  0.05  {budget, as least_headroom}
         la_tb         pair3_vsat                 min  0.05  {budget, as least_headroom}
+        la_stage_ac   known_answer_misses        max  0     {bench check}
+        la_stage_ac   stage2_peak_db             max  1     {budget}
+        la_stage_ac   stage3_bw_ghz              info {}    {}
+        la_stage_ac   stage3_input_1g_ms         info {}    {}
+        la_stage_ac   stage3_input_least_ms      info {}    {}
         slicer_tb     wrong_decisions            max  0     {budget}
         slicer_tb     delay_5mv_ps               max  600   {budget}
         slicer_offset offset_sigma_mv            max  3     {budget}
