@@ -196,7 +196,7 @@ proc transient {bits} {
 # kind is frontend (pads to slicers) or lane (pads to flip-flops); a control
 # text replaces the transient and its waveform file
 proc deck {kind bits phase {control {}}} {
-    global root header netlist parts boost_code trim_code release ramp ui env lane_options
+    global root header netlist parts boost_code trim_code release ramp ui env lane_options dir
     set boost [code_nets 3 $boost_code]
     set trim [code_nets 9 $trim_code]
 
@@ -246,8 +246,15 @@ proc deck {kind bits phase {control {}}} {
         lappend probes v(xaggressor_a.in) v(xaggressor_b.in)
     }
 
+    # The transient's operating point starts from the characterisation's where
+    # that ran in this folder. With the tracking bias, KLU's gmin stepping met a
+    # singular matrix at an extracted TIA resistor at ss, and source stepping
+    # then found the same point that the node voltages give at once.
     if {$control eq ""} {
         append text "$lane_options\n"
+        if {[file exists [file join $dir char_nodeset.inc]]} {
+            append text ".include char_nodeset.inc\n"
+        }
     }
     append text ".control\n"
     if {$control ne ""} {
