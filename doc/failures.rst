@@ -572,3 +572,51 @@ ss on the schematic with 1.135 GHz of bandwidth, and about 428 nArms with 10 fF 
 each drain for its wiring and 1.0 GHz. Twice the booster current in the same device
 raised the input by 28 mV and took the common-gate device out of saturation, and
 twice the current in twice the width gave 403 nArms but only 0.91 GHz.
+
+24 Tracking reference with its OTA inputs crossed
+=================================================
+
+The first cut of the bias block's tracking reference fed the OTA's sense input (the
+rppd node) to the side with the output mirror. A rise of that node then pulled the
+pass device's gate down, which raised the current further, so the loop was positive.
+At tt it settled at a low state with 18 uA out where 58 uA was meant, and at the other
+corners with the pass device fully on and 0.5 to 1.4 mA out (bias design deck, every
+corner, schematic). The inputs were exchanged. The same slip is now a planted fault
+that the start-up row catches (``tests/faults/bias_ota_inputs.patch``).
+
+The second cut left the pass device's gate, which is the OTA's output, within 60 mV of
+the OTA's tail at ff, because the copies at W/L 10 needed only 0.48 V of gate drive, and
+the output input device sat in triode with a 41 mV offset. Copies at W/L 2 put the gate
+at 0.36 to 0.60 V, in the middle of the OTA's range. A 2 um wide output mirror then left
+its output device 2.9 mV out of saturation at ss_bcs, and a 6 um mirror keeps 113 mV
+(bias bench, every corner).
+
+25 Operating point of the lane with the tracking bias
+=====================================================
+
+With the tracking bias and the LA's PMOS-input loop amplifiers, the lane transient at ss
+found its operating point only after dynamic gmin stepping failed and true gmin stepping
+met a singular matrix at an extracted TIA resistor's inner node, where source stepping
+then succeeded. The runner fails a run on any singular-matrix warning, so the lane
+bench failed at ss although the transient ran to its end (lane bench at ss on the work
+tree after the LA merge, extracted TIA). The same deck with the characterisation's node
+voltages as a nodeset completes dynamic gmin stepping and reaches the same point, so
+the lane decks now include them where the characterisation ran in the same folder.
+
+26 Crossed-corner headroom of the LA and CTLE on the tracking bias
+==================================================================
+
+The tracking bias raises the fixed part of each LA tail as the loads fall, which leaves
+less current to the loop device at ff, so the reference input of stage 1's loop
+amplifier kept 52.6 mV at ff (73.5 mV before) and 38 mV at ff_wcs. An amplifier with
+PMOS inputs on a divided sense at 0.40 vdd left its tail 12 to 81 mV out of saturation
+(LA attempt 2). At 0.255 vdd with a wider tail and tail devices three times wider, every
+LA device keeps at least 59.9 mV at the seven corners.
+
+The CTLE's cascodes sit with their gates at vdd, so each keeps out - vdd + vth of
+margin at any current, which left 31.7 mV at ff_hot_low. Cascodes at 0.13 um and 0.16 um
+kept 58.5 mV there but raised the noise at ss by 2.6 to 4.2 nArms on the schematic, and
+cascodes 30 um and 40 um wide put the code 0 boost at ss_cold over 0.5 dB (0.533 and
+0.505 dB). The output common mode at 11/14 of vdd (from 10/13) with cascodes at 0.18 um
+keeps 56.7 mV at ff_hot_low for 1.4 nArms more at ss on the schematic, with every boost
+budget held (oppoint, noise and CTLE benches on the work tree of d06122c).
