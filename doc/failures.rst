@@ -615,7 +615,7 @@ LA device keeps at least 59.9 mV at the seven corners.
 
 The CTLE's cascodes sit with their gates at vdd, so each keeps out - vdd + vth of
 margin at any current, which left 31.7 mV at ff_hot_low. Cascodes at 0.13 um and 0.16 um
-kept 58.5 mV there but raised the noise at ss by 2.6 to 4.2 nArms on the schematic, and
+kept 58.5 mV there but raised the noise at ss by 2.7 and 4.0 nArms on the schematic, and
 cascodes 30 um and 40 um wide put the code 0 boost at ss_cold over 0.5 dB (0.533 and
 0.505 dB). The output common mode at 11/14 of vdd (from 10/13) with cascodes at 0.18 um
 keeps 56.7 mV at ff_hot_low for 1.4 nArms more at ss on the schematic, with every boost
