@@ -56,10 +56,12 @@ xrcasctop     vdd       casc      vss       rhigh w=0.5u l=25u   b=0            
 xrcascbot     casc      vss       vss       rhigh w=0.5u l=50u   b=0             $ 162 kOhm, 5 uA
 xccasc        casc      vss       cap_cmim  w=20u  l=20u
 
-* Follower gate level, 0.18 of the supply. The PMOS source-gate voltage rises
-* at ss as the supply falls, so the output stays at 0.80 to 0.86 V.
-xrleveltop    vdd       level     vss       rhigh w=0.5u l=58u   b=0             $ 188 kOhm
-xrlevelbot    level     vss       vss       rhigh w=0.5u l=13u   b=0             $ 42 kOhm, 5 uA
+* Follower gate level, 0.44 of the supply less a replica PMOS drop, so the
+* output follows 0.44 vdd plus 0.56 of the follower's source-gate voltage and
+* stays at 0.77 to 0.88 V over the corners and crossings.
+xmlevelrep    levelrep  levelrep  vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  $ about the follower's current density
+xrleveltop    levelrep  level     vss       rppd  w=0.5u l=28.8u  b=0            $ rppd, the replica current moves less than with rhigh
+xrlevelbot    level     vss       vss       rppd  w=0.5u l=23.2u  b=0
 xclevel       level     vss       cap_cmim  w=20u  l=20u
 
 * ------------------------------------------------------------------------------
@@ -93,14 +95,10 @@ xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=
 xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss of six sizes, 3.6 to 13.1 fF
 xccancelb     boostmain cancel_b  cap_cmim w=1.75u l=1.75u
 
-* sink, resistor for most of the bias, loop device for the photocurrent
-* Part of the sink conductance is rhigh, whose value rises as it cools. The
-* input level rises with the booster's threshold at the cold end, and the rhigh
-* share holds the common-gate current, and so the load drop, at 153 uA at ss
-* and 150 uA at ss_cold, where a plain rppd sink gave 174 uA. The two sit in
-* parallel, because KLU cannot apply a nodeset between two kit resistors.
-xrsinkmain    in        vss       vss       rppd  w=1u   l=24u   b=0             $ rppd share
-xrsinkhighmain in       vss       vss       rhigh w=1u   l=2.4u  b=0             $ rhigh share, 169 (153) uA in all with the loop device
+* Sink, an rppd for most of the bias and the loop device for the photocurrent.
+* The rppd tracks the load, so the load drop holds over the passive corners.
+* Its foot is lifted when the input level rises above 0.34 vdd (below).
+xrsinkmain    in        footmain  vss       rppd  w=1u   l=8.56u b=0             $ 2.5 kOhm, 148 uA at ss with the loop device
 xmsinkmain    in        sinkgate  sinkmain  vss  sg13_lv_nmos w=20u  l=0.5u  ng=4   $ 5 uA plus the mean photocurrent, 255 uA max, narrow for input C
 xrdegenmain   sinkmain  vss       vss       rppd  w=4u   l=7.6u  b=0             $ 500 Ohm, caps loop gain at 255 uA
 
@@ -131,8 +129,7 @@ xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror
 * set the common-gate current that the loop copies into the main half.
-xrsinkdummy   in_dummy  vss       vss       rppd  w=1u   l=24u   b=0
-xrsinkhighdummy in_dummy vss      vss       rhigh w=1u   l=2.4u  b=0
+xrsinkdummy   in_dummy  footdummy vss       rppd  w=1u   l=8.56u b=0
 xmsinkdummy   in_dummy  ibias     vss       vss  sg13_lv_nmos w=2u   l=1u    ng=1   $ 5 uA, as the main loop device's base
 
 xccoupledummy draindummy followdummy cap_cmim w=18.2u l=18.2u
@@ -144,6 +141,29 @@ xmsourcedummy vdd       psource   outdummy  vdd  sg13_lv_pmos w=60u  l=0.3u  ng=
 * output filter, 10 MHz
 xrfilter      outdummy  outn      vss       rppd  w=1u   l=15.3u b=0             $ 4 kOhm, no DC current
 xcfilter      outn      vss       cap_cmim  w=51.6u l=51.6u                      $ 4 pF, kT/C about 13 nArms
+
+* ------------------------------------------------------------------------------
+* sink foot
+* ------------------------------------------------------------------------------
+
+* The input level is the booster's gate-source voltage, which rises 50 mV at
+* the cold slow corner. Above 0.34 vdd the servo lifts both sink feet by 1.5
+* times the excess, which takes the load drop down as the input rises and
+* holds the common-gate margin. Below it the servo output sits at the clamp and
+* the foot devices are switches in triode, a few mV above ground, so the sink
+* noise at ss is that of the resistor alone.
+xsfootmain    footmain  footgate  vss       vss  sg13_lv_nmos w=192u l=0.13u ng=32  $ 12 Ohm switch, 6 mV at ss
+xcfootmain    footmain  vss       cap_cmim  w=40u  l=40u  $ 2.4 pF, keeps the servo's noise off the input
+xsfootdummy   footdummy footgate  vss       vss  sg13_lv_nmos w=192u l=0.13u ng=32  $ the sensed foot
+xrfoottop     vdd       foottap   vss       rhigh w=0.5u l=109u b=0  $ 388 kOhm, 0.34 vdd at the input level
+xrfootbot     foottap   footdummy vss       rhigh w=0.5u l=56u b=0
+xrfoottail    vdd       foottail  vss       rhigh w=0.5u l=12u b=0  $ 43 kOhm, 5 uA, a resistor tail keeps headroom at ss_cold
+xmfootin      footgate  in_dummy  foottail  vdd  sg13_lv_pmos w=10u   l=4u    ng=1  $ long for a low threshold
+xmfoottapin   footdiode foottap   foottail  vdd  sg13_lv_pmos w=10u   l=4u    ng=1
+xmfootdiode   footdiode footdiode vss       vss  sg13_lv_nmos w=1u   l=1u    ng=1
+xmfootmirror  footgate  footdiode vss       vss  sg13_lv_nmos w=1u   l=1u    ng=1
+xmfootclamp   vss       vss       footgate  vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1  $ holds the servo output near 0.55 V, keeps the pair saturated
+xcfootgate    footgate  vss       cap_cmim  w=20u l=20u  $ dominant pole
 
 * ------------------------------------------------------------------------------
 * sink loop
