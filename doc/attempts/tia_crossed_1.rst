@@ -80,7 +80,9 @@ after. Those devices are outside the TIA.
 The foot devices are named as switches (``xs``), so the operating-point bench
 does not count their saturation margin, because they work as resistors in triode
 at every locked corner. Named as amplifying devices they show -189 mV at ss_bcs.
-The servo's own devices keep at least 85 mV of margin at every corner run.
+The servo's own devices keep at least 176 mV of margin in the four operating-point
+runs above, and the input device 85 mV at ff_hot_low in a TIA-bench run of the same
+servo with an 8.66u sink (the lane's operating point was not run there).
 
 3 Verdict
 =========
