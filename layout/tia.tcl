@@ -148,6 +148,15 @@ proc ptap {x y} {
     centred metal1 $x $y 0.25 0.25
 }
 
+# n-tap on first metal, in n-well that covers the device's own up to xwell
+# and top, which leaves no notch
+proc ntap {x y xwell top} {
+    rect nwell [expr {$x - 0.7}] [expr {$y - 0.7}] $xwell $top
+    centred nsd $x $y 0.4 0.4
+    centred nsc $x $y 0.15 0.15
+    centred metal1 $x $y 0.25 0.25
+}
+
 # Fingers are strapped on second metal. Wide fingers take both straps inside
 # the device. Narrow ones jog to a strap above the guard ring (drain) or below
 # it (source). nets: drain gate source bulk. side 1 puts the drain stub right.
@@ -158,6 +167,7 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
     lassign $nets drain gate source bulk
     set finger [expr {$w / $nf}]
     set tiny [expr {$finger < 0.3}]
+    set pmos [string match *pmos $model]
     set ceiling $y
     set upper {}
     for {set copy 0} {$copy < $copies} {incr copy} {
@@ -188,6 +198,10 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         set dstub [expr {$last + $side * 1.3}]
         set sstub [expr {$first - $side * 1.3}]
         set bstub [expr {$first - $side * 0.45}]
+        if {$tiny && $pmos} {
+            set bstub [expr {$sstub - $side * 1.0}]
+            set ybulk [expr {$ycentre - 0.9}]
+        }
 
         # A device with its pins on fifth metal is slid right until its stubs
         # miss those of the shared channel's nets that come down from above,
@@ -236,12 +250,24 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
                 if {($i + $nf) % 2} {via1 $xc $ydrain} else {via1 $xc $ysource}
             }
         } else {
+            # At the shortest gate the columns are too close for square
+            # vias, so each takes a narrow one on its contact strip. The
+            # gate's via then meets the drain column, which only a diode may
+            # have.
+            if {abs($pitch) < 0.7 && $gate ne $drain} {
+                error "$name: a short narrow gate is drawn only as a diode"
+            }
             set ydrain [expr {$ycentre + $ring + 0.6}]
             set ysource [expr {$ycentre - $ring - 0.6}]
             for {set i 0} {$i <= $nf} {incr i} {
                 set xc [expr {$first + $i * $pitch}]
-                centred metal1 $xc $ycentre 0.25 0.1
-                via1 $xc $ycentre
+                if {abs($pitch) < 0.7} {
+                    rect metal1 [expr {$xc - 0.13}] [expr {$ycentre - 0.3}] [expr {$xc + 0.13}] [expr {$ycentre + 0.3}]
+                    centred via1 $xc $ycentre 0.105 0.145
+                } else {
+                    centred metal1 $xc $ycentre 0.25 0.1
+                    via1 $xc $ycentre
+                }
                 if {($i + $nf) % 2} {
                     wire metal2 $xc $ycentre $xc $ydrain
                 } else {
@@ -264,7 +290,11 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         }
         dict set ::stubsof $cell [list $dstub $ydrain]
         wire metal2 $sstub $ysource $last $ysource
-        if {$tiny} {
+        if {$tiny && $pmos} {
+            ntap $bstub $ysource [expr {$side > 0 ? $x2 : $x1}] [expr {$ycentre + 0.3}]
+            via1 $bstub $ysource
+            via 2 $bstub $ysource
+        } elseif {$tiny} {
             ptap $sstub $ysource
             via1 $sstub $ysource
         }
@@ -293,7 +323,7 @@ proc mos {name model x y w l nf nets {side 1} {copies 1} {layer metal3}} {
         # The top copy holds the pins, and each copy below joins the one
         # above it on third metal, at the same places.
         set stubs [list $dstub $ydrain $sstub $ysource $xgate $ygate]
-        if {!$tiny} {lappend stubs $bstub $ybulk}
+        if {!$tiny || $pmos} {lappend stubs $bstub $ybulk}
         if {$copy == 0} {
             foreach {xs ys} $stubs net [list $drain $source $gate $bulk] {
                 if {$joined && $net eq $drain} continue
@@ -413,12 +443,12 @@ proc res {name model x y w l nets {side 1} {above 0} {segment 30.0}} {
 
 # Whether a stub rising on fifth metal from y at x to the shared channel,
 # ending in a pad of half width half, misses the pins of that channel's nets
-# placed so far. The stub passes every pin above its foot, and the pad meets
+# and of the crossing nets placed so far. The stub passes every pin above its foot, and the pad meets
 # those whose stubs rise from below it. Without y every pin counts.
 proc free {x {half 0.2} {y -1e9}} {
     foreach p $::pins {
         lassign $p net xp yp layer width
-        if {$layer ne "metal5" || $net ni $::shared} continue
+        if {$layer ne "metal5" || ($net ni $::shared && $net ni $::crossing)} continue
         set d [expr {abs($xp - $x)}]
         if {$yp > $y - 1.2 && $d < max(0.8, $width + 0.75)} {return 0}
         if {$yp <= $y + 1.2 && $d < $half + $width + 0.6} {return 0}
@@ -620,18 +650,22 @@ proc bounds {prefix} {
 set shared {
     otamain otadummy otacopy otatail otagatemain otagatedummy sinkgate ibias pbias
     psource casc level vdd vss tapmain tapdummy outn
+    footmain footdummy footgate foottap foottail footdiode levelrep
 }
 set quiet {drainmain draindummy followmain followdummy}
+
+# local nets whose stubs rise from the loop row past the shared channel
+set crossing {in_dummy}
 
 # ------------------------------------------------------------------------------
 # device row
 # ------------------------------------------------------------------------------
 
-# channel heights and loop row width from the first build, and the gap after
+# channel heights and loop row start from the first build, and the gap after
 # each device of the drain
 set localheight  6.2
 set sharedheight 11.5
-set loopwidth    142.0
+set loopstart    -29.0
 set closegap     -1.0
 
 # layer of the shield under each coupling capacitor
@@ -750,7 +784,7 @@ proc spot {name side x {width 0}} {
     return [expr {2 * $axis - [dict get $places $name] - $width}]
 }
 
-# Per half, from the input inwards: sink resistors over the sink device, the
+# Per half, from the input inwards: sink resistor over the sink device, the
 # cancelling capacitors (main) or the junction replica and output filter
 # resistor (dummy) over the booster, the booster resistor over the cascode and
 # the coupling capacitor over the drain's devices.
@@ -762,11 +796,11 @@ proc upper {side} {
         set h dummy; set input in_dummy; set output outdummy
     }
 
+    # The sink resistor's top end is its foot, a slow net of the shared
+    # channel, and its lower end the input.
     lassign [extent xmsink${h}0] x1 - x2
     set x [spot sink $side [expr {$side > 0 ? $x1 : $x2}]]
-    set span [res xrsink$h rppd $x $yresistors 1 24 [list vss $input] $side 1]
-    set x [expr {$side > 0 ? [lindex $span 1] + 1.0 : [lindex $span 0] - 1.0}]
-    set span [res xrsinkhigh$h rhigh $x $yresistors 1 2.4 [list vss $input] $side 1]
+    set span [res xrsink$h rppd $x $yresistors 1 8.56 [list foot$h $input] $side 1]
 
     lassign [extent xmboost${h}0] x1 - x2
     set x [spot boost $side [expr {$side > 0 ? $x1 + 1.0 : $x2 - 1.0}]]
@@ -810,10 +844,13 @@ upper -1
 # ------------------------------------------------------------------------------
 
 # Each 20-unit device is drawn as a stack of four five-finger copies. The row
-# hangs under the shared channel, centred on the axis, and its pins rise on
-# fifth metal.
+# hangs under the shared channel, and its pins rise on fifth metal. The foot switches stand at its left end, over the foot
+# capacitor, and the servo and the level replica at its right end, under the
+# dummy's input, whose track the servo's input gate reaches on fifth metal.
 set ychannel [expr {$bottom - 1.5 - $sharedheight}]
 set loop {
+    mos xsfootmain      sg13_lv_nmos 192 0.13 32 {footmain footgate vss vss}        1
+    mos xsfootdummy     sg13_lv_nmos 192 0.13 32 {footdummy footgate vss vss}       1
     mos xmbias          sg13_lv_nmos 20  1   4 {ibias ibias vss vss}                1
     mos xmbiascopy      sg13_lv_nmos 20  1   4 {pbias ibias vss vss}                1
     mos xmpdiode        sg13_lv_pmos 10  0.3 2 {pbias pbias vdd vdd}                1
@@ -826,22 +863,28 @@ set loop {
     mos xmotaloaddummy  sg13_lv_pmos 5   2   5 {otadummy otadummy vdd vdd}          4
     mos xmotacopy       sg13_lv_pmos 5   2   5 {otacopy otadummy vdd vdd}           4
     mos xmotadiode      sg13_lv_nmos 0.75 0.13 5 {otacopy otacopy vss vss}         4
+    mos xmfootin        sg13_lv_pmos 10  4   1 {footgate in_dummy foottail vdd}     1
+    mos xmfoottapin     sg13_lv_pmos 10  4   1 {footdiode foottap foottail vdd}     1
+    mos xmfootdiode     sg13_lv_nmos 1   1   1 {footdiode footdiode vss vss}        1
+    mos xmfootmirror    sg13_lv_nmos 1   1   1 {footgate footdiode vss vss}         1
+    mos xmfootclamp     sg13_lv_pmos 0.15 0.13 1 {vss vss footgate vdd}             1
+    mos xmlevelrep      sg13_lv_pmos 1   0.13 1 {levelrep levelrep vdd vdd}         1
 }
-set cursor [expr {$axis - $loopwidth / 2.0}]
+set cursor $loopstart
 foreach {kind name model w l nf nets copies} $loop {
     set x [expr {$cursor + 2.0}]
     set span [mos $name $model $x [expr {$ychannel - 1.5}] $w $l $nf $nets 1 $copies metal5]
     set cursor [expr {[lindex $span 1] + 1.5}]
 }
-puts "loop row from [snap [expr {$axis - $loopwidth / 2.0}]] to [snap $cursor]"
+puts "loop row from [snap $loopstart] to [snap $cursor]"
 set loopbottom [lindex [bounds xmota] 1]
 
 # ------------------------------------------------------------------------------
 # bottom row
 # ------------------------------------------------------------------------------
 
-# Loop capacitor under the main half, output filter under the dummy, the gate
-# resistors between them. Their pins rise on fifth metal past the loop row.
+# Foot and loop capacitors under the main half, output filter under the dummy,
+# the gate resistors between them. Their pins rise on fifth metal past the loop row.
 # The gate resistors take an even number of segments, so that both ends are
 # at the top.
 set rising 1
@@ -856,14 +899,17 @@ set x [expr {[lindex $span 1] + 1.5}]
 
 # bias dividers beside the dummy's gate resistor, with even segment counts
 # so that both ends are at the top, clear of the capacitors
-foreach {name l count nets} {
-    xrpfilter  150 4 {pbias psource}
-    xrcasctop  25  2 {vdd casc}
-    xrcascbot  50  2 {casc vss}
-    xrleveltop 58  2 {vdd level}
-    xrlevelbot 13  2 {level vss}
+foreach {name model l count nets} {
+    xrpfilter  rhigh 150  4 {pbias psource}
+    xrcasctop  rhigh 25   2 {vdd casc}
+    xrcascbot  rhigh 50   2 {casc vss}
+    xrfoottop  rhigh 109  4 {vdd foottap}
+    xrfootbot  rhigh 56   2 {foottap footdummy}
+    xrfoottail rhigh 12   2 {vdd foottail}
+    xrleveltop rppd  28.8 2 {levelrep level}
+    xrlevelbot rppd  23.2 2 {level vss}
 } {
-    set span [res $name rhigh $x [expr {$ylow - $l / $count - 1.0}] 0.5 $l $nets 1 1 [expr {double($l) / $count}]]
+    set span [res $name $model $x [expr {$ylow - $l / $count - 1.0}] 0.5 $l $nets 1 1 [expr {double($l) / $count}]]
     set x [expr {[lindex $span 1] + 1.5}]
 }
 set dividers $x
@@ -876,14 +922,19 @@ foreach {name nets} {
     xcpfilter {vdd psource}
     xccasc    {casc vss}
     xclevel   {level vss}
+    xcfootgate {footgate vss}
 } {
     set span [cap $name $x $yres 20 20 $nets 1 1]
     set x [expr {[lindex $span 1] + 2.5}]
 }
 
-# loop and output filter capacitors, each as two columns of two
+# Loop and output filter capacitors are drawn as two columns of two, and the
+# foot capacitor as one column of two left of the loop capacitor. The
+# generator stops at 30 um a side.
 set side 29.0
 set x [expr {$gateleft - 2.0 - 2 * ($side + 1.2) - 3.0}]
+set foot 28.285
+cap xcfootmain [expr {$x - 3.0 - $foot}] [expr {$ylow - 2 * $foot - 3.0}] $foot $foot {footmain vss} 1 1 2
 foreach column {a b} {
     lassign [cap xcloop$column $x [expr {$ylow - 2 * $side - 3.0}] $side $side {sinkgate vss} 1 1 2] - right
     set x [expr {$right + 3.0}]
