@@ -102,3 +102,72 @@ small devices and three rhigh resistors (109u, 56u and 12u at w 0.5u), and the
 level divider redrawn as a replica PMOS and two rppd of w 0.5u. Because the
 change adds a capacitor of 2.4 pF and devices beside the input node, the
 extracted noise and bandwidth at ss must be checked against their rows again.
+
+4 Extracted layout
+==================
+
+The change was drawn into the TIA layout with the schematic's sizes. Each sink
+resistor stands where the rppd and rhigh pair stood, with its lower end on the
+input and its foot at the top, and the foot runs to the shared channel. The two
+foot switches stand at the left end of the loop row, over the foot capacitor,
+which is drawn as a column of two MIMs of 28.285 um left of the loop capacitor
+(1600 um² in all, since the generator stops at 30 um a side). The servo and the
+level replica stand at the right end of the loop row, under the dummy's input,
+and the servo's input gate reaches the dummy input's track on fifth metal. The
+foot and level resistors join the bias dividers in the bottom row, and the servo
+capacitor joins the bias filter capacitors. The servo clamp (a 0.15 um finger)
+is drawn bare like the OTA mirror diodes, with its n-well tied to vdd through an
+n-tap of its own. No size of the schematic was changed for the layout.
+
+The run of ``signoff run signoff/tia.toml -j 2`` on the layout of commit 0b6679f
+gave the results in the table below.
+
+.. table:: Checks of the drawn TIA with the change
+
+   ============== ===========================================================
+   check          result
+   ============== ===========================================================
+   drc            no violation in the kit's KLayout deck
+   lvs            68 devices and 9 ports match
+   faults         the planted layout fault (bulk via) fails lvs
+   wiring         1173.0 fF (925.0 fF before)
+   area           39,213 um², 289.2 um by 135.6 um (30,073 um² before)
+   SIGNOFF        PASS
+   ============== ===========================================================
+
+The bandwidth and the noise on the extracted layout are given in the table
+below. The bandwidth is ``tia.bandwidth_ghz`` from the same run. The noise is
+``input_noise_na`` of ``tclsh bench/noise.tcl -corner C -dir FOLDER -tia
+build/layout/tia_lane.spice`` on the netlist of ``make extracted``. The figures
+before are the same commands on the layout and schematic of 9090e35.
+
+.. table:: Extracted bandwidth and noise, before and after
+
+   ======= ================ ================ ================= =================
+   corner  bandwidth before bandwidth after  noise before      noise after
+           (GHz)            (GHz)            (nArms)           (nArms)
+   ======= ================ ================ ================= =================
+   tt      1.284            1.283            not run           417.8
+   ss      1.004            1.007            442.92            442.96
+   ff      1.555            1.556            372.94            failed
+   ======= ================ ================ ================= =================
+
+The bandwidth row is met at every corner, by 7 MHz at ss, which is 3 MHz more
+than before. The noise row is met at tt and ss. The noise at ss is 0.05 nArms
+higher than before, because the transimpedance at 100 MHz is 0.09% lower (2.7544
+against 2.7568 kOhm), while the output noise is lower. That cost was not traced
+to a net. The largest new wiring on a signal net is on the dummy input (31.05 fF
+against 21.34 fF, 6.31 fF of it to vdd), from the servo's input gate and its
+stub, but the ss run again with that 6.31 fF taken out of the netlist gave
+442.963 nArms, so it is not there. The main input has 19.24 fF of wiring
+against 20.20 fF before.
+
+The ff noise run failed, with ngspice reporting a singular matrix at the middle
+node of the dummy's OTA feed resistor in the second aggressor lane's TIA
+(``xaggressor_b``), so no ff figure exists for the change. The layout before the
+change gave 372.94 nArms at ff on the same bench. The cause was not found.
+
+The cell is 9,140 um² larger than before. The foot capacitor, the foot switches
+and the servo each stand outside the former outline, and the bias dividers in
+the bottom row spread out under the servo's stubs, which pushes the output
+filter capacitor right.
