@@ -138,8 +138,10 @@ gave the results in the table below.
 The bandwidth and the noise on the extracted layout are given in the table
 below. The bandwidth is ``tia.bandwidth_ghz`` from the same run. The noise is
 ``input_noise_na`` of ``tclsh bench/noise.tcl -corner C -dir FOLDER -tia
-build/layout/tia_lane.spice`` on the netlist of ``make extracted``. The figures
-before are the same commands on the layout and schematic of 9090e35.
+build/layout/tia_lane.spice`` on the netlist of ``make extracted``. The noise
+bench of this branch has no ``-tia`` option yet, so it was run from a copy of the
+tree whose noise bench differs only by that option, as on the main line. The
+figures before are the same commands on the layout and schematic of 9090e35.
 
 .. table:: Extracted bandwidth and noise, before and after
 
