@@ -28,7 +28,7 @@ the table below, from top to bottom.
    upper            coupling capacitors over the drain's devices, each over a
                     second metal shield, the cancelling capacitors (main half),
                     the junction replica and output filter resistor (dummy
-                    half), the two sink resistors and the booster resistor
+                    half), the sink resistor and the booster resistor
    local channel    one fourth metal track for each net of the halves, the
                     first row level with the top of the device row
    device row       degeneration resistor (main half only), sink, booster,
@@ -37,11 +37,15 @@ the table below, from top to bottom.
                     outer edge to the axis
    shared channel   bias and loop nets, supplies, the gate resistors' taps and
                     ``outn``
-   loop row         bias devices and the sink loop's OTA and mirrors
-   bottom           loop capacitor (5 pF) under the main half, output filter
+   loop row         the two sink foot switches at the left end, bias devices,
+                    the sink loop's OTA and mirrors, and the foot servo and
+                    level replica at the right end, under the dummy input
+   bottom           foot capacitor (2.4 pF, two MIMs in a column) and loop
+                    capacitor (5 pF) under the main half, output filter
                     capacitor (4 pF) under the dummy, the two 767 um gate
-                    resistors and the bias dividers between them, with the
-                    three bias filter capacitors over the resistors' lower ends
+                    resistors and the bias, foot and level dividers between
+                    them, with the bias and servo filter capacitors over the
+                    resistors' lower ends
    ================ ==========================================================
 
 The drains and follower gates are quiet nets. Their tracks take the two rows of the
@@ -151,6 +155,12 @@ these nets, so the whole of each figure is added by the layout.
    boostdummy     22.54  13.43  regdummy 5.44, in_dummy 2.33, casc 0.93
    ============== ====== ====== ==============================================
 
+The table comes from the layout before the sink's servoed foot was drawn. On the
+layout of 0b6679f the main input carries 19.24 fF of wiring and the dummy input
+31.05 fF, 6.31 fF of it to vdd, from the servo's input gate and its stub on fifth
+metal. Taking those 6.31 fF out of the netlist moved the noise at ss by less than
+0.01 nArms.
+
 The two inputs differ by 1.14 fF, about 0.3% of the 350 fF of pad, ESD and junction
 at each. The main input couples 1.23 fF to the sink loop's degeneration node, which
 the dummy does not have, and the dummy has 3.4 fF more to vss. The drains of the two
@@ -166,11 +176,13 @@ bottom plate's.
 4 Area and checks
 =================
 
-The cell measures 218.8 um by 137.9 um at commit 3a7ef40, whose ``tia.area_um2`` is
-30,172 um², and 30,073 um² with the shorter loads of the layout as built (CI runs of
-d51fed2 and ab723ba, 925.0 fF of wiring). The run of ``signoff run signoff/tia.toml``
-on commit 3a7ef40 gave the results in the table below, and both CI runs passed the
-same checks on the layout as built (SIGNOFF PASS for the TIA).
+The cell measures 289.2 um by 135.6 um at commit 0b6679f, whose ``tia.area_um2`` is
+39,213 um² with 1173.0 fF of wiring, against 30,073 um² and 925.0 fF before the sink's
+servoed foot and the follower level's replica were drawn (CI runs of d51fed2 and
+ab723ba). The foot capacitor, the foot switches and the servo stand outside the former
+outline, and the dividers in the bottom row spread out under the servo's stubs. The run
+of ``signoff run signoff/tia.toml -j 2`` on commit 8f4d1d7 gave the results in the table
+below.
 
 .. table:: Checks of the drawn TIA
 
@@ -178,9 +190,8 @@ same checks on the layout as built (SIGNOFF PASS for the TIA).
    check      result
    ========== =======================================================================
    drc        no violation in the kit's KLayout deck (antenna and density rules not run)
-   lvs        the extracted layout matches ``spice/tia.sp`` uniquely, 64 devices and
-              30 nets
-   pex        netlist written, 925.8 fF of wiring capacitance in all
+   lvs        the extracted layout matches ``spice/tia.sp``, 68 devices and 9 ports
+   pex        netlist written, 1173.0 fF of wiring capacitance in all
    faults     the planted layout fault (the first via of every guard ring's bulk pad
               left out) fails lvs
    ========== =======================================================================
@@ -237,7 +248,8 @@ n-well junction to the substrate (70 aF/um² and 471 aF/um at zero bias) gives a
 Every bench of the lane's configuration simulates the drawn TIA, as ``extracted`` in
 ``signoff/rufrx.toml`` names it. ``make extracted`` takes Magic's netlist from
 ``signoff extract`` and drops the capacitors under 0.05 fF with
-``python3 -m rufrx.parasitics``, which writes ``build/layout/tia_lane.spice``. On this
-layout that drops 396 capacitors of 782, 6.0 fF of 925.8 fF. The TIA's own
+``python3 -m rufrx.parasitics``, which writes ``build/layout/tia_lane.spice``. On the
+layout of 0b6679f that drops 442 capacitors, 6.87 fF of 1173.0 fF (396 of 782, 6.0 fF of
+925.8 fF before the sink's foot was drawn). The TIA's own
 configuration simulates Magic's netlist whole, and the devices keep their extracted
 fingers.

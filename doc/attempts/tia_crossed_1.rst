@@ -173,3 +173,9 @@ The cell is 9,140 um² larger than before. The foot capacitor, the foot switches
 and the servo each stand outside the former outline, and the bias dividers in
 the bottom row spread out under the servo's stubs, which pushes the output
 filter capacitor right.
+
+After the change was merged with the tracking bias, the LA's loop and the CTLE's
+second common-mode level (work tree of 3e8e25d), the same noise bench on the
+extracted layout ran at every locked corner and gave 417.7, 443.0 and 375.9 nArms at
+tt, ss and ff. The singular matrix at ff was not met there, so it belonged to the
+branch's older bias and LA, where the failed run was made.
