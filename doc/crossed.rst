@@ -36,10 +36,13 @@ block once at every crossing, one run folder a bench under ``build/crossed/CORNE
 and then the trained lane at the crossings named by ``LANES`` (``ss_bcs`` by
 default). The lane run is ``tclsh bench/lane.tcl -corner CORNER``: the blocks are
 characterised at the crossing, the model and the logic choose the CTLE and trim codes,
-and the lane bench's PRBS7 run follows on the transistor lane. The runs recorded below
-were made with 320 bits (two PRBS7 periods compared) and the sparse solver at 5 ps;
-the lane bench now runs 188 bits with KLU at 10 ps (doc/signoff_time.rst), and the
-crossings have not been run again with it. Up to three runs go at once. The script prints one line a check and exits non-zero
+and the lane bench's PRBS7 run follows on the transistor lane. ``make crossed`` passes
+``-tia build/layout/tia_lane.spice``, so the lane, noise and operating-point runs
+simulate the extracted TIA as the locked corners do, and the block benches stay on the
+schematic. The runs of sections 3 to 5 were made on the schematic with 320 bits (two
+PRBS7 periods compared) and the sparse solver at 5 ps, and those of section 6 on the
+schematic with the lane bench's 188 bits, KLU and 10 ps; section 7 gives the run with
+the extracted TIA. Up to three runs go at once. The script prints one line a check and exits non-zero
 when a check misses or a run fails, and ``-run no`` prints the table again from the
 run folders. Each folder's ``run.txt`` holds the command, the revision and the times.
 
@@ -49,12 +52,15 @@ run folders. Each folder's ``run.txt`` holds the command, the revision and the t
    bench             blocks                               command
    ================= ==================================== ===========================
    ``tia_tb``        rxpad, tia (CTLE load)               ``bench/sim.tcl``
-   ``ctle_ac``       ctle (LA stage load)                 ``bench/sim.tcl``
+   ``ctle_ac``       ctle behind rxpad and tia, bias      ``bench/sim.tcl``
+                     (LA stage load)
    ``la_tb``         la_stage, trimdac, bias (slicers)    ``bench/sim.tcl``
+   ``la_stage_ac``   la_stage to 10 GHz, bias (slicers)   ``bench/sim.tcl``
    ``slicer_tb``     slicer                               ``bench/sim.tcl``
    ``slicer_offset`` slicer                               ``bench/sim.tcl``
    ``startup_tb``    demux, clkdiv, rstsync               ``bench/sim.tcl``
-   ``bias_tb``       bias                                 ``bench/sim.tcl``
+   ``bias_tb``       bias (blocks' bias devices)          ``bench/sim.tcl``
+   ``bias_startup``  bias under a supply ramp             ``bench/sim.tcl``
    ``oppoint``       every block, in the lane             ``bench/oppoint.tcl``
    ``noise``         front end at code 4                  ``bench/noise.tcl``
    ``lane``          every block, trained                 ``bench/lane.tcl``
@@ -493,3 +499,64 @@ The noise at the crossings is the schematic's, without the TIA's wiring, which t
 31 nArms off at ss (474 on the schematic, 443 extracted). The 453.8 nArms at
 ff_hot_low was not run on the extraction.
 
+
+7 Bias that tracks the passives
+===============================
+
+The crossings were run again after the bias block gained its tracking reference
+(rufrx block interfaces, section 2) and the blocks were changed to use it: the LA's
+common-mode loop amplifier on PMOS inputs with its sense divided to 0.255 vdd and tail
+devices three times wider, stage 3's neutralisation at 1.6, the CTLE's branch 7 at
+twice its MIM area with its output common mode at 11/14 of vdd and cascodes at
+0.18 um, the TIA's sink as one rppd on a servoed foot with a follower level from a
+replica PMOS (drawn and extracted), and the slicer's SR latch with pulled-down outputs
+and a narrower tail. The run was ``make crossed LANES="ss_cold ss_bcs ff_hot_low"`` on
+the work tree of 3e8e25d on 2026-12-22, with the lane, noise and operating-point runs
+on the extracted TIA of ``make extracted`` from the same tree and the block benches on
+the schematic. Of its 149 checks, 146 passed. No lane was run at ff_wcs. The table
+below gives the figures that the earlier sections tracked.
+
+.. table:: Crossed corners with the tracking bias (run of 3e8e25d)
+
+   ======================================== ========== ========== ========== ==========
+   figure                                   ss_cold    ff_hot_low ss_bcs     ff_wcs
+   ======================================== ========== ========== ========== ==========
+   common-gate margin (mV)                  85.0       230.1      72.0       254.8
+   least common-gate current at 222 uA (uA) 55.2       58.1       91.2       54.8
+   TIA output level (V)                     0.876      0.772      0.849      0.857
+   booster load drop (V), budget 0.2        **0.110**  0.403      **0.189**  0.408
+   TIA bandwidth, schematic (GHz)           1.219      1.506      1.242      1.666
+   CTLE code 0 boost (dB)                   0.471      0.269      0.417      0.292
+   CTLE code 7 boost (dB)                   13.14      11.66      11.43      13.77
+   trim range (mV)                          66.9       81.7       78.8       76.4
+   LA stage 2 peaking (dB)                  0.96       0.10       0.18       0.85
+   slicer offset sigma (mV), budget 3       2.59       **3.35**   2.80       2.77
+   slicer delay at 5 mV (ps)                547        377        544        306
+   bias loop phase margin (deg)             81         84         84         81
+   bias outputs not started                 0          0          0          0
+   least headroom (mV), extracted TIA       74.8       56.3       56.5       76.6
+   input noise (nArms), extracted TIA       421.5      424.5      431.9      396.1
+   CTLE code chosen                         5          6          6          no lane
+   bit errors, of bits compared             0 of 136   0 of 144   0 of 136   no lane
+   eye height (mVppd)                       493.6      270.4      246.6      no lane
+   eye width (UI)                           0.750      0.844      0.781      no lane
+   model against transistors (%)            1.51       2.40       1.96       no lane
+   phase difference (UI)                    0.016      0.031      0.031      no lane
+   long-run eye height, model (mVppd)       449.0      267.3      223.8      no lane
+   ======================================== ========== ========== ========== ==========
+
+Every row of the specification and every project row is met at the four crossings,
+and the trained lane meets every lane row at ss_cold, ss_bcs and ff_hot_low. The least
+headroom, which was 51.6, -31.1, -32.6 and 47.6 mV in section 6, is 74.8, 56.3, 56.5
+and 76.6 mV. The input noise at ff_hot_low, 453.8 nArms on the schematic in section 6,
+is 424.5 nArms on the extracted TIA.
+
+Three block budgets are missed. The booster load keeps 0.110 V at ss_cold and 0.189 V
+at ss_bcs against 0.2 V, because its drop is what the supply leaves above the input
+level and the common-gate device's gate-source voltage, both highest at the slow
+corners, and no change has aimed at it. The slicer's offset sigma is 3.35 mV at
+ff_hot_low against 3 mV, after seven recorded changes (Slicer offset at the crossed
+corners, attempts 1 to 6). Both stand in the pending list. With that sigma the offset
+budget of one trim step and three sigma of the slicers' balance point grows from
+10.3 mV to about 11.0 mV, inside the specification's 12 mV, and the offset bench was
+not run at the crossings.

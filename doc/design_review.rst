@@ -287,6 +287,66 @@ table below keeps.
        times its current (rufrx design failures, sections 14 and 23).
      - TIA configuration's bandwidth row at every corner on the extraction; CI run of d51fed2, 1.284, 1.004 and 1.555 GHz at tt, ss and ff, SIGNOFF PASS for the TIA
 
+The findings of that reading on the CTLE, the LA and the bias are answered by the bias
+that tracks the passives, as the table below keeps.
+
+.. list-table:: Findings of the review of the release on the CTLE, the LA and the bias
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The CTLE's boost does not follow the passives. Its pair current copies the fixed
+       iref while Rdeg moves about 9% and the MIMs about 10%, so code 7 fell to
+       10.56 dB at ss_bcs and 10.82 dB at ff_hot_low against 11.
+     - serious
+     - The CTLE's pin takes the tracking output of the bias block, vdd / 4 over an
+       rppd, so its pair current follows its loads; branch 7 has twice its MIM area
+       (rufrx block interfaces, section 2; rufrx crossed corners, section 7).
+     - CTLE bench at every corner and crossing; code 7 at 11.43 dB or more at the
+       crossings (make crossed on 3e8e25d) and 12.16 dB at ss (schematic)
+   * - C2
+     - The CTLE's input has a negative real part at high codes, and its bench drove
+       it from an ideal 300 Ohm source below the follower's 1/gm with ideal bias.
+     - moderate
+     - The CTLE bench drives every code through its own pads, TIA and bias block,
+       and prints each code's peaking and the input admittance at codes 0 and 7
+       (-0.10 to -0.27 mS and 128 to 148 fF differential at code 7 over the seven
+       corners).
+     - CTLE bench (rows boost_low and boost_high) at every corner in CI, and at the
+       crossings in make crossed
+   * - C3
+     - Stage 3 of the LA over-neutralised, 1.5 to 2 dB of peaking at 1 GHz on stage 2
+       by hand, checked at one point.
+     - moderate
+     - A stage bench sweeps gain and input admittance to 10 GHz at every corner. It
+       measured 1.2 dB at ss and 1.73 dB at ss_cold at a neutralisation of 1.9, which
+       is now 1.6 (0.65 dB at ss, at most 0.96 dB at every corner, 6% less LA
+       bandwidth at ss).
+     - LA stage bench at every corner and crossing (stage 2 peaking at most 1 dB in
+       make crossed)
+   * - C4
+     - The trim step follows a fixed unit current while stage 1's gain follows its
+       loads, so the range was 61.7 to 63.6 mV at the crossings against 64.
+     - moderate
+     - The trim DAC's pin takes the tracking output, so its unit current follows
+       stage 1's current.
+     - LA bench at every corner and crossing; range 66.9 mV or more (make crossed on
+       3e8e25d) and 74.3 mV at ss
+   * - C5
+     - The bias bench loaded every output with a diode near 0.8 V, where the pins sit
+       at 0.32 to 0.45 V.
+     - minor
+     - Each output is loaded by its receiving block's own bias device, the tracking
+       law is measured against the rppd's own value, and the loop's gain and phase
+       margin and a supply-ramp start-up are benched.
+     - bias bench at every corner and crossing; the bias_startup row in CI with its
+       planted fault
+
 5 Review of the second cut
 ==========================
 
@@ -325,6 +385,18 @@ and the one on the cost of sign-off in the second.
        runs of 15 fF brought it back, and the final circuit gives 474 nArms on the
        schematic without wiring and 443 nArms extracted at ss.
      - noise bench at every corner; CI run of d51fed2, 420, 443 and 380 nArms at tt, ss and ff on the extracted TIA
+   * - V3
+     - A constant-gm reference gives a current that follows T / R in weak inversion,
+       a third higher at ss_bcs and ff_hot_low, which moves the LA loops and the CTLE
+       tails the wrong way, and the TIA's crossed misses stay on iref.
+     - serious
+     - The tracking reference forces vdd / 4 across an rppd, so the CTLE, LA and trim
+       pins follow vdd / R with 50 uA at ss. The TIA keeps a copy of iref, and its own
+       crossed misses are answered in the TIA by an rppd sink on a servoed foot and a
+       follower level from a replica PMOS.
+     - bias bench, CTLE and LA benches and operating point at every corner and
+       crossing; least headroom 56.3 mV or more at the crossings on the extracted TIA
+       (make crossed on 3e8e25d); the bias_startup row
    * - V4
      - A one-sided overload clamp carries 0.35 to 0.4 mA of mean current under PRBS7
        and moves the sink loop's equilibrium, which 36 settling bits cannot follow.
