@@ -423,3 +423,84 @@ Every bench and fault added up to 11738 CPU s (3.26 hours) against 5. The lane
 transient cost 3.2 to 3.5 CPU s a bit with every core busy, and an offset sample 41 to
 63 s. The lane benches (about 20 minutes) and the overload bench and the flow, which
 start about 21 minutes in, set the wall time (rufrx sign-off time, section 5).
+
+8 Blocks at every corner and crossing
+=====================================
+
+The block benches below run at the three locked corners and at the four crossings of
+rufrx crossed corners, section 1. The bias block's outputs are given in rufrx block
+interfaces, section 2. Every figure here is from the schematic, the locked corners from
+``tclsh bench/sim.tcl bench/BENCH.sp CORNER`` on the work tree of 285a2a8 (the circuits
+of 3e8e25d) and the crossings from ``make crossed`` on 3e8e25d.
+
+The CTLE bench drives each code through its own pad, junction, TIA and bias block, and
+loads it with an LA stage. The boost is the gain from the photocurrent to the CTLE
+output at 1.25 GHz over its value at 1.25 MHz, divided by the same ratio at the TIA's
+own outputs with the CTLE at code 0, so that the TIA's roll-off is not counted as the
+CTLE's. The input admittance is differential, (i\ :sub:`p` - i\ :sub:`n`) /
+2 (v\ :sub:`p` - v\ :sub:`n`), at 1.25 GHz. The table below gives the boost at every
+code. The architecture's budget is at most 0.5 dB at code 0 and at least 11 dB at
+code 7.
+
+.. table:: CTLE behind the TIA follower (schematic)
+
+   =========================== ====== ====== ====== ======= ========== ====== ======
+   figure                      tt     ss     ff     ss_cold ff_hot_low ss_bcs ff_wcs
+   =========================== ====== ====== ====== ======= ========== ====== ======
+   code 0 boost (dB)           0.33   0.42   0.28   0.47    0.27       0.42   0.29
+   code 1                      1.32   1.70   0.99   1.71    1.04       1.21   1.47
+   code 2                      2.47   3.09   1.89   3.08    1.98       2.14   2.84
+   code 3                      3.72   4.47   2.93   4.49    3.02       3.17   4.28
+   code 4                      4.93   5.72   4.01   5.79    4.08       4.19   5.64
+   code 5                      6.54   7.29   5.54   7.47    5.54       5.61   7.42
+   code 6                      9.16   9.61   8.28   10.05   8.03       8.00   10.21
+   code 7                      12.69  12.16  12.91  13.14   11.66      11.43  13.77
+   code 7 at its own pins (dB) 13.3   13.1   13.1   13.9    12.2       12.0   14.3
+   code 7 peak (dB)            12.8   12.5   12.9   13.3    11.7       11.5   13.9
+   code 7 peak at (GHz)        1.05   0.89   1.25   0.99    1.11       1.05   1.05
+   code 0 input G (mS)         -0.014 -0.014 -0.013 -0.021  -0.005     -0.012 -0.015
+   code 0 input C (fF)         67     66     69     66      70         67     68
+   code 7 input G (mS)         -0.18  -0.10  -0.27  -0.16   -0.16      -0.16  -0.20
+   code 7 input C (fF)         137    136    134    140     134        128    148
+   output common mode (V)      0.943  0.895  0.990  0.896   0.894      0.895  0.990
+   supply (mA)                 3.46   2.86   4.22   2.87    3.64       3.40   3.56
+   =========================== ====== ====== ====== ======= ========== ====== ======
+
+The same bench with an ideal 300 Ohm source and fixed 50 uA bias (the deck of 248a2d5)
+gave 11.64 dB at code 7 at ss, 10.56 dB at ss_bcs and 10.82 dB at ff_hot_low. The real
+follower costs code 7 about 0.6 to 1.2 dB against its own pins, and branch 7 now has
+twice its MIM area to hold 11 dB at every corner. The CTLE draws 3.46 mA at tt against
+3.25 mA with the fixed bias, because its bleed and tails follow vdd / R and are set to
+their old value at ss.
+
+The LA stage bench sweeps each stage from 10 MHz to 10 GHz with the lane's loads, stage
+3 under the four slicers, and its input admittance as stage 2 sees it. The whole LA's
+gain, bandwidth and trim range come from the LA bench with the slicers in reset. The
+table below gives both.
+
+.. table:: LA stages (schematic)
+
+   ================================ ====== ====== ====== ======= ========== ====== ======
+   figure                           tt     ss     ff     ss_cold ff_hot_low ss_bcs ff_wcs
+   ================================ ====== ====== ====== ======= ========== ====== ======
+   stage 1, 2, 3 gain (dB)          5.6,   5.2,   6.2,   6.3,    4.6,       4.7,   6.6,
+                                    7.5,   6.9,   8.0,   8.2,    6.4,       6.5,   8.4,
+                                    7.6    7.1    8.2    8.3     6.6        6.7    8.5
+   stage 3 bandwidth (GHz)          1.79   1.66   1.92   1.61    1.97       2.02   1.58
+   stage 2 peaking (dB)             0.46   0.65   0.25   0.96    0.10       0.18   0.85
+   stage 3 input G at 1 GHz (mS)    -0.18  -0.21  -0.15  -0.24   -0.12      -0.13  -0.24
+   stage 3 input C at 1 GHz (fF)    56     53     62     49      66         59     55
+   stage 3 input G at 2.5 GHz (mS)  -0.50  -0.54  -0.44  -0.61   -0.37      -0.40  -0.60
+   stage 3 least input G (mS)       -0.71  -0.74  -0.65  -0.83   -0.56      -0.62  -0.80
+   LA gain (dB)                     20.7   19.2   22.3   22.8    17.5       17.9   23.5
+   LA bandwidth (GHz)               1.85   1.79   1.87   1.87    1.79       1.90   1.81
+   trim range (mV)                  77.4   74.3   80.7   66.9    81.7       78.8   76.3
+   ================================ ====== ====== ====== ======= ========== ====== ======
+
+Stage 3's input has its most negative real part at 9 to 10 GHz, the top of the sweep,
+where stage 2's load of 1.15 to 1.35 mS still exceeds it. At a neutralisation of 1.9
+stage 2 peaked 1.2 dB at ss and 1.73 dB at ss_cold, and the LA's bandwidth at ss was
+1.914 GHz (LA bench on 248a2d5). At 1.6 the peaking is at most 0.96 dB at every corner
+for 6% of bandwidth at ss, and the lane at ss gave the same eye width at both
+neutralisations (0.656 UI over 136 bits, 350 and 362 mVppd, lane benches on the work
+tree of a93467f with the extracted TIA of 248a2d5).
