@@ -9,7 +9,7 @@
 # With -run no the table is read back from the run folders already there.
 # -benches limits the runs and the table to the benches named. -tia puts an
 # extracted TIA into the benches that build the lane's netlist (oppoint,
-# noise, lane); the block benches stay on the schematic.
+# fe_startup, noise, lane); the block benches stay on the schematic.
 
 source [file join [file dirname [info script]] lib spice.tcl]
 
@@ -30,6 +30,7 @@ namespace eval crossed {
         bias_tb       {tclsh bench/sim.tcl bench/bias_tb.sp %c %d}
         bias_startup  {tclsh bench/sim.tcl bench/bias_startup_tb.sp %c %d}
         oppoint       {tclsh bench/oppoint.tcl -corner %c -dir %d%t}
+        fe_startup    {tclsh bench/frontend_startup.tcl -corner %c -dir %d%t}
         noise         {tclsh bench/noise.tcl -corner %c -dir %d%t}
         lane          {tclsh bench/lane.tcl -corner %c -dir %d%t}
     }
@@ -84,6 +85,8 @@ namespace eval crossed {
         bias_tb       phase_margin_deg           min  60    {budget}
         bias_startup  startup_failures           max  0     {row bias_startup}
         oppoint       least_headroom_mv          min  50    {row least_headroom}
+        fe_startup    startup_failures           max  0     {budget, every loop leaves zero}
+        fe_startup    startup_worst_mv           info {}    {}
         noise         input_noise_na             max  450   {row input_noise}
         noise         transimpedance_kohm        info {}    {}
         lane          boost_code                 info {}    {}
