@@ -62,6 +62,7 @@ run folders. Each folder's ``run.txt`` holds the command, the revision and the t
    ``bias_tb``       bias (blocks' bias devices)          ``bench/sim.tcl``
    ``bias_startup``  bias under a supply ramp             ``bench/sim.tcl``
    ``oppoint``       every block, in the lane             ``bench/oppoint.tcl``
+   ``fe_startup``    front end under a supply ramp        ``bench/frontend_startup.tcl``
    ``noise``         front end at code 4                  ``bench/noise.tcl``
    ``lane``          every block, trained                 ``bench/lane.tcl``
    ================= ==================================== ===========================

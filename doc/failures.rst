@@ -620,3 +620,18 @@ cascodes 30 um and 40 um wide put the code 0 boost at ss_cold over 0.5 dB (0.533
 0.505 dB). The output common mode at 11/14 of vdd (from 10/13) with cascodes at 0.18 um
 keeps 56.7 mV at ff_hot_low for 1.4 nArms more at ss on the schematic, with every boost
 budget held (oppoint, noise and CTLE benches on the work tree of d06122c).
+
+27 Singular matrices of abandoned operating-point attempts
+==========================================================
+
+With the TIA's servoed sink foot in its extraction, the CI run of f6c1e3d failed the
+crosstalk bench at ff and the overload bench at ss. In the crosstalk deck the direct
+Newton iteration met a singular matrix at an extracted resistor's inner node in an
+aggressor's TIA, after which dynamic gmin stepping completed; in the overload deck
+dynamic gmin stepping met one and true gmin stepping then completed. The runner had
+failed a run on any singular-matrix line, so two runs whose operating points ngspice
+had found gave no figure. The runner now lets a singular matrix pass only when a later
+gmin or source stepping completes, which is the case where ngspice abandons that
+attempt and solves the point by the next method. A singular matrix after the last
+completed stepping, or with no completed stepping, still fails the run, and so does
+every other error the runner knew.

@@ -109,7 +109,23 @@ proc spice::run {dir deck {allowed {}} {cpu {}}} {
     if {$status} {
         error "ngspice failed on $deck: $message (see $log)"
     }
-    foreach line [split $text \n] {
+    check_log $text $deck $log $allowed
+    return $text
+}
+
+# Fails on an error, a failed measure that is not allowed, a missing vector
+# or node, a time step too small, or a singular matrix. A singular matrix met
+# while the operating point is sought is no failure when a later gmin or
+# source stepping completes, because ngspice abandons that attempt and finds
+# the point by the next method; one after the last completed stepping fails.
+proc spice::check_log {text deck log {allowed {}}} {
+    set lines [split $text \n]
+    set last -1
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {[regexp -nocase {stepping completed} [lindex $lines $index]]} { set last $index }
+    }
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
         if {[regexp -nocase {^\s*error:\s*measure\s+(\S+)} $line -> name]
                 || [regexp -nocase {^\s*\.?meas\w*\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]} {
             if {[string tolower $name] ni [string tolower $allowed]} {
@@ -117,10 +133,10 @@ proc spice::run {dir deck {allowed {}} {cpu {}}} {
             }
             continue
         }
+        if {[regexp {singular matrix} $line] && $index < $last} { continue }
         if {[regexp -nocase {^\s*(error|fatal)\M} $line]
                 || [regexp {could not find|singular matrix|timestep too small|no such vector} $line]} {
             error "ngspice reported '$line' on $deck (see $log)"
         }
     }
-    return $text
 }
