@@ -552,6 +552,15 @@ headroom, which was 51.6, -31.1, -32.6 and 47.6 mV in section 6, is 74.8, 56.3, 
 and 76.6 mV. The input noise at ff_hot_low, 453.8 nArms on the schematic in section 6,
 is 424.5 nArms on the extracted TIA.
 
+Every loop of the front end also leaves zero. The front-end start-up bench
+(``tclsh bench/frontend_startup.tcl -corner CORNER -tia build/layout/tia_lane.spice``,
+run by hand at every corner and crossing on the circuits of 3e8e25d) ramps every
+supply and ``iref`` from zero in 1 us with the photocurrents at their means and the
+clocks held low, and holds 31 nodes of the bias block, the TIA's sink loop and foot
+servo, and the CTLE and LA loops to 10 mV of the operating point after 300 us. No node
+was off by more than 1 uV at any of the seven corners. The same bench with the tracking
+OTA's inputs swapped (the planted bias fault) left 13 nodes off, by up to 880 mV at tt.
+
 Three block budgets are missed. The booster load keeps 0.110 V at ss_cold and 0.189 V
 at ss_bcs against 0.2 V, because its drop is what the supply leaves above the input
 level and the common-gate device's gate-source voltage, both highest at the slow
