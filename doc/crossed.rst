@@ -561,7 +561,7 @@ servo, and the CTLE and LA loops to 10 mV of the operating point after 300 us. N
 was off by more than 1 uV at any of the seven corners. The same bench with the tracking
 OTA's inputs swapped (the planted bias fault) left 13 nodes off, by up to 880 mV at tt.
 
-Three block budgets are missed. The booster load keeps 0.110 V at ss_cold and 0.189 V
+Two block budgets are missed in three checks. The booster load keeps 0.110 V at ss_cold and 0.189 V
 at ss_bcs against 0.2 V, because its drop is what the supply leaves above the input
 level and the common-gate device's gate-source voltage, both highest at the slow
 corners, and no change has aimed at it. The slicer's offset sigma is 3.35 mV at
