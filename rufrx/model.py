@@ -621,6 +621,7 @@ def compare(arguments):
     print(f"model_error_pct = {error:.2f}")
     print(f"model_eye_width_ui = {model_eye.width_ui:.3f}")
     print(f"lane_eye_width_ui = {lane_eye.width_ui:.3f}")
+    print(f"width_difference_ui = {abs(model_eye.width_ui - lane_eye.width_ui):.3f}")
     print(f"model_phase_ui = {model_eye.best_delay / UI:.3f}")
     print(f"lane_phase_ui = {lane_eye.best_delay / UI:.3f}")
     print(f"phase_difference_ui = {abs(model_eye.best_delay - lane_eye.best_delay) / UI:.3f}")

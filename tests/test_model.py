@@ -322,6 +322,36 @@ def test_compare_against_a_scaled_copy_of_the_model(tmp_path, tree, capsys, scal
     assert result["lane_eye_height_mv"] == pytest.approx(scale * result["model_eye_height_mv"], rel=1e-3)
     assert result["model_error_pct"] == pytest.approx(error, abs=0.02)
     assert result["phase_difference_ui"] == 0.0
+    assert result["width_difference_ui"] == 0.0
+
+
+@pytest.mark.parametrize("side", ["early", "late"])
+def test_compare_counts_the_width_that_the_lane_loses(tmp_path, tree, capsys, side):
+    # the lane is the model's waveform with its eye shut over four phase steps at
+    # one end of the model's open span, pulled through zero against each bit
+    char = model.parse(tree)
+    bits = model.lane_pattern("victim", 320)
+    time, x = model.frontend(char, 4, 320)
+    time_y, y, _ = model.limiter(char, 4, time, x, 0.0)
+    last = min(int((time_y[-1] - model.EYE_SPAN_UI * model.UI) / model.UI), 320)
+    found = model.eye(time_y, y, bits, model.SETTLE_BITS, last)
+    step = model.UI / model.STEPS
+    low = found.centre_delay - (found.width_ui * model.STEPS - 1) / 2 * step
+    high = found.centre_delay + (found.width_ui * model.STEPS - 1) / 2 * step
+    start = low - step / 2 if side == "early" else high - 3.5 * step
+    phase = (time_y - start) % model.UI
+    shut = phase < 4 * step
+    lane = np.where(shut, -1.2 * y, y)
+    lines = ["time v(xlane.slicer_inp) v(xlane.slicer_inn)"]
+    lines += [f"{t:.9e} {0.9 + v / 2:.9e} {0.9 - v / 2:.9e}" for t, v in zip(time_y, lane)]
+    (tmp_path / "lane.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "char.json").write_text(json.dumps(tree))
+
+    assert model.main(["compare", str(tmp_path / "char.json"), str(tmp_path / "lane.txt"),
+                       "--bits", "320", "--boost", "4", "--trim", "256"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["model_eye_width_ui"] == pytest.approx(found.width_ui, abs=1e-3)
+    assert result["width_difference_ui"] == pytest.approx(4 / model.STEPS, abs=1e-3)
 
 
 def test_run_writes_a_table_that_trains_to_its_codes(tmp_path, capsys):
