@@ -286,7 +286,9 @@ The model leaves out the following, so its figures can differ from the transisto
   LA output toward zero once a UI, by 15 to 18% of its mean at 0.24 to 0.36 UI after
   the clock pin's edge, which is after the slicer has sampled. This is most of the
   limiter fit's residual (a fit with a periodic gain beside it leaves 15.5 mVrms at ff,
-  over all groups).
+  over all groups). The same pull shuts the late end of the transistors' eye at ss,
+  and the later LA stages delay some transitions more than one tanh and pole do, so
+  the model's eye is 0.016 to 0.063 UI wider (section 10.2).
 - The sink loop's recovery beyond the record (section 2.1), and supply and substrate
   coupling between lanes, which the AC analyses do not see.
 - Clock jitter in the eye. Jitter enters only the margin, at 1 ps rms.
@@ -379,6 +381,86 @@ With the limiter fitted over all seven groups the model's figures were
 355, 197 and 559 mVppd (errors 6.1, 7.0 and 2.1%) and the phase differences 0.016,
 0.016 and 0.063 UI. At ff the phase difference now lies one step of the phase grid
 (UI/64) inside the project's 0.05 UI.
+
+10.2 Eye width against the transistors
+--------------------------------------
+
+The model's eye is wider than the transistors' on the same bits and codes, while the
+heights agree within 3%. The figures below were printed by ``compare`` in lane benches
+of commit fad19d1 (``tclsh bench/lane.tcl -corner C -tia build/layout/tia_lane.spice``,
+schematic blocks with the extracted TIA, 22 December 2026). The open span gives the
+first and last delay at which the eye is open.
+
+.. table:: Eye width of the model and the transistor lane, lane benches of commit fad19d1
+
+   ============================ ============== ============== ==============
+   figure                       tt             ss             ff
+   ============================ ============== ============== ==============
+   CTLE code, trim code         5, 257         6, 256         6, 256
+   eye height, model (mVppd)    427.80         356.08         574.15
+   eye height, lane (mVppd)     427.68         346.90         566.47
+   eye width, model (UI)        0.891          0.719          0.891
+   eye width, lane (UI)         0.859          0.656          0.875
+   open span, model (UI)        1.328 to 2.203 1.609 to 2.312 1.141 to 2.016
+   open span, lane (UI)         1.359 to 2.203 1.641 to 2.281 1.172 to 2.031
+   ============================ ============== ============== ==============
+
+The ss lane deck was run again with the CTLE output and the outputs of LA stages 1 and 2
+written as well, and the eye was measured at each node as the lane bench measures it.
+The model's CTLE output and the transistors' have the same eye, and LA stage 1 keeps
+its width. The width is lost in stages 2 and 3.
+
+.. table:: Eye along the LA at ss, the ss lane deck with its inner nodes written
+
+   ============================ ============ ========== ================
+   node                         height (mV)  width (UI) open span (UI)
+   ============================ ============ ========== ================
+   CTLE output, model           46.81        0.719      1.109 to 1.812
+   CTLE output, lane            46.35        0.719      1.109 to 1.812
+   LA stage 1 output, lane      83.86        0.719      1.219 to 1.922
+   LA stage 2 output, lane      185.24       0.656      1.422 to 2.062
+   LA output, lane              346.90       0.656      1.641 to 2.281
+   LA output, model             356.08       0.719      1.609 to 2.312
+   ============================ ============ ========== ================
+
+Two causes were found. The slicers kick back into the LA. A tanh-and-pole fit of the
+whole LA on that run's own CTLE and LA output waveforms leaves 21.4 mVrms, and its
+residual, folded on the UI, pulls the output toward zero by up to 37 mV from 0.03 to
+0.3 UI after each bit boundary. That is 0.08 to 0.35 UI after a slicer's internal clock
+edge, once its decision is taken, and it shuts the late end of the eye at ss. With the
+four slicers behind ideal unity buffers and the LA loaded by a fixed 150 fF a side (an
+analysis deck only), the residual fell to 5.3 mVrms with no phase holding more than
+4 mV of it, and the lane's eye was 372.6 mVppd and 0.688 UI wide. The rest is a delay
+of the later stages that depends on the data, which a fit of the same form on that
+run's waveforms does not reproduce (0.719 UI from one tanh and pole, 0.703 UI from three
+in cascade). It shows as the early end of the eye, 0.031 UI late at every corner, while at ff the
+lane's late end lies one step beyond the model's.
+
+Three changes to the model were tried at ss on these runs, and none is kept.
+
+.. table:: Changes to the limiter tried against the ss lane, schematic
+
+   ====================================================== ============ ============
+   change                                                 width (UI)   difference
+   ====================================================== ============ ============
+   none (one tanh and pole, characterisation's LA run)    0.719        0.063
+   a pole before the tanh as well, fitted on the          0.703        0.047
+   characterisation's LA run (2.20 and 2.24 GHz, 68.6 ps,
+   12.35 against 13.89 mVrms)
+   three stages of tanh and pole, each fitted on the      0.719        0.063
+   lane's own waveforms of its input and output
+   the folded pull of the slicers added to the output     0.688        0.031
+   at its phase in the UI
+   ====================================================== ============ ============
+
+The pole before the tanh also gave 0.875 UI at tt, 0.016 from the lane. The stage 2 fit
+of the cascade is linear (gain 2.25, pole 17.9 GHz, delay 61.8 ps) and leaves
+6.3 mVrms, most of it at the slicers' phase. The pull of the last row was measured on
+the lane it is compared with, and only the late end of the eye moved, so it stands as
+a measure of the kickback's share, not as a model. A model of the kickback needs the
+slicers' clock phase, which each CTLE code's table run sets at that code's own eye
+centre, and a characterisation run that records it. The difference stays on the
+pending list with these figures.
 
 11 Characterisation
 ===================
