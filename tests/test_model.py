@@ -306,19 +306,22 @@ def figures(text):
             (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
+def compare_with_lane(tmp_path, tree, capsys, time, signal):
+    lines = ["time v(xlane.slicer_inp) v(xlane.slicer_inn)"]
+    lines += [f"{t:.9e} {0.9 + v / 2:.9e} {0.9 - v / 2:.9e}" for t, v in zip(time, signal)]
+    (tmp_path / "lane.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "char.json").write_text(json.dumps(tree))
+    assert model.main(["compare", str(tmp_path / "char.json"), str(tmp_path / "lane.txt"),
+                       "--bits", "320", "--boost", "4", "--trim", "256"]) == 0
+    return figures(capsys.readouterr().out)
+
+
 @pytest.mark.parametrize("scale, error", [(1.25, 20.0), (0.8, 25.0)])
 def test_compare_against_a_scaled_copy_of_the_model(tmp_path, tree, capsys, scale, error):
     char = model.parse(tree)
     time, x = model.frontend(char, 4, 320)
     time_y, y, _ = model.limiter(char, 4, time, x, 0.0)
-    lines = ["time v(xlane.slicer_inp) v(xlane.slicer_inn)"]
-    lines += [f"{t:.9e} {0.9 + scale * v / 2:.9e} {0.9 - scale * v / 2:.9e}" for t, v in zip(time_y, y)]
-    (tmp_path / "lane.txt").write_text("\n".join(lines) + "\n")
-    (tmp_path / "char.json").write_text(json.dumps(tree))
-
-    assert model.main(["compare", str(tmp_path / "char.json"), str(tmp_path / "lane.txt"),
-                       "--bits", "320", "--boost", "4", "--trim", "256"]) == 0
-    result = figures(capsys.readouterr().out)
+    result = compare_with_lane(tmp_path, tree, capsys, time_y, scale * y)
     assert result["lane_eye_height_mv"] == pytest.approx(scale * result["model_eye_height_mv"], rel=1e-3)
     assert result["model_error_pct"] == pytest.approx(error, abs=0.02)
     assert result["phase_difference_ui"] == 0.0
@@ -341,15 +344,7 @@ def test_compare_counts_the_width_that_the_lane_loses(tmp_path, tree, capsys, si
     start = low - step / 2 if side == "early" else high - 3.5 * step
     phase = (time_y - start) % model.UI
     shut = phase < 4 * step
-    lane = np.where(shut, -1.2 * y, y)
-    lines = ["time v(xlane.slicer_inp) v(xlane.slicer_inn)"]
-    lines += [f"{t:.9e} {0.9 + v / 2:.9e} {0.9 - v / 2:.9e}" for t, v in zip(time_y, lane)]
-    (tmp_path / "lane.txt").write_text("\n".join(lines) + "\n")
-    (tmp_path / "char.json").write_text(json.dumps(tree))
-
-    assert model.main(["compare", str(tmp_path / "char.json"), str(tmp_path / "lane.txt"),
-                       "--bits", "320", "--boost", "4", "--trim", "256"]) == 0
-    result = figures(capsys.readouterr().out)
+    result = compare_with_lane(tmp_path, tree, capsys, time_y, np.where(shut, -1.2 * y, y))
     assert result["model_eye_width_ui"] == pytest.approx(found.width_ui, abs=1e-3)
     assert result["width_difference_ui"] == pytest.approx(4 / model.STEPS, abs=1e-3)
 
