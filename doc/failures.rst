@@ -635,3 +635,18 @@ gmin or source stepping completes, which is the case where ngspice abandons that
 attempt and solves the point by the next method. A singular matrix after the last
 completed stepping, or with no completed stepping, still fails the run, and so does
 every other error the runner knew.
+
+28 Boost search at ss after the tracking bias
+=============================================
+
+With the extracted TIA and the tracking bias, training kept CTLE code 6 at ss, whose
+span of 98 trim codes beat 92 at code 5 by more than the search's margin. Code 6 has the
+taller eye but the narrower one (model 0.641 UI against 0.766 UI at code 5), and the
+transistor lane's eye at ss fell from 0.672 to 0.656 UI (CI run of f6c1e3d). A
+neutralisation of 1.9 in LA stage 3 gave the same 0.656 UI. The table's decisions were
+judged over 0.1 UI either side of the eye centre, less than the 0.063 UI by which the
+model's eye is wider than the transistors' at ss (model document, section 10.2). The
+window is now 0.13 UI, so a code's span holds only trim offsets at which its eye stays
+open over 0.26 UI. Training then keeps code 5 at ss, and the ss lane gave 294.0 mVppd
+and 0.781 UI with no errors (lane bench on the working tree of 85d6e7c, extracted TIA).
+The codes at tt and ff are unchanged.

@@ -151,15 +151,24 @@ trim code 256, as a clock recovery that follows the eye would. The lane bench pl
 its clocks at the eye centre of the codes that training chose, found by a second model
 run at those codes.
 
-Each decision is taken at three instants, the eye centre and 0.1 UI either side of it.
+Each decision is taken at three instants, the eye centre and 0.13 UI either side of it.
 A sent 1 counts as 1 only where it is 1 at all three, and a sent 0 as 0 only where it
 is 0 at all three. A code's span in trim codes then holds only offsets at which its eye
-is open over 0.2 UI. Without the window the boost search judges height alone, and at ss
-it chooses code 6, whose eye is 202 mVppd high but 0.48 UI wide, over code 5 at
-179 mVppd and 0.64 UI (spans 78 and 69 against a margin of 4). With the window the
-spans are 56 and 62 and code 5 is kept. The window stands for the clock recovery's
-dither and the bench's placement error, and a wider window would trade more height for
-width.
+is open over 0.26 UI. Without the window the boost search judges height alone, and at ss
+it chose code 6, whose eye was 202 mVppd high but 0.48 UI wide, over code 5 at
+179 mVppd and 0.64 UI (spans 78 and 69 against a margin of 4, an earlier design). The
+window stands for the clock recovery's dither and the bench's placement error, and for
+the model's eye being wider than the transistors' (section 10.2).
+
+The window was 0.1 UI until the lane with the extracted TIA and the tracking bias kept
+code 6 at ss, whose model eye is 0.641 UI wide against 0.766 UI at code 5 (spans 98 and
+92), and the transistor lane's eye was 0.656 UI wide there. The model's eye is up to
+0.063 UI wider than the transistors', so the window was widened by about half of that
+on each side. With 0.13 UI the spans at ss are 88 and 85 and code 5 is kept, and the
+codes at tt and ff stay 5 and 6 (model runs on the characterisations of the lane benches
+of commit fad19d1). The ss lane at code 5 and trim code 257 gave 294.0 mVppd and
+0.781 UI with no errors, and the model's margin at 1e-12 went from 52.75 to 51.43 mV
+(lane bench at ss on the working tree of 85d6e7c with this window, extracted TIA).
 
 Because ``tanh`` and ``h_p`` are both increasing, ``y`` at every instant rises with
 the trim voltage, and each decision is 1 exactly above one voltage ``v*_n``. This
@@ -342,9 +351,9 @@ error-free trim codes that training measured on the table, are given below.
    ====== ======================= ======================= =======================
 
 The span follows the eye height more than the width. With the decisions taken over
-0.1 UI either side of the centre (section 5), code 5 is kept at ss with a span of 62
-against 56 at code 6, whose eye is 0.48 UI wide. At ff code 6 is kept, with a span of
-156 against 148, and its eye is 0.83 UI wide.
+0.1 UI either side of the centre, the window of that run (section 5), code 5 was kept
+at ss with a span of 62 against 56 at code 6, whose eye was 0.48 UI wide. At ff code 6
+was kept, with a span of 156 against 148, and its eye was 0.83 UI wide.
 
 10.1 Model against the transistors
 ----------------------------------

@@ -39,7 +39,7 @@ Q_1E12 = 7.034                    # Q at a bit error rate of 1e-12
 JITTER_RMS = 1e-12
 POLE_FLOOR = 1e-12                # pole kernel is cut where it falls below this
 BISECTIONS = 32                   # 30 pV over the trim range, about 1e-7 of a code
-PHASE_WINDOW_UI = 0.1             # table decisions hold from centre - this to centre + this
+PHASE_WINDOW_UI = 0.13            # table decisions hold from centre - this to centre + this
 LANES = ("victim", "aggressor_a", "aggressor_b")
 
 
