@@ -239,39 +239,39 @@ Each row measures what the definitions below say.
 3.1 Rows not met
 ----------------
 
-Every binding row is met in the CI run of d51fed2, after the TIA's second cut. The
-crosstalk closure is 9.05, 7.85 and 7.81% at tt, ss and ff on the extracted TIA
-(rufrx crosstalk bench, section 4), and the TIA's own bandwidth 1.284, 1.004 and
-1.555 GHz, so its configuration ends SIGNOFF PASS. The noise at ss keeps 7 nArms
-(443.0 against 450).
+Every binding row is met in the CI run of c2a1f64, after the tracking bias, the TIA's
+servoed sink foot and the flip table's phase window of 0.13 UI. At ss the noise keeps
+7 nArms (443.0 against 450), the TIA's bandwidth 7 MHz (1.007 GHz) and the least
+headroom 2.5 mV (52.5 mV). Training keeps CTLE code 5 at ss, whose eye is 294.0 mVppd
+high and 0.781 UI wide.
 
-The stretch row ``margin_1e12`` is met: at ss the model estimates 58.5 mV with the
+The stretch row ``margin_1e12`` is met: at ss the model estimates 51.4 mV with the
 noise that it assumes from the noise bench and 1 ps rms of clock jitter. It is an
 estimate, not a measured rate.
 
 The stretch row ``overload`` is printed and gates nothing. The lane at 1.6 mApp makes
-40 bit errors of 135 at ss, because the swing of 0.8 mA either way of the mean turns
+40 bit errors of 141 at ss, because the swing of 0.8 mA either way of the mean turns
 the TIA's common-gate device off on ones and drives the input to the pad's ESD diode
 (rufrx overload at 1.6 mApp). Designs of an input clamp and a wider sink loop met the
 row on the schematic of an unlanded branch and are not in the lane (section 6 of that
 document).
 
-One planted fault is not caught. The CTLE's degeneration resistor drawn a decade
-long halves the model's long-run eye at ss, to 153.6 mVppd, but no longer takes it
-under the row's 150 mVppd, because the TIA's second cut widened the eye. It stands in
-the pending list. The five rows of the logic's stock OpenROAD flow are met, with the
-worst hold slack 0.069 ns at the fast corner (rufrx logic, section 7). The pending list
-also holds the crossed corners, which are run outside sign-off (rufrx crossed
-corners).
+Every planted fault is caught. The CTLE's degeneration resistor drawn a decade long
+takes the model's long-run eye at ss to 148.85 mVppd, under the row's 150. The five
+rows of the logic's stock OpenROAD flow are met, with the worst hold slack 0.069 ns at
+the fast corner (rufrx logic, section 7). The pending list holds the project's own
+budgets that are missed: the model's eye width against the transistors' (0.031, 0.047
+and 0.016 UI at tt, ss and ff against 0.03, rufrx bit-by-bit model, section 10.2), and the
+booster's load and the slicer's offset sigma at the crossed corners, which are run
+outside sign-off (rufrx crossed corners).
 
 3.2 Release verdict
 -------------------
 
-Only a last line of SIGNOFF PASS is signed off, so the lane is not released. In the
-CI run of d51fed2 the TIA's configuration ended SIGNOFF PASS. The lane's configuration
-ended SIGNOFF FAIL on one item, the planted CTLE fault that the model's eye row no
-longer catches; with that item in the pending list, it ends SIGNOFF OPEN. That fault
-and the crossed corners are what stand between the lane and a release.
+Only a last line of SIGNOFF PASS is signed off. In the CI run of c2a1f64 both the
+TIA's configuration and the lane's ended SIGNOFF PASS, with every specification row
+met at tt, ss and ff and every planted fault caught. The items of the pending list are
+the project's own budgets and the crossed corners, which the sign-off does not judge.
 
 4 Energy
 ========

@@ -468,8 +468,11 @@ of the cascade is linear (gain 2.25, pole 17.9 GHz, delay 61.8 ps) and leaves
 the lane it is compared with, and only the late end of the eye moved, so it stands as
 a measure of the kickback's share, not as a model. A model of the kickback needs the
 slicers' clock phase, which each CTLE code's table run sets at that code's own eye
-centre, and a characterisation run that records it. The difference stays on the
-pending list with these figures.
+centre, and a characterisation run that records it. With the phase window of section 5
+at 0.13 UI, training keeps code 5 at ss, and the CI run of c2a1f64 printed differences
+of 0.031, 0.047 and 0.016 UI at tt, ss and ff (``width_difference_ui``, model eye 0.891,
+0.828 and 0.891 UI against 0.859, 0.781 and 0.875). The difference stays on the pending
+list with these figures.
 
 11 Characterisation
 ===================

@@ -57,25 +57,27 @@ orange. The lane's datasheet is doc/datasheet.rst.
 
 ## 3 Results
 
-The TIA's second cut (crosstalk cancellation between lanes, bandwidth at the drain
-node, a compact redraw) changed the lane's front end after the tables of this section
-were made. Its CI run on a clean clone of d51fed2 gave the figures below, extracted TIA
-unless marked model; the full table of rows is in doc/datasheet_rows.rst, generated
-from that run.
+The tracking bias, the TIA's servoed sink foot and the flip table's wider phase window
+changed the lane after the second table of this section was made. The CI run on a clean
+clone of c2a1f64 gave the figures below, extracted TIA unless marked model. The full
+table of rows is in doc/datasheet_rows.rst, generated from that run.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | bit errors, of bits compared | 0 of 144 | 0 of 136 | 0 of 144 | 0, at least 127 |
-| inner eye height at the slicer inputs (mVppd) | 477 | 355 | 626 | at least 150 |
-| eye width at the slicer inputs (UI) | 0.844 | 0.672 | 0.859 | at least 0.6 |
-| crosstalk closure at the CTLE output (%) | 9.05 | 7.85 | 7.81 | at most 25 |
-| input-referred noise, code 4 (nArms) | 420 | 443 | 380 | at most 450 |
-| TIA bandwidth (GHz) | 1.284 | 1.004 | 1.555 | at least 1.0 (project) |
-| energy (pJ/bit) | 4.73 |  |  | at most 16 at tt |
-| long-run eye height, 32768 bits (mVppd, model) | 455 | 311 | 621 | at least 150 |
-| margin at 1e-12, 1 ps rms jitter (mV, model) | 143 | 59 | 207 | at least 0 (stretch) |
-| least saturation margin (mV) | 91 | 53 | 74 | at least 50 (project) |
-| overload, bit errors at 1.6 mApp | | 40 of 135 | | 0 (stretch) |
+| CTLE code, trim code that training chose | 5, 257 | 5, 257 | 6, 257 |  |
+| inner eye height at the slicer inputs (mVppd) | 428 | 294 | 566 | at least 150 |
+| eye width at the slicer inputs (UI) | 0.859 | 0.781 | 0.875 | at least 0.6 |
+| model's eye width less the transistors', same bits (UI) | 0.031 | 0.047 | 0.016 | at most 0.03 (project, pending) |
+| crosstalk closure at the CTLE output (%) | 9.12 | 7.79 | 7.82 | at most 25 |
+| input-referred noise, code 4 (nArms) | 418 | 443 | 376 | at most 450 |
+| TIA bandwidth (GHz) | 1.282 | 1.007 | 1.555 | at least 1.0 (project) |
+| energy (pJ/bit) | 4.90 |  |  | at most 16 at tt |
+| long-run eye height, 32768 bits (mVppd, model) | 413 | 265 | 565 | at least 150 |
+| long-run eye width, 32768 bits (UI, model) | 0.859 | 0.766 | 0.891 |  |
+| margin at 1e-12, 1 ps rms jitter (mV, model) | 124 | 51 | 184 | at least 0 (stretch) |
+| least saturation margin (mV) | 90 | 53 | 113 | at least 50 (project) |
+| overload, bit errors at 1.6 mApp | | 40 of 141 | | 0 (stretch) |
 
 The figures below, and the rest of this section, come from the sign-off run that
 `.ci/run` made on a clean clone of 90961be (every bench at every corner), with the
@@ -174,24 +176,23 @@ run gives:
 
 The overload bench trains the lane at ss at the normal photocurrent and then runs it
 at 1.6 mApp (0.18 to 1.78 mA) over 188 bits (`make overload`, doc/overload.rst). The
-stretch row misses with 29 bit errors of 135 compared: the swing of 0.8 mA either way
+stretch row misses with 40 bit errors of 141 compared (CI run of c2a1f64): the swing of 0.8 mA either way
 of the mean turns the TIA's common-gate device off on ones and drives the input to the
 pad's ESD diode at 1.82 V. An input clamp with a wider sink loop would be needed, and
 is not designed. The row gates nothing.
 
-Not every item is met. `signoff/pending` lists each open item with its reason. After
-the TIA's second cut every binding row is met (CI run of d51fed2), and one planted
-circuit fault is no longer caught: the CTLE's degeneration drawn a decade long halves
-the model's eye at ss but leaves it at 153.6 mVppd, above the row. The crossed corners
-miss the headroom row at ss_bcs, ff_hot_low and ff_wcs, and the noise at ff_hot_low on
-the schematic (doc/crossed.rst). The stretch row overload is printed and missed at ss.
-The lane's datasheet, with every row, its source and run, the energy split by block and
-the plots, is doc/datasheet.rst.
+Not every item is met. `signoff/pending` lists each open item with its reason. Every
+binding row is met in the CI run of c2a1f64, and every planted fault is caught. The
+model's eye is up to 0.047 UI wider than the transistors' against the project's 0.03
+(doc/model.rst, section 10.2). At the crossed corners the booster's load drop misses its
+0.2 V budget at ss_cold and ss_bcs, and the slicer's offset sigma its 3 mV budget at
+ff_hot_low, on the schematic (doc/crossed.rst). The stretch row overload is printed and
+missed at ss. The lane's datasheet, with every row, its source and run, the energy
+split by block and the plots, is doc/datasheet.rst.
 
-Only a last line of `SIGNOFF PASS` is signed off, and the lane is not released. In
-the CI run of d51fed2 the TIA ended `SIGNOFF PASS` and the lane `SIGNOFF FAIL` on the
-uncaught fault alone, which now stands in `signoff/pending`, so `.ci/run` ends
-`SIGNOFF OPEN` for the lane.
+Only a last line of `SIGNOFF PASS` is signed off. In the CI run of c2a1f64 both the
+TIA's configuration and the lane's ended `SIGNOFF PASS`. The items of the pending list
+are the project's own budgets and the crossed corners, which `signoff` does not judge.
 
 ## 4 Operating point
 
@@ -217,11 +218,11 @@ script, `layout/tia.tcl` (`make layout`), and signed off alone in `signoff/tia.t
 (doc/layout.rst). The halves mirror each other about a vertical axis, each from its
 input at the outer edge to its follower at the axis, with the fast nets local and the
 large capacitors and long gate resistors at the bottom edge. The cell covers
-30,073 um² (`tia.area_um2`). In the CI run of d51fed2:
+39,213 um² (`tia.area_um2`). In the CI run of c2a1f64:
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth with pad, ESD and junction (GHz, extracted) | 1.284 | 1.004 | 1.555 | at least 1.0 (project) |
+| bandwidth with pad, ESD and junction (GHz, extracted) | 1.282 | 1.007 | 1.555 | at least 1.0 (project) |
 
 The configuration also checks DRC in the kit's KLayout deck (no violation), LVS against
 `spice/tia.sp` (a match), and a planted layout fault, the bulk pads' first vias left
@@ -262,14 +263,12 @@ what it needs too:
 
     make check
 
-`.ci/run` checks for the tools and runs `make check`. The run of 90961be took 37.8
-minutes (2268 s) on 8 cores, against the 40 minutes budgeted and the 30 aimed at, and
-its benches and faults added up to 3.26 CPU hours against 5 (doc/signoff_time.rst,
-which gives the whole CPU table). The run of 5dfd584 had taken 80 minutes and 7.37 CPU
-hours. The lane bench takes about 20 minutes a corner with its training, at 3.2 to 3.5
-CPU s a bit with every core busy, and sets the wall time with the overload bench and the
-flow, which start about 21 minutes in. The 60 offset samples cost 2901 CPU s, 41 to 63 s
-each. `make check` ends with the CPU table and fails when a bench printed no CPU time.
+`.ci/run` checks for the tools and runs `make check`. The run of c2a1f64 took 29.1
+minutes (1747 s) on 8 cores, with a slicer study of 3 simulations sharing the machine,
+against the 40 minutes budgeted and the 30 aimed at, and its benches and faults added
+up to 2.44 CPU hours (`make check` prints the whole CPU table). The lane bench costs
+about 11 CPU minutes a corner with its training, 2.4 to 2.6 CPU s a bit with every core
+busy. The 60 offset samples cost 1984 CPU s, 33 s each on average. `make check` ends with the CPU table and fails when a bench printed no CPU time.
 Other targets are
 `make model` (characterisation and model at typical), `make logic` (the logic bench),
 `make logic-synth`, `make flow` (the logic through the stock OpenROAD flow, doc/logic.rst,
