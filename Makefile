@@ -134,10 +134,10 @@ datasheet:
 	    --config signoff/rufrx.toml --config signoff/tia.toml --run "$(RUN)" --output doc/datasheet_rows.rst
 
 # one 40-bit lane transient at typical with a supply source a block, at the
-# codes and clock phase that training chose at tt in the sign-off run of 86a3b71
+# codes and clock phase that training chose at tt in the CI run of c2a1f64
 ENERGY_BOOST ?= 5
 ENERGY_TRIM ?= 257
-ENERGY_PHASE_NS ?= 0.6654
+ENERGY_PHASE_NS ?= 0.6505
 ENERGY_DIR ?= build/energy
 energy:
 	tclsh bench/energy.tcl -corner tt -bits 40 -boost $(ENERGY_BOOST) -trim $(ENERGY_TRIM) \
