@@ -295,9 +295,9 @@ The model leaves out the following, so its figures can differ from the transisto
   LA output toward zero once a UI, by 15 to 18% of its mean at 0.24 to 0.36 UI after
   the clock pin's edge, which is after the slicer has sampled. This is most of the
   limiter fit's residual (a fit with a periodic gain beside it leaves 15.5 mVrms at ff,
-  over all groups). The same pull shuts the late end of the transistors' eye at ss,
-  and the later LA stages delay some transitions more than one tanh and pole do, so
-  the model's eye is 0.016 to 0.063 UI wider (section 10.2).
+  over all groups). The later LA stages, under the slicers' load, delay some
+  transitions more than one tanh and pole do, and with the kickback this makes the
+  model's eye 0.016 to 0.063 UI wider (section 10.2).
 - The sink loop's recovery beyond the record (section 2.1), and supply and substrate
   coupling between lanes, which the AC analyses do not see.
 - Clock jitter in the eye. Jitter enters only the margin, at 1 ps rms.
@@ -432,18 +432,22 @@ its width. The width is lost in stages 2 and 3.
    LA output, model             356.08       0.719      1.609 to 2.312
    ============================ ============ ========== ================
 
-Two causes were found. The slicers kick back into the LA. A tanh-and-pole fit of the
-whole LA on that run's own CTLE and LA output waveforms leaves 21.4 mVrms, and its
-residual, folded on the UI, pulls the output toward zero by up to 37 mV from 0.03 to
-0.3 UI after each bit boundary. That is 0.08 to 0.35 UI after a slicer's internal clock
-edge, once its decision is taken, and it shuts the late end of the eye at ss. With the
-four slicers behind ideal unity buffers and the LA loaded by a fixed 150 fF a side (an
-analysis deck only), the residual fell to 5.3 mVrms with no phase holding more than
-4 mV of it, and the lane's eye was 372.6 mVppd and 0.688 UI wide. The rest is a delay
-of the later stages that depends on the data, which a fit of the same form on that
-run's waveforms does not reproduce (0.719 UI from one tanh and pole, 0.703 UI from three
-in cascade). It shows as the early end of the eye, 0.031 UI late at every corner, while at ff the
-lane's late end lies one step beyond the model's.
+The slicers kick back into the LA. A tanh-and-pole fit of the whole LA on that run's
+own CTLE and LA output waveforms leaves 21.4 mVrms, and its residual, folded on the UI,
+pulls the output toward zero by up to 37 mV from 0.03 to 0.3 UI after each bit
+boundary. That is 0.08 to 0.35 UI after a slicer's internal clock edge, once its
+decision is taken. With the four slicers behind ideal unity buffers and the LA loaded
+by a fixed 150 fF a side (an analysis deck only), the residual fell to 5.3 mVrms with
+no phase holding more than 4 mV of it, and the lane's eye was 372.6 mVppd and 0.688 UI
+wide. That deck also lightened the load, however. A replay of LA stages 2 and 3 from the
+same lane with a fixed 300 fF a side, about the slicers' mean input capacitance, was
+open only about 4 ps longer than with the clocked slicers (rufrx slicer kickback,
+attempt 1). The kickback and the slicers' changing load therefore cost about 0.01 UI
+at ss, and most of the difference is a delay of the later stages under the slicers'
+load that depends on the data, which a fit of the same form on the lane's waveforms does
+not reproduce (0.719 UI from one tanh and pole, 0.703 UI from three in cascade). It shows
+as the early end of the eye, 0.031 UI late at every corner, while at ff the lane's late
+end lies one step beyond the model's.
 
 Three changes to the model were tried at ss on these runs, and none is kept.
 
@@ -459,7 +463,7 @@ Three changes to the model were tried at ss on these runs, and none is kept.
    three stages of tanh and pole, each fitted on the      0.719        0.063
    lane's own waveforms of its input and output
    the folded pull of the slicers added to the output     0.688        0.031
-   at its phase in the UI
+   at its phase in the UI (a measure, not a model)
    ====================================================== ============ ============
 
 The pole before the tanh also gave 0.875 UI at tt, 0.016 from the lane. The stage 2 fit
