@@ -436,3 +436,95 @@ and the one on the cost of sign-off in the second.
        63 CPU s by leaving the demultiplexers out and by clocks that set no
        breakpoints, with the slicers still clocked through every code.
      - CPU table printed by ``make check``; CI run of 90961be, 3.26 CPU hours, every row re-measured at tt, ss and ff; the overload bench started 21 minutes in and took 11 (rufrx sign-off time, sections 3 and 5)
+
+6 Review of the second cut as landed
+====================================
+
+The landed second cut was run again from a clean clone, its ss waveforms were read, and
+the trained lane was run at ss on variants of the detector, the package and the
+stimulus. The findings and their state are given below. An entry marked open has no
+fix in the lane yet.
+
+.. list-table:: Findings of the review of the second cut as landed
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The CTLE's degeneration resistor drawn a decade long left the model's long-run
+       eye at 153.6 mVppd at ss, above the row's 150, so no circuit fault moved a
+       row of the model.
+     - serious
+     - With the tracking bias and the TIA's servoed foot the same fault takes the
+       model's eye at ss to 148.85 mVppd, and the row catches it again. A second
+       circuit slip whose effect exceeds a model row's margin at every corner is open.
+     - fault ctle_degeneration_decade on ``model_eye_height``, caught in the CI run of
+       c2a1f64
+   * - L2
+     - The model's eye was 0.047 UI wider than the transistors' at tt and ss and
+       0.032 at ff, while the heights agreed.
+     - serious
+     - The lane bench prints ``width_difference_ui`` beside both widths. Traced along
+       the LA at ss, the front end and LA stage 1 match, and the width is lost in
+       stages 2 and 3 under the slicers' load, with the slicers' kickback worth about
+       0.01 UI. Three limiter changes and one slicer change were tried and not kept.
+       Open at 0.031, 0.047 and 0.016 UI against 0.03, on the pending list.
+     - lane bench at every corner, CI run of c2a1f64; rufrx bit-by-bit model, section
+       10.2; rufrx slicer kickback, attempt 1
+   * - L3
+     - One PRBS7 period of the transistor lane hides the long run's narrower eye at
+       ss (0.625 UI in the model, near 0.58 UI less the model's optimism).
+     - serious
+     - Training now judges each code's span over 0.13 UI either side of the eye
+       centre and keeps CTLE code 5 at ss, whose long-run eye is 0.766 UI wide in the
+       model and whose lane eye is 0.781 UI wide. The long-run width row is open.
+     - model bench at every corner, CI run of c2a1f64; rufrx design failures,
+       section 28
+   * - L4
+     - Margins on the slow side are a few percent, and the CTLE gives 194 of the
+       443 nArms at ss at code 4 and 1.57 of 4.6 pJ/bit at tt.
+     - moderate
+     - Open. In the CI run of c2a1f64 the noise at ss is 443.0 nArms, the TIA's
+       bandwidth 1.007 GHz and the least headroom 52.5 mV. The CTLE draws 3.46 mA,
+       1.66 pJ/bit at tt (make energy on c2a1f64).
+     - noise bench at every corner and energy by block at tt
+   * - L5
+     - The README's results came from two trees.
+     - minor
+     - Its first table comes from the CI run of c2a1f64. The second table and the
+       eye plots still come from the first cut, so the finding is open.
+     - README, section 3
+
+7 Review of the third cut and the array
+=======================================
+
+Two findings of the review of the third cut concern the lane alone, and their state is
+given below.
+
+.. list-table:: Findings of the review of the third cut on the lane
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A3
+     - The model's width error does not follow the TIA's bandwidth, so a change of
+       bias moves the model and the transistors alike and cannot remove it.
+     - serious
+     - The tracking bias left the difference at 0.031 UI at tt and 0.016 UI at ff,
+       and at ss it is 0.047 UI at code 5. The width-difference row and the long-run
+       width row less the measured difference are open.
+     - lane bench ``width_difference_ui`` at every corner, CI run of c2a1f64
+   * - A4
+     - A CTLE scaled in impedance trades noise power one for one against current, so
+       neither 130 nArms at ss nor 1.2 pJ/bit at tt is reached by scaling.
+     - moderate
+     - Open. The CTLE's noise is to be split by device group before any change.
+     - noise bench at ss and energy by block at tt
