@@ -10,7 +10,7 @@ CONFIGS := signoff/tia.toml signoff/rufrx.toml
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: check setup test signoff lane model logic logic-synth flow cases model-cases standin oppoint boost-sweep bondwire plots datasheet energy crossed layout extracted layout-plot overload clean
+.PHONY: check setup test signoff lane model logic logic-synth flow cases model-cases standin oppoint boost-sweep bondwire plots datasheet energy noise-split crossed layout extracted layout-plot overload clean
 
 # tests beside the sign-off, then the list of what is open and the CPU table;
 # the tests print last. The tests run pytest directly, because the set-up has
@@ -142,6 +142,19 @@ ENERGY_DIR ?= build/energy
 energy:
 	tclsh bench/energy.tcl -corner tt -bits 40 -boost $(ENERGY_BOOST) -trim $(ENERGY_TRIM) \
 	    -phase $(ENERGY_PHASE_NS) -dir $(ENERGY_DIR)
+
+# front-end noise by device group and the CTLE's currents by branch at every
+# corner, on the extracted TIA
+noise-split: extracted
+	mkdir -p build/noise_split
+	@status=0; pids=""; \
+	for corner in ss tt ff; do \
+	    tclsh bench/noise_split.tcl -corner $$corner -dir build/noise_split/$$corner \
+	        -tia build/layout/tia_lane.spice > build/noise_split/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in ss tt ff; do echo "== $$corner"; cat build/noise_split/$$corner.log; done; \
+	exit $$status
 
 # block benches at the four crossed corners and the trained lane where LANES says,
 # outside CI, with the extracted TIA in the lane, noise and operating-point runs as
