@@ -507,3 +507,70 @@ stage 2 peaked 1.2 dB at ss and 1.73 dB at ss_cold, and the LA's bandwidth at ss
 for 6% of bandwidth at ss, and the lane at ss gave the same eye width at both
 neutralisations (0.656 UI over 136 bits, 350 and 362 mVppd, lane benches on the work
 tree of a93467f with the extracted TIA of 248a2d5).
+
+9 CTLE noise by device group
+============================
+
+The CTLE's noise is split by device group from the noise bench's own terms, on the same
+deck, band and code (1 MHz to 1.75 GHz at CTLE code 4, rufrx input-referred noise,
+section 1). The integrated output noise of every device, as ngspice reports it, is summed
+in power within its group and divided by the transimpedance at 100 MHz, so the groups
+add in power to the input-referred total. Groups are listed by device name in
+``bench/noise_split.tcl``, and a device with a noise term in no group, or in two, fails
+the run. The figures below come from ``make noise-split`` on commit 6c464bb, with the
+extracted TIA and schematic blocks. The groups add to 442.97, 417.63 and 375.85 nArms
+at ss, tt and ff, within 0.02% of the bench's trapezoid figures of the same run
+(443.01, 417.68 and 375.92 nArms), which are those of the CI run of c2a1f64.
+
+Currents are taken from an operating point of the same deck at tt, each branch where it
+leaves the CTLE to vss, and energy is that current times 1.2 V over 2.5 Gb/s. The pair,
+cascodes, loads, degeneration resistor and bank draw no current of their own, because
+they carry the current of the tails and the trim devices. Of that current, 2.255 mA
+enters through the bleed sources and 1.068 mA through the loads. The mirror diode's
+50 uA comes from the bias block. The branches add to 3.463 mA, the CTLE's current of
+section 4. The table below gives each group's noise, its share of the CTLE's noise
+power at ss, and its current.
+
+.. table:: Noise by device group at CTLE code 4, make noise-split (extracted TIA)
+
+   ================ ================================ ======= ======= ======= ========= ======= ========
+   group            devices                          ss      tt      ff      share     current energy
+                                                     (nArms) (nArms) (nArms) at ss (%) at tt   at tt
+                                                                                       (mA)    (pJ/bit)
+   ================ ================================ ======= ======= ======= ========= ======= ========
+   tails            xmtailp, xmtailn                 112.9   114.6   117.3   33.5      2.543   1.221
+   bleed            xmbleedp, xmbleedn,              106.7   103.6   102.4   29.9      0.058   0.028
+                    xmbleeddiode, xmbleedsink
+   loads            xrloadp, xrloadn                 65.6    59.0    54.6    11.3
+   trim             xmcmp, xmcmn                     60.6    62.7    64.8    9.7       0.780   0.375
+   degeneration     xrdeg                            51.8    48.4    45.9    7.1
+   pair             xmpairp, xmpairn                 43.0    36.0    30.5    4.9
+   cascodes         xmcasp, xmcasn                   27.4    21.9    18.0    2.0
+   boost bank       xc1p to xc7n, xs1 to xs7,        24.5    18.9    15.3    1.6
+                    xrbias1a to xrbias7b
+   common-mode loop xrsensep, xrsensen, xrreftop,    7.9     7.5     7.6     0.2       0.081   0.039
+                    xrrefbot, the five xmota,
+                    xmcmsource, xmcmdiode, xccomp
+   mirror diode     xmbias                           3.1     3.3     3.4     0.0
+   decoder          xsinv, xst, xsb01, xsn01 (44)    0.6     0.4     0.3     0.0       0.000   0.000
+   CTLE             all of the above                 195.1   189.3   187.3   100       3.463   1.662
+   TIA              xafe.xtia                        397.0   371.6   325.2
+   pads             xafe.xpad, xafe.xpaddummy        21.2    21.1    18.5
+   aggressor lanes  xaggressor_a, xaggressor_b       8.5     8.8     7.6
+   bias             xbias                            5.2     5.2     5.2
+   LA               xafe.xla                         2.2     1.4     0.8
+   bond wires       xwires                           1.3     1.4     1.4
+   slicers          xslicer0 to xslicer3, rclock     0.0     0.0     0.0
+   total                                             443.0   417.6   375.9
+   ================ ================================ ======= ======= ======= ========= ======= ========
+
+The tails and the bleed sources give 63% of the CTLE's noise power at ss, and 73% with
+the trim devices, which are current sources on the same source nodes as the tails.
+Each tail and trim device sits on one side, with the degeneration resistor between the
+sides, so its noise current reaches the output differentially. One tail under split
+degeneration (half of xrdeg to a shared tail node on each side) would make the tails'
+and trim devices' noise common to both sides for the same current, at the cost of the
+headroom that the degeneration's DC drop takes. The bleed sources already run at a
+gm/Id of 4, and their noise power at a given current goes with gm/Id, so a lower gm/Id
+in the headroom that the bias step frees would lower it further. None of these changes
+has been simulated.

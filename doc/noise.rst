@@ -52,7 +52,8 @@ alone, without the CPU time. The bench prints the figures below.
    ======================= ======= ============================================================
 
 The deck also writes the integrated term of every device to ``noise_terms.raw`` in
-its run folder.
+its run folder. ``make noise-split`` sums these terms by device group at ss, tt and ff
+(rufrx receive lane datasheet, section 9).
 
 3 Results
 =========
