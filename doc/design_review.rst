@@ -526,5 +526,10 @@ given below.
      - A CTLE scaled in impedance trades noise power one for one against current, so
        neither 130 nArms at ss nor 1.2 pJ/bit at tt is reached by scaling.
      - moderate
-     - Open. The CTLE's noise is to be split by device group before any change.
-     - noise bench at ss and energy by block at tt
+     - The CTLE's noise is split by device group on the noise bench's own terms. At ss
+       it gives 195.1 of 443.0 nArms at code 4, and the tails and bleed sources give
+       63% of its noise power, the tails carrying 2.543 of its 3.463 mA. The change
+       that lowers noise per unit of current is named there and not yet simulated, so
+       the finding is open.
+     - ``make noise-split`` on 6c464bb (rufrx datasheet, section 9); energy by block
+       at tt
