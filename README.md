@@ -266,7 +266,9 @@ what it needs too:
 `.ci/run` checks for the tools and runs `make check`. The run of c2a1f64 took 29.1
 minutes (1747 s) on 8 cores, with a slicer study of 3 simulations sharing the machine,
 against the 40 minutes budgeted and the 30 aimed at, and its benches and faults added
-up to 2.44 CPU hours (`make check` prints the whole CPU table). The lane bench costs
+up to 2.44 CPU hours (`make check` prints the whole CPU table). The run of 20aaeec,
+which adds the noise-split tests and changes no circuit, took 26.2 minutes (1573 s) and
+2.45 CPU hours with the machine to itself, and gave the same row figures. The lane bench costs
 about 11 CPU minutes a corner with its training, 2.4 to 2.6 CPU s a bit with every core
 busy. The 60 offset samples cost 1984 CPU s, 33 s each on average. `make check` ends with the CPU table and fails when a bench printed no CPU time.
 Other targets are
