@@ -146,13 +146,7 @@ proc current {instance} {
 }
 
 set control ".control\nop\n"
-foreach {branch names} $branches {
-    set terms {}
-    foreach name $names { lappend terms [current $name] }
-    append control "let current_$branch = ([join $terms { + }]) * 1e3\n"
-    append control "echo \"current_${branch}_ma = \$&current_$branch\"\n"
-}
-foreach {name names} [list vdd $supplied bleedsources {xmbleedp xmbleedn} loads {xrloadp xrloadn}] {
+foreach {name names} [concat $branches [list vdd $supplied bleedsources {xmbleedp xmbleedn} loads {xrloadp xrloadn}]] {
     set terms {}
     foreach instance $names { lappend terms [current $instance] }
     append control "let current_$name = ([join $terms { + }]) * 1e3\n"
