@@ -56,6 +56,7 @@ foreach line [split $text \n] {
         puts "longrun_[string map {model_ {}} $name] = $value"
     }
 }
+set longrun [figures $text]
 
 # ------------------------------------------------------------------------------
 # logic on the model's table
@@ -86,6 +87,19 @@ set placement [figures [analyse model run $json --dir [file join $dir placement]
     --boost $boost_code --trim $trim_code --bits 1024]]
 set phase [expr {[dict get $placement clock_phase_ns] * 1e-9}]
 
+# The width rows take the long run at the codes that the logic chose, so the
+# model's own training is rerun only where the logic differs from it.
+foreach name {boost_code trim_code eye_width_ui} {
+    if {![dict exists $longrun $name]} {
+        puts stderr "lane.tcl: the model's long run printed no $name"
+        exit 1
+    }
+}
+if {[dict get $longrun boost_code] != $boost_code || [dict get $longrun trim_code] != $trim_code} {
+    set longrun [figures [analyse model run $json --dir [file join $dir longrun_chosen] \
+        --boost $boost_code --trim $trim_code]]
+}
+
 # ------------------------------------------------------------------------------
 # whole lane
 # ------------------------------------------------------------------------------
@@ -109,5 +123,6 @@ puts "clock_phase_ns = [format %.4f [expr {$phase * 1e9}]]"
 # ------------------------------------------------------------------------------
 
 puts [analyse model compare $json [file join $dir lane.txt] \
-    --boost $boost_code --trim $trim_code --bits $lane_bits]
+    --boost $boost_code --trim $trim_code --bits $lane_bits \
+    --longrun-width [dict get $longrun eye_width_ui]]
 puts [format "bench_cpu_s = %.1f" [spice::process_cpu]]

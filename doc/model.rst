@@ -125,7 +125,10 @@ its offset ``o_k``. The inner eye height and width at the slicer input are found
 the lane bench, with the same function and over the same delays (0 to 6 UI after the
 bit's start at the source, in steps of UI/64, bits from 36 on): the height at a delay
 is the lowest 1 less the highest 0, the best phase has the largest height, and the
-width is the run of open delays around it. The eye centre is the middle of that run.
+width is the run of open delays around it. At each end of the run the edge is placed
+where the height, taken as linear between the last open delay and the next shut one,
+crosses zero, so a width is not rounded to whole steps. The eye centre is the middle
+of the run of open delays.
 The slicer offsets do not enter the eye.
 
 The clock phase that the lane bench applies to ``clk0`` puts slicer 0's decision on
@@ -475,8 +478,16 @@ slicers' clock phase, which each CTLE code's table run sets at that code's own e
 centre, and a characterisation run that records it. With the phase window of section 5
 at 0.13 UI, training keeps code 5 at ss, and the CI run of c2a1f64 printed differences
 of 0.031, 0.047 and 0.016 UI at tt, ss and ff (``width_difference_ui``, model eye 0.891,
-0.828 and 0.891 UI against 0.859, 0.781 and 0.875). The difference stays on the pending
-list with these figures.
+0.828 and 0.891 UI against 0.859, 0.781 and 0.875).
+
+Those widths counted whole steps of UI/64, 0.0156 UI, so a difference under the
+project's 0.03 UI could only be one step. The edges are now interpolated as section 4
+gives. ``compare`` on the lane waveforms and characterisations of the clean-clone CI run
+of a1defe8 (the same circuits and figures as c2a1f64) then gives 0.0299, 0.0443 and
+0.0199 UI at tt, ss and ff (model eye 0.890, 0.827 and 0.896 UI against 0.860, 0.782 and
+0.876). The rounding took about one step off or on at each corner, and the miss at ss
+is the delay of LA stages 2 and 3 above, not the measure. The width rows take this
+measure, and the model_width row stays on the pending list at ss.
 
 11 Characterisation
 ===================

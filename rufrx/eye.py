@@ -15,6 +15,20 @@ class Eye:
     centre_delay: float # delay from bit start to the middle of the open span, s
 
 
+def edge(heights, index, side):
+    """Where the eye shuts beyond its last open delay index, in steps.
+
+    The height is taken as linear between the open delay and the next closed
+    one, so a width is not rounded to whole steps. At the end of the span the
+    eye is counted half a step beyond its last open delay.
+    """
+    beyond = index + side
+    if not 0 <= beyond < len(heights):
+        return index + side / 2
+    fraction = heights[index] / (heights[index] - heights[beyond])
+    return index + side * fraction
+
+
 def inner_eye(time, signal, bits, ui, first, last, span_ui=8, steps=64):
     """Inner eye of signal against the bits sent, over bits first to last - 1.
 
@@ -46,7 +60,7 @@ def inner_eye(time, signal, bits, ui, first, last, span_ui=8, steps=64):
             low -= 1
         while high < len(heights) - 1 and heights[high + 1] > 0:
             high += 1
-        width = (high - low + 1) * step / ui
+        width = (edge(heights, high, +1) - edge(heights, low, -1)) * step / ui
     else:
         width = 0.0
     return Eye(height=float(heights[best]),

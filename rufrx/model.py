@@ -621,7 +621,10 @@ def compare(arguments):
     print(f"model_error_pct = {error:.2f}")
     print(f"model_eye_width_ui = {model_eye.width_ui:.3f}")
     print(f"lane_eye_width_ui = {lane_eye.width_ui:.3f}")
-    print(f"width_difference_ui = {abs(model_eye.width_ui - lane_eye.width_ui):.3f}")
+    difference = abs(model_eye.width_ui - lane_eye.width_ui)
+    print(f"width_difference_ui = {difference:.3f}")
+    if arguments.longrun_width is not None:
+        print(f"longrun_width_less_difference_ui = {arguments.longrun_width - difference:.3f}")
     print(f"model_phase_ui = {model_eye.best_delay / UI:.3f}")
     print(f"lane_phase_ui = {lane_eye.best_delay / UI:.3f}")
     print(f"phase_difference_ui = {abs(model_eye.best_delay - lane_eye.best_delay) / UI:.3f}")
@@ -647,6 +650,8 @@ def main(argv=None):
     comparer.add_argument("--bits", type=int, required=True)
     comparer.add_argument("--boost", type=int, required=True)
     comparer.add_argument("--trim", type=int, required=True)
+    comparer.add_argument("--longrun-width", type=float,
+                          help="the model's long-run eye width at the same codes (UI)")
 
     arguments = parser.parse_args(argv)
     try:

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import UI, nrz
-from rufrx.eye import inner_eye
+from rufrx.eye import edge, inner_eye
 from rufrx.prbs import prbs
 
 BITS = prbs(7, 1, 140)
@@ -75,3 +75,25 @@ def test_range_outside_the_bits_fails():
     time, signal = nrz(BITS, 0.1, -0.1)
     with pytest.raises(ValueError):
         inner_eye(time, signal, BITS, UI, 100, 200)
+
+
+@pytest.mark.parametrize("heights, low, high, width", [
+    ([-1.0, 1.0, 3.0, 3.0, 1.0, -3.0], 1, 4, 3.75),
+    ([-3.0, 1.0, 3.0, 3.0, 1.0, -1.0], 1, 4, 3.75),
+    ([2.0, 2.0, 2.0, -2.0], 0, 2, 3.0),
+])
+def test_edges_are_interpolated_between_open_and_shut_steps(heights, low, high, width):
+    assert edge(np.array(heights), high, +1) - edge(np.array(heights), low, -1) == pytest.approx(width)
+
+
+def test_width_is_not_rounded_to_whole_steps():
+    # Ones sit 0.5 below a sine and zeros on it, so the height is 2 sin - 0.5,
+    # which opens from 0.0804 to 0.9196 UI; whole steps would give 53 of 64.
+    bits = [1, 0] * 70
+    time = np.arange(0, (len(bits) + 4) * UI, 0.1e-12)
+    slot = np.minimum((time // UI).astype(int), len(bits) - 1)
+    ones = np.asarray(bits)[slot] == 1
+    signal = np.sin(np.pi * time / UI) - np.where(ones, 0.5, 0.0)
+    eye = inner_eye(time, signal, bits, UI, 10, 120, span_ui=1)
+    assert eye.width_ui == pytest.approx(1 - 2 * np.arcsin(0.25) / np.pi, abs=2e-3)
+    assert eye.height == pytest.approx(1.5, abs=1e-3)

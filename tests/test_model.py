@@ -306,13 +306,13 @@ def figures(text):
             (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
-def compare_with_lane(tmp_path, tree, capsys, time, signal):
+def compare_with_lane(tmp_path, tree, capsys, time, signal, extra=()):
     lines = ["time v(xlane.slicer_inp) v(xlane.slicer_inn)"]
     lines += [f"{t:.9e} {0.9 + v / 2:.9e} {0.9 - v / 2:.9e}" for t, v in zip(time, signal)]
     (tmp_path / "lane.txt").write_text("\n".join(lines) + "\n")
     (tmp_path / "char.json").write_text(json.dumps(tree))
     assert model.main(["compare", str(tmp_path / "char.json"), str(tmp_path / "lane.txt"),
-                       "--bits", "320", "--boost", "4", "--trim", "256"]) == 0
+                       "--bits", "320", "--boost", "4", "--trim", "256", *extra]) == 0
     return figures(capsys.readouterr().out)
 
 
@@ -344,9 +344,30 @@ def test_compare_counts_the_width_that_the_lane_loses(tmp_path, tree, capsys, si
     start = low - step / 2 if side == "early" else high - 3.5 * step
     phase = (time_y - start) % model.UI
     shut = phase < 4 * step
-    result = compare_with_lane(tmp_path, tree, capsys, time_y, np.where(shut, -1.2 * y, y))
+    result = compare_with_lane(tmp_path, tree, capsys, time_y, np.where(shut, -1.2 * y, y),
+                               ["--longrun-width", "0.75"])
     assert result["model_eye_width_ui"] == pytest.approx(found.width_ui, abs=1e-3)
-    assert result["width_difference_ui"] == pytest.approx(4 / model.STEPS, abs=1e-3)
+    # Both edges are interpolated between phase steps, so the shut four steps
+    # count as four to five.
+    assert 4 / model.STEPS <= result["width_difference_ui"] <= 5 / model.STEPS
+    assert result["longrun_width_less_difference_ui"] == pytest.approx(
+        0.75 - result["width_difference_ui"], abs=1.5e-3)
+
+
+def test_compare_prints_no_long_run_width_unless_given_one(tmp_path, tree, capsys):
+    char = model.parse(tree)
+    time, x = model.frontend(char, 4, 320)
+    time_y, y, _ = model.limiter(char, 4, time, x, 0.0)
+    result = compare_with_lane(tmp_path, tree, capsys, time_y, y)
+    assert "longrun_width_less_difference_ui" not in result
+
+
+def test_compare_refuses_a_garbled_long_run_width(tmp_path, tree):
+    (tmp_path / "lane.txt").write_text("time v(xlane.slicer_inp) v(xlane.slicer_inn)\n")
+    (tmp_path / "char.json").write_text(json.dumps(tree))
+    with pytest.raises(SystemExit):
+        model.main(["compare", str(tmp_path / "char.json"), str(tmp_path / "lane.txt"),
+                    "--bits", "320", "--boost", "4", "--trim", "256", "--longrun-width", "wide"])
 
 
 def test_run_writes_a_table_that_trains_to_its_codes(tmp_path, capsys):
