@@ -699,14 +699,14 @@ noise of the front end alone and is not referred to the input here.
 11.6 Cost
 ---------
 
-The characterisation runs at the start of every lane, model and overload bench, ten
-times in a sign-off (the lane and model benches and the CTLE degeneration fault's model
-bench at three corners each, and the overload bench at ss). Its cost by run is given
-below, from ``signoff sim signoff/rufrx.toml model`` on 21 December 2026 with the
-extracted TIA, before the changes of this section (commit a43cdce) and after them.
-Other simulations shared the machine, and the same unchanged run varied by up to a
-third in CPU time from one bench run to the next. The fault's model bench at ss cost
-209.0 CPU s in characterisation before and 114.6 s after.
+The characterisation runs at the start of every lane, model and overload bench, 13 times
+in a sign-off (the lane and model benches and the model benches of the two planted
+faults of section 12 at three corners each, and the overload bench at ss). Its cost by
+run is given below, from ``signoff sim signoff/rufrx.toml model`` on 21 December 2026
+with the extracted TIA, before the changes of this section (commit a43cdce) and after
+them. Other simulations shared the machine, and the same unchanged run varied by up to a
+third in CPU time from one bench run to the next. The CTLE degeneration fault's model
+bench at ss cost 209.0 CPU s in characterisation before and 114.6 s after.
 
 .. table:: CPU seconds of the characterisation runs
 
@@ -791,3 +791,48 @@ Tried and not kept, on single decks at tt:
 * 10 points a decade for ``.noise``: 0.45 s a code less, and the noise 0.22% lower.
 * 25 to 40 points a decade: aggressor pulse responses off by up to 0.009 mV, and at
   40 points a decade the phase turned by 1.47 rad of the pi/2 allowed.
+
+12 Planted faults
+=================
+
+A planted fault reruns its row at every corner, so the circuit slips aimed at the model
+are caught on the model bench, by the long-run eye row (``model_eye_height``, at least
+150 mVppd). A slip counts only where the characterisation and the model run to the end
+and the eye is measured under the row. Two are planted: the CTLE's degeneration resistor
+drawn a decade long (``tests/faults/ctle_degeneration_decade.patch``), which misses the
+row at ss alone and by 1.15 mV, and the LA stage's load resistors drawn with width and
+length swapped (``tests/faults/la_load_swapped.patch``), which misses it at every corner.
+
+The swapped loads hold 0.32 squares in place of 3.1, 106 Ohm against 866 Ohm at the
+typical corner. The LA's gain at 1 MHz falls from 10.9, 9.1 and 13.0 to 0.99, 0.54 and
+1.42 at tt, ss and ff, and the first stage's from 1.91, 1.81 and 2.02 to 0.97, 0.77 and
+1.11. The training still finds its codes with no flag raised, and the long-run eye stays
+at least 90 mVppd under the row.
+
+Every slip tried is listed below with the model's long-run eye height in mVppd, from
+``tclsh bench/lane.tcl -stop model -corner C -tia build/layout/tia_lane.spice -dir
+FOLDER`` (model, schematic blocks with the extracted TIA), where C in a folder's name
+stands for the corner. Each slip ran on its own copy of the tree. The slips marked
+c2a1f64 ran on copies whose decks equal those of the clean run of a1defe8 but for the
+slip, and the circuits, benches and model are the same in both commits.
+
+.. table:: Model eye height under each slip (mVppd)
+
+   ================================ ======== ======== ======== ================================ =========
+   slip                             tt       ss       ff       run folders                      commit
+   ================================ ======== ======== ======== ================================ =========
+   none                             412.86   264.85   564.62   /work/runs/fault/clean/C         a1defe8
+   CTLE degeneration a decade long  223.20   148.85   279.63   /work/runs/fault/ctle_decade/C   a1defe8
+   LA loads, w and l swapped        44.63    20.37    59.58    /work/runs/fault/cand_1/C        a1defe8
+   LA neutralisation to own side    219.87   97.13    361.33   /work/runs/fault2_C              c2a1f64
+   LA loads at half length          not run  not run  384.99   /work/runs/f_half_ff             c2a1f64
+   LA stage 3 neutral=16            not run  not run  616.97   /work/runs/f_n16_ff              c2a1f64
+   slicer input pair a decade wide  stopped  stopped  stopped  /work/runs/f_sl_C                c2a1f64
+   ================================ ======== ======== ======== ================================ =========
+
+The neutralisation capacitors wired from each input to the drain of its own pair device
+add to the Miller load in place of cancelling it, and that slip misses at ss alone. At
+ff, where the clean eye is highest, loads at half length still left 385 mVppd, and a
+neutralisation ten times that of stage 3 raised the eye. With the slicer's input pair a
+decade wide (300 um for 30 um) the characterisation stopped, because the early latch
+difference left its linear range at tt and ff and the latch never discharged at ss.
