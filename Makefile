@@ -109,13 +109,15 @@ boost-sweep:
 bondwire:
 	$(PYTHON) -m rufrx.bondwire bench/bondwire.sp
 
-# datasheet plots, from a detector run, the typical lane run of 'make lane' and the
-# model's typical flip table
+# datasheet plots: the detector response from this tree's decks, the eyes, margin
+# scan and training trace from the sign-off run under SIGNOFF_BUILD. Each plot is
+# stamped with the run that made it, which make datasheet writes in its caption.
 plots: setup
 	tclsh bench/sim.tcl bench/detector_ac.sp tt build/plots/detector
 	tclsh bench/sim.tcl bench/detector_wire_ac.sp tt build/plots/detector_wire
 	$(PYTHON) -m rufrx.plots detector build/plots/detector/detector_ac.txt doc/detector_response.png \
 	    --wire build/plots/detector_wire/detector_wire_ac.txt
+	$(PYTHON) -m rufrx.provenance doc/detector_response.png --command "make plots" --tree
 	for corner in tt ss ff; do \
 	    lane=$(SIGNOFF_BUILD)/rufrx/spec/lane/$$corner; \
 	    $(PYTHON) -m rufrx.plots eye $$lane/lane.txt doc/eye_$$corner.png --corner $$corner \
@@ -124,14 +126,18 @@ plots: setup
 	$(PYTHON) -m rufrx.model run $(SIGNOFF_BUILD)/rufrx/spec/lane/tt/characterisation.json \
 	    --dir build/plots/model --plot doc/margin_tt.png
 	$(PYTHON) -m rufrx.plots training $(SIGNOFF_BUILD)/rufrx/spec/lane/tt/table.tab doc/training_tt.png
+	$(PYTHON) -m rufrx.provenance doc/eye_tt.png doc/eye_ss.png doc/eye_ff.png doc/margin_tt.png \
+	    doc/training_tt.png --command "make plots" --signoff-build $(SIGNOFF_BUILD) --run "$(RUN)"
 
-# datasheet tables from the whole sign-off run under SIGNOFF_BUILD, named by
-# the commit of the tree that holds it
+# datasheet tables, the README's tables and every plot caption from the whole
+# sign-off run under SIGNOFF_BUILD, named by the commit of the tree that holds it
 SIGNOFF_BUILD ?= build/signoff
 RUN ?= $(shell git -C $(SIGNOFF_BUILD)/../.. rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) -m rufrx.datasheet $(SIGNOFF_BUILD)/rufrx/spec/values.csv $(SIGNOFF_BUILD)/tia/spec/values.csv \
 	    --config signoff/rufrx.toml --config signoff/tia.toml --run "$(RUN)" --output doc/datasheet_rows.rst
+	$(PYTHON) -m rufrx.readme $(SIGNOFF_BUILD) --config signoff/rufrx.toml --config signoff/tia.toml \
+	    --run "$(RUN)" --readme README.md --datasheet doc/datasheet.rst
 
 # one 40-bit lane transient at typical with a supply source a block, at the
 # codes and clock phase that training chose at tt in the CI run of c2a1f64
@@ -183,9 +189,10 @@ extracted: layout
 	signoff extract signoff/tia.toml tia
 	$(PYTHON) -m rufrx.parasitics build/extracted/tia.spice build/layout/tia_lane.spice --below 0.05f
 
-# layout plot of the datasheet, from the GDS of 'make layout'
+# layout plot of the datasheet, from the GDS of 'make layout', stamped with this tree
 layout-plot: layout
 	$(KLAYOUT_PYTHON) -m rufrx.layoutplot build/layout/tia.gds doc/tia_layout.png
+	$(PYTHON) -m rufrx.provenance doc/tia_layout.png --command "make layout-plot" --tree
 
 clean:
 	rm -rf build

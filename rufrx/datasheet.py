@@ -35,7 +35,7 @@ def load_config(path, root="."):
             config = tomllib.load(source)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
-    included = {"spec": [], "bench": [], "corner": [], "kind": None, "cell": []}
+    included = {"spec": [], "bench": [], "corner": [], "kind": None, "cell": [], "included": []}
     if "include" in config:
         included = load_config(config["include"], root)
     rows = included["spec"] + config.get("spec", [])
@@ -50,7 +50,8 @@ def load_config(path, root="."):
         if ("min" in row) == ("max" in row):
             raise DatasheetError(f"{path}: row {row['name']} needs exactly one of min and max")
     return {"name": config.get("name", path.stem.split(".")[0]), "spec": rows, "bench": benches,
-            "corner": corners, "kind": kind, "cell": cells}
+            "corner": corners, "kind": kind, "cell": cells,
+            "included": [row["name"] for row in included["spec"]]}
 
 
 def source_of(row, config):
