@@ -47,10 +47,14 @@ def run_name(signoff_build, commit=None):
 
 
 def tree_name(root="."):
+    """This tree by its commit; changes to the documents and plots under doc/ and
+    to the README do not count, because make plots itself rewrites the plots."""
     commit = git(root, "rev-parse", "--short", "HEAD")
-    if not commit:
+    status = git(root, "status", "--porcelain", "--untracked-files=no")
+    if not commit or status is None:
         raise ProvenanceError(f"{root} is no git tree")
-    if git(root, "status", "--porcelain", "--untracked-files=no"):
+    changed = [line[3:] for line in status.splitlines()]
+    if any(not (path.startswith("doc/") or path == "README.md") for path in changed):
         return f"the tree of {commit} with local changes"
     return f"the tree of {commit}"
 
