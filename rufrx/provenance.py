@@ -26,7 +26,8 @@ def git(tree, *arguments):
         result = subprocess.run(["git", "-C", str(tree), *arguments], capture_output=True, text=True)
     except OSError:
         return None
-    return result.stdout.strip() if result.returncode == 0 else None
+    # only the line end is cut, because git status starts a line with a space
+    return result.stdout.rstrip("\n") if result.returncode == 0 else None
 
 
 def run_name(signoff_build, commit=None):
