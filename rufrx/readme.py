@@ -5,6 +5,7 @@
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 from rufrx import provenance
@@ -47,18 +48,22 @@ FLOW = [
     ("worst hold slack at fast (ns)", "hold_slack_fast", 3),
 ]
 
-# plot, caption before the run, what made it
+# plot, short name, caption before the run, what made it
 PLOTS = [
-    ("eye_tt.png", "Slicer inputs at tt, lane bench", "extracted TIA"),
-    ("eye_ss.png", "Slicer inputs at ss, lane bench", "extracted TIA"),
-    ("eye_ff.png", "Slicer inputs at ff, lane bench", "extracted TIA"),
-    ("margin_tt.png", "Margin scan at tt on the tt lane bench's characterisation", "model"),
-    ("training_tt.png", "Boost search on the tt lane bench's flip table, kept code in orange",
+    ("eye_tt.png", "eye at tt", "Eye at the slicer inputs at tt, lane bench", "extracted TIA"),
+    ("eye_ss.png", "eye at ss", "Eye at the slicer inputs at ss, lane bench", "extracted TIA"),
+    ("eye_ff.png", "eye at ff", "Eye at the slicer inputs at ff, lane bench", "extracted TIA"),
+    ("margin_tt.png", "margin scan at tt",
+     "Margin scan at tt on the characterisation of the tt lane bench", "model"),
+    ("training_tt.png", "boost search at tt",
+     "Boost search on the flip table of the tt lane bench, kept code in orange",
      "model and training rule"),
-    ("detector_response.png", "Bench detector, drift and diffusion halves, and the TIA's output "
-     "from the detector through the bond wire and from a source at the pad, at tt", "schematic"),
-    ("tia_layout.png", "The drawn TIA with its dummy half", "layout"),
+    ("detector_response.png", "detector response",
+     "Bench detector, drift and diffusion halves, and the TIA's output from the detector "
+     "through the bond wire and from a source at the pad, at tt", "schematic"),
+    ("tia_layout.png", "TIA layout", "The drawn TIA with its dummy half", "GDS of make layout"),
 ]
+WIDTH = 88
 
 
 # ------------------------------------------------------------------------------
@@ -198,6 +203,15 @@ def configured_row(entry, run, config, row):
     return entry["label"], cells, limit, run.source(row, config)
 
 
+def short(name):
+    return name.split(" (`")[0]
+
+
+def fill(text, indent=""):
+    return textwrap.fill(text, WIDTH, initial_indent=indent, subsequent_indent=indent,
+                         break_on_hyphens=False)
+
+
 def markdown_table(header, rows):
     widths = [max(len(line[column]) for line in [header] + rows) for column in range(len(header))]
     lines = ["| " + " | ".join(cell.ljust(width) for cell, width in zip(line, widths)) + " |"
@@ -217,7 +231,7 @@ def results(run, name):
     text = (f"The table below gives the lane's figures from {name}, which ran every bench of "
             f"both configurations at every corner. A figure in bold misses its limit, and an "
             f"empty cell is a corner at which the row is not run.")
-    return text + "\n\n" + markdown_table(["figure", *CORNERS, "limit", "source"], rows)
+    return fill(text) + "\n\n" + markdown_table(["figure", *CORNERS, "limit", "source"], rows)
 
 
 def flow(run, name):
@@ -226,8 +240,8 @@ def flow(run, name):
         config, row = run.row(name_of_row)
         corner = run.corners(config, row)[0]
         rows.append([label, shown(row, run.value(config, row, corner), digits), limit_text(row)])
-    text = f"The flow bench of {name} gives the figures below."
-    return text + "\n\n" + markdown_table(["figure", "value", "limit"], rows)
+    text = f"The flow bench of {short(name)} gives the figures below."
+    return fill(text) + "\n\n" + markdown_table(["figure", "value", "limit"], rows)
 
 
 def oppoint(run, name):
@@ -245,10 +259,10 @@ def oppoint(run, name):
         margins = [f"{float(tables[c][index][3]):.0f}" for c in corners]
         rows.append([f"`{interface}`"] + levels + margins)
     header = ["interface"] + [f"{c} (V)" for c in corners] + [f"{c} margin (mV)" for c in corners]
-    text = (f"The operating-point bench of {name} gives the common-mode level of each block "
-            f"interface with the photocurrent at its PRBS mean, and the least saturation "
+    text = (f"The operating-point bench of {short(name)} gives the common-mode level of each "
+            f"block interface with the photocurrent at its PRBS mean, and the least saturation "
             f"margin of the amplifying devices on either side of it.")
-    return text + "\n\n" + markdown_table(header, rows)
+    return fill(text) + "\n\n" + markdown_table(header, rows)
 
 
 def verdict(run, name):
@@ -262,7 +276,7 @@ def verdict(run, name):
         if report.get("verdict") not in ("PASS", "OPEN", "FAIL"):
             raise DatasheetError(f"{path}: no verdict")
         verdicts.append(f"the configuration `{config['name']}` ended `SIGNOFF {report['verdict']}`")
-    return f"In {name}, " + " and ".join(verdicts) + "."
+    return fill(f"In {short(name)}, " + " and ".join(verdicts) + ".")
 
 
 # ------------------------------------------------------------------------------
@@ -270,21 +284,22 @@ def verdict(run, name):
 # ------------------------------------------------------------------------------
 
 def caption(folder, plot):
-    path, text, source = plot
-    return f"{text} ({source}), {provenance.read_stamp(Path(folder) / path)}."
+    path, _, text, source = plot
+    return f"{text} ({source}), drawn by {provenance.read_stamp(Path(folder) / path)}."
 
 
 def readme_plots(folder, prefix="doc/"):
     lines = []
     for plot in PLOTS:
-        lines += [f"![{plot[1]}]({prefix}{plot[0]})", "", caption(folder, plot), ""]
+        lines += [f"![{plot[1]}]({prefix}{plot[0]})", "", fill(caption(folder, plot)), ""]
     return "\n".join(lines).rstrip()
 
 
 def datasheet_plots(folder):
     lines = []
     for plot in PLOTS:
-        lines += [f".. figure:: {plot[0]}", "", "   " + caption(folder, plot).replace("`", "``"), ""]
+        text = caption(folder, plot).replace("`", "``")
+        lines += [f".. figure:: {plot[0]}", "", fill(text, "   "), ""]
     return "\n".join(lines).rstrip()
 
 
@@ -312,20 +327,21 @@ def rst_comment(name):
     return f".. {name}"
 
 
-GENERATED = "generated by 'make datasheet' (python3 -m rufrx.readme) from {run}; do not edit"
+GENERATED = "generated by make datasheet (python3 -m rufrx.readme) from {source}; do not edit"
+STAMPS = "the runs stamped in the plots"
 
 
 def update_readme(text, run, name, plots):
-    note = markdown_comment(GENERATED.format(run=name.replace("`", "")))
+    note = markdown_comment(GENERATED.format(source=short(name)))
     for block, body in (("results", results(run, name)), ("oppoint", oppoint(run, name)),
-                        ("flow", flow(run, name)), ("verdict", verdict(run, name)),
-                        ("plots", readme_plots(plots))):
+                        ("flow", flow(run, name)), ("verdict", verdict(run, name))):
         text = replace_block(text, block, note + "\n\n" + body, markdown_comment)
-    return text
+    note = markdown_comment(GENERATED.format(source=STAMPS))
+    return replace_block(text, "plots", note + "\n\n" + readme_plots(plots), markdown_comment)
 
 
-def update_datasheet(text, name, plots):
-    note = rst_comment(GENERATED.format(run=name.replace("`", "")))
+def update_datasheet(text, plots):
+    note = rst_comment(GENERATED.format(source=STAMPS))
     return replace_block(text, "plots", note + "\n\n" + datasheet_plots(plots), rst_comment)
 
 
@@ -353,7 +369,7 @@ def main(argv=None):
         readme = update_readme(Path(arguments.readme).read_text(), run, name, arguments.plots)
         datasheet = None
         if arguments.datasheet:
-            datasheet = update_datasheet(Path(arguments.datasheet).read_text(), name, arguments.plots)
+            datasheet = update_datasheet(Path(arguments.datasheet).read_text(), arguments.plots)
         Path(arguments.readme).write_text(readme)
         if datasheet is not None:
             Path(arguments.datasheet).write_text(datasheet)
