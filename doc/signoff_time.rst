@@ -271,3 +271,104 @@ most against the CI run of 90961be were noise (312 to 533 CPU s, its sweeps on t
 larger TIA) and flow (1365 to 557, on one thread since that run). Both runs are within
 the 40 minutes and 5 CPU hours budgeted, and neither reaches the 30 minutes aimed at.
 
+
+7 CI run of a1defe8
+===================
+
+``.ci/run`` ran on a clean clone of a1defe8 on the 8 cores of this machine; what else
+ran on the machine at the time was not recorded. It took 1336 s (22.3 minutes) and
+its benches and faults added up to 7160 CPU s (1.99 hours), with 388 tests passed.
+Both configurations ended SIGNOFF PASS. The tables of the datasheet and of the README
+are generated from this run, and its CPU time by bench is in the datasheet, section 7.
+
+8 Figures of earlier runs
+=========================
+
+The figures below are those of earlier runs, kept for comparison with later ones.
+Every figure is from the transistors with the extracted TIA unless it is marked model.
+
+8.1 CI run of 90961be
+---------------------
+
+The CI run of 90961be ran the TIA's first cut. The lane bench compared one whole PRBS7
+period (136 to 144 bits) after 36 bits of settling. Over the two periods that the lane
+ran before, the CI run of 3c37e90 gave 359 mVppd and 0.750 UI at tt, and 198 mVppd and
+0.609 UI at ss (section 3). The table below gives the lane at each corner.
+
+.. table:: Lane bench, CI run of 90961be
+
+   ==================================================== ============ ============ ============ ======================
+   figure                                               tt           ss           ff           limit
+   ==================================================== ============ ============ ============ ======================
+   bit errors, of bits compared                         0 of 144     0 of 136     0 of 144     0, at least 127
+   inner eye height at the slicer inputs (mVppd)        383          228          577          at least 150
+   eye width at the slicer inputs (UI)                  0.812        0.703        0.859        at least 0.6
+   energy, every lane supply and clock pin (pJ/bit)     4.64         3.87         5.59         at most 16 at tt
+   setup, hold margin at the clk_div flip-flops (ns)    0.68, 1.00   0.72, 0.96   0.66, 1.03   at least 0.5 (project)
+   aggressor TIA input excursion, A and B (mV)          14.5, 14.4   24.1, 23.9   8.3, 8.3     at most 50 (project)
+   model eye height, same bits and codes (mVppd, model) 378          222          583
+   model against the transistors (%)                    1.5          2.8          1.1          at most 20
+   best phase, model and transistors (UI)               1.812, 1.797 2.047, 2.047 1.578, 1.531
+   difference of the best phases (UI)                   0.016        0.000        0.047        at most 0.05 (project)
+   difference of the eye centres (UI)                   0.008        0.000        0.016
+   clk0 phase from the model (ns)                       0.665        0.738        0.595
+   simulation cost (CPU s a bit)                        3.5          3.2          3.3
+   lane bench, characterisation to comparison (CPU s)   860          795          821
+   ==================================================== ============ ============ ============ ======================
+
+The model's long run and the other benches of the same run gave the figures below.
+
+.. table:: Model and other benches, CI run of 90961be
+
+   ========================================================================== ======= ==== ==== ==== =====================
+   figure                                                                     source  tt   ss   ff   limit
+   ========================================================================== ======= ==== ==== ==== =====================
+   long-run eye height, 32768 bits (mVppd)                                    model   334  155  558  at least 150
+   long-run eye width (UI)                                                    model   0.81 0.62 0.84
+   margin at 1e-12, 1 ps rms jitter (mV)                                      model   78   -6   178  at least 0 (stretch)
+   CTLE output noise assumed (mV rms)                                         model   1.14 1.26 1.17
+   model bench cost (CPU s)                                                   model   144  145  150
+   input-referred noise, code 4 (nArms)                                       noise   394  416  357  at most 450
+   transimpedance at 100 MHz (kOhm)                                           noise   2.73 2.82 2.54
+   crosstalk closure at the CTLE output, worse of codes 4 and 7, 127 bits (%) xtalk   24.3 29.7 18.9 at most 25
+   crosstalk bench cost (CPU s)                                               xtalk   679  672  703
+   least saturation margin (mV)                                               oppoint 83   54   74   at least 50 (project)
+   ========================================================================== ======= ==== ==== ==== =====================
+
+The offset residuals of that run are given in section 5, and its flow's slacks in
+section 3 as the figures before the flow's savings.
+
+8.2 Operating point, sign-off run of 86a3b71
+--------------------------------------------
+
+The operating-point bench of the sign-off run of 86a3b71 gave the levels and least
+saturation margins below, with the photocurrent at its PRBS mean.
+
+.. table:: Operating point, sign-off run of 86a3b71
+
+   =============== ====== ====== ====== ============== ============== ==============
+   interface       tt (V) ss (V) ff (V) tt margin (mV) ss margin (mV) ff margin (mV)
+   =============== ====== ====== ====== ============== ============== ==============
+   TIA input       0.381  0.376  0.377  83             54             86
+   TIA to CTLE     0.831  0.856  0.805  83             54             86
+   CTLE to LA      0.925  0.877  0.971  91             60             74
+   LA stage 1 to 2 0.909  0.870  0.947  111            58             74
+   LA stage 2 to 3 0.911  0.874  0.949  113            58             102
+   LA to slicers   0.911  0.874  0.949  114            60             104
+   =============== ====== ====== ====== ============== ============== ==============
+
+8.3 Training, sign-off run of c0d4722
+-------------------------------------
+
+The first sign-off run at every corner, of c0d4722 on the schematic with estimated wire
+loads, trained the codes below. None of its flags was set.
+
+.. table:: Trained codes, sign-off run of c0d4722 (schematic)
+
+   ====== ========= ========= ===============
+   corner CTLE code trim code calibrated trim
+   ====== ========= ========= ===============
+   tt     5         257       256
+   ss     5         256       256
+   ff     6         257       256
+   ====== ========= ========= ===============
