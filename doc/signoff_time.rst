@@ -272,14 +272,25 @@ larger TIA) and flow (1365 to 557, on one thread since that run). Both runs are 
 the 40 minutes and 5 CPU hours budgeted, and neither reaches the 30 minutes aimed at.
 
 
-7 CI run of a1defe8
-===================
+7 Later CI runs
+===============
 
-``.ci/run`` ran on a clean clone of a1defe8 on the 8 cores of this machine; what else
-ran on the machine at the time was not recorded. It took 1336 s (22.3 minutes) and
-its benches and faults added up to 7160 CPU s (1.99 hours), with 388 tests passed.
-Both configurations ended SIGNOFF PASS. The tables of the datasheet and of the README
-are generated from this run, and its CPU time by bench is in the datasheet, section 7.
+``.ci/run`` ran on clean clones of c2a1f64, 20aaeec and a1defe8 on the 8 cores of this
+machine. The run of c2a1f64 took 1747 s (29.1 minutes), with a slicer study of three
+simulations sharing the machine, and its benches and faults added up to 2.44 CPU
+hours. Its lane bench cost about 11 CPU minutes a corner with its training, 2.4 to 2.6
+CPU s a bit with every core busy, and its 60 offset samples 1984 CPU s, 33 s each on
+average. The run of 20aaeec, which adds the noise-split tests and changes no circuit,
+took 1573 s (26.2 minutes) and 2.45 CPU hours with the machine to itself, and gave the
+same row figures.
+
+The run of a1defe8 took 1336 s (22.3 minutes), and its benches and faults added up to
+7160 CPU s (1.99 hours), with 388 tests passed. What else ran on the machine at the
+time was not recorded. Both configurations ended SIGNOFF PASS with the same row
+figures as c2a1f64. The tables of the datasheet and of the README are generated from
+this run, and its CPU time by bench is in the datasheet, section 7. Every run of this
+section is within the 40 minutes and 5 CPU hours budgeted and the 30 minutes and 4 CPU
+hours aimed at.
 
 8 Figures of earlier runs
 =========================
@@ -336,7 +347,8 @@ The model's long run and the other benches of the same run gave the figures belo
    ========================================================================== ======= ==== ==== ==== =====================
 
 The offset residuals of that run are given in section 5, and its flow's slacks in
-section 3 as the figures before the flow's savings.
+section 3 as the figures before the flow's savings. An offset sample cost 43 to 63 CPU s
+at tt, 41 to 50 at ss and 43 to 53 at ff, with every core busy.
 
 8.2 Operating point, sign-off run of 86a3b71
 --------------------------------------------
