@@ -194,8 +194,9 @@ table below keeps each fault that the reading showed and the run that now covers
      - The model's pulse responses come from AC analyses, one session a corner. The
        offset search steps on transistors in one short transient. The extracted TIA
        is simulated without its capacitors under 0.05 fF, which had tripled the
-       lane's transient time. CI still takes longer than planned, as the README
-       records.
+       lane's transient time. CI took 37.8 minutes on 90961be against the 30 aimed
+       at, and 22.3 to 29.1 minutes in the CI runs of c2a1f64, 20aaeec and a1defe8
+       (rufrx sign-off time, sections 5 and 7).
      - CPU figures printed by every bench (``cpu_s``, ``characterise_cpu_s``)
    * - T3
      - A stand-in that adds trim after the limiter reaches the eye edge in 47 codes
@@ -495,9 +496,12 @@ fix in the lane yet.
    * - L5
      - The README's results came from two trees.
      - minor
-     - Its first table comes from the CI run of c2a1f64. The second table and the
-       eye plots still come from the first cut, so the finding is open.
-     - README, section 3
+     - The README holds one results table, which ``make datasheet`` generates from a
+       named sign-off run, now the CI run of a1defe8 on a clean clone. The eyes,
+       margin scan and training trace are redrawn from that run and the detector
+       response and layout from the tree of 62a2279, and each caption names its run.
+       The tables of older runs are in rufrx sign-off time, section 8.
+     - README, sections 2 and 8; tests of the README's generator
 
 7 Review of the third cut and the array
 =======================================
