@@ -14,7 +14,8 @@ from rufrx import cpu
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss", "ff")
-COMPARISONS = {"lane.model_error_pct", "lane.phase_difference_ui"}
+COMPARISONS = {"lane.model_error_pct", "lane.phase_difference_ui", "lane.width_difference_ui",
+               "lane.longrun_width_less_difference_ui"}
 TRAINING = ("boost_code", "trim_code", "clock_phase_ns")
 OPPOINT_HEADER = ["interface", "p (V)", "n (V)", "headroom (mV)", "least margin at"]
 

@@ -274,3 +274,30 @@ def test_tree_changes_under_doc_do_not_count(tmp_path):
     assert provenance.tree_name(tmp_path) == f"the tree of {commit}"
     (tmp_path / "bench.sp").write_text("second\n")
     assert provenance.tree_name(tmp_path) == f"the tree of {commit} with local changes"
+
+
+def test_configured_row_takes_over_from_the_log(work):
+    config = work / "config.toml"
+    config.write_text((CASES / "readme_config.toml").read_text() + '''
+[[spec]]
+name   = "width_difference"
+figure = "lane.width_difference_ui"
+max    = 0.05
+unit   = "UI"
+about  = "model's eye width less the transistors'"
+''')
+    values = work / "build" / "signoff" / "rufrx" / "spec" / "values.csv"
+    with open(values, "a") as text:
+        text.write("width_difference,tt,0.021,UI,schematic\nwidth_difference,ss,0.062,UI,schematic\n")
+    arguments = [str(work / "build" / "signoff"), "--config", str(config), "--config", CONFIGS[1],
+                 "--run", "abc1234", "--readme", str(work / "README.md"), "--plots", str(work / "doc")]
+    # the configured row runs at ff too, and the run has no figure there
+    assert readme.main(arguments) == 1
+    with open(values, "a") as text:
+        text.write("width_difference,ff,0.008,UI,schematic\n")
+    assert readme.main(arguments) == 0
+    row = table((work / "README.md").read_text(), "results")[
+        "model's eye width less the transistors', same bits (UI)"]
+    assert (row["tt"], row["ss"], row["ff"]) == ("0.021", "**0.062**", "0.008")
+    assert row["limit"] == "at most 0.05 (project)"
+    assert row["source"] == "model and extracted TIA"
