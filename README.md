@@ -129,10 +129,11 @@ The flow bench of the CI run of a1defe8 gives the figures below.
 ## 6 Overload
 
 The overload bench trains the lane at ss at the normal photocurrent and then runs it at
-1.6 mApp over 188 bits (`make overload`, doc/overload.rst). Its stretch row misses and
-gates nothing. The swing of 0.8 mA either way of the mean turns the TIA's common-gate
-device off on ones and drives the input to the pad's ESD diode. An input clamp with a
-wider sink loop would be needed, and none is in the lane.
+1.6 mApp over 188 bits (`make overload`, doc/overload.rst). Its stretch row gates
+nothing, and its figure is in the results table. The swing of 0.8 mA either way of the
+mean turns the TIA's common-gate device off on ones and drives the input to the pad's
+ESD diode, so the row is missed. An input clamp with a wider sink loop would be needed,
+and none is in the lane.
 
 ## 7 Sign-off and pending items
 
