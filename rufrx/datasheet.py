@@ -14,7 +14,8 @@ from rufrx import cpu
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss", "ff")
-COMPARISONS = {"lane.model_error_pct", "lane.phase_difference_ui"}
+COMPARISONS = {"lane.model_error_pct", "lane.phase_difference_ui", "lane.width_difference_ui",
+               "lane.longrun_width_less_difference_ui"}
 TRAINING = ("boost_code", "trim_code", "clock_phase_ns")
 OPPOINT_HEADER = ["interface", "p (V)", "n (V)", "headroom (mV)", "least margin at"]
 
@@ -35,7 +36,7 @@ def load_config(path, root="."):
             config = tomllib.load(source)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
-    included = {"spec": [], "bench": [], "corner": [], "kind": None, "cell": []}
+    included = {"spec": [], "bench": [], "corner": [], "kind": None, "cell": [], "included": []}
     if "include" in config:
         included = load_config(config["include"], root)
     rows = included["spec"] + config.get("spec", [])
@@ -50,7 +51,8 @@ def load_config(path, root="."):
         if ("min" in row) == ("max" in row):
             raise DatasheetError(f"{path}: row {row['name']} needs exactly one of min and max")
     return {"name": config.get("name", path.stem.split(".")[0]), "spec": rows, "bench": benches,
-            "corner": corners, "kind": kind, "cell": cells}
+            "corner": corners, "kind": kind, "cell": cells,
+            "included": [row["name"] for row in included["spec"]]}
 
 
 def source_of(row, config):
