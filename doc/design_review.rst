@@ -461,10 +461,12 @@ fix in the lane yet.
        row of the model.
      - serious
      - With the tracking bias and the TIA's servoed foot the same fault takes the
-       model's eye at ss to 148.85 mVppd, and the row catches it again. A second
-       circuit slip whose effect exceeds a model row's margin at every corner is open.
-     - fault ctle_degeneration_decade on ``model_eye_height``, caught in the CI run of
-       c2a1f64
+       model's eye at ss to 148.85 mVppd, and the row catches it at ss only. A second
+       slip, the LA stage's load resistors drawn with width and length swapped, takes
+       the model's long-run eye to 44.63, 20.37 and 59.58 mVppd at tt, ss and ff
+       (model benches on copies of a1defe8), far under 150 at every corner.
+     - faults ctle_degeneration_decade and la_load_swapped on ``model_eye_height``;
+       rufrx bit-by-bit model, section 12
    * - L2
      - The model's eye was 0.047 UI wider than the transistors' at tt and ss and
        0.032 at ff, while the heights agreed.
