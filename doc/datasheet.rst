@@ -511,6 +511,12 @@ table below gives both.
    trim range (mV)                  77.4   74.3   80.7   66.9    81.7       78.8   76.3
    ================================ ====== ====== ====== ======= ========== ====== ======
 
+Stage 2 now has two units (rufrx bit-by-bit model, section 10.2), which the table above
+predates. The LA bench on the tree of 3a602ac with that change (``tclsh bench/sim.tcl
+bench/la_tb.sp CORNER``, schematic) gives an LA gain of 20.9, 19.3 and 22.5 dB, a
+bandwidth of 1.82, 1.78 and 1.82 GHz, the same trim range as above and an LA
+supply of 4.13, 3.54 and 4.84 mA at tt, ss and ff. The crossings were not rerun.
+
 Stage 3's input has its most negative real part at 9 to 10 GHz, the top of the sweep,
 where stage 2's load of 1.15 to 1.35 mS still exceeds it. At a neutralisation of 1.9
 stage 2 peaked 1.2 dB at ss and 1.73 dB at ss_cold, and the LA's bandwidth at ss was

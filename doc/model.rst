@@ -487,7 +487,33 @@ of a1defe8 (the same circuits and figures as c2a1f64) then gives 0.0299, 0.0443 
 0.0199 UI at tt, ss and ff (model eye 0.890, 0.827 and 0.896 UI against 0.860, 0.782 and
 0.876). The rounding took about one step off or on at each corner, and the miss at ss
 is the delay of LA stages 2 and 3 above, not the measure. The width rows take this
-measure, and the model_width row stays on the pending list at ss.
+measure.
+
+The width lost in stage 2 is a circuit matter. Stage 2 was one unit driving stage 3's
+three units and their neutralisation, so its output moved slowly enough that where it
+crossed zero depended on the bits before. With stage 2 at two units (``scale=2`` in
+``spice/la.sp``, 0.27 mA more at tt) the lane benches of the tree of 3a602ac with that change (``tclsh
+bench/lane.tcl -corner C -tia build/layout/tia_lane.spice``, extracted TIA) gave the
+figures below, and the LA change is kept.
+
+.. table:: Eye width with LA stage 2 at two units, lane benches on 3a602ac with that change
+
+   ===================================== ========== ========== ==========
+   figure                                tt         ss         ff
+   ===================================== ========== ========== ==========
+   CTLE code, trim code                  5, 257     6, 256     6, 256
+   eye height, lane (mVppd)              420.48     351.24     573.90
+   eye width, model (UI)                 0.892      0.712      0.896
+   eye width, lane (UI)                  0.879      0.687      0.888
+   width difference (UI)                 0.012      0.025      0.008
+   long-run eye width, model (UI)        0.866      0.629      0.884
+   long-run width less difference (UI)   0.854      0.604      0.876
+   energy (pJ/bit)                       5.217      4.219      6.496
+   ===================================== ========== ========== ==========
+
+At ss the search now keeps code 6, whose long-run eye is taller (301.3 against
+261.8 mVppd at code 5) and narrower (0.629 against 0.768 UI), so the long-run width
+row is met there with 0.004 UI to spare.
 
 11 Characterisation
 ===================

@@ -7,7 +7,12 @@
 + vdd vss ib_la1 ib_la2 ib_la3 ib_trim
 
 xstage1   inp       inn       out1p     out1n     vdd vss ib_la1  la_stage
+
+* Two units drive stage 3, whose three units and neutralisation load a single
+* unit enough that its delay follows the data. With one unit the lane's eye at
+* ss lost 0.06 UI here, which the model's single tanh and pole cannot follow.
 xstage2   out1p     out1n     out2p     out2n     vdd vss ib_la2  la_stage
++         scale=2
 
 * Three units drive the four slicers, which take about 250 fF a side while two
 * of them evaluate. 16 fF of neutralisation a unit, 2.3 times the overlap of
