@@ -906,8 +906,8 @@ foreach {name model l count nets} {
     xrfoottop  rhigh 109  4 {vdd foottap}
     xrfootbot  rhigh 56   2 {foottap footdummy}
     xrfoottail rhigh 12   2 {vdd foottail}
-    xrleveltop rppd  28.8 2 {levelrep level}
-    xrlevelbot rppd  23.2 2 {level vss}
+    xrleveltop rppd  30.0 2 {levelrep level}
+    xrlevelbot rppd  22.0 2 {level vss}
 } {
     set span [res $name $model $x [expr {$ylow - $l / $count - 1.0}] 0.5 $l $nets 1 1 [expr {double($l) / $count}]]
     set x [expr {[lindex $span 1] + 1.5}]

@@ -10,8 +10,8 @@
 * Budget at ss, schematic with device parasitics. Every change shares the
 * input node, the regulated gate and the drain, so each was chosen against the
 * budget below. The noise column is each group's share of the noise bench's
-* input-referred figure at CTLE code 4, integrated to 1.75 GHz (474 nArms on
-* the schematic, wiring not included, and 443 nArms extracted).
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (473 nArms on
+* the schematic, wiring not included, and 442 nArms extracted).
 *
 *   node        load                                          fF
 *   in          junction 150, pad and ESD 200                 350
@@ -56,12 +56,14 @@ xrcasctop     vdd       casc      vss       rhigh w=0.5u l=25u   b=0            
 xrcascbot     casc      vss       vss       rhigh w=0.5u l=50u   b=0             $ 162 kOhm, 5 uA
 xccasc        casc      vss       cap_cmim  w=20u  l=20u
 
-* Follower gate level, 0.44 of the supply less a replica PMOS drop, so the
-* output follows 0.44 vdd plus 0.56 of the follower's source-gate voltage and
-* stays at 0.77 to 0.88 V over the corners and crossings.
+* Follower gate level, 0.42 of the supply less a replica PMOS drop, so the
+* output follows 0.42 vdd plus 0.58 of the follower's source-gate voltage and
+* stays at 0.76 to 0.87 V over the corners and crossings. The level sits as
+* low as the CTLE's input window allows at ff_hot_low (0.75 V), because the
+* follower source's margin at ss is what the output leaves under the supply.
 xmlevelrep    levelrep  levelrep  vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  $ about the follower's current density
-xrleveltop    levelrep  level     vss       rppd  w=0.5u l=28.8u  b=0            $ rppd, the replica current moves less than with rhigh
-xrlevelbot    level     vss       vss       rppd  w=0.5u l=23.2u  b=0
+xrleveltop    levelrep  level     vss       rppd  w=0.5u l=30.0u  b=0            $ rppd, the replica current moves less than with rhigh
+xrlevelbot    level     vss       vss       rppd  w=0.5u l=22.0u  b=0
 xclevel       level     vss       cap_cmim  w=20u  l=20u
 
 * ------------------------------------------------------------------------------
@@ -107,7 +109,7 @@ xccouplemain  drainmain followmain cap_cmim w=18.2u l=18.2u                     
 xrgatemain    level     tapmain   vss       rhigh w=0.5u l=767u  b=0             $ 2.49 MOhm, 2.6 MOhm in all, 122 kHz corner
 xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=35u   b=0             $ 114 kOhm, screens the lumped cap above
 xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
-xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
+xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.15 (0.062) V margin
 
 * The kit's resistor model lumps half of its substrate capacitance at each end.
 * The gate resistor is split, so only the short segment's share loads the
