@@ -82,7 +82,7 @@ xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=
 
 * booster
 xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.21) V drop
-xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=36u  l=0.13u ng=6   $ keeps booster Cgd out of Miller, 2.7 mS at ss
+xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=90u  l=0.13u ng=15  $ keeps booster Cgd out of Miller, 3.6 mS at ss, wide for less gain at its source
 xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 267 (175) uA, gm 5.0 (3.2) mS, A = 5.3 (3.8), sets in at 0.38 V
 
 * crosstalk cancellation
@@ -126,7 +126,7 @@ xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=
 xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 xrboostdummy  vdd       regdummy  vss       rppd  w=3u   l=12.3u b=0
-xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=36u  l=0.13u ng=6
+xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=90u  l=0.13u ng=15
 xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror
