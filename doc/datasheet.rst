@@ -59,7 +59,7 @@ The ports of the transistor lane (subcircuit ``lane``) are listed below.
    ``pd_in``        in     photocurrent from the detector anode through its bond wire
    ``pd_dummy``     in     dummy input pad, not bonded in the testbenches, behind
                            which the TIA holds a 150 fF replica of the junction
-   ``cancel_a``     out    4.9 fF from the booster's cascode source, -1.2 to -1.6
+   ``cancel_a``     out    4.9 fF from the booster's cascode source, -1.1 to -1.6
                            times this lane's input, to one neighbouring lane's
                            input through a screened run
    ``cancel_b``     out    the same to the other neighbour; an edge lane ties the

@@ -161,6 +161,26 @@ layout of 0b6679f the main input carries 19.24 fF of wiring and the dummy input
 metal. Taking those 6.31 fF out of the netlist moved the noise at ss by less than
 0.01 nArms.
 
+The booster cascodes of commit f997d42 are 90 um wide in 15 fingers, against 36 um in
+6, which widens the cell from 289.2 to 295.3 um. The table below gives
+the nets that the change moves by more than 0.1 fF, from ``make extracted`` on that
+commit. The regulated gate and the booster node couple through the cascode's
+interleaved drain and source straps, 13.6 fF against 5.45 fF, and both nodes move
+against the input. The drains and follower gates are unchanged.
+
+.. table:: Extracted wiring capacitance with the wider cascodes (fF)
+
+   ============== ====== ====== ==============================================
+   node           total  to vss largest coupling
+   ============== ====== ====== ==============================================
+   in             19.90  10.73  boostmain 3.03, drainmain 1.87, regmain 1.64
+   in_dummy       31.48  15.19  vdd 6.52, boostdummy 2.39, draindummy 1.88
+   regmain        23.22  5.11   boostmain 13.60, casc 1.73, in 1.64
+   regdummy       24.62  4.62   boostdummy 13.59, outdummy 1.82, casc 1.73
+   boostmain      34.13  14.10  regmain 13.60, in 3.03, casc 1.81
+   boostdummy     31.18  12.79  regdummy 13.59, in_dummy 2.39, casc 1.81
+   ============== ====== ====== ==============================================
+
 The two inputs differ by 1.14 fF, about 0.3% of the 350 fF of pad, ESD and junction
 at each. The main input couples 1.23 fF to the sink loop's degeneration node, which
 the dummy does not have, and the dummy has 3.4 fF more to vss. The drains of the two

@@ -81,17 +81,17 @@ xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=
 * within 25 mV.
 
 * booster
-xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.21) V drop
+xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.22) V drop
 xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=90u  l=0.13u ng=15  $ keeps booster Cgd out of Miller, 3.6 mS at ss, wide for less gain at its source
-xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 267 (175) uA, gm 5.0 (3.2) mS, A = 5.3 (3.8), sets in at 0.38 V
+xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 270 (180) uA, gm 5.0 (3.3) mS, A = 5.3 (3.8), sets in at 0.38 V
 
 * crosstalk cancellation
-* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input.
+* The booster's cascode source carries -1.1 (ss) to -1.6 (ff) times the input.
 * Each capacitor feeds that copy of this lane's input into a neighbour's input,
 * where it cancels the current that the 13.5 fF between the bond wires couples
 * in. The capacitors sit at this end, and the run to the neighbour carries the
 * neighbour's input, screened. An edge lane ties its unused port to its own
-* dummy input. The node lags the input by 26 degrees at 1 GHz, so a match at
+* dummy input. The node lags the input by 28 degrees at 1 GHz, so a match at
 * low frequency (11 fF) leaves more closure at code 7 than it removes, and the
 * capacitor is sized for the least closure at ss.
 xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss of six sizes, 3.6 to 13.1 fF
