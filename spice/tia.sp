@@ -10,15 +10,15 @@
 * Budget at ss, schematic with device parasitics. Every change shares the
 * input node, the regulated gate and the drain, so each was chosen against the
 * budget below. The noise column is each group's share of the noise bench's
-* input-referred figure at CTLE code 4, integrated to 1.75 GHz (473 nArms on
-* the schematic, wiring not included, and 442 nArms extracted).
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (472 nArms on
+* the schematic, wiring not included, and 438 nArms extracted).
 *
 *   node        load                                          fF
 *   in          junction 150, pad and ESD 200                 350
-*               booster 44, overlaps 40 and 39 x 2.2 Miller   170
+*               booster 44, overlaps 40 and 39 x 2.1 Miller   166
 *               common-gate source 20, sink device 13          33
 *               neighbours' capacitors 11, runs 30             41
-*   regmain     common-gate gate 20, cascode drain 22           46
+*   regmain     common-gate gate 20, cascode drain 55           79
 *               clamp 2, booster load 2
 *   drainmain   common-gate drain 11, clamp 2, follower 8      21
 *               resistor plates about 3
@@ -37,7 +37,11 @@
 * off at equal bandwidth. Every change that widens the bandwidth adds about
 * 2 to 6 nArms for each 10 MHz at ss, so the bandwidth is held near 1.0 GHz
 * after extraction and not pushed further. The last 4% came from a load 4%
-* lower, which leaves 2.50 kOhm at ss after extraction.
+* lower, which leaves 2.50 kOhm at ss after extraction. The cascode is the
+* exception: at 2.5 times its first width its source moves less, which
+* multiplies less of the booster's gate-drain capacitance at the input, and
+* the extracted layout at ss gained 15 MHz with 3 nArms less noise. Wider
+* still, the band narrows again.
 
 .subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
