@@ -561,16 +561,15 @@ servo, and the CTLE and LA loops to 10 mV of the operating point after 300 us. N
 was off by more than 1 uV at any of the seven corners. The same bench with the tracking
 OTA's inputs swapped (the planted bias fault) left 13 nodes off, by up to 880 mV at tt.
 
-Two block budgets are missed in three checks. The booster load keeps 0.110 V at ss_cold and 0.189 V
-at ss_bcs against 0.2 V, because its drop is what the supply leaves above the input
-level and the common-gate device's gate-source voltage, both highest at the slow
-corners. Longer common-gate devices and longer boosters raise it at ss_cold by 15 to
-30 mV at a cost of bandwidth or noise at ss (TIA margin, attempts 3 and 4). With the
-follower level and the booster cascodes of f997d42 the TIA bench on the schematic
-gives 0.112 V at ss_cold and 0.193 V at ss_bcs, the common-gate margin 86 and 77 mV and
-the output 0.760 V at ff_hot_low. The slicer's offset sigma is 3.35 mV at
-ff_hot_low against 3 mV, after seven recorded changes (Slicer offset at the crossed
-corners, attempts 1 to 6). Both stand in the pending list. With that sigma the offset
-budget of one trim step and three sigma of the slicers' balance point grows from
-10.3 mV to about 11.0 mV, inside the specification's 12 mV, and the offset bench was
-not run at the crossings.
+Two block budgets are missed in three checks. The booster load keeps 0.110 V at
+ss_cold and 0.189 V at ss_bcs against 0.2 V, because its drop is what the supply
+leaves above the input level and the common-gate device's gate-source voltage, both
+highest at the slow corners. Longer common-gate devices and longer boosters raise it
+at ss_cold by 15 to 30 mV at a cost of bandwidth or noise at ss (TIA margin, attempts
+3 and 4). The follower level at 0.42 of the supply (commit feb43be) leaves the drop
+where it was and puts the TIA's output at 0.760 V at ff_hot_low (TIA bench on the
+schematic). The slicer's offset sigma is 3.35 mV at ff_hot_low against 3 mV, after
+seven recorded changes (Slicer offset at the crossed corners, attempts 1 to 6). Both
+stand in the pending list. With that sigma the offset budget of one trim step and
+three sigma of the slicers' balance point grows from 10.3 mV to about 11.0 mV, inside
+the specification's 12 mV, and the offset bench was not run at the crossings.

@@ -59,7 +59,7 @@ The ports of the transistor lane (subcircuit ``lane``) are listed below.
    ``pd_in``        in     photocurrent from the detector anode through its bond wire
    ``pd_dummy``     in     dummy input pad, not bonded in the testbenches, behind
                            which the TIA holds a 150 fF replica of the junction
-   ``cancel_a``     out    4.9 fF from the booster's cascode source, -1.1 to -1.6
+   ``cancel_a``     out    4.9 fF from the booster's cascode source, -1.2 to -1.6
                            times this lane's input, to one neighbouring lane's
                            input through a screened run
    ``cancel_b``     out    the same to the other neighbour; an edge lane ties the
@@ -244,19 +244,6 @@ servoed sink foot and the flip table's phase window of 0.13 UI. At ss the noise 
 7 nArms (443.0 against 450), the TIA's bandwidth 7 MHz (1.007 GHz) and the least
 headroom 2.5 mV (52.5 mV). Training keeps CTLE code 5 at ss, whose eye is 294.0 mVppd
 high and 0.781 UI wide.
-
-The TIA's follower level at 0.42 of the supply (commit feb43be) and its booster
-cascodes 90 um wide (commit f997d42) widen two of these margins. On the extracted
-layout of f997d42 at ss the least headroom is 61.8 mV, at the CTLE's reference
-amplifier input (``xmotaref``), with the TIA's follower sources at 62.1 mV. The TIA's
-bandwidth is 1.022 GHz and the noise 438.5 nArms, of which the TIA gives 393.2 nArms
-(397.0 before). The noise rises at the other corners with the wider band, to 423.9
-nArms at tt and 386.2 nArms at ff. The trained lane gave 0 errors at tt, ss and ff with
-eyes of 428.4, 279.7 and 490.4 mVppd and 0.828, 0.750 and 0.922 UI, and the crosstalk
-closure at ss is 7.75%. These figures come from design runs on that tree, not from a
-CI run: ``tclsh bench/oppoint.tcl``, ``bench/noise.tcl``, ``bench/noise_split.tcl``,
-``bench/lane.tcl`` and ``bench/xtalk.tcl`` with ``-tia build/layout/tia_lane.spice``
-after ``make extracted``, and ``signoff run signoff/tia.toml`` for the bandwidth.
 
 The stretch row ``margin_1e12`` is met: at ss the model estimates 51.4 mV with the
 noise that it assumes from the noise bench and 1 ps rms of clock jitter. It is an

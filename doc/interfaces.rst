@@ -115,7 +115,7 @@ its PRBS mean.
    interface             nets                 common mode    signal
    ===================== ==================== ============== ===========================
    detector to tia       ``in``, ``in_dummy`` 0.3 to 0.5 V   photocurrent into ``in``
-   tia to neighbours     ``cancel_a``,        capacitive     -1.1 to -1.6 times ``in``
+   tia to neighbours     ``cancel_a``,        capacitive     -1.2 to -1.6 times ``in``
                          ``cancel_b``                        through 4.9 fF each
    tia to ctle           ``outp``, ``outn``   0.75 to 0.9 V  2.5 kOhm, mean removed
    ctle to la            ``outp``, ``outn``   0.85 to 1.0 V  boost by ``boost[2:0]``

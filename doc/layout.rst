@@ -161,26 +161,6 @@ layout of 0b6679f the main input carries 19.24 fF of wiring and the dummy input
 metal. Taking those 6.31 fF out of the netlist moved the noise at ss by less than
 0.01 nArms.
 
-The booster cascodes of commit f997d42 are 90 um wide in 15 fingers, against 36 um in
-6, which widens the cell from 289.2 to 295.3 um. The table below gives
-the nets that the change moves by more than 0.1 fF, from ``make extracted`` on that
-commit. The regulated gate and the booster node couple through the cascode's
-interleaved drain and source straps, 13.6 fF against 5.45 fF, and both nodes move
-against the input. The drains and follower gates are unchanged.
-
-.. table:: Extracted wiring capacitance with the wider cascodes (fF)
-
-   ============== ====== ====== ==============================================
-   node           total  to vss largest coupling
-   ============== ====== ====== ==============================================
-   in             19.90  10.73  boostmain 3.03, drainmain 1.87, regmain 1.64
-   in_dummy       31.48  15.19  vdd 6.52, boostdummy 2.39, draindummy 1.88
-   regmain        23.22  5.11   boostmain 13.60, casc 1.73, in 1.64
-   regdummy       24.62  4.62   boostdummy 13.59, outdummy 1.82, casc 1.73
-   boostmain      34.13  14.10  regmain 13.60, in 3.03, casc 1.81
-   boostdummy     31.18  12.79  regdummy 13.59, in_dummy 2.39, casc 1.81
-   ============== ====== ====== ==============================================
-
 The two inputs differ by 1.14 fF, about 0.3% of the 350 fF of pad, ESD and junction
 at each. The main input couples 1.23 fF to the sink loop's degeneration node, which
 the dummy does not have, and the dummy has 3.4 fF more to vss. The drains of the two
@@ -196,15 +176,13 @@ bottom plate's.
 4 Area and checks
 =================
 
-The cell measures 295.3 um by 135.6 um at commit f997d42, whose ``tia.area_um2`` is
-40,047 um² with 1206.2 fF of wiring (``signoff run signoff/tia.toml -j 1`` on that
-layout). The wider booster cascodes added 834 um² and 33.2 fF to the 39,213 um² and
-1173.0 fF of commit 0b6679f, which were 30,073 um² and 925.0 fF before the sink's
+The cell measures 289.2 um by 135.6 um at commit 0b6679f, whose ``tia.area_um2`` is
+39,213 um² with 1173.0 fF of wiring, against 30,073 um² and 925.0 fF before the sink's
 servoed foot and the follower level's replica were drawn (CI runs of d51fed2 and
 ab723ba). The foot capacitor, the foot switches and the servo stand outside the former
 outline, and the dividers in the bottom row spread out under the servo's stubs. The run
 of ``signoff run signoff/tia.toml -j 2`` on commit 8f4d1d7 gave the results in the table
-below, and the run on f997d42 gave the same results with 1206.2 fF of wiring.
+below.
 
 .. table:: Checks of the drawn TIA
 
@@ -247,34 +225,7 @@ at each corner, on commit 4a6ea1e) and the extracted layout, from the run of
    ff      1.826              1.555              2.145                2.152
    ======= ================== ================== ==================== ====================
 
-The follower level at 0.42 of the supply (commit feb43be) and the booster cascodes
-90 um wide (commit f997d42) give the figures in the table below, the schematic from
-``tclsh bench/sim.tcl bench/tia_bw.sp CORNER`` and the extracted layout from the run of
-``signoff run signoff/tia.toml -j 1`` on the layout of f997d42 (tt from the same deck
-on that run's netlist).
-
-.. table:: TIA bandwidth and transimpedance with the wider cascodes
-
-   ======= ================== ================== ==================== ====================
-   corner  schematic (GHz)    extracted (GHz)    schematic (kOhm)     extracted (kOhm)
-   ======= ================== ================== ==================== ====================
-   tt      1.510              1.318              2.362                2.358
-   ss      1.167              1.022              2.524                2.515
-   ff      1.880              1.627              2.146                2.151
-   ======= ================== ================== ==================== ====================
-
-The row is met at every corner on the extracted layout, by 22 MHz at ss. A wider
-cascode has more transconductance for the same current, so its source moves less with
-the input (-1.12 times the input at 100 MHz at ss against -1.23) and the booster's
-gate-drain capacitance is multiplied less at the input. The noise at ss falls from
-441.7 to 438.5 nArms (``tclsh bench/noise.tcl -corner ss -tia
-build/layout/tia_lane.spice`` after ``make extracted`` on feb43be and f997d42). The same
-tree with other cascode widths gave 1.024 GHz and 440.8 nArms at 72 um, 1.016 GHz and
-435.8 nArms at 120 um, and 0.999 GHz at 150 um, extracted at ss, so 90 um is kept as
-the widest that loses no band.
-
-Before these changes the row was met at every corner on the extracted layout, by 4 MHz
-at ss. The wiring
+The row is met at every corner on the extracted layout, by 4 MHz at ss. The wiring
 takes 13% off the schematic's bandwidth at ss, most of it at the drain and follower
 gate. The layout of commit 3a7ef40, with a load 4% higher, gave 0.963 GHz at ss; the
 attempts at the row are recorded as TIA bandwidth, attempts 5 to 8.
@@ -284,8 +235,7 @@ run on 3a7ef40 with 10 fF more at each of ``outp`` and ``outdummy`` lowered its
 bandwidth from 0.963 to 0.950 GHz, and with 25 fF to 0.931 GHz. The kit's model of the
 n-well junction to the substrate (70 aF/um² and 471 aF/um at zero bias) gives about
 9 fF for each follower's well at the output's level. That would take an estimated
-1.2% off, which put the ss figure of that layout just under the row and would leave
-the layout of f997d42 about 1.010 GHz.
+1.2% off, which puts the ss figure just under the row.
 
 .. figure:: tia_layout.png
 
@@ -299,8 +249,7 @@ Every bench of the lane's configuration simulates the drawn TIA, as ``extracted`
 ``signoff/rufrx.toml`` names it. ``make extracted`` takes Magic's netlist from
 ``signoff extract`` and drops the capacitors under 0.05 fF with
 ``python3 -m rufrx.parasitics``, which writes ``build/layout/tia_lane.spice``. On the
-layout of f997d42 that drops 445 capacitors, 6.85 fF of 1206.2 fF (442 capacitors and
-6.87 fF of 1173.0 fF on 0b6679f, and 396 of 782, 6.0 fF of 925.8 fF before the sink's
-foot was drawn). The TIA's own
+layout of 0b6679f that drops 442 capacitors, 6.87 fF of 1173.0 fF (396 of 782, 6.0 fF of
+925.8 fF before the sink's foot was drawn). The TIA's own
 configuration simulates Magic's netlist whole, and the devices keep their extracted
 fingers.

@@ -715,7 +715,7 @@ set devices {
     res xrdegen@    rppd         4   7.6  1  {sinkmain vss}
     mos xmsink@     sg13_lv_nmos 20  0.5  4  {IN sinkgate sinkmain vss}
     mos xmboost@    sg13_lv_nmos 96  0.2  12 {boost@ IN vss vss}
-    mos xmcasc@     sg13_lv_nmos 90  0.13 15 {reg@ casc boost@ vss}
+    mos xmcasc@     sg13_lv_nmos 36  0.13 6  {reg@ casc boost@ vss}
     mos xmcg@       sg13_lv_nmos 16  0.2  4  {drain@ reg@ IN vss}
     mos xmclamp@    sg13_lv_nmos 2   0.13 1  {drain@ reg@ vdd vss}
     res xrload@     rppd         1   11.2  1 {drain@ vdd}

@@ -10,15 +10,15 @@
 * Budget at ss, schematic with device parasitics. Every change shares the
 * input node, the regulated gate and the drain, so each was chosen against the
 * budget below. The noise column is each group's share of the noise bench's
-* input-referred figure at CTLE code 4, integrated to 1.75 GHz (472 nArms on
-* the schematic, wiring not included, and 438 nArms extracted).
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (473 nArms on
+* the schematic, wiring not included, and 442 nArms extracted).
 *
 *   node        load                                          fF
 *   in          junction 150, pad and ESD 200                 350
-*               booster 44, overlaps 40 and 39 x 2.1 Miller   166
+*               booster 44, overlaps 40 and 39 x 2.2 Miller   170
 *               common-gate source 20, sink device 13          33
 *               neighbours' capacitors 11, runs 30             41
-*   regmain     common-gate gate 20, cascode drain 55           79
+*   regmain     common-gate gate 20, cascode drain 22           46
 *               clamp 2, booster load 2
 *   drainmain   common-gate drain 11, clamp 2, follower 8      21
 *               resistor plates about 3
@@ -37,11 +37,12 @@
 * off at equal bandwidth. Every change that widens the bandwidth adds about
 * 2 to 6 nArms for each 10 MHz at ss, so the bandwidth is held near 1.0 GHz
 * after extraction and not pushed further. The last 4% came from a load 4%
-* lower, which leaves 2.50 kOhm at ss after extraction. The cascode is the
-* exception: at 2.5 times its first width its source moves less, which
-* multiplies less of the booster's gate-drain capacitance at the input, and
-* the extracted layout at ss gained 15 MHz with 3 nArms less noise. Wider
-* still, the band narrows again.
+* lower, which leaves 2.50 kOhm at ss after extraction. A wider cascode
+* multiplies less of the booster's gate-drain capacitance at the input and
+* widens the band at no noise at ss, but the response then rolls off more
+* steeply. At 2.5 times the width the group delay spread to 1.25 GHz rose from
+* 42 to 74 ps at ss and the lane's eye lost 0.031 UI at tt and ss, so the
+* cascode stays at 36 um.
 
 .subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
@@ -85,17 +86,17 @@ xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=
 * within 25 mV.
 
 * booster
-xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.22) V drop
-xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=90u  l=0.13u ng=15  $ keeps booster Cgd out of Miller, 3.6 mS at ss, wide for less gain at its source
-xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 270 (180) uA, gm 5.0 (3.3) mS, A = 5.3 (3.8), sets in at 0.38 V
+xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.21) V drop
+xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=36u  l=0.13u ng=6   $ keeps booster Cgd out of Miller, 2.7 mS at ss, no wider, see above
+xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 267 (175) uA, gm 5.0 (3.2) mS, A = 5.3 (3.8), sets in at 0.38 V
 
 * crosstalk cancellation
-* The booster's cascode source carries -1.1 (ss) to -1.6 (ff) times the input.
+* The booster's cascode source carries -1.2 (ss) to -1.6 (ff) times the input.
 * Each capacitor feeds that copy of this lane's input into a neighbour's input,
 * where it cancels the current that the 13.5 fF between the bond wires couples
 * in. The capacitors sit at this end, and the run to the neighbour carries the
 * neighbour's input, screened. An edge lane ties its unused port to its own
-* dummy input. The node lags the input by 28 degrees at 1 GHz, so a match at
+* dummy input. The node lags the input by 26 degrees at 1 GHz, so a match at
 * low frequency (11 fF) leaves more closure at code 7 than it removes, and the
 * capacitor is sized for the least closure at ss.
 xccancela     boostmain cancel_a  cap_cmim w=1.75u l=1.75u                        $ 4.9 fF, least closure at ss of six sizes, 3.6 to 13.1 fF
@@ -130,7 +131,7 @@ xmcgdummy     draindummy regdummy in_dummy  vss  sg13_lv_nmos w=16u  l=0.2u  ng=
 xmclampdummy  vdd       regdummy  draindummy vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 xrboostdummy  vdd       regdummy  vss       rppd  w=3u   l=12.3u b=0
-xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=90u  l=0.13u ng=15
+xmcascdummy   regdummy  casc      boostdummy vss sg13_lv_nmos w=36u  l=0.13u ng=6
 xmboostdummy  boostdummy in_dummy vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12
 
 * The dummy's bias is the main half's reference: its resistor and 5 uA mirror

@@ -3,8 +3,8 @@ TIA margin, attempt 6
 ========================
 
 The aim is the TIA's bandwidth at ss, aimed at 1.05 GHz on the extracted layout at no
-more noise than 443.0 nArms, after the wider booster cascodes of f997d42 (1.022 GHz and
-438.5 nArms at ss, extracted).
+more noise than 443.0 nArms, on the wider booster cascodes of f997d42 (1.022 GHz and
+438.5 nArms at ss, extracted), which were not kept either (TIA margin, attempt 7).
 
 Change: both load resistors 4% lower (10.75 um of 1 um rppd in place of 11.2 um), the
 step that took the extracted layout from 0.963 to 1.004 GHz (TIA bandwidth, attempt 8).
