@@ -245,6 +245,21 @@ servoed sink foot and the flip table's phase window of 0.13 UI. At ss the noise 
 headroom 2.5 mV (52.5 mV). Training keeps CTLE code 5 at ss, whose eye is 294.0 mVppd
 high and 0.781 UI wide.
 
+The TIA's follower level at 0.42 of the supply in place of 0.44 (commit feb43be) lowers
+its outputs by about 10 mV, to 0.760 V at ff_hot_low, and widens the headroom margin.
+On the extracted layout of 17ce171, which differs from feb43be only in comments, the
+least headroom at ss is 61.8 mV, at the CTLE's reference amplifier input
+(``xmotaref``), with the TIA's follower sources at 62.1 mV. The noise is 416.6, 441.7
+and 374.9 nArms at tt, ss and ff, and the TIA gives 396.4 of the 441.7 nArms at ss
+(397.0 before). The TIA's bandwidth is 1.283, 1.007 and 1.556 GHz. The trained lane
+gave 0 errors at tt, ss and ff with eyes of 429.2, 296.1 and 569.6 mVppd and 0.859,
+0.781 and 0.875 UI, and the crosstalk closure at ss is 7.78%. These are design runs on
+that tree, not a CI run: ``tclsh bench/oppoint.tcl``, ``bench/noise.tcl``,
+``bench/noise_split.tcl``, ``bench/lane.tcl`` and ``bench/xtalk.tcl`` with ``-tia
+build/layout/tia_lane.spice`` after ``make extracted``, and ``signoff run
+signoff/tia.toml`` for the bandwidth (SIGNOFF PASS). No change tried widened the
+bandwidth at ss without adding noise or narrowing the eye (TIA margin, attempts 4 to 7).
+
 The stretch row ``margin_1e12`` is met: at ss the model estimates 51.4 mV with the
 noise that it assumes from the noise bench and 1 ps rms of clock jitter. It is an
 estimate, not a measured rate.

@@ -182,7 +182,8 @@ servoed foot and the follower level's replica were drawn (CI runs of d51fed2 and
 ab723ba). The foot capacitor, the foot switches and the servo stand outside the former
 outline, and the dividers in the bottom row spread out under the servo's stubs. The run
 of ``signoff run signoff/tia.toml -j 2`` on commit 8f4d1d7 gave the results in the table
-below.
+below. The run of ``signoff run signoff/tia.toml -j 1`` on commit 17ce171, whose follower
+level divider is drawn 30.0 and 22.0 um long, gave the same results, area and wiring.
 
 .. table:: Checks of the drawn TIA
 
@@ -225,7 +226,8 @@ at each corner, on commit 4a6ea1e) and the extracted layout, from the run of
    ff      1.826              1.555              2.145                2.152
    ======= ================== ================== ==================== ====================
 
-The row is met at every corner on the extracted layout, by 4 MHz at ss. The wiring
+The row is met at every corner on the extracted layout, by 4 MHz at ss. The run on
+commit 17ce171 of section 4 gave 1.283, 1.007 and 1.556 GHz at tt, ss and ff. The wiring
 takes 13% off the schematic's bandwidth at ss, most of it at the drain and follower
 gate. The layout of commit 3a7ef40, with a load 4% higher, gave 0.963 GHz at ss; the
 attempts at the row are recorded as TIA bandwidth, attempts 5 to 8.
