@@ -63,9 +63,10 @@ xccasc        casc      vss       cap_cmim  w=20u  l=20u
 
 * Follower gate level, 0.42 of the supply less a replica PMOS drop, so the
 * output follows 0.42 vdd plus 0.58 of the follower's source-gate voltage and
-* stays at 0.76 to 0.87 V over the corners and crossings. The level sits as
-* low as the CTLE's input window allows at ff_hot_low (0.75 V), because the
-* follower source's margin at ss is what the output leaves under the supply.
+* stays at 0.76 to 0.87 V over the corners and crossings. The level is set
+* 10 mV above the bottom of the CTLE's input window at ff_hot_low (0.75 V),
+* because the follower source's margin at ss is what the output leaves under
+* the supply.
 xmlevelrep    levelrep  levelrep  vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  $ about the follower's current density
 xrleveltop    levelrep  level     vss       rppd  w=0.5u l=30.0u  b=0            $ rppd, the replica current moves less than with rhigh
 xrlevelbot    level     vss       vss       rppd  w=0.5u l=22.0u  b=0
