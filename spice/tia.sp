@@ -10,8 +10,8 @@
 * Budget at ss, schematic with device parasitics. Every change shares the
 * input node, the regulated gate and the drain, so each was chosen against the
 * budget below. The noise column is each group's share of the noise bench's
-* input-referred figure at CTLE code 4, integrated to 1.75 GHz (474 nArms on
-* the schematic, wiring not included, and 443 nArms extracted).
+* input-referred figure at CTLE code 4, integrated to 1.75 GHz (473 nArms on
+* the schematic, wiring not included, and 442 nArms extracted).
 *
 *   node        load                                          fF
 *   in          junction 150, pad and ESD 200                 350
@@ -37,7 +37,12 @@
 * off at equal bandwidth. Every change that widens the bandwidth adds about
 * 2 to 6 nArms for each 10 MHz at ss, so the bandwidth is held near 1.0 GHz
 * after extraction and not pushed further. The last 4% came from a load 4%
-* lower, which leaves 2.50 kOhm at ss after extraction.
+* lower, which leaves 2.50 kOhm at ss after extraction. A wider cascode
+* multiplies less of the booster's gate-drain capacitance at the input and
+* widens the band at no noise at ss, but the response then rolls off more
+* steeply. At 2.5 times the width the group delay spread to 1.25 GHz rose from
+* 42 to 74 ps at ss and the lane's eye lost 0.031 UI at tt and ss, so the
+* cascode stays at 36 um.
 
 .subckt tia in in_dummy cancel_a cancel_b outp outn vdd vss ibias
 
@@ -56,12 +61,15 @@ xrcasctop     vdd       casc      vss       rhigh w=0.5u l=25u   b=0            
 xrcascbot     casc      vss       vss       rhigh w=0.5u l=50u   b=0             $ 162 kOhm, 5 uA
 xccasc        casc      vss       cap_cmim  w=20u  l=20u
 
-* Follower gate level, 0.44 of the supply less a replica PMOS drop, so the
-* output follows 0.44 vdd plus 0.56 of the follower's source-gate voltage and
-* stays at 0.77 to 0.88 V over the corners and crossings.
+* Follower gate level, 0.42 of the supply less a replica PMOS drop, so the
+* output follows 0.42 vdd plus 0.58 of the follower's source-gate voltage and
+* stays at 0.76 to 0.87 V over the corners and crossings. The level is set
+* 10 mV above the bottom of the CTLE's input window at ff_hot_low (0.75 V),
+* because the follower source's margin at ss is what the output leaves under
+* the supply.
 xmlevelrep    levelrep  levelrep  vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  $ about the follower's current density
-xrleveltop    levelrep  level     vss       rppd  w=0.5u l=28.8u  b=0            $ rppd, the replica current moves less than with rhigh
-xrlevelbot    level     vss       vss       rppd  w=0.5u l=23.2u  b=0
+xrleveltop    levelrep  level     vss       rppd  w=0.5u l=30.0u  b=0            $ rppd, the replica current moves less than with rhigh
+xrlevelbot    level     vss       vss       rppd  w=0.5u l=22.0u  b=0
 xclevel       level     vss       cap_cmim  w=20u  l=20u
 
 * ------------------------------------------------------------------------------
@@ -80,7 +88,7 @@ xmclampmain   vdd       regmain   drainmain vss  sg13_lv_nmos w=2u   l=0.13u ng=
 
 * booster
 xrboostmain   vdd       regmain   vss       rppd  w=3u   l=12.3u b=0             $ 1.07 kOhm, 0.29 (0.21) V drop
-xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=36u  l=0.13u ng=6   $ keeps booster Cgd out of Miller, 2.7 mS at ss
+xmcascmain    regmain   casc      boostmain vss  sg13_lv_nmos w=36u  l=0.13u ng=6   $ keeps booster Cgd out of Miller, 2.7 mS at ss, no wider, see above
 xmboostmain   boostmain in        vss       vss  sg13_lv_nmos w=96u  l=0.2u  ng=12  $ 267 (175) uA, gm 5.0 (3.2) mS, A = 5.3 (3.8), sets in at 0.38 V
 
 * crosstalk cancellation
@@ -107,7 +115,7 @@ xccouplemain  drainmain followmain cap_cmim w=18.2u l=18.2u                     
 xrgatemain    level     tapmain   vss       rhigh w=0.5u l=767u  b=0             $ 2.49 MOhm, 2.6 MOhm in all, 122 kHz corner
 xrgatenearmain tapmain  followmain vss      rhigh w=0.5u l=35u   b=0             $ 114 kOhm, screens the lumped cap above
 xmfollowmain  outp      followmain vss      outp sg13_lv_pmos w=20u  l=0.13u ng=4   $ 333 uA, gm 2.8 mS, own well, gain 0.88
-xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.155 (0.05) V margin
+xmsourcemain  vdd       psource   outp      vdd  sg13_lv_pmos w=60u  l=0.3u  ng=12  $ 6 x 50 uA, 0.15 (0.062) V margin
 
 * The kit's resistor model lumps half of its substrate capacitance at each end.
 * The gate resistor is split, so only the short segment's share loads the
