@@ -328,7 +328,7 @@ def _deck_lines(path, seen=None, title=True):
     except OSError as error:
         raise CharacterisationError(f"cannot read {path}: {error}") from None
     joined = []
-    for line in text.lower().splitlines()[1 if title else 0:]:
+    for line in text.splitlines()[1 if title else 0:]:
         line = re.split(r"\s\$|;", line, maxsplit=1)[0].rstrip()
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
@@ -338,14 +338,16 @@ def _deck_lines(path, seen=None, title=True):
     control = False
     for line in joined:
         words = line.split()
-        if words[0] in (".control", ".endc"):
-            control = words[0] == ".control"
+        keyword = words[0].lower()
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
         elif control:
             continue
-        elif words[0] == ".include":
+        elif keyword == ".include":
+            # the file name keeps its case, the rest of the deck is lowered
             lines.extend(_deck_lines(path.parent / words[1].strip("'\""), seen, False))
         else:
-            lines.append(line)
+            lines.append(line.lower())
     return lines
 
 

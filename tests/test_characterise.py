@@ -276,6 +276,16 @@ def test_held_nodes_of_a_deck_and_its_include(tmp_path):
         characterise.held_nodes(deck)
 
 
+
+def test_an_include_keeps_the_case_of_its_path(tmp_path):
+    folder = tmp_path / "Lane_F12_TT"
+    folder.mkdir()
+    (folder / "Sources.inc").write_text("* photocurrents\nVvictim Photo_Victim 0 dc 1.2e-2 ac 0\n")
+    deck = folder / "char_op.sp"
+    deck.write_text(DECK.replace("sources.inc", "Sources.inc"))
+    assert characterise.held_nodes(deck) == {"vdd", "drive0", "photo_victim", "mirror"}
+
+
 RESISTORS = """rufrx frontend bench
 .include half.inc
 xtop a tap 0 rhigh w=0.5u l=10u b=0
