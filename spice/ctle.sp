@@ -5,6 +5,21 @@
 .subckt ctle inp inn outp outn boost0 boost1 boost2 vdd vss ibias
 
 * ------------------------------------------------------------------------------
+* budget
+* ------------------------------------------------------------------------------
+
+* Noise share at ss and code 4 behind the TIA follower, from the noise split
+* with the extracted TIA, and supply current at tt (1.2 V, 2.5 Gb/s).
+*
+*   figure                     budget        this circuit
+*   noise share at ss (nArms)  130           195.1
+*   current at tt (mA)         2.5           3.463
+*   energy at tt (pJ/bit)      1.2           1.662
+*
+*   group at ss (nArms)        tails 112.9, bleed 106.7, loads 65.6,
+*                              trim 60.6, degeneration 51.8, pair 43.0
+
+* ------------------------------------------------------------------------------
 * bias
 * ------------------------------------------------------------------------------
 
