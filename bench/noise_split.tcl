@@ -36,7 +36,7 @@ set dir [file normalize $dir]
 # and every name must own a term. Capacitors other than MIMs have none.
 set ctle xafe.xctle
 set ctle_groups {
-    tails       {xmtailp xmtailn}
+    tails       {xmtailp xmtailn xrtailp xrtailn}
     trim        {xmcmp xmcmn}
     bleed       {xmbleedp xmbleedn xmbleeddiode xmbleedsink}
     mirror      {xmbias}
@@ -128,7 +128,7 @@ if {abs($error) > 0.5} {
 # current counted where it enters from vdd must agree. The mirror diode's
 # 50 uA comes from the bias block, not from the CTLE's vdd.
 set branches {
-    tails   {xmtailp xmtailn}
+    tails   {xmtailp xmtailn xrtailp xrtailn}
     trim    {xmcmp xmcmn}
     bleed   {xmbleedsink}
     cmloop  {xmotatail xmcmdiode xrrefbot}

@@ -26,11 +26,18 @@
 * 50 uA at 5 uA/um, vgs 0.36 to 0.41 V over corners, inside the bias pin window
 xmbias      ibias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 
-* 23 x 50 uA, 1.15 mA a side outside the loop. Its drain junction adds boost
-* at code 0 (0.14 dB at ss). At ss with the inputs at 0.75 V it keeps 28 mV
-* of saturation margin, and the trim devices keep 15 mV.
-xmtailp     sp    ibias vss    vss sg13_lv_nmos w=230u  l=0.5u ng=46
-xmtailn     sn    ibias vss    vss sg13_lv_nmos w=230u  l=0.5u ng=46
+* 4 x 50 uA a side. A source's noise current reaches the output whole, so
+* the tails carry only the part of the pair current that the bias must set.
+xmtailp     sp    ibias vss    vss sg13_lv_nmos w=40u   l=0.5u ng=8
+xmtailn     sn    ibias vss    vss sg13_lv_nmos w=40u   l=0.5u ng=8
+
+* 440 Ohm at ss, 0.66 mA a side from the 0.29 V at the sources. A resistor
+* tail is also degeneration, 2 Rt across the sources for the differential
+* signal, and its noise is that of the degeneration it gives, so most of the
+* pair current comes this way. Its share of the pair current moves by 8 %
+* over the corners with the sources' level, which the trim devices take up.
+xrtailp     sp    vss   vss    rppd w=2.4u l=3.45u b=0
+xrtailn     sn    vss   vss    rppd w=2.4u l=3.45u b=0
 
 * 50 uA into the bleed diode
 xmbleedsink pbias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
@@ -39,10 +46,12 @@ xmbleedsink pbias ibias vss    vss sg13_lv_nmos w=10u   l=0.5u ng=2
 * pair, cascodes and loads
 * ------------------------------------------------------------------------------
 
-* 1.57 mA a side, 1 + gm Rs / 2 bounds the boost. The current was raised from
-* 1.1 mA for the gain at 1.25 GHz that the drawn TIA's drain loses at ss.
-xmpairp     dn    inp   sp     vss sg13_lv_nmos w=160u  l=0.13u ng=32
-xmpairn     dp    inn   sn     vss sg13_lv_nmos w=160u  l=0.13u ng=32
+* 0.96 mA a side at ss, 1 + gm Rdeg / 2 bounds the boost. The resistor tails
+* hold the sources' common mode less firmly than current sources, which
+* costs the TIA bandwidth through the gates, so the pair is narrower than the
+* first cut's 160 um and its 8 fF less gate load gives that back.
+xmpairp     dn    inp   sp     vss sg13_lv_nmos w=140u  l=0.13u ng=28
+xmpairn     dp    inn   sn     vss sg13_lv_nmos w=140u  l=0.13u ng=28
 
 * Gates at vdd, so a cascode keeps out - vdd + vth of margin at any current.
 * At 0.18 um its threshold is higher than at 0.2 um, which holds 57 mV at
@@ -51,21 +60,25 @@ xmpairn     dp    inn   sn     vss sg13_lv_nmos w=160u  l=0.13u ng=32
 xmcasp      outn  vdd   dn     vss sg13_lv_nmos w=50u   l=0.18u ng=10
 xmcasn      outp  vdd   dp     vss sg13_lv_nmos w=50u   l=0.18u ng=10
 
-* Half of the pair current is fed in at the cascode sources, so the loads
-* carry the other half and can be twice as large for the same drop. Behind
-* the cascodes the bleed has 0.55 V to work in, which allows gm/Id of 4 for
-* low noise, and its drain junction stays off the output. 20 x 50 uA from
-* the bias pin, so it tracks the tails.
-xmbleedp    dn    pbias vdd    vdd sg13_lv_pmos w=64u   l=0.5u ng=20
-xmbleedn    dp    pbias vdd    vdd sg13_lv_pmos w=64u   l=0.5u ng=20
+* Part of the pair current is fed in at the cascode sources, so the loads
+* can be larger than the pair current allows for the same drop. Behind the
+* cascodes the bleed has 0.55 V to work in, which allows gm/Id of 4 for low
+* noise, and its drain junction stays off the output. 10 x 50 uA from the
+* bias pin. Its noise reaches the output whole, so it carries only what
+* unity gain leaves over once the loads take 0.21 vdd.
+xmbleedp    dn    pbias vdd    vdd sg13_lv_pmos w=32u   l=0.5u ng=10
+xmbleedn    dp    pbias vdd    vdd sg13_lv_pmos w=32u   l=0.5u ng=10
 xmbleeddiode pbias pbias vdd   vdd sg13_lv_pmos w=3.2u  l=0.5u ng=1
 
-* 480 Ohm, 0.24 V at 0.51 mA puts the outputs at 0.79 vdd at ss
-xrloadp     vdd   outp  vss    rppd w=2.4u l=4.2u b=0
-xrloadn     vdd   outn  vss    rppd w=2.4u l=4.2u b=0
+* 490 Ohm at ss, 0.25 V at 0.51 mA puts the outputs at 0.78 vdd. With
+* unity gain the loads' noise referred to the input goes as Rdeg, so Rdeg
+* is no larger than code 7 needs.
+xrloadp     vdd   outp  vss    rppd w=2.4u l=3.85u b=0
+xrloadn     vdd   outn  vss    rppd w=2.4u l=3.85u b=0
 
-* 910 Ohm, near twice the load for unity gain at low frequency
-xrdeg       sp    sn    vss    rppd w=1u   l=3.27u b=0
+* 3.2 kOhm at ss, about 650 Ohm across the sources with 2 Rt beside it, for
+* unity gain at low frequency and 12 dB at code 7 at ss
+xrdeg       sp    sn    vss    rppd w=1u   l=10.6u b=0
 
 * route to the LA, the cascodes and the bank
 cwoutp      outp  vss   10f
@@ -156,56 +169,58 @@ xst7p2      t7m1  nb2   vdd    vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 * 2.6 dB more at ss, measured behind the TIA. Switch widths keep every branch
 * corner (Ron with its MIMs) near 10 GHz but the last.
 
-* 56 fF across the sources, Ron 280 Ohm
-xc1p        sp    a1    cap_cmim w=8.6u  l=8.6u
-xc1n        sn    b1    cap_cmim w=8.6u  l=8.6u
-xs1         a1    t1    b1     vss sg13_lv_nmos w=2.3u  l=0.13u ng=1
+* 69 fF across the sources, Ron 230 Ohm
+xc1p        sp    a1    cap_cmim w=9.6u  l=9.6u
+xc1n        sn    b1    cap_cmim w=9.6u  l=9.6u
+xs1         a1    t1    b1     vss sg13_lv_nmos w=2.8u  l=0.13u ng=1
 xrbias1a    a1    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias1b    b1    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 62 fF, 118 fF in all, Ron 260 Ohm
-xc2p        sp    a2    cap_cmim w=9u    l=9u
-xc2n        sn    b2    cap_cmim w=9u    l=9u
-xs2         a2    t2    b2     vss sg13_lv_nmos w=2.5u  l=0.13u ng=1
+* 75 fF, 144 fF in all, Ron 210 Ohm
+xc2p        sp    a2    cap_cmim w=10u   l=10u
+xc2n        sn    b2    cap_cmim w=10u   l=10u
+xs2         a2    t2    b2     vss sg13_lv_nmos w=3.1u  l=0.13u ng=1
 xrbias2a    a2    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias2b    b2    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 69 fF, 187 fF in all, Ron 230 Ohm
-xc3p        sp    a3    cap_cmim w=9.5u  l=9.5u
-xc3n        sn    b3    cap_cmim w=9.5u  l=9.5u
-xs3         a3    t3    b3     vss sg13_lv_nmos w=2.8u  l=0.13u ng=1
+* 84 fF, 228 fF in all, Ron 185 Ohm
+xc3p        sp    a3    cap_cmim w=10.6u l=10.6u
+xc3n        sn    b3    cap_cmim w=10.6u l=10.6u
+xs3         a3    t3    b3     vss sg13_lv_nmos w=3.5u  l=0.13u ng=1
 xrbias3a    a3    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias3b    b3    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 73 fF, 260 fF in all, Ron 220 Ohm
-xc4p        sp    a4    cap_cmim w=9.8u  l=9.8u
-xc4n        sn    b4    cap_cmim w=9.8u  l=9.8u
-xs4         a4    t4    b4     vss sg13_lv_nmos w=2.9u  l=0.13u ng=1
+* 89 fF, 317 fF in all, Ron 180 Ohm
+xc4p        sp    a4    cap_cmim w=10.9u l=10.9u
+xc4n        sn    b4    cap_cmim w=10.9u l=10.9u
+xs4         a4    t4    b4     vss sg13_lv_nmos w=3.6u  l=0.13u ng=1
 xrbias4a    a4    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias4b    b4    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 115 fF, 375 fF in all, Ron 140 Ohm. Code 5 sits a little below an even
+* 141 fF, 458 fF in all, Ron 115 Ohm. Code 5 sits a little below an even
 * step, at the boost where the front-end eye at tt is both tall and wide.
-xc5p        sp    a5    cap_cmim w=12.3u l=12.3u
-xc5n        sn    b5    cap_cmim w=12.3u l=12.3u
-xs5         a5    t5    b5     vss sg13_lv_nmos w=4.6u  l=0.13u ng=2
+xc5p        sp    a5    cap_cmim w=13.7u l=13.7u
+xc5n        sn    b5    cap_cmim w=13.7u l=13.7u
+xs5         a5    t5    b5     vss sg13_lv_nmos w=5.7u  l=0.13u ng=2
 xrbias5a    a5    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias5b    b5    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 265 fF, 640 fF in all, Ron 60 Ohm
-xc6p        sp    a6    cap_cmim w=18.7u l=18.7u
-xc6n        sn    b6    cap_cmim w=18.7u l=18.7u
-xs6         a6    t6    b6     vss sg13_lv_nmos w=10.7u l=0.13u ng=2
+* 324 fF, 782 fF in all, Ron 50 Ohm
+xc6p        sp    a6    cap_cmim w=20.8u l=20.8u
+xc6n        sn    b6    cap_cmim w=20.8u l=20.8u
+xs6         a6    t6    b6     vss sg13_lv_nmos w=13.2u l=0.13u ng=2
 xrbias6a    a6    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias6b    b6    vss   vss    rhigh w=0.5u l=18u b=0
 
-* 1260 fF, 1900 fF in all, Ron 40 Ohm. Behind the TIA follower the bank loses
-* about 0.5 dB at code 7, which this branch makes up at ss_bcs and ff_hot_low.
-* Its off switch is the largest junction on the sources at code 0, so the
-* switch is kept narrow and the corner with the MIMs falls to 3 GHz.
-xc7p        sp    a7    cap_cmim w=41u   l=41u
-xc7n        sn    b7    cap_cmim w=41u   l=41u
-xs7         a7    t7    b7     vss sg13_lv_nmos w=16u   l=0.13u ng=3
+* 3.7 pF, 4.5 pF in all, Ron 14 Ohm. With gm Rdeg held low for noise, code 7
+* lies close to the bound 1 + gm Rdeg / 2, and the zero is pushed down to
+* about 60 MHz to keep 11 dB at ss_bcs. Behind the TIA follower the bank
+* loses about 1 dB at code 7. Its off switch is the largest junction on the
+* sources at code 0, so the switch is kept as narrow as its corner with the
+* MIMs, near 3 GHz, allows.
+xc7p        sp    a7    cap_cmim w=70.6u l=70.6u
+xc7n        sn    b7    cap_cmim w=70.6u l=70.6u
+xs7         a7    t7    b7     vss sg13_lv_nmos w=47.4u l=0.13u ng=3
 xrbias7a    a7    vss   vss    rhigh w=0.5u l=18u b=0
 xrbias7b    b7    vss   vss    rhigh w=0.5u l=18u b=0
 
@@ -237,11 +252,13 @@ xmotaout    ctrl  omir  vdd    vdd sg13_lv_pmos w=24u   l=0.5u ng=4
 * that its output sits mid-rail and the trim devices get a low vdsat. The
 * PMOS is wide enough that its gate settles within 20 mV of the mirror node,
 * which keeps the systematic offset of the loop near 1 mV.
-* 13 x the diode in the trim devices
+* 8 x the diode in the trim devices, about 0.12 mA a side at ss. Their noise
+* reaches the output as a tail's does, so they carry only what the resistor
+* tails leave over at the corners, and L 1u keeps their gm/Id low.
 xmcmsource  cmd   ctrl  vdd    vdd sg13_lv_pmos w=48u   l=0.5u ng=8
-xmcmdiode   cmd   cmd   vss    vss sg13_lv_nmos w=5u    l=0.5u ng=1
-xmcmp       sp    cmd   vss    vss sg13_lv_nmos w=65u   l=0.5u ng=13
-xmcmn       sn    cmd   vss    vss sg13_lv_nmos w=65u   l=0.5u ng=13
+xmcmdiode   cmd   cmd   vss    vss sg13_lv_nmos w=5u    l=1u   ng=1
+xmcmp       sp    cmd   vss    vss sg13_lv_nmos w=40u   l=1u   ng=8
+xmcmn       sn    cmd   vss    vss sg13_lv_nmos w=40u   l=1u   ng=8
 
 * 2.4 pF, dominant pole of the loop. The larger loads raise the loop gain,
 * and 0.8 pF rang for 45 ns at ff.
