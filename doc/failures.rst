@@ -650,3 +650,28 @@ window is now 0.13 UI, so a code's span holds only trim offsets at which its eye
 open over 0.26 UI. Training then keeps code 5 at ss, and the ss lane gave 294.0 mVppd
 and 0.781 UI with no errors (lane bench on the working tree of 85d6e7c, extracted TIA).
 The codes at tt and ff are unchanged.
+
+29 CTLE second cut
+==================
+
+**Resistor tails against the TIA's bandwidth.** The first resistor-tail designs kept
+the 160 um pair and cost the TIA 0.7 to 1.8% of its bandwidth at ss on the schematic
+TIA bandwidth bench (1.133 to 1.146 GHz against 1.154 GHz). The TIA drives one input
+only, so half of its signal is common mode, and a resistor to vss holds the sources'
+common mode less firmly than a current source, so more of the pair's gate capacitance
+reaches the follower. The extracted TIA has 0.7% of margin. A 140 um pair took 8 fF
+off the input, and the extracted TIA bench then gave 1.020 GHz at ss against 1.007 GHz
+with the first cut (``signoff sim signoff/tia.toml tia --corner ss`` on be3932b).
+
+**Shared trim device in its linear region.** One trim device on the middle of a split
+Rdeg cancels its own noise, but its current flows through half of Rdeg. With resistor
+tails Rdeg is several kOhm, and the device sat at 13 to 160 mV of drain voltage, out
+of saturation by 1 mV at ss and 65 mV at ss_cold, where it is no longer a current
+source. Its diode at one thirteenth of its width also moved the output common mode
+up by 12 mV, to 1.010 V at ff, because the loop's PMOS then carried twice its old
+current. The trim devices went back to the sources, one a side, at a sixth of the
+pair current (attempt 2 of the second cut).
+
+**Longer bleed sources.** Bleed sources at L 0.75 um lowered their noise by 4 nArms,
+but their gate took the bleed sink to -18 mV of margin at ss_bcs and left the bleed
+itself 2 mV short at ff_hot_low. The bleed stays at L 0.5 um.
