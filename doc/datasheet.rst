@@ -325,6 +325,9 @@ because its pair current was raised to hold the model's eye at ss on the extract
 (rufrx design failures, section 16). The lane uses 31% of the specification's
 16 pJ/bit, and stays within the project's 5 pJ/bit at tt.
 
+The split above is that of the CTLE's first cut. Its second cut draws 2.424 mA at tt
+(1.163 pJ/bit) in the operating point of the noise split (section 9.2), 1.04 mA less.
+
 5 Operating point and training
 ==============================
 
@@ -434,7 +437,9 @@ The block benches below run at the three locked corners and at the four crossing
 rufrx crossed corners, section 1. The bias block's outputs are given in rufrx block
 interfaces, section 2. Every figure here is from the schematic, the locked corners from
 ``tclsh bench/sim.tcl bench/BENCH.sp CORNER`` on the work tree of 285a2a8 (the circuits
-of 3e8e25d) and the crossings from ``make crossed`` on 3e8e25d.
+of 3e8e25d) and the crossings from ``make crossed`` on 3e8e25d. The CTLE table is that
+of its second cut (section 9), from ``tclsh bench/sim.tcl bench/ctle_ac.sp CORNER DIR``
+at every corner and crossing on commit be3932b.
 
 The CTLE bench drives each code through its own pad, junction, TIA and bias block, and
 loads it with an LA stage. The boost is the gain from the photocurrent to the CTLE
@@ -445,36 +450,36 @@ CTLE's. The input admittance is differential, (i\ :sub:`p` - i\ :sub:`n`) /
 code. The architecture's budget is at most 0.5 dB at code 0 and at least 11 dB at
 code 7.
 
-.. table:: CTLE behind the TIA follower (schematic)
+.. table:: CTLE behind the TIA follower, second cut (schematic)
 
-   =========================== ====== ====== ====== ======= ========== ====== ======
-   figure                      tt     ss     ff     ss_cold ff_hot_low ss_bcs ff_wcs
-   =========================== ====== ====== ====== ======= ========== ====== ======
-   code 0 boost (dB)           0.33   0.42   0.28   0.47    0.27       0.42   0.29
-   code 1                      1.32   1.70   0.99   1.71    1.04       1.21   1.47
-   code 2                      2.47   3.09   1.89   3.08    1.98       2.14   2.84
-   code 3                      3.72   4.47   2.93   4.49    3.02       3.17   4.28
-   code 4                      4.93   5.72   4.01   5.79    4.08       4.19   5.64
-   code 5                      6.54   7.29   5.54   7.47    5.54       5.61   7.42
-   code 6                      9.16   9.61   8.28   10.05   8.03       8.00   10.21
-   code 7                      12.69  12.16  12.91  13.14   11.66      11.43  13.77
-   code 7 at its own pins (dB) 13.3   13.1   13.1   13.9    12.2       12.0   14.3
-   code 7 peak (dB)            12.8   12.5   12.9   13.3    11.7       11.5   13.9
-   code 7 peak at (GHz)        1.05   0.89   1.25   0.99    1.11       1.05   1.05
-   code 0 input G (mS)         -0.014 -0.014 -0.013 -0.021  -0.005     -0.012 -0.015
-   code 0 input C (fF)         67     66     69     66      70         67     68
-   code 7 input G (mS)         -0.18  -0.10  -0.27  -0.16   -0.16      -0.16  -0.20
-   code 7 input C (fF)         137    136    134    140     134        128    148
-   output common mode (V)      0.943  0.895  0.990  0.896   0.894      0.895  0.990
-   supply (mA)                 3.46   2.86   4.22   2.87    3.64       3.40   3.56
-   =========================== ====== ====== ====== ======= ========== ====== ======
+   =========================== ===== ===== ===== ======= ========== ====== ======
+   figure                      tt    ss    ff    ss_cold ff_hot_low ss_bcs ff_wcs
+   =========================== ===== ===== ===== ======= ========== ====== ======
+   code 0 boost (dB)           -0.02 -0.04 0.01  0.02    -0.02      0.05   -0.05
+   code 1                      0.87  1.18  0.63  1.22    0.62       0.73   1.08
+   code 2                      2.12  2.70  1.59  2.77    1.56       1.69   2.65
+   code 3                      3.55  4.27  2.78  4.40    2.71       2.83   4.35
+   code 4                      4.92  5.66  4.02  5.88    3.88       3.98   5.90
+   code 5                      6.67  7.31  5.74  7.67    5.46       5.52   7.82
+   code 6                      9.25  9.51  8.58  10.15   7.95       7.94   10.51
+   code 7                      12.72 12.04 13.33 13.14   11.70      11.57  13.81
+   code 7 at its own pins (dB) 13.5  13.0  13.9  14.1    12.5       12.4   14.6
+   code 7 peak (dB)            13.3  12.8  13.6  13.8    12.2       12.1   14.4
+   code 7 peak at (GHz)        0.79  0.66  0.94  0.74    0.79       0.79   0.79
+   code 0 input G (mS)         0.008 0.009 0.007 0.002   0.016      0.010  0.006
+   code 0 input C (fF)         59    58    60    57      62         59     59
+   code 7 input G (mS)         -0.03 0.01  -0.09 -0.02   -0.03      -0.03  -0.03
+   code 7 input C (fF)         128   122   134   129     127        121    137
+   output common mode (V)      0.941 0.893 0.989 0.896   0.891      0.894  0.988
+   supply (mA)                 2.42  2.03  2.92  2.03    2.55       2.42   2.45
+   =========================== ===== ===== ===== ======= ========== ====== ======
 
-The same bench with an ideal 300 Ohm source and fixed 50 uA bias (the deck of 248a2d5)
-gave 11.64 dB at code 7 at ss, 10.56 dB at ss_bcs and 10.82 dB at ff_hot_low. The real
-follower costs code 7 about 0.6 to 1.2 dB against its own pins, and branch 7 now has
-twice its MIM area to hold 11 dB at every corner. The CTLE draws 3.46 mA at tt against
-3.25 mA with the fixed bias, because its bleed and tails follow vdd / R and are set to
-their old value at ss.
+The real follower costs code 7 0.8 to 1.0 dB against its own pins. Code 7 lies near
+its bound of 1 + gm Rdeg / 2, and branch 7 carries 3.7 pF across the sources so that
+its zero is low enough for 11.57 dB at ss_bcs. Code 0 stays within 0.06 dB of flat at
+every corner, because the resistor tails' small junctions replace the first cut's wide
+tail devices on the sources. The CTLE draws 2.42 mA at tt, and its bleed, loads and
+pair current follow vdd / R.
 
 The LA stage bench sweeps each stage from 10 MHz to 10 GHz with the lane's loads, stage
 3 under the four slicers, and its input admittance as stage 2 sees it. The whole LA's
@@ -517,7 +522,18 @@ section 1). The integrated output noise of every device, as ngspice reports it, 
 in power within its group and divided by the transimpedance at 100 MHz, so the groups
 add in power to the input-referred total. Groups are listed by device name in
 ``bench/noise_split.tcl``, and a device with a noise term in no group, or in two, fails
-the run. The figures below come from ``make noise-split`` on commit 6c464bb, with the
+the run. Currents are taken from an operating point of the same deck at tt, each branch
+where it leaves the CTLE to vss, and energy is that current times 1.2 V over 2.5 Gb/s.
+
+The architecture's budget for the second cut (section 11) is a share of at most
+130 nArms at ss and at most 1.2 pJ/bit at tt, or, where no change reaches both, at most
+150 nArms at no more than the first cut's energy. The second cut gives 144.3 nArms and
+1.163 pJ/bit, so it meets the energy budget and the fallback but not the 130 nArms.
+
+9.1 First cut
+-------------
+
+The figures below come from ``make noise-split`` on commit 6c464bb, with the
 extracted TIA and schematic blocks. The groups add to 442.97, 417.63 and 375.85 nArms
 at ss, tt and ff, within 0.02% of the bench's trapezoid figures of the same run
 (443.01, 417.68 and 375.92 nArms), which are those of the CI run of c2a1f64.
@@ -572,5 +588,104 @@ degeneration (half of xrdeg to a shared tail node on each side) would make the t
 and trim devices' noise common to both sides for the same current, at the cost of the
 headroom that the degeneration's DC drop takes. The bleed sources already run at a
 gm/Id of 4, and their noise power at a given current goes with gm/Id, so a lower gm/Id
-in the headroom that the bias step frees would lower it further. None of these changes
-has been simulated.
+in the headroom that the bias step frees would lower it further. These changes were
+simulated for the second cut (section 9.2).
+
+9.2 Second cut
+--------------
+
+The second cut lowers the noise per unit of current in three ways. Most of the pair
+current now comes through resistor tails (``xrtailp``, ``xrtailn``, 440 Ohm at ss),
+which for the differential signal are 2 Rt across the sources in parallel with Rdeg, so
+their noise is that of the degeneration they give and no more. The MOSFET tails keep
+4 units of the bias pin's 50 uA a side, and the trim devices take up the resistor
+tails' spread over the corners, from 12% of the pair current at ss to 20% at
+ss_cold. gm Rdeg is as low as code 7 allows (about 650 Ohm across the sources), since
+every current source's noise is referred to the input through (1 + gm Rdeg / 2) / gm,
+and at unity gain the smaller Rdeg means smaller loads, which carry half of the pair
+current, so the bleed carries less. The pair is 140 um wide against 160 um, which gives
+the TIA back the bandwidth that the resistor tails take (rufrx design failures,
+section 29), and branch 7 of the bank holds 3.7 pF so that code 7 keeps 11 dB at
+ss_bcs with the lower gm Rdeg. Attempts at the 130 nArms are recorded in rufrx
+attempts, CTLE noise share, second cut, attempts 1 to 6.
+
+The figures below come from ``tclsh bench/noise_split.tcl -corner CORNER -dir DIR -tia
+build/layout/tia_lane.spice`` on commit be3932b, with the extracted TIA and schematic
+blocks. The groups add to 426.15, 401.92 and 357.07 nArms at ss, tt and ff, within
+0.02% of the bench's trapezoid figures (426.19, 401.96 and 357.13 nArms). The branches
+add to 2.424 mA at tt, of which 1.129 mA enters through the bleed sources and
+1.166 mA through the loads. The table below gives each group's noise, its share of
+the CTLE's noise power at ss, and its current.
+
+.. table:: Noise by device group at CTLE code 4, second cut (extracted TIA)
+
+   ================ ============================= ======= ======= ======= ========= ======= ========
+   group            devices                       ss      tt      ff      share     current energy
+                                                  (nArms) (nArms) (nArms) at ss (%) at tt   at tt
+                                                                                    (mA)    (pJ/bit)
+   ================ ============================= ======= ======= ======= ========= ======= ========
+   tails            xmtailp, xmtailn,             69.2    68.1    68.0    23.0      1.955   0.938
+                    xrtailp, xrtailn
+   bleed            xmbleedp, xmbleedn,           76.8    75.1    74.7    28.3      0.058   0.028
+                    xmbleeddiode, xmbleedsink
+   loads            xrloadp, xrloadn              68.3    61.9    57.6    22.4
+   pair             xmpairp, xmpairn              47.3    40.1    34.4    10.8
+   trim             xmcmp, xmcmn                  34.4    38.1    41.1    5.7       0.340   0.163
+   degeneration     xrdeg                         28.0    26.6    25.8    3.8
+   boost bank       xc1p to xc7n, xs1 to xs7,     25.4    19.8    16.3    3.1
+                    xrbias1a to xrbias7b
+   cascodes         xmcasp, xmcasn                23.5    18.9    15.5    2.7
+   common-mode loop xrsensep, xrsensen, xrreftop, 6.7     6.2     6.0     0.2       0.071   0.034
+                    xrrefbot, the five xmota,
+                    xmcmsource, xmcmdiode, xccomp
+   mirror diode     xmbias                        2.1     2.2     2.3     0.0
+   decoder          xsinv, xst, xsb01, xsn01 (44) 0.9     0.7     0.5     0.0       0.000   0.000
+   CTLE             all of the above              144.3   136.6   132.7   100       2.424   1.163
+   TIA              xafe.xtia                     400.3   377.2   330.8
+   pads             xafe.xpad, xafe.xpaddummy     21.4    21.4    18.9
+   aggressor lanes  xaggressor_a, xaggressor_b    8.5     8.9     7.8
+   bias             xbias                         3.9     4.0     4.0
+   LA               xafe.xla                      2.2     1.4     0.8
+   bond wires       xwires                        1.3     1.5     1.4
+   slicers          xslicer0 to xslicer3, rclock  0.0     0.0     0.0
+   total                                          426.1   401.9   357.1
+   ================ ============================= ======= ======= ======= ========= ======= ========
+
+The CTLE's share at ss falls from 195.1 to 144.3 nArms and its current at tt from
+3.463 to 2.424 mA (1.662 to 1.163 pJ/bit), and the lane's input noise at ss from 443.0
+to 426.1 nArms, within the project's aim of 428 nArms. The tails, trim devices and
+degeneration together give 82.2 nArms against 138.2 nArms before. The bleed sources
+(76.8 nArms) and the loads (68.3 nArms) now lead. Both are fixed by unity gain at the
+code 7 that the crossings need, and the bleed already runs at a gm/Id of 4. The TIA's
+share at ss rises from 397.0 to 400.3 nArms, because code 4's boost moved from 5.72 to
+5.66 dB and its shape with the new bank.
+
+9.3 Boost of both cuts
+----------------------
+
+The table below gives the boost at 1.25 GHz of every code behind the TIA follower, the
+first cut from the table of section 8 before this cut (the locked corners on the work
+tree of 285a2a8 and the crossings from ``make crossed`` on 3e8e25d) and the second cut
+from ``tclsh bench/sim.tcl bench/ctle_ac.sp CORNER DIR`` on commit be3932b, both on the
+schematic. Each cell gives the first cut, then the second.
+
+.. table:: CTLE boost behind the TIA follower, first cut and second cut (schematic)
+
+   =========== ============ ============ ============ ============ ============ ============ ============
+   boost (dB)  tt           ss           ff           ss_cold      ff_hot_low   ss_bcs       ff_wcs
+   =========== ============ ============ ============ ============ ============ ============ ============
+   code 0      0.33, -0.02  0.42, -0.04  0.28, 0.01   0.47, 0.02   0.27, -0.02  0.42, 0.05   0.29, -0.05
+   code 1      1.32, 0.87   1.70, 1.18   0.99, 0.63   1.71, 1.22   1.04, 0.62   1.21, 0.73   1.47, 1.08
+   code 2      2.47, 2.12   3.09, 2.70   1.89, 1.59   3.08, 2.77   1.98, 1.56   2.14, 1.69   2.84, 2.65
+   code 3      3.72, 3.55   4.47, 4.27   2.93, 2.78   4.49, 4.40   3.02, 2.71   3.17, 2.83   4.28, 4.35
+   code 4      4.93, 4.92   5.72, 5.66   4.01, 4.02   5.79, 5.88   4.08, 3.88   4.19, 3.98   5.64, 5.90
+   code 5      6.54, 6.67   7.29, 7.31   5.54, 5.74   7.47, 7.67   5.54, 5.46   5.61, 5.52   7.42, 7.82
+   code 6      9.16, 9.25   9.61, 9.51   8.28, 8.58   10.05, 10.15 8.03, 7.95   8.00, 7.94   10.21, 10.51
+   code 7      12.69, 12.72 12.16, 12.04 12.91, 13.33 13.14, 13.14 11.66, 11.70 11.43, 11.57 13.77, 13.81
+   supply (mA) 3.46, 2.42   2.86, 2.03   4.22, 2.92   2.87, 2.03   3.64, 2.55   3.40, 2.42   3.56, 2.45
+   =========== ============ ============ ============ ============ ============ ============ ============
+
+Code 0 stays within 0.06 dB of flat and code 7 keeps at least 11.57 dB (ss_bcs) at
+every corner and crossing, with no code below the one beneath it. Codes 1 to 6 sit
+within 0.6 dB of the first cut at ss, and code 4, at which the noise is measured, within
+0.06 dB at ss and tt. The supply is the code 0 CTLE's own, without its bias pin.

@@ -669,8 +669,8 @@ tails Rdeg is several kOhm, and the device sat at 13 to 160 mV of drain voltage,
 of saturation by 1 mV at ss and 65 mV at ss_cold, where it is no longer a current
 source. Its diode at one thirteenth of its width also moved the output common mode
 up by 12 mV, to 1.010 V at ff, because the loop's PMOS then carried twice its old
-current. The trim devices went back to the sources, one a side, at a sixth of the
-pair current (attempt 2 of the second cut).
+current. The trim devices went back to the sources, one a side, at about an eighth of the
+pair current at ss (attempt 2 of the second cut).
 
 **Longer bleed sources.** Bleed sources at L 0.75 um lowered their noise by 4 nArms,
 but their gate took the bleed sink to -18 mV of margin at ss_bcs and left the bleed

@@ -34,8 +34,9 @@ xmtailn     sn    ibias vss    vss sg13_lv_nmos w=40u   l=0.5u ng=8
 * 440 Ohm at ss, 0.66 mA a side from the 0.29 V at the sources. A resistor
 * tail is also degeneration, 2 Rt across the sources for the differential
 * signal, and its noise is that of the degeneration it gives, so most of the
-* pair current comes this way. Its share of the pair current moves by 8 %
-* over the corners with the sources' level, which the trim devices take up.
+* pair current comes this way. Its share moves with the sources' level over
+* the corners, and the trim devices take up 12 % of the pair current at ss
+* and 20 % at ss_cold.
 xrtailp     sp    vss   vss    rppd w=2.4u l=3.45u b=0
 xrtailn     sn    vss   vss    rppd w=2.4u l=3.45u b=0
 
