@@ -689,3 +689,47 @@ Code 0 stays within 0.06 dB of flat and code 7 keeps at least 11.57 dB (ss_bcs) 
 every corner and crossing, with no code below the one beneath it. Codes 1 to 6 sit
 within 0.6 dB of the first cut at ss, and code 4, at which the noise is measured, within
 0.06 dB at ss and tt. The supply is the code 0 CTLE's own, without its bias pin.
+
+9.4 Lane and front end with the second cut
+------------------------------------------
+
+The lane bench ran at each locked corner on commit be3932b with ``tclsh bench/lane.tcl
+-corner CORNER -tia build/layout/tia_lane.spice -dir DIR`` (extracted TIA, schematic
+blocks), the logic training its codes on the model's table of the same run. The table
+below gives the first cut's figures from the sign-off run of c2a1f64 (section 3) and
+the second cut's, in that order.
+
+.. table:: Lane with the first and second CTLE cut (extracted TIA)
+
+   ============================= =================== =================== ===================
+   figure                        tt                  ss                  ff
+   ============================= =================== =================== ===================
+   CTLE code                     5, 5                5, 5                6, 6
+   trim code                     257, 256            257, 257            257, 257
+   bit errors                    0 of 144, 0 of 144  0 of 136, 0 of 136  0 of 144, 0 of 144
+   eye height (mVppd)            427.7, 409.6        294.0, 280.6        566.5, 529.7
+   eye width (UI)                0.859, 0.859        0.781, 0.766        0.875, 0.859
+   model long-run height (mVppd) 412.9, 396.4        264.9, 252.2        564.6, 526.6
+   model long-run width (UI)     not recorded, 0.859 not recorded, 0.766 not recorded, 0.875
+   width difference (UI)         0.031, 0.031        0.047, 0.062        0.016, 0.031
+   model against transistors (%) 0.03, 0.12          0.67, 0.84          1.36, 1.41
+   lane energy (pJ/bit)          4.901, 4.402
+   ============================= =================== =================== ===================
+
+Every lane row is met at the three corners. The eyes are 4 to 7% lower, because the
+second cut's low-frequency gain is 0.0 dB against 0.6 dB at ss, and the width at ss is
+one step of 1/64 UI narrower. The model's width against the transistors' at ss grows
+from 0.047 to 0.062 UI, and at ff from 0.016 to 0.031 UI, so the project's row of at
+most 0.03 UI is now missed at ff as well (by 0.001 UI). The long-run width at ss less
+that difference is 0.704 UI, against the project's 0.6 UI.
+
+The crosstalk bench (``tclsh bench/xtalk.tcl -corner ss -tia build/layout/tia_lane.spice
+-dir DIR``) gave a closure of 7.78% at code 4 at ss, with the CTLE output's inner eye
+at 36.60 mV held and 33.75 mV running, against 25%. The operating-point bench at ss
+(``tclsh bench/oppoint.tcl -corner ss -tia build/layout/tia_lane.spice -dir DIR``)
+gave a least headroom of 52.5 mV in the TIA as before, and 61.7 mV at the CTLE's
+output, still set by the common-mode loop's ``xmotaref``. At ss the trim devices keep
+103 mV of saturation margin and the tails and the pair 111 mV. The
+extracted TIA's bandwidth at ss with the second cut as its load is 1.020 GHz against
+1.007 GHz (``signoff sim signoff/tia.toml tia --corner ss``).
+
