@@ -257,7 +257,8 @@ row on the schematic of an unlanded branch and are not in the lane (section 6 of
 document).
 
 Every planted fault is caught. The CTLE's degeneration resistor drawn a decade long
-takes the model's long-run eye at ss to 148.85 mVppd, under the row's 150. The five
+takes the model's long-run eye at ss to 148.85 mVppd, under the row's 150 (first cut of
+the CTLE; the patch on its second cut is given in section 9.4). The five
 rows of the logic's stock OpenROAD flow are met, with the worst hold slack 0.069 ns at
 the fast corner (rufrx logic, section 7). The pending list holds the project's own
 budgets that are missed: the model's eye width against the transistors' (0.031, 0.047
@@ -732,4 +733,12 @@ output, still set by the common-mode loop's ``xmotaref``. At ss the trim devices
 103 mV of saturation margin and the tails and the pair 111 mV. The
 extracted TIA's bandwidth at ss with the second cut as its load is 1.020 GHz against
 1.007 GHz (``signoff sim signoff/tia.toml tia --corner ss``).
+
+The planted fault on the model's eye row drew the first cut's Rdeg a decade long. In
+the second cut the resistor tails give most of the degeneration, and drawing them alone
+a decade long left the row met (183.4 mVppd at ss with code 3 chosen). The patch now draws both resistor tails and Rdeg a decade long, which takes
+the CTLE's low-frequency gain down by 8 dB at ss (CTLE bench) and the model's long-run
+eye at ss to 138.4 mVppd with code 2 chosen, under the row's 150 (``tclsh
+bench/lane.tcl -corner ss -stop model -tia build/layout/tia_lane.spice -dir DIR`` on a
+copy of be3932b with the patch).
 

@@ -659,19 +659,27 @@ the 160 um pair and cost the TIA 0.7 to 1.8% of its bandwidth at ss on the schem
 TIA bandwidth bench (1.133 to 1.146 GHz against 1.154 GHz). The TIA drives one input
 only, so half of its signal is common mode, and a resistor to vss holds the sources'
 common mode less firmly than a current source, so more of the pair's gate capacitance
-reaches the follower. The extracted TIA has 0.7% of margin. A 140 um pair took 8 fF
-off the input, and the extracted TIA bench then gave 1.020 GHz at ss against 1.007 GHz
-with the first cut (``signoff sim signoff/tia.toml tia --corner ss`` on be3932b).
+reaches the follower. The extracted TIA has 0.7% of margin. A 140 um pair took 8 fF off
+the input, and the extracted TIA bench then gave 1.020 GHz at ss against 1.007 GHz with
+the first cut (``signoff sim signoff/tia.toml tia --corner ss`` on be3932b).
 
 **Shared trim device in its linear region.** One trim device on the middle of a split
 Rdeg cancels its own noise, but its current flows through half of Rdeg. With resistor
-tails Rdeg is several kOhm, and the device sat at 13 to 160 mV of drain voltage, out
-of saturation by 1 mV at ss and 65 mV at ss_cold, where it is no longer a current
-source. Its diode at one thirteenth of its width also moved the output common mode
-up by 12 mV, to 1.010 V at ff, because the loop's PMOS then carried twice its old
-current. The trim devices went back to the sources, one a side, at about an eighth of the
-pair current at ss (attempt 2 of the second cut).
+tails Rdeg is several kOhm, and the device sat at 13 to 160 mV of drain voltage, out of
+saturation by 1 mV at ss and 65 mV at ss_cold, where it is no longer a current source.
+Its diode at one thirteenth of its width also moved the output common mode up by 12 mV,
+to 1.010 V at ff, because the loop's PMOS then carried twice its old current. The trim
+devices went back to the sources, one a side, at about an eighth of the pair current at
+ss (attempt 2 of the second cut).
 
 **Longer bleed sources.** Bleed sources at L 0.75 um lowered their noise by 4 nArms,
 but their gate took the bleed sink to -18 mV of margin at ss_bcs and left the bleed
 itself 2 mV short at ff_hot_low. The bleed stays at L 0.5 um.
+
+**Planted fault after the second cut.** In the second cut the resistor tails give most
+of the degeneration. Drawing them a decade long left the model's long-run eye at ss at
+183.4 mVppd, because the training chose code 3, and drawing Rdeg a decade short left it
+at 297.6 mVppd with code 6. The patch draws the tails and Rdeg a decade long, which
+gives 138.4 mVppd at ss against the row's 150 (model bench on a copy of be3932b with
+the patch).
+
