@@ -570,3 +570,8 @@ corners, attempts 1 to 6). Both stand in the pending list. With that sigma the o
 budget of one trim step and three sigma of the slicers' balance point grows from
 10.3 mV to about 11.0 mV, inside the specification's 12 mV, and the offset bench was
 not run at the crossings.
+
+The CTLE's second cut (rufrx datasheet, section 9) was run again at the four crossings
+for the figures above that involve it: the TIA's bandwidth with the CTLE as its load,
+the CTLE's boost, the least headroom and the input noise. Each is met, and the datasheet's
+section 9.5 gives them beside those of this section.

@@ -742,3 +742,32 @@ eye at ss to 138.4 mVppd with code 2 chosen, under the row's 150 (``tclsh
 bench/lane.tcl -corner ss -stop model -tia build/layout/tia_lane.spice -dir DIR`` on a
 copy of be3932b with the patch).
 
+9.5 Crossings
+-------------
+
+The crossings' figures that involve the CTLE were run again on commit be3932b with the
+commands of ``bench/crossed.tcl`` one bench at a time: ``tclsh bench/sim.tcl
+bench/tia_tb.sp CORNER DIR`` and ``bench/ctle_ac.sp`` on the schematic, and ``tclsh
+bench/oppoint.tcl`` and ``tclsh bench/noise.tcl`` with ``-corner CORNER -dir DIR -tia
+build/layout/tia_lane.spice``. The table below gives the first cut's figures from the
+run of 3e8e25d (rufrx crossed corners, section 7) and the second cut's, in that order.
+
+.. table:: Crossings with the first and second CTLE cut
+
+   ================================== ============ ============= ============ =============
+   figure                             ss_cold      ff_hot_low    ss_bcs       ff_wcs
+   ================================== ============ ============= ============ =============
+   TIA bandwidth, schematic (GHz)     1.219, 1.237 1.506, 1.535  1.242, 1.259 1.666, 1.719
+   CTLE code 0 boost (dB)             0.471, 0.023 0.269, -0.024 0.417, 0.050 0.292, -0.054
+   CTLE code 7 boost (dB)             13.14, 13.14 11.66, 11.70  11.43, 11.57 13.77, 13.81
+   least headroom (mV), extracted TIA 74.8, 74.8   56.3, 57.0    56.5, 56.5   76.6, 76.6
+   input noise (nArms), extracted TIA 421.5, 413.6 424.5, 395.4  431.9, 404.0 396.1, 393.9
+   CTLE supply (mA)                   2.87, 2.03   3.64, 2.55    3.40, 2.42   3.56, 2.45
+   ================================== ============ ============= ============ =============
+
+Every figure is met as before. At ff_hot_low and ss_bcs the least headroom lies in
+the CTLE, at its cascode ``xmcasp`` (57.0 mV) and at the common-mode amplifier's
+``xmotaref`` (56.5 mV), neither of which this cut changed. The front-end start-up bench (``tclsh bench/frontend_startup.tcl -corner
+CORNER -tia build/layout/tia_lane.spice``) left no node off by more than 1 uV at ss_cold
+and ff. It was not run at the other corners.
+
