@@ -11,13 +11,13 @@
 * Noise share at ss and code 4 behind the TIA follower, from the noise split
 * with the extracted TIA, and supply current at tt (1.2 V, 2.5 Gb/s).
 *
-*   figure                     budget        this circuit
-*   noise share at ss (nArms)  130           195.1
-*   current at tt (mA)         2.5           3.463
-*   energy at tt (pJ/bit)      1.2           1.662
+*   figure                     budget   first cut   this circuit
+*   noise share at ss (nArms)  130      195.1       144.3
+*   current at tt (mA)         2.5      3.463       2.424
+*   energy at tt (pJ/bit)      1.2      1.662       1.163
 *
-*   group at ss (nArms)        tails 112.9, bleed 106.7, loads 65.6,
-*                              trim 60.6, degeneration 51.8, pair 43.0
+*   group at ss (nArms)        bleed 76.8, tails 69.2, loads 68.3,
+*                              pair 47.3, trim 34.4, degeneration 28.0
 
 * ------------------------------------------------------------------------------
 * bias
@@ -56,7 +56,7 @@ xmpairn     dp    inn   sn     vss sg13_lv_nmos w=140u  l=0.13u ng=28
 
 * Gates at vdd, so a cascode keeps out - vdd + vth of margin at any current.
 * At 0.18 um its threshold is higher than at 0.2 um, which holds 57 mV at
-* ff_hot_low where 0.2 um left 32 mV, and the pair still keeps 127 mV at ss.
+* ff_hot_low where 0.2 um left 32 mV, and the pair still keeps 111 mV at ss.
 * The cascodes also keep the Miller load of the pair off the TIA.
 xmcasp      outn  vdd   dn     vss sg13_lv_nmos w=50u   l=0.18u ng=10
 xmcasn      outp  vdd   dp     vss sg13_lv_nmos w=50u   l=0.18u ng=10
