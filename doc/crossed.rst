@@ -573,5 +573,6 @@ not run at the crossings.
 
 The CTLE's second cut (rufrx datasheet, section 9) was run again at the four crossings
 for the figures above that involve it: the TIA's bandwidth with the CTLE as its load,
-the CTLE's boost, the least headroom and the input noise. Each is met, and the datasheet's
-section 9.5 gives them beside those of this section.
+the CTLE's boost, the least headroom, the input noise and the trained lane. Each is met
+except the lane at ss_cold, whose transient found no operating point with the second
+cut, and the datasheet's section 9.5 gives them beside those of this section.

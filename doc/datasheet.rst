@@ -752,18 +752,37 @@ run of 3e8e25d (rufrx crossed corners, section 7) and the second cut's, in that 
 
 .. table:: Crossings with the first and second CTLE cut
 
-   ================================== ============ ============= ============ =============
-   figure                             ss_cold      ff_hot_low    ss_bcs       ff_wcs
-   ================================== ============ ============= ============ =============
-   TIA bandwidth, schematic (GHz)     1.219, 1.237 1.506, 1.535  1.242, 1.259 1.666, 1.719
-   CTLE code 0 boost (dB)             0.471, 0.023 0.269, -0.024 0.417, 0.050 0.292, -0.054
-   CTLE code 7 boost (dB)             13.14, 13.14 11.66, 11.70  11.43, 11.57 13.77, 13.81
-   least headroom (mV), extracted TIA 74.8, 74.8   56.3, 57.0    56.5, 56.5   76.6, 76.6
-   input noise (nArms), extracted TIA 421.5, 413.6 424.5, 395.4  431.9, 404.0 396.1, 393.9
-   CTLE supply (mA)                   2.87, 2.03   3.64, 2.55    3.40, 2.42   3.56, 2.45
-   ================================== ============ ============= ============ =============
+   ================================== ================ ================== ================== =============
+   figure                             ss_cold          ff_hot_low         ss_bcs             ff_wcs
+   ================================== ================ ================== ================== =============
+   TIA bandwidth, schematic (GHz)     1.219, 1.237     1.506, 1.535       1.242, 1.259       1.666, 1.719
+   CTLE code 0 boost (dB)             0.471, 0.023     0.269, -0.024      0.417, 0.050       0.292, -0.054
+   CTLE code 7 boost (dB)             13.14, 13.14     11.66, 11.70       11.43, 11.57       13.77, 13.81
+   least headroom (mV), extracted TIA 74.8, 74.8       56.3, 57.0         56.5, 56.5         76.6, 76.6
+   input noise (nArms), extracted TIA 421.5, 413.6     424.5, 395.4       431.9, 404.0       396.1, 393.9
+   CTLE supply (mA)                   2.87, 2.03       3.64, 2.55         3.40, 2.42         3.56, 2.45
+   CTLE code chosen                   5, 5             6, 6               6, 6               no lane
+   bit errors, of bits compared       0 of 136, no run 0 of 144, 0 of 144 0 of 136, 0 of 136 no lane
+   eye height (mVppd)                 493.6, no run    270.4, 260.5       246.6, 233.2       no lane
+   eye width (UI)                     0.750, no run    0.844, 0.828       0.781, 0.781       no lane
+   model against transistors (%)      1.51, no run     2.40, 2.41         1.96, 1.78         no lane
+   long-run eye height, model (mVppd) 449.0, 430.5     267.3, 257.5       223.8, 211.1       no lane
+   ================================== ================ ================== ================== =============
 
-Every figure is met as before. At ff_hot_low and ss_bcs the least headroom lies in
+The lanes ran with ``tclsh bench/lane.tcl -corner CORNER -tia
+build/layout/tia_lane.spice -dir DIR``. Every figure of the front end is met as before,
+and the trained lane meets every lane row at ff_hot_low and ss_bcs with the codes of the
+first cut.
+
+At ss_cold the second cut's lane transient found no operating point. Characterisation,
+the model's long run (430.5 mVppd at code 5) and the logic ran, but the transient's
+operating point failed after gmin and source stepping, with a singular matrix at a
+resistor node of an aggressor lane's TIA and a time step too small at that lane's pad
+diode, so the lane gave no figure. The same bench on the circuits of a1defe8 reproduced
+the first cut's figures above (493.64 mVppd, 0.750 UI), its operating point found by
+gmin stepping. The deck of the failed run with the first cut's CTLE put back, but with
+the nodesets and codes of the second cut's characterisation, failed the same way, so
+the cause lies in the starting point rather than in the CTLE alone. It is not mended. At ff_hot_low and ss_bcs the least headroom lies in
 the CTLE, at its cascode ``xmcasp`` (57.0 mV) and at the common-mode amplifier's
 ``xmotaref`` (56.5 mV), neither of which this cut changed. The front-end start-up bench (``tclsh bench/frontend_startup.tcl -corner
 CORNER -tia build/layout/tia_lane.spice``) left no node off by more than 1 uV at ss_cold
