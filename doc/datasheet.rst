@@ -539,12 +539,12 @@ extracted TIA and schematic blocks. The groups add to 442.97, 417.63 and 375.85 
 at ss, tt and ff, within 0.02% of the bench's trapezoid figures of the same run
 (443.01, 417.68 and 375.92 nArms), which are those of the CI run of c2a1f64.
 
-The pair, cascodes, loads, degeneration resistor and bank draw no current of their
-own, because they carry the current of the tails and the trim devices. Of that current, 2.255 mA
-enters through the bleed sources and 1.068 mA through the loads. The mirror diode's
+The pair, cascodes, loads, degeneration resistor and bank draw no current of their own,
+because they carry the current of the tails and the trim devices. Of that current, 2.255
+mA enters through the bleed sources and 1.068 mA through the loads. The mirror diode's
 50 uA comes from the bias block. The branches add to 3.463 mA, the CTLE's current of
-section 4. The table below gives each group's noise, its share of the CTLE's noise
-power at ss, and its current.
+section 4. The table below gives each group's noise, its share of the CTLE's noise power
+at ss, and its current.
 
 .. table:: Noise by device group at CTLE code 4, make noise-split (extracted TIA)
 
