@@ -765,12 +765,11 @@ extracted TIA's bandwidth at ss with the second cut as its load is 1.020 GHz aga
 1.007 GHz (``signoff sim signoff/tia.toml tia --corner ss``).
 
 The planted fault on the model's eye row drew the first cut's Rdeg a decade long. In
-the second cut the resistor tails give most of the degeneration, and drawing them alone
-a decade long left the row met (183.4 mVppd at ss with code 3 chosen). The patch now draws both resistor tails and Rdeg a decade long, which takes
-the CTLE's low-frequency gain down by 8 dB at ss (CTLE bench) and the model's long-run
-eye at ss to 138.4 mVppd with code 2 chosen, under the row's 150 (``tclsh
+the second cut the resistor tails give most of the degeneration, and the same slip
+leaves the model's long-run eye at ss at 247.26 mVppd with code 5 (``tclsh
 bench/lane.tcl -corner ss -stop model -tia build/layout/tia_lane.spice -dir DIR`` on a
-copy of be3932b with the patch).
+copy of d082c07 with the patch), so that fault is a listed miss (rufrx design failures,
+Planted fault after the second cut).
 
 9.5 Crossings
 -------------

@@ -677,9 +677,11 @@ but their gate took the bleed sink to -18 mV of margin at ss_bcs and left the bl
 itself 2 mV short at ff_hot_low. The bleed stays at L 0.5 um.
 
 **Planted fault after the second cut.** In the second cut the resistor tails give most
-of the degeneration. Drawing them a decade long left the model's long-run eye at ss at
-183.4 mVppd, because the training chose code 3, and drawing Rdeg a decade short left it
-at 297.6 mVppd with code 6. The patch draws the tails and Rdeg a decade long, which
-gives 138.4 mVppd at ss against the row's 150 (model bench on a copy of be3932b with
-the patch).
+of the degeneration, so Rdeg drawn a decade long no longer takes the model's eye under
+its row. The patch still draws Rdeg alone a decade long, and the model bench at ss on a
+copy of d082c07 with the patch left the long-run eye at 247.26 mVppd with code 5. The
+fault is kept as a listed miss on the pending list. Drawing the tails a decade long as
+well gave 138.4 mVppd (copy of be3932b), but that is three slips, not the one the patch
+plants. The LA load slip (rufrx bit-by-bit model, section 12) is the circuit fault that
+moves the model's row at every corner.
 
