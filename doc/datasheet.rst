@@ -237,58 +237,53 @@ Each row measures what the definitions below say.
 3.1 Rows not met
 ----------------
 
-Every binding row is met in the CI run of c2a1f64, after the tracking bias, the TIA's
-servoed sink foot and the flip table's phase window of 0.13 UI. At ss the noise keeps
-7 nArms (443.0 against 450), the TIA's bandwidth 7 MHz (1.007 GHz) and the least
-headroom 2.5 mV (52.5 mV). Training keeps CTLE code 5 at ss, whose eye is 294.0 mVppd
-high and 0.781 UI wide.
+Every binding row and every project row is met in the CI run of 2fe4744 (``.ci/run`` on
+a clean clone, extracted TIA), which carries the CTLE's second cut (section 9), LA stage
+2 at two units (rufrx bit-by-bit model, section 10.2) and the TIA's follower level at
+0.42 of the supply. At ss the noise is 426.4 nArms against 450 (402.1 and 357.0 at tt
+and ff), the TIA's bandwidth 1.021 GHz against 1.0 and the least headroom 61.7 mV
+against 50, at the CTLE's reference amplifier input (``xmotaref``). Training keeps CTLE
+code 5 at tt and ss and code 6 at ff. The eye at ss is 277.2 mVppd high and 0.799 UI
+wide, and the model's long-run eye there 248.2 mVppd and 0.756 UI.
 
-The TIA's follower level at 0.42 of the supply in place of 0.44 (commit feb43be) lowers
-its outputs by about 10 mV, to 0.760 V at ff_hot_low, and widens the headroom margin.
-On the extracted layout of 17ce171, which differs from feb43be only in comments, the
-least headroom at ss is 61.8 mV, at the CTLE's reference amplifier input
-(``xmotaref``), with the TIA's follower sources at 62.1 mV. The noise is 416.6, 441.7
-and 374.9 nArms at tt, ss and ff, and the TIA gives 396.4 of the 441.7 nArms at ss
-(397.0 before). The TIA's bandwidth is 1.283, 1.007 and 1.556 GHz. The trained lane
-gave 0 errors at tt, ss and ff with eyes of 429.2, 296.1 and 569.6 mVppd and 0.859,
-0.781 and 0.875 UI, and the crosstalk closure at ss is 7.78%. These are design runs on
-that tree, not a CI run: ``tclsh bench/oppoint.tcl``, ``bench/noise.tcl``,
-``bench/noise_split.tcl``, ``bench/lane.tcl`` and ``bench/xtalk.tcl`` with ``-tia
-build/layout/tia_lane.spice`` after ``make extracted``, and ``signoff run
-signoff/tia.toml`` for the bandwidth (SIGNOFF PASS). No change tried widened the
-bandwidth at ss without adding noise or narrowing the eye (TIA margin, attempts 4 to 7).
+The two width rows are met at every corner. The model's eye is 0.014, 0.026 and
+0.008 UI wider than the transistors' at tt, ss and ff against 0.03, and the long-run
+width less that difference is 0.849, 0.730 and 0.862 UI against 0.6. The slow side
+reaches two of the architecture's three margin aims: 426.4 nArms against the aim of 428
+and 61.7 mV of headroom against 60. The TIA's bandwidth at ss, 1.021 GHz, misses the
+aim of 1.05 GHz, because every change tried bought bandwidth with noise or eye width
+(TIA margin, attempts 1 to 7).
 
-The stretch row ``margin_1e12`` is met: at ss the model estimates 51.4 mV with the
+The stretch row ``margin_1e12`` is met: at ss the model estimates 48.6 mV with the
 noise that it assumes from the noise bench and 1 ps rms of clock jitter. It is an
 estimate, not a measured rate.
 
 The stretch row ``overload`` is printed and gates nothing. The lane at 1.6 mApp makes
-40 bit errors of 141 at ss, because the swing of 0.8 mA either way of the mean turns
+41 bit errors of 141 at ss, because the swing of 0.8 mA either way of the mean turns
 the TIA's common-gate device off on ones and drives the input to the pad's ESD diode
 (rufrx overload at 1.6 mApp). Designs of an input clamp and a wider sink loop met the
 row on the schematic of an unlanded branch and are not in the lane (section 6 of that
 document).
 
-Every planted fault is caught. The CTLE's degeneration resistor drawn a decade long
-takes the model's long-run eye at ss to 148.85 mVppd, under the row's 150 (first cut of
-the CTLE; the patch on its second cut is given in section 9.4). The five
-rows of the logic's stock OpenROAD flow are met, with the worst hold slack 0.069 ns at
-the fast corner (rufrx logic, section 7). The pending list holds the project's own
-budgets that are missed: the model's eye width against the transistors' (0.031, 0.047
-and 0.016 UI at tt, ss and ff against 0.03, rufrx bit-by-bit model, section 10.2), and the
-booster's load and the slicer's offset sigma at the crossed corners, which are run
-outside sign-off (rufrx crossed corners).
+Four of the five planted faults are caught. The LA stage's load resistors drawn with
+width and length swapped take the model's long-run eye under the row's 150 mVppd at
+every corner. The CTLE's degeneration resistor drawn a decade long is no longer caught,
+because the second cut's resistor tails give most of its degeneration (247.26 mVppd at
+ss on the model bench, section 9.4), and it stands in the pending list. The five rows
+of the logic's stock OpenROAD flow are met, with the worst hold slack 0.069 ns at the
+fast corner (rufrx logic, section 7). The pending list also holds the booster's load
+and the slicer's offset sigma at the crossed corners, and the crossed lane at ss_cold,
+which are run outside sign-off (rufrx crossed corners; section 9.5).
 
 3.2 Release verdict
 -------------------
 
-Only a last line of SIGNOFF PASS is signed off. In the CI run of c2a1f64 both the
-TIA's configuration and the lane's ended SIGNOFF PASS, with every specification row
-met at tt, ss and ff and every planted fault caught. The items of the pending list are
-the project's own budgets and the crossed corners, which the sign-off does not judge.
-The CI run of a1defe8, which changes no circuit, gave the same figure in every row, the
-same trained codes and operating points, and the same verdicts. The tables of this
-section and of sections 5 and 7 are generated from that run.
+Only a last line of SIGNOFF PASS is signed off. In the CI run of 2fe4744 the TIA's
+configuration ended SIGNOFF PASS, and the lane's SIGNOFF OPEN, with every specification
+and project row met at tt, ss and ff and one planted fault, the CTLE's degeneration
+decade, not caught and listed as pending. The CI run took 1666 s and 2.30 CPU hours,
+and its 425 tests passed. The tables of this section and of sections 5 and 7 are
+generated from that run.
 
 4 Energy
 ========
@@ -396,39 +391,39 @@ pad.
 .. figure:: eye_tt.png
 
    Eye at the slicer inputs at tt, lane bench (extracted TIA), drawn by ``make plots``
-   from the CI run of a1defe8 (``.ci/run`` on a clean clone).
+   from the CI run of 2fe4744 (``.ci/run`` on a clean clone).
 
 .. figure:: eye_ss.png
 
    Eye at the slicer inputs at ss, lane bench (extracted TIA), drawn by ``make plots``
-   from the CI run of a1defe8 (``.ci/run`` on a clean clone).
+   from the CI run of 2fe4744 (``.ci/run`` on a clean clone).
 
 .. figure:: eye_ff.png
 
    Eye at the slicer inputs at ff, lane bench (extracted TIA), drawn by ``make plots``
-   from the CI run of a1defe8 (``.ci/run`` on a clean clone).
+   from the CI run of 2fe4744 (``.ci/run`` on a clean clone).
 
 .. figure:: margin_tt.png
 
    Margin scan at tt on the characterisation of the tt lane bench (model), drawn by
-   ``make plots`` from the CI run of a1defe8 (``.ci/run`` on a clean clone).
+   ``make plots`` from the CI run of 2fe4744 (``.ci/run`` on a clean clone).
 
 .. figure:: training_tt.png
 
    Boost search on the flip table of the tt lane bench, kept code in orange (model and
-   training rule), drawn by ``make plots`` from the CI run of a1defe8 (``.ci/run`` on a
+   training rule), drawn by ``make plots`` from the CI run of 2fe4744 (``.ci/run`` on a
    clean clone).
 
 .. figure:: detector_response.png
 
    Bench detector, drift and diffusion halves, and the TIA's output from the detector
    through the bond wire and from a source at the pad, at tt (schematic), drawn by
-   ``make plots`` on the tree of 62a2279.
+   ``make plots`` on the tree of 2fe4744.
 
 .. figure:: tia_layout.png
 
    The drawn TIA with its dummy half (GDS of make layout), drawn by ``make layout-plot``
-   on the tree of 62a2279.
+   on the tree of 2fe4744.
 
 .. plots-end
 
@@ -752,7 +747,11 @@ second cut's low-frequency gain is 0.0 dB against 0.6 dB at ss, and the width at
 one step of 1/64 UI narrower. The model's width against the transistors' at ss grows
 from 0.047 to 0.062 UI, and at ff from 0.016 to 0.031 UI, so the project's row of at
 most 0.03 UI is now missed at ff as well (by 0.001 UI). The long-run width at ss less
-that difference is 0.704 UI, against the project's 0.6 UI.
+that difference is 0.704 UI, against the project's 0.6 UI. Those widths were counted
+in whole steps and with LA stage 2 at one unit. With stage 2 at two units and the
+edges interpolated (rufrx bit-by-bit model, sections 4 and 10.2), the CI run of 2fe4744
+gives 0.014, 0.026 and 0.008 UI at tt, ss and ff, and the lane's eye at ss 277.2 mVppd
+and 0.799 UI wide.
 
 The crosstalk bench (``tclsh bench/xtalk.tcl -corner ss -tia build/layout/tia_lane.spice
 -dir DIR``) gave a closure of 7.78% at code 4 at ss, with the CTLE output's inner eye

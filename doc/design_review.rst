@@ -460,41 +460,44 @@ fix in the lane yet.
        eye at 153.6 mVppd at ss, above the row's 150, so no circuit fault moved a
        row of the model.
      - serious
-     - With the tracking bias and the TIA's servoed foot the same fault takes the
-       model's eye at ss to 148.85 mVppd, and the row catches it at ss only. A second
-       slip, the LA stage's load resistors drawn with width and length swapped, takes
-       the model's long-run eye to 44.63, 20.37 and 59.58 mVppd at tt, ss and ff
-       (model benches on copies of a1defe8), far under 150 at every corner.
-     - faults ctle_degeneration_decade and la_load_swapped on ``model_eye_height``;
-       rufrx bit-by-bit model, section 12
+     - The LA stage's load resistors drawn with width and length swapped take the
+       model's long-run eye to 44.63, 20.37 and 59.58 mVppd at tt, ss and ff (model
+       benches on copies of a1defe8), far under 150 at every corner, and that fault is
+       caught in CI. The old slip is kept and, with the CTLE's second cut, leaves
+       247.26 mVppd at ss, so it is a listed miss on the pending list.
+     - faults la_load_swapped (caught) and ctle_degeneration_decade (pending) on
+       ``model_eye_height``, CI run of 2fe4744; rufrx bit-by-bit model, section 12
    * - L2
      - The model's eye was 0.047 UI wider than the transistors' at tt and ss and
        0.032 at ff, while the heights agreed.
      - serious
-     - The lane bench prints ``width_difference_ui`` beside both widths. Traced along
-       the LA at ss, the front end and LA stage 1 match, and the width is lost in
-       stages 2 and 3 under the slicers' load, with the slicers' kickback worth about
-       0.01 UI. Three limiter changes and one slicer change were tried and not kept.
-       Open at 0.031, 0.047 and 0.016 UI against 0.03, on the pending list.
-     - lane bench at every corner, CI run of c2a1f64; rufrx bit-by-bit model, section
-       10.2; rufrx slicer kickback, attempt 1
+     - The width was lost in LA stage 2, one unit driving stage 3's three, whose delay
+       then followed the data. Stage 2 now has two units, and eye edges are
+       interpolated between phase steps. The project row of at most 0.03 UI is met
+       at 0.014, 0.026 and 0.008 UI at tt, ss and ff.
+     - ``model_width`` row at every corner, CI run of 2fe4744; rufrx bit-by-bit model,
+       section 10.2
    * - L3
      - One PRBS7 period of the transistor lane hides the long run's narrower eye at
        ss (0.625 UI in the model, near 0.58 UI less the model's optimism).
      - serious
-     - Training now judges each code's span over 0.13 UI either side of the eye
-       centre and keeps CTLE code 5 at ss, whose long-run eye is 0.766 UI wide in the
-       model and whose lane eye is 0.781 UI wide. The long-run width row is open.
-     - model bench at every corner, CI run of c2a1f64; rufrx design failures,
-       section 28
+     - Training judges each code's span over 0.13 UI either side of the eye centre
+       and keeps CTLE code 5 at ss. The project row on the long-run width less the
+       measured difference is met at 0.849, 0.730 and 0.862 UI at tt, ss and ff
+       against 0.6.
+     - ``model_long_run_width`` row at every corner, CI run of 2fe4744; rufrx design
+       failures, section 28
    * - L4
      - Margins on the slow side are a few percent, and the CTLE gives 194 of the
        443 nArms at ss at code 4 and 1.57 of 4.6 pJ/bit at tt.
      - moderate
-     - Open. In the CI run of c2a1f64 the noise at ss is 443.0 nArms, the TIA's
-       bandwidth 1.007 GHz and the least headroom 52.5 mV. The CTLE draws 3.46 mA,
-       1.66 pJ/bit at tt (make energy on c2a1f64).
-     - noise bench at every corner and energy by block at tt
+     - The CTLE's second cut gives 144.3 nArms at ss and draws 2.42 mA (1.16 pJ/bit)
+       at tt. The noise at ss is 426.4 nArms, within the aim of 428, and the least
+       headroom 61.7 mV, within the aim of 60, after the TIA's follower level moved to
+       0.42 of the supply. The TIA's bandwidth at ss is 1.021 GHz against the aim of
+       1.05 GHz, which stays open (TIA margin, attempts 1 to 7).
+     - noise, oppoint and TIA bandwidth benches at every corner, CI run of 2fe4744;
+       rufrx datasheet, section 9
    * - L5
      - The README's results came from two trees.
      - minor
@@ -524,18 +527,19 @@ given below.
      - The model's width error does not follow the TIA's bandwidth, so a change of
        bias moves the model and the transistors alike and cannot remove it.
      - serious
-     - The tracking bias left the difference at 0.031 UI at tt and 0.016 UI at ff,
-       and at ss it is 0.047 UI at code 5. The width-difference row and the long-run
-       width row less the measured difference are open.
-     - lane bench ``width_difference_ui`` at every corner, CI run of c2a1f64
+     - The error was a circuit effect that the model leaves out: LA stage 2's delay
+       under stage 3's load followed the data. With stage 2 at two units the
+       difference is 0.014, 0.026 and 0.008 UI, and both width rows are met.
+     - ``model_width`` and ``model_long_run_width`` rows, CI run of 2fe4744
    * - A4
      - A CTLE scaled in impedance trades noise power one for one against current, so
        neither 130 nArms at ss nor 1.2 pJ/bit at tt is reached by scaling.
      - moderate
-     - The CTLE's noise is split by device group on the noise bench's own terms. At ss
-       it gives 195.1 of 443.0 nArms at code 4, and the tails and bleed sources give
-       63% of its noise power, the tails carrying 2.543 of its 3.463 mA. The change
-       that lowers noise per unit of current is named there and not yet simulated, so
-       the finding is open.
-     - ``make noise-split`` on 6c464bb (rufrx datasheet, section 9); energy by block
-       at tt
+     - Resistor tails carry most of the pair current, so their noise is that of the
+       degeneration they give, and gm Rdeg is as low as code 7 allows. The second cut
+       gives 144.3 nArms at ss at 1.163 pJ/bit at tt, which meets the energy budget
+       and the fallback of 150 nArms, and misses 130 nArms after six recorded
+       attempts. The boost is within 0.05 dB of flat at code 0 and at least 11.57 dB
+       at code 7 at every corner and crossing.
+     - ``tclsh bench/noise_split.tcl`` and ``bench/ctle_ac.sp`` on be3932b (rufrx
+       datasheet, sections 8 and 9); rufrx attempts, CTLE noise share, second cut
