@@ -140,10 +140,10 @@ datasheet:
 	    --run "$(RUN)" --readme README.md --datasheet doc/datasheet.rst
 
 # one 40-bit lane transient at typical with a supply source a block, at the
-# codes and clock phase that training chose at tt in the CI run of c2a1f64
+# codes and clock phase that training chose at tt in the CI run of 2fe4744
 ENERGY_BOOST ?= 5
-ENERGY_TRIM ?= 257
-ENERGY_PHASE_NS ?= 0.6505
+ENERGY_TRIM ?= 256
+ENERGY_PHASE_NS ?= 0.6349
 ENERGY_DIR ?= build/energy
 energy:
 	tclsh bench/energy.tcl -corner tt -bits 40 -boost $(ENERGY_BOOST) -trim $(ENERGY_TRIM) \

@@ -288,57 +288,52 @@ generated from that run.
 4 Energy
 ========
 
-The lane bench gives 4.901 pJ/bit at tt over its 188 bits in the CI run of c2a1f64,
+The lane bench gives 4.720 pJ/bit at tt over its 188 bits in the CI run of 2fe4744,
 counting every lane supply and the energy into the clock pins, and not the logic. The
-split below was measured by ``make energy ENERGY_PHASE_NS=0.6505`` on commit c2a1f64 in
-one 40-bit transient at tt, extracted TIA and schematic blocks, on the lane bench's own
-deck at the codes and clock phase trained at tt in that CI run (CTLE code 5, trim code
-257, clock phase 0.6505 ns). The lane's parents are copied at run time so that each
-leaf instance takes ``vdd`` through its own zero-volt source, and energy is integrated
-over the whole run and divided by the bits, as the lane bench does.
+split below was measured by ``make energy ENERGY_TRIM=256 ENERGY_PHASE_NS=0.6349`` on
+commit 698a64f, whose circuits are those of 2fe4744, in one 40-bit transient at tt,
+extracted TIA and schematic blocks, on the lane bench's own deck at the codes and clock
+phase trained at tt in that CI run (CTLE code 5, trim code 256, clock phase 0.6349 ns).
+The lane's parents are copied at run time so that each leaf instance takes ``vdd``
+through its own zero-volt source, and energy is integrated over the whole run and
+divided by the bits, as the lane bench does.
 
 .. table:: Energy by block at tt, 40-bit run of make energy (extracted TIA)
 
    ============== ============ =============== =====
    block          current (mA) energy (pJ/bit) share
    ============== ============ =============== =====
-   ``bias``       0.392        0.188           3.9%
+   ``bias``       0.392        0.188           4.0%
    ``rxpad`` (2)  0.000        0.000           0.0%
-   ``tia``        1.617        0.776           15.9%
-   ``ctle``       3.462        1.662           34.1%
-   ``la_stage`` 1 0.726        0.348           7.1%
-   ``la_stage`` 2 0.715        0.343           7.0%
-   ``la_stage`` 3 2.042        0.980           20.1%
+   ``tia``        1.619        0.777           16.6%
+   ``ctle``       2.422        1.162           24.8%
+   ``la_stage`` 1 0.725        0.348           7.4%
+   ``la_stage`` 2 1.374        0.659           14.1%
+   ``la_stage`` 3 2.040        0.979           20.9%
    ``trimdac``    0.000        0.000           0.0%
-   ``slicer`` (4) 0.863        0.414           8.5%
-   ``demux`` (4)  0.192        0.092           1.9%
+   ``slicer`` (4) 0.864        0.415           8.8%
+   ``demux`` (4)  0.193        0.092           2.0%
    ``rstsync``    0.050        0.024           0.5%
-   ``clkdiv``     0.025        0.012           0.2%
-   clock pins (4) 0.015        0.007           0.1%
+   ``clkdiv``     0.025        0.012           0.3%
+   clock pins (4) 0.015        0.007           0.2%
    ``iref``       0.050        0.024           0.5%
-   total          10.149       4.871           100%
+   total          9.769        4.689           100%
    ============== ============ =============== =====
 
-The total is 0.6% under the lane bench's 4.901 pJ/bit. In the split before this one
-the difference was the share of the run before the reset release (5.13 ns), in which
-the demultiplexers and the divider do not toggle, and that cause was not checked again
-on this run. The trim DAC's current flows through the
-first stage's load, so it is counted under ``la_stage`` 1, and the DAC's own ``vdd``
-feeds only its code inverters. The pads carry only diode leakage. Clock pin energy is
-what the four clock sources deliver into the lane's pins, without their 100 Ohm
-resistors. The transient took 239 CPU s.
+The total is 0.7% under the lane bench's 4.720 pJ/bit. In an earlier split the
+difference was the share of the run before the reset release (5.13 ns), in which the
+demultiplexers and the divider do not toggle, and that cause was not checked again on
+this run. The trim DAC's current flows through the first stage's load, so it is
+counted under ``la_stage`` 1, and the DAC's own ``vdd`` feeds only its code inverters.
+The pads carry only diode leakage. Clock pin energy is what the four clock sources
+deliver into the lane's pins, without their 100 Ohm resistors. The transient took
+245 CPU s.
 
-Against the split before the tracking bias and the TIA's servoed sink foot (4.613 pJ/bit
-in the same kind of run), the TIA draws 1.617 mA against 1.422, for its sink servo and
-follower-level replica, the CTLE 3.462 mA against 3.261, because its currents now
-follow vdd / R and are set to the figure at ss, and the bias block 0.392 mA against
-0.313 for its tracking loop. The CTLE draws 3.46 mA against its block budget of 2.0 mA,
-because its pair current was raised to hold the model's eye at ss on the extracted TIA
-(rufrx design failures, section 16). The lane uses 31% of the specification's
-16 pJ/bit, and stays within the project's 5 pJ/bit at tt.
-
-The split above is that of the CTLE's first cut. Its second cut draws 2.424 mA at tt
-(1.163 pJ/bit) in the operating point of the noise split (section 9.2), 1.04 mA less.
+Against the split of the CI run of c2a1f64 (4.871 pJ/bit in the same kind of run), the
+CTLE's second cut draws 2.422 mA against 3.462 (1.162 pJ/bit, within the architecture's
+1.2 pJ/bit for the second cut), and LA stage 2 at two units 1.374 mA against 0.715. The
+lane uses 30% of the specification's 16 pJ/bit, and stays within the project's 5 pJ/bit
+at tt.
 
 5 Operating point and training
 ==============================

@@ -492,7 +492,7 @@ measure.
 The width lost in stage 2 is a circuit matter. Stage 2 was one unit driving stage 3's
 three units and their neutralisation, so its output moved slowly enough that where it
 crossed zero depended on the bits before. With stage 2 at two units (``scale=2`` in
-``spice/la.sp``, 0.27 mA more at tt) the lane benches of the tree of 3a602ac with that change (``tclsh
+``spice/la.sp``, 0.66 mA more at tt in the energy split of the datasheet, section 4) the lane benches of the tree of 3a602ac with that change (``tclsh
 bench/lane.tcl -corner C -tia build/layout/tia_lane.spice``, extracted TIA) gave the
 figures below, and the LA change is kept.
 
