@@ -275,7 +275,7 @@ the 40 minutes and 5 CPU hours budgeted, and neither reaches the 30 minutes aime
 7 Later CI runs
 ===============
 
-``.ci/run`` ran on clean clones of c2a1f64, 20aaeec, a1defe8 and 2fe4744 on the 8 cores of this
+``.ci/run`` ran on clean clones of c2a1f64, 20aaeec, a1defe8, 2fe4744 and d6a2e85 on the 8 cores of this
 machine. The run of c2a1f64 took 1747 s (29.1 minutes), with a slicer study of three
 simulations sharing the machine, and its benches and faults added up to 2.44 CPU
 hours. Its lane bench cost about 11 CPU minutes a corner with its training, 2.4 to 2.6
@@ -294,7 +294,10 @@ lower follower level, the two width rows and the fault la_load_swapped, took 166
 (27.8 minutes), and its benches and faults added up to 8295 CPU s (2.30 hours), with
 425 tests passed. The new fault's three model benches took 281 CPU s. What else ran
 on the machine at the time was not recorded. The TIA's configuration ended SIGNOFF PASS and the
-lane's SIGNOFF OPEN for the one fault on the pending list. The tables of the datasheet
+lane's SIGNOFF OPEN for the one fault on the pending list. The run of d6a2e85, which
+changes only documents and the energy target's defaults, took 1550 s (25.8 minutes)
+and 7785 CPU s (2.16 hours), gave the same figure in every row of both configurations
+and the same verdicts, and passed its 425 tests. The tables of the datasheet
 and of the README are generated from this run, and its CPU time by bench is in the
 datasheet, section 7. Every run of this section is within the 40 minutes and 5 CPU
 hours budgeted and the 30 minutes and 4 CPU hours aimed at.
