@@ -2,6 +2,8 @@
 # oppoint.py  common mode and headroom at the lane's block interfaces
 # ==============================================================================
 #
+# The level of the iref pin is printed beside them.
+#
 # Headroom at an interface is the least saturation margin (vds - vdsat, the
 # PSP model's vsat) of the amplifying devices (instances named xm) of the two
 # blocks that meet there.
@@ -31,6 +33,10 @@ INTERFACES = [
     ("la2_out",   ("xlane.xafe.xla.out2p", "xlane.xafe.xla.out2n"),    ("xlane.xafe.xla.xstage2", "xlane.xafe.xla.xstage3")),
     ("la_out",    ("xlane.slicer_inp", "xlane.slicer_inn"),            ("xlane.xafe.xla.xstage3",)),
 ]
+
+# pin of the lane whose level is printed alone: the bias reference's input,
+# whose level sets the room that the chip's reference must leave itself
+PINS = [("iref_pin", "iref")]
 
 
 class NetlistError(Exception):
@@ -158,6 +164,7 @@ def probes(circuits, placed=None):
     lines = ["op"]
     for _, nets, _ in INTERFACES:
         lines.extend(f"print v({net})" for net in nets)
+    lines.extend(f"print v({net})" for _, net in PINS)
     for _, model, probed in amplifying(circuits, placed):
         lines.extend(f"print {vector(path, model)}" for path in probed)
     return "\n".join(lines) + "\n"
@@ -200,8 +207,14 @@ def report(circuits, log, placed=None):
             raise NetlistError(f"no amplifying device in {', '.join(blocks)}")
         worst = min(inside, key=inside.get)
         rows.append((key, levels, inside[worst], worst))
+    pins = []
+    for key, net in PINS:
+        name = f"v({net})"
+        if name not in values:
+            raise NetlistError(f"no value printed for {name}")
+        pins.append((key, values[name]))
     worst = min(margins, key=margins.get)
-    return rows, margins[worst], worst
+    return rows, pins, margins[worst], worst
 
 
 def main(argv=None):
@@ -230,7 +243,7 @@ def main(argv=None):
         if not arguments.log:
             raise NetlistError("report needs --log")
         with open(arguments.log) as log:
-            rows, least, device = report(circuits, log.read(), placed)
+            rows, pins, least, device = report(circuits, log.read(), placed)
     except (OSError, NetlistError) as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 1
@@ -241,6 +254,8 @@ def main(argv=None):
         print(f"{key}_n_v = {levels[1]:.4f}")
         print(f"{key}_headroom_mv = {margin * 1e3:.1f}")
         table.append(f"| {key} | {levels[0]:.3f} | {levels[1]:.3f} | {margin * 1e3:.0f} | {where} |")
+    for key, level in pins:
+        print(f"{key}_v = {level:.4f}")
     print(f"least_headroom_mv = {least * 1e3:.1f}")
     table.append(f"\nLeast margin {least * 1e3:.0f} mV at {device}.")
     if arguments.table:

@@ -88,9 +88,11 @@ def test_table_counts_misses_and_failed_runs(tmp_path):
     out = tcl(f"lassign [crossed::table ss_bcs {{ss_bcs {{noise oppoint}}}} {tmp_path}] text bad\n"
               "puts $bad\nputs $text")
     lines = out.splitlines()
-    assert lines[0] == "2"
+    # one miss, and both checks of the failed run
+    assert lines[0] == "3"
     assert any("input_noise_na" in line and "miss" in line for line in lines)
     assert any("least_headroom_mv" in line and "failed" in line for line in lines)
+    assert any("iref_pin_v" in line and "failed" in line for line in lines)
 
 
 def test_absent_run_fails(tmp_path):

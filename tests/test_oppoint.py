@@ -51,10 +51,11 @@ def test_only_named_amplifying_devices_are_found():
     assert len(found) == 2 + 3 * 4
 
 
-def log_with(margins, default=0.3, text=NETLIST, placed=None):
+def log_with(margins, default=0.3, text=NETLIST, placed=None, iref=0.639):
     lines = []
     for _, nets, _ in oppoint.INTERFACES:
         lines.extend(f"v({net}) = 8.500000e-01" for net in nets)
+    lines.append(f"v(iref) = {iref:.6e}")
     for _, model, probed in oppoint.amplifying(oppoint.subcircuits(text), placed):
         for path in probed:
             lines.append(f"{oppoint.vector(path, model)} = {margins.get(path, default):.6e}")
@@ -66,7 +67,7 @@ def log_with(margins, default=0.3, text=NETLIST, placed=None):
     ("xlane.xafe.xla.xstage3.xmtail", "xlane.xafe.xla.xstage1.xmpair1"),
 ])
 def test_least_margin_is_found_in_either_order(low, high):
-    rows, least, device = oppoint.report(circuits(), log_with({low: 0.021, high: 0.05}))
+    rows, _, least, device = oppoint.report(circuits(), log_with({low: 0.021, high: 0.05}))
     assert least == pytest.approx(0.021)
     assert device == low
     by_key = {key: margin for key, _, margin, _ in rows}
@@ -74,13 +75,25 @@ def test_least_margin_is_found_in_either_order(low, high):
 
 
 def test_negative_margin_is_kept_negative():
-    _, least, _ = oppoint.report(circuits(), log_with({"xlane.xafe.xtia.xmcg": -0.04}))
+    _, _, least, _ = oppoint.report(circuits(), log_with({"xlane.xafe.xtia.xmcg": -0.04}))
     assert least == pytest.approx(-0.04)
 
 
 def test_missing_value_fails():
     log = "\n".join(line for line in log_with({}).splitlines() if "xmcg" not in line)
     with pytest.raises(oppoint.NetlistError):
+        oppoint.report(circuits(), log)
+
+
+def test_iref_pin_level_is_its_own():
+    # the pin's level differs from every interface's 0.85 V
+    _, pins, _, _ = oppoint.report(circuits(), log_with({}, iref=0.755))
+    assert pins == [("iref_pin", pytest.approx(0.755))]
+
+
+def test_missing_iref_pin_fails():
+    log = "\n".join(line for line in log_with({}).splitlines() if not line.startswith("v(iref)"))
+    with pytest.raises(oppoint.NetlistError, match=r"v\(iref\)"):
         oppoint.report(circuits(), log)
 
 
@@ -93,6 +106,7 @@ def test_probes_start_with_an_operating_point():
     text = oppoint.probes(circuits())
     assert text.splitlines()[0] == "op"
     assert "print @n.xlane.xafe.xtia.xmload.nsg13_lv_pmos[vsat]" in text
+    assert "print v(iref)" in text.splitlines()
 
 
 # ------------------------------------------------------------------------------
@@ -139,7 +153,7 @@ def test_worst_finger_sets_the_margin(low, high):
     placed = oppoint.placements(found, oppoint.subcircuits(SCHEMATIC_TIA))
     log = log_with({f"xlane.xafe.xtia.{low}": 0.012, f"xlane.xafe.xtia.{high}": 0.09},
                    text=netlist, placed=placed)
-    _, least, device = oppoint.report(found, log, placed)
+    _, _, least, device = oppoint.report(found, log, placed)
     assert least == pytest.approx(0.012)
     assert device == "xlane.xafe.xtia.xmcg"
 
