@@ -69,7 +69,10 @@ The ports of the transistor lane (subcircuit ``lane``) are listed below.
    ``rst_n``        in     reset, active low, asynchronous at the port
    ``boost[2:0]``   in     CTLE code, 0 the least boost
    ``trim[8:0]``    in     trim code, offset binary, 256 adds nothing
-   ``iref``         in     50 uA reference into the pin, which sits at 0.60 to 0.67 V
+   ``iref``         in     50 uA reference into the pin, which sits at 0.513 to
+                           0.755 V over supply and temperature, the top at slow
+                           devices and −20 °C, leaving the reference 0.385 V at
+                           1.14 V (operating-point bench, extracted TIA, 5245623)
    ``data[7:0]``    out    decisions, ``data[0]`` the earliest, changing together
                            every 3.2 ns
    ``clk_div``      out    312.5 MHz, rising 1.44 to 1.63 ns after ``clk0``

@@ -41,9 +41,17 @@ when ``as`` and ``ad`` are left at 0, unless a file gives them.
 
 The ``bias`` block takes ``iref`` (50 uA flowing into the pin from the chip's
 reference) and sources one current into the ``ibias`` pin of each analog block. The
-receiving block sinks it in an NMOS diode of its own and mirrors it as needed. The
-``iref`` pin sits at 0.60 to 0.67 V, so the reference must leave itself about 0.47 V at
-1.14 V.
+receiving block sinks it in an NMOS diode of its own and mirrors it as needed. Over the
+specification's supply and temperature ranges the ``iref`` pin sits at 0.513 V (fast
+devices, 85 °C) to 0.755 V (slow devices, −20 °C), because the two gate-source voltages
+of the diode stack at the pin rise at slow devices and low temperature. The reference
+must therefore work with 0.385 V across it at 1.14 V and −20 °C with slow devices,
+against 0.470 V at ss. These levels come from the operating-point bench on the
+extracted TIA at tt, ss, ff and the four crossed corners (rufrx crossed corners,
+section 1), which reach both ends of the supply and temperature ranges: ``tclsh
+bench/crossed.tcl -corners "tt ss ff ss_cold ff_hot_low ss_bcs ff_wcs" -lane ""
+-benches oppoint -tia build/layout/tia_lane.spice`` on commit 5245623, figure
+``iref_pin_v``.
 
 Two kinds of output are given. The TIA's currents set its follower levels, its sink
 loop's base current and its loop amplifier, none of which scales with a resistor, so
