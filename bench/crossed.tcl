@@ -85,7 +85,7 @@ namespace eval crossed {
         bias_tb       phase_margin_deg           min  60    {budget}
         bias_startup  startup_failures           max  0     {row bias_startup}
         oppoint       least_headroom_mv          min  50    {row least_headroom}
-        oppoint       iref_pin_v                 info {}    {room left to the reference}
+        oppoint       iref_pin_v                 info {}    {pin level; the reference has vdd less it}
         fe_startup    startup_failures           max  0     {budget, every loop leaves zero}
         fe_startup    startup_worst_mv           info {}    {}
         noise         input_noise_na             max  450   {row input_noise}

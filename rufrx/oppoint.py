@@ -182,37 +182,28 @@ def values_of(log):
     return values
 
 
+def printed(values, name):
+    """The value that the log printed for name; none printed fails."""
+    if name not in values:
+        raise NetlistError(f"no value printed for {name}")
+    return values[name]
+
+
 def report(circuits, log, placed=None):
     values = values_of(log)
     margins = {}
     for path, model, probed in amplifying(circuits, placed):
-        fingers = []
-        for finger in probed:
-            name = vector(finger, model).lower()
-            if name not in values:
-                raise NetlistError(f"no value printed for {name}")
-            fingers.append(values[name])
-        margins[path] = min(fingers)
+        margins[path] = min(printed(values, vector(finger, model).lower()) for finger in probed)
     rows = []
     for key, nets, blocks in INTERFACES:
-        levels = []
-        for net in nets:
-            name = f"v({net})"
-            if name not in values:
-                raise NetlistError(f"no value printed for {name}")
-            levels.append(values[name])
+        levels = [printed(values, f"v({net})") for net in nets]
         inside = {path: margin for path, margin in margins.items()
                   if any(path.startswith(block + ".") for block in blocks)}
         if not inside:
             raise NetlistError(f"no amplifying device in {', '.join(blocks)}")
         worst = min(inside, key=inside.get)
         rows.append((key, levels, inside[worst], worst))
-    pins = []
-    for key, net in PINS:
-        name = f"v({net})"
-        if name not in values:
-            raise NetlistError(f"no value printed for {name}")
-        pins.append((key, values[name]))
+    pins = [(key, printed(values, f"v({net})")) for key, net in PINS]
     worst = min(margins, key=margins.get)
     return rows, pins, margins[worst], worst
 
